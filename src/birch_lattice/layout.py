@@ -1,0 +1,30 @@
+import gdstk
+
+from birch_lattice import tech
+from birch_lattice.tech import layer
+
+
+def rect(cell, name, x0, y0, x1, y1, purpose=tech.DRAWING):
+    x0, y0, x1, y1 = (tech.snap(value) for value in (x0, y0, x1, y1))
+    if x1 <= x0 or y1 <= y0:
+        raise ValueError(f"empty {name} rectangle ({x0}, {y0}, {x1}, {y1})")
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer(name).number, datatype=purpose))
+    return (x0, y0, x1, y1)
+
+
+def pin(cell, net, name, box):
+    """A port: the pin shape and a text label at its middle, both on the metal's own layer."""
+    rect(cell, name, *box, purpose=tech.PIN)
+    middle = (tech.snap((box[0] + box[2]) / 2), tech.snap((box[1] + box[3]) / 2))
+    cell.add(gdstk.Label(net, middle, layer=layer(name).number, texttype=tech.TEXT))
+
+
+def offset(box, dx, dy=0.0):
+    return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
+
+
+def write_gds(path, top):
+    library = gdstk.Library("birch_lattice", unit=1e-6, precision=tech.GRID * 1e-6 / 5)
+    library.add(top, *top.dependencies(True))
+    library.write_gds(path)
+    return library

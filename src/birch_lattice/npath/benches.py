@@ -1,0 +1,56 @@
+from pathlib import Path
+
+COMMON_MODE = 0.24
+RON_STEP = 0.01
+C_RF_FREQUENCY = 1e9
+
+
+def switch_deck(common_mode=COMMON_MODE):
+    """R_on of each switch and the capacitance the bank adds to RF, all switches off.
+
+    Four copies of the bank each have one switch on, with RF and the capacitor
+    node RON_STEP apart about the common mode. A fifth copy, all gates low,
+    takes a 1 V AC drive on RF against AC-grounded capacitor nodes.
+    """
+    low = common_mode - RON_STEP / 2
+    high = common_mode + RON_STEP / 2
+    lines = ["switch bench: on resistance and RF capacitance of switch_bank", ""]
+    lines.append("vhi vhi 0 dc {vdd}")
+    for on in range(1, 5):
+        gates = " ".join("vhi" if index == on else "0" for index in range(1, 5))
+        caps = " ".join(f"c{on}_{index}" for index in range(1, 5))
+        lines.append(f"xon{on} {caps} {gates} rf{on} 0 switch_bank")
+        lines.append(f"vrf{on} rf{on} 0 dc {high:g}")
+        for index in range(1, 5):
+            lines.append(f"vc{on}_{index} c{on}_{index} 0 dc {low:g}")
+    lines.append("xoff coff coff coff coff 0 0 0 0 rfoff 0 switch_bank")
+    lines.append(f"vcoff coff 0 dc {common_mode:g}")
+    lines.append(f"vrfoff rfoff 0 dc {common_mode:g} ac 1")
+    lines += [
+        "",
+        ".control",
+        "op",
+    ]
+    for on in range(1, 5):
+        lines.append(f"let ron{on} = {RON_STEP:g} / abs(i(vrf{on}))")
+    lines += [
+        "let ron = max(max(ron1, ron2), max(ron3, ron4))",
+    ]
+    for on in range(1, 5):
+        lines.append(f'echo "ron{on}_ohm = $&ron{on}"')
+    lines += [
+        'echo "ron_ohm = $&ron"',
+        f"ac lin 1 {C_RF_FREQUENCY:g} {C_RF_FREQUENCY:g}",
+        f"let crf = abs(imag(i(vrfoff))) / (2 * pi * {C_RF_FREQUENCY:g}) * 1e15",
+        'echo "c_rf_ff = $&crf"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_switch_bench(folder):
+    path = Path(folder) / "switch.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(switch_deck())
+    return path

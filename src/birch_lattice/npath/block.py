@@ -1,0 +1,42 @@
+import argparse
+from pathlib import Path
+
+from birch_lattice import netlist
+from birch_lattice.layout import write_gds
+from birch_lattice.npath import benches, cells
+
+SWITCH = {"finger_width": 1.0, "length": 0.13, "fingers": 4}
+
+
+def build(f_lo, gm, c_b, r_b, out="build"):
+    """Netlists, benches and layout of every cell of the filter drawn so far."""
+    for name, value in (("f_lo", f_lo), ("gm", gm), ("c_b", c_b), ("r_b", r_b)):
+        if not isinstance(value, (int, float)) or value <= 0:
+            raise ValueError(f"{name} must be a positive number, got {value!r}")
+    out = Path(out)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "netlists").mkdir(parents=True, exist_ok=True)
+
+    bank = cells.switch_bank(**SWITCH)
+    write_gds(out / "gds" / "switch_bank.gds", bank.layout)
+    netlist.write(out / "netlists" / "switch_bank.spice", [bank.netlist],
+                  "switch_bank, written by birch_lattice.npath.block")
+
+    bench_folder = out / "npath_filter" / "benches"
+    benches.write_switch_bench(bench_folder)
+    return {"switch_bank": bank}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="build the N-path filter's views")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--f-lo", type=float, default=1e9)
+    parser.add_argument("--gm", type=float, default=2.5e-3)
+    parser.add_argument("--c-b", type=float, default=4.8e-12)
+    parser.add_argument("--r-b", type=float, default=520.0)
+    arguments = parser.parse_args()
+    build(arguments.f_lo, arguments.gm, arguments.c_b, arguments.r_b, arguments.out)
+
+
+if __name__ == "__main__":
+    main()

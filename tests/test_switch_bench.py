@@ -1,0 +1,58 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from birch_lattice.npath import benches
+from birch_lattice.npath.figures import parse_log
+
+FIGURES = ("ron1_ohm", "ron2_ohm", "ron3_ohm", "ron4_ohm", "ron_ohm", "c_rf_ff")
+
+
+def stand_in(resistances, capacitance):
+    """A switch_bank of ideal parts: each switch a resistor when its gate is high."""
+    lines = [".subckt switch_bank C1 C2 C3 C4 LO1 LO2 LO3 LO4 RF VSS"]
+    for index, value in enumerate(resistances, start=1):
+        lines.append(f"S{index} RF C{index} LO{index} VSS sw{index}")
+        lines.append(f".model sw{index} sw vt=0.5 vh=0 ron={value} roff=1e15")
+    lines.append(f"CRF RF VSS {capacitance}")
+    lines.append(".ends switch_bank")
+    return "\n".join(lines) + "\n"
+
+
+def run_bench(tmp_path, cell_text, vdd=1.2):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    deck = benches.switch_deck()
+    title, body = deck.split("\n", 1)
+    text = f"{title}\n.param vdd={vdd}\n{cell_text}{body}"
+    path = tmp_path / "switch.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    return result
+
+
+@pytest.mark.parametrize("resistances", [(300, 400, 350, 500), (500, 350, 400, 300)])
+def test_worst_switch_in_both_orders(tmp_path, resistances):
+    result = run_bench(tmp_path, stand_in(resistances, "30f"))
+    figures = parse_log(result.stdout, FIGURES)
+    for index, value in enumerate(resistances, start=1):
+        assert figures[f"ron{index}_ohm"] == pytest.approx(value, rel=1e-3)
+    assert figures["ron_ohm"] == pytest.approx(500, rel=1e-3)
+    assert figures["c_rf_ff"] == pytest.approx(30, rel=1e-3)
+
+
+def test_missing_cell_gives_no_figures(tmp_path):
+    result = run_bench(tmp_path, "")
+    with pytest.raises(ValueError):
+        parse_log(result.stdout, FIGURES)
+
+
+def test_deck_keeps_the_common_mode():
+    deck = benches.switch_deck()
+    levels = {float(value) for value in re.findall(r"^v(?:rf|c)\d\S* \S+ 0 dc (\S+)", deck, re.M)}
+    assert levels == {0.235, 0.245}
+    assert "{vdd}" in deck

@@ -1,0 +1,30 @@
+# birch-lattice
+
+birch-lattice is a Python library of matched layout primitives for the IHP SG13G2 1.2 V CMOS process (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd), drawn with gdstk on the project's own layer map, and a bandwidth-extended N-path filter built from them. The filter subtracts the outputs of two 4-path switched-capacitor filters whose baseband admittances are shifted in opposite directions by four-phase gm cells, at 1.2 V and f_LO = 1 GHz.
+
+The package runs from the tree with `PYTHONPATH=src` and is never installed.
+
+## Commands
+
+| command | does |
+| --- | --- |
+| `make filter` | installs the Python packages, then builds the layouts, netlists and benches into build/ |
+| `make check` | everything that CI runs: `make filter`, pytest, the switch bench at four corners, `signoff run signoff/npath_filter.toml`, and the pending list |
+
+`bash .ci/run` installs what the check needs and runs `make check` with an empty HOME.
+
+## Sign-off
+
+The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. A block is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on signoff/pending, which lists every row, cell and fault of the specification that is not met or not built yet, with its reason.
+
+## What is built
+
+| part | state |
+| --- | --- |
+| layer map and rule values | `birch_lattice.tech`, cited by section of "SG13G2 Layout Rules" |
+| MOS generator | `birch_lattice.devices.mos`: fingers on shared diffusion, gate contacts on one or both sides, dummy fingers, body ties |
+| netlist writer | `birch_lattice.netlist` |
+| switch_bank | four sg13_lv_nmos switches on one RF node, sized by `birch_lattice.npath.hand`, clean in DRC and LVS |
+| switch bench | R_on of each switch and the RF capacitance of the bank, after extraction at four corners |
+
+The rest of the filter is listed in signoff/pending.
