@@ -3,9 +3,8 @@ from pathlib import Path
 
 from birch_lattice import netlist
 from birch_lattice.layout import write_gds
-from birch_lattice.npath import benches, cells
-
-SWITCH = {"finger_width": 1.0, "length": 0.13, "fingers": 4}
+from birch_lattice import tech
+from birch_lattice.npath import benches, cells, hand
 
 
 def build(f_lo, gm, c_b, r_b, out="build"):
@@ -17,7 +16,8 @@ def build(f_lo, gm, c_b, r_b, out="build"):
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "netlists").mkdir(parents=True, exist_ok=True)
 
-    bank = cells.switch_bank(**SWITCH)
+    switch = hand.size_switch()
+    bank = cells.switch_bank(tech.snap(switch.finger_width * 1e6), tech.snap(switch.length * 1e6), switch.fingers)
     write_gds(out / "gds" / "switch_bank.gds", bank.layout)
     netlist.write(out / "netlists" / "switch_bank.spice", [bank.netlist],
                   "switch_bank, written by birch_lattice.npath.block")

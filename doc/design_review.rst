@@ -1,0 +1,194 @@
+Design review
+=============
+
+The plan of the filter ("birch-lattice architecture") has been examined by two
+reviews before any block beyond the foundation was built. The first ("Design
+review of the plan") looked for failures in ordinary operation, at limits and
+mode changes, and in the budgets, and each of its nine findings R1 to R9 led to
+a change in the plan. The second raised three cases (R10 to R12) against the
+noise bench, the LO length check and the f_LO argument of ``build()``. Steps
+refer to the section "Build order" of "birch-lattice architecture".
+
+Findings of the first review
+----------------------------
+
+The repository holds the foundation so far. It contains the layer map, the MOS
+generator, the netlist writer, the switch bank with its ``switch`` bench, and
+the part of the hand analysis that sizes the switches. Every test or run in the
+last column below is still to come, and the column names the step that adds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 9 30 29
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - R1
+     - The gm coupling sign was reversed. Path 1 wired with +G_m·v(k−1)
+       shifts down (df1 ≈ −86 MHz, offset_error_path1 ≈ −204 % at every
+       corner).
+     - serious
+     - Path 1 takes −G_m·v(k−1) and path 2 takes +G_m·v(k−1). The sign is set
+       by the wiring, never by the cell orientation.
+     - An LPTV test that +G·v(k−1) and C_RF = G/f_LO move the centre the same
+       way, and the schematic response bench at tt showing df1 > 0 and
+       df2 < 0 (step 2).
+   * - R2
+     - The LPTV model kept the design R_B and C_B at the corners. At ff the
+       reference bandwidth moves by +24 % and df1 by +11 % away from the
+       model, so model_frequency fails at ff, ss and ss_cold.
+     - serious
+     - Replica rppd and cap_cmim in the response deck are measured at the
+       corner and passed to the model. Δf_exp keeps the design C_B.
+     - A model test that takes corner values and recovers the corner
+       bandwidth (step 2). The response bench at four corners (step 3) and
+       the model rows (step 4).
+   * - R3
+     - The CI estimate did not add up. The run times summed to about
+       104 CPU minutes, or 52 minutes on two busy cores before the
+       primitives.
+     - serious
+     - 20 ns settling and budgets of 120 s for a response run, 20 s for an
+       asymmetry sample and 5 min for noise. The CI table sums to
+       65 CPU minutes.
+     - One extracted switch run is timed in the foundation issue. The
+       extracted response and asymmetry runs are timed at step 3, and
+       ``.ci/run`` is timed under ``taskset -c 0,1`` in every issue that adds
+       runs.
+   * - R4
+     - half_cb_phase could pass at every corner. At ff, about 190 fF of fixed
+       capacitance on each baseband node and the C_RF term left the faulty
+       path 1 at +16 to +18 %, inside the 20 % band.
+     - serious
+     - Each C_B is drawn as the design value minus its node's fixed
+       capacitance. The fault moved to phase 1 of path 2, where the C_RF term
+       adds. The hand analysis predicts the faulty figure at every corner.
+     - The half_cb_phase fault in ``signoff run``, compared with the hand
+       analysis prediction (step 4).
+   * - R5
+     - The gm cell had no headroom window at ss and ss_cold. With a 24 µm
+       input pair and 0.3 V common mode at 1.08 V the stack needs 1.155 V,
+       and the half tail sits 84 to 116 mV below saturation.
+     - serious
+     - 96 µm inputs, 200/0.5 µm tails and sinks, 0.24 V common mode and
+       drift within 15 mV, for a window of at least 40 mV at every corner.
+       Otherwise the topology must change, and the new one needs a review
+       before it is built.
+     - The gm bench, which prints the smallest V_DS − V_DSsat at every
+       corner, and a hand analysis test against one ngspice operating point.
+       Both arrive with the gm cell, the next issue after the foundation
+       (step 1).
+   * - R6
+     - The pair offset comparison passed or failed by chance. With 40
+       unpaired samples each, a correct pair passes 50 % of equally good
+       layouts and 13 % of layouts 20 % worse.
+     - serious
+     - Samples are paired by writing the schematic in the device order of the
+       extraction, with a test that shows equal draws. If the pairing cannot
+       be shown, the check is listed as unmet.
+     - The pairing test and the offset comparison in CI with a case just past
+       its bound (step 5).
+   * - R7
+     - gm_current counted the replica gm cell. A 2.8 mA network reads 3.5 mA
+       because the replica shares VDD.
+     - moderate
+     - The block under test has its own VDD source, and gm_current reads only
+       that source and IBIAS.
+     - A test of the figure on a deck with a known extra load (step 2) and
+       the response bench at every corner (step 3).
+   * - R8
+     - The LPTV bandwidth test expected half the defined width. At G_m = 0 a
+       model written to the figure table fails a test of 1/(2π·R_B·C_B) by
+       100 %.
+     - moderate
+     - The bandwidth is the full −3 dB width, 1/(π·R_B·C_B) = 127.3 MHz at
+       the published point. One routine serves the benches and the model.
+     - The LPTV unit test at the published point (step 2).
+   * - R9
+     - An uncaught fault was said to stay pending, but a fault row cannot
+       stand at a release. Only an out-of-reach row of the specification can.
+     - moderate
+     - An uncaught fault blocks the release until a change that makes the
+       design or the check more accurate catches it.
+     - ``signoff run --release`` before every release.
+
+The first review also looked at two further claims and did not take them. A
+fault row that the project drops can be listed again later, because the lock
+allows any row that matches a locked one. The item ROW/schematic is allowed for
+every locked row ROW, so the schematic stage can land with its misses listed.
+
+Cases of the second review
+--------------------------
+
+A second review of the plan and the specification ("Cases from a second review
+of the plan") found three cases
+by reading alone. The parts they concern are not built yet (the noise bench,
+the lo_lengths check, and ``build()`` with an f_LO other than 1 GHz). Nothing
+has been simulated for any of them, and none of the cases is confirmed. Each
+row therefore gives the rule that the part must follow when it is built, and
+the step that adds the part together with its test.
+
+The size of R10 follows from arithmetic alone. At 400 Ω and 300 K, 4kT·R_on is
+about 6.6 aV²/Hz, against the bound of 0.82 aV²/Hz. That bound is the
+simulated noise at V_RF,1 at one bandwidth offset in "A Multiband 4th-Order RF
+Transmitter Featuring an N-Path-Filter Modulator with a Switched gm-C Network
+Achieving 230MHz Signal Bandwidth", Section III.A.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 28 8 28 17
+
+   * - Row
+     - Plan sections
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Step
+   * - R10
+     - Figures (noise row and stretch noise run), Benches
+     - The noise bench places trnoise sources only for R_B and the gm cell
+       outputs. An ngspice transient adds no device noise, so the switches
+       are noiseless. The conducting switch sits in series between C_B and the
+       45 fF RF node, and its noise reaches RF1 nearly unfiltered at
+       f_c ± BW. The plan allows several hundred ohms of R_on, and even with
+       a noiseless R_B and gm cell the bound needs R_on below about 50 Ω. The
+       bench can pass while the block sits near 7 aV²/Hz.
+     - serious
+     - The noise bench must include the channel noise of every switch while
+       it conducts, for example a current source of density 4kT/R_on across
+       each switch, gated by its LO. If the row then fails, it is reported
+       as unmet and its limit stays as it is.
+     - Step 7, the noise bench
+   * - R11
+     - Layout checks (lo_lengths), Filter floorplan
+     - lo_lengths sums the whole centreline length of each LO net, but each
+       net is a trunk that splits to two switches. Two nets with a 200 µm sum
+       can reach their switches over 150 µm and 120 µm and pass. Two nets with
+       equal 150 µm routes can sum to 200 µm and 230 µm and fail. Unequal
+       branches within one net are not seen.
+     - serious
+     - The check measures the centreline length from each LO pin to each
+       switch gate separately, and all eight lengths must lie within 1 % of
+       their mean. Its tests include equal sums with unequal pin-to-switch
+       lengths, and unequal branches within one net.
+     - Step 6, the LO length check
+   * - R12
+     - Operating conditions, Benches, Hand analysis and resizing (build)
+     - The decks take f_lo from the locked corner parameters (1 GHz)
+       whatever f_lo ``build()`` is given. For 2 GHz with G_m = 2.5 mS and
+       C_RF = 45 fF, the bench sees a systematic asymmetry of 1.8 % instead
+       of 3.6 %. With 3σ = 2.5 % the row reads 4.3 % and passes, while the
+       true figure is 6.1 %. Taking only the argument fails too, because the
+       210 ps top and 250 ps steps do not fit a 500 ps period, and 100 periods
+       give 20 MHz bins that miss the 10, 30 and 50 MHz tones.
+     - serious
+     - LO period, pulse top, phase delays, window and tone grid are derived
+       from the f_lo of ``build()``, with non-overlapping phases and every
+       tone on an FFT bin. ``build()`` stops with an error when the corner's
+       f_lo differs. One schematic test runs at another f_LO with matching
+       corner parameters.
+     - Step 2, ``build()`` and the schematic response bench. The asymmetry
+       bench follows the same rule at step 4.
