@@ -1,7 +1,7 @@
 PYTHON ?= python3
 export PYTHONPATH := src
 
-SIM_SWITCH := build/signoff/npath_filter.sim.switch/spec/switch
+SIM := build/signoff/npath_filter.sim
 
 .PHONY: setup layout filter netlists figures check pending
 
@@ -18,9 +18,11 @@ netlists: layout
 	cp build/netlists/*.spice netlists/
 
 figures: layout
-	signoff sim signoff/npath_filter.toml switch
 	mkdir -p build/figures
-	$(PYTHON) -m birch_lattice.npath.figures switch $(SIM_SWITCH) > build/figures/switch_bench.csv
+	signoff sim signoff/npath_filter.toml switch
+	$(PYTHON) -m birch_lattice.npath.figures switch $(SIM).switch/spec/switch > build/figures/switch_bench.csv
+	signoff sim signoff/npath_filter.toml switch_noise
+	$(PYTHON) -m birch_lattice.npath.figures switch_noise $(SIM).switch_noise/spec/switch_noise > build/figures/switch_noise.csv
 
 check: filter
 	$(PYTHON) -m pytest -q

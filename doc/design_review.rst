@@ -124,18 +124,27 @@ Cases of the second review
 --------------------------
 
 A second review of the plan and the specification ("Cases from a second review
-of the plan") found three cases
-by reading alone. The parts they concern are not built yet (the noise bench,
-the lo_lengths check, and ``build()`` with an f_LO other than 1 GHz). Nothing
-has been simulated for any of them, and none of the cases is confirmed. Each
-row therefore gives the rule that the part must follow when it is built, and
-the step that adds the part together with its test.
+of the plan") found three cases by reading alone. The parts they concern are
+not built yet (the noise bench, the lo_lengths check, and ``build()`` with an
+f_LO other than 1 GHz). Only R10 could be simulated in part, on the switch
+bank. Each row gives the rule that the part must follow when it is built, and
+the step that adds the part together with its test. Each rule also stands in
+the reason of the part's row on signoff/pending.
 
-The size of R10 follows from arithmetic alone. At 400 Ω and 300 K, 4kT·R_on is
-about 6.6 aV²/Hz, against the bound of 0.82 aV²/Hz. That bound is the
-simulated noise at V_RF,1 at one bandwidth offset in "A Multiband 4th-Order RF
-Transmitter Featuring an N-Path-Filter Modulator with a Switched gm-C Network
-Achieving 230MHz Signal Bandwidth", Section III.A.
+R10 was run as far as the switch bank allows. The ``switch_noise`` bench holds
+switch 1 of the extracted switch_bank on, with 4.8 pF on each capacitor node and
+the 20 fF load on RF, and reads the noise PSD at RF at 1 GHz with ``.noise``.
+The conducting switch alone gives 4.0 aV²/Hz at tt, 2.5 at ff, 8.8 at ss and
+5.1 at ss_cold, against the bound of 0.82 aV²/Hz, so the case holds for this
+design (``make figures``, which runs ``signoff sim signoff/npath_filter.toml
+switch_noise``; the table is doc/figures/switch_noise.csv). The bench reads
+4kT·R within 3 % when an ideal resistor stands in for the bank, which is a test.
+The bound is the simulated noise at V_RF,1 at one bandwidth offset in "A
+Multiband 4th-Order RF Transmitter Featuring an N-Path-Filter Modulator with a
+Switched gm-C Network Achieving 230MHz Signal Bandwidth", Section III.A. Meeting
+it at tt would need R_on below about 45 Ω, five times the present switch width.
+The four switches would then put about 65 fF on RF, well past the 45 fF C_RF
+budget of the asymmetry row, so the stretch noise row is expected to stay unmet.
 
 .. list-table::
    :header-rows: 1

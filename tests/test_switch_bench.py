@@ -56,3 +56,26 @@ def test_deck_keeps_the_common_mode():
     levels = {float(value) for value in re.findall(r"^v(?:rf|c)\d\S* \S+ 0 dc (\S+)", deck, re.M)}
     assert levels == {0.235, 0.245}
     assert "{vdd}" in deck
+
+
+NOISE = ("switch_noise_aV2_per_Hz",)
+BOLTZMANN = 1.380649e-23
+
+
+def noise_stand_in(resistance):
+    lines = [".subckt switch_bank C1 C2 C3 C4 LO1 LO2 LO3 LO4 RF VSS", f"RON RF C1 {resistance}"]
+    lines += [f"ROFF{index} RF C{index} 1e15" for index in (2, 3, 4)]
+    lines.append(".ends switch_bank")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("resistance", [400, 800])
+def test_switch_noise_reads_4ktr(tmp_path, resistance):
+    deck = benches.switch_noise_deck()
+    title, body = deck.split("\n", 1)
+    path = tmp_path / "switch_noise.sp"
+    path.write_text(f"{title}\n.param vdd=1.2\n{noise_stand_in(resistance)}{body}")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
+                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    figure = parse_log(result.stdout, NOISE)["switch_noise_aV2_per_Hz"]
+    assert figure == pytest.approx(4 * BOLTZMANN * 300.15 * resistance * 1e18, rel=0.03)

@@ -49,8 +49,41 @@ def switch_deck(common_mode=COMMON_MODE):
     return "\n".join(lines) + "\n"
 
 
-def write_switch_bench(folder):
-    path = Path(folder) / "switch.sp"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(switch_deck())
-    return path
+def switch_noise_deck(common_mode=COMMON_MODE, c_b=4.8e-12, c_load=2e-14, frequency=1e9):
+    """Noise at RF of the conducting switch alone, LO1 held high, every other source quiet.
+
+    Each capacitor node is held at the common mode through 1 Gohm, whose noise
+    the capacitor shorts at RF. The figure is the PSD at RF at `frequency`.
+    """
+    lines = ["switch_noise bench: RF noise of one conducting switch of switch_bank", ""]
+    lines.append("vhi vhi 0 dc {vdd}")
+    lines.append("xdut c1 c2 c3 c4 vhi 0 0 0 rf 0 switch_bank")
+    lines.append(f"vcm cm 0 dc {common_mode:g}")
+    for index in range(1, 5):
+        lines.append(f"cb{index} c{index} 0 {c_b:g}")
+        lines.append(f"rbias{index} c{index} cm 1g")
+    lines.append(f"cload rf 0 {c_load:g}")
+    lines.append("vin in 0 dc 0 ac 1")
+    lines.append("rin in rf 1e12")
+    lines += [
+        "",
+        ".control",
+        f"noise v(rf) vin lin 3 {0.9 * frequency:g} {1.1 * frequency:g}",
+        "setplot noise1",
+        "let psd = onoise_spectrum[1] * onoise_spectrum[1] * 1e18",
+        'echo "switch_noise_aV2_per_Hz = $&psd"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_switch_benches(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name, text in (("switch", switch_deck()), ("switch_noise", switch_noise_deck())):
+        path = folder / f"{name}.sp"
+        path.write_text(text)
+        paths.append(path)
+    return paths

@@ -71,7 +71,10 @@ def read_csv(path):
     return table
 
 
-BENCH_FIGURES = {"switch": ("ron1_ohm", "ron2_ohm", "ron3_ohm", "ron4_ohm", "ron_ohm", "c_rf_ff")}
+BENCH_FIGURES = {
+    "switch": ("ron1_ohm", "ron2_ohm", "ron3_ohm", "ron4_ohm", "ron_ohm", "c_rf_ff"),
+    "switch_noise": ("switch_noise_aV2_per_Hz",),
+}
 
 
 def main():

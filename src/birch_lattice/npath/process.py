@@ -110,7 +110,7 @@ def run_ngspice(deck, folder, names):
     (folder / "deck.cir").write_text(deck)
     env = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=PDK)
     result = subprocess.run([executable, "-b", "deck.cir"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
 
     values = {}
     for match in re.finditer(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE):
