@@ -9,6 +9,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check gdstk numpy scipy klayout pytest
 
 layout:
+	$(PYTHON) -m birch_lattice.devices.examples --out build
 	$(PYTHON) -m birch_lattice.npath.block --out build
 
 filter: setup

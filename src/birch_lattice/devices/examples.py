@@ -1,0 +1,54 @@
+import argparse
+from pathlib import Path
+
+import gdstk
+
+from birch_lattice import netlist
+from birch_lattice.devices import mos
+from birch_lattice.layout import pin, write_gds
+from birch_lattice.netlist import Subckt
+
+PORTS = ["D", "G", "S", "B"]
+
+# one cell for each option of the generator, signed off alone
+EXAMPLES = {
+    "mos_nmos_top": dict(kind="nmos", width=1.0, length=0.13, fingers=4, gate="top", dummies=False),
+    "mos_nmos_both": dict(kind="nmos", width=0.6, length=0.2, fingers=2, gate="both", dummies=False),
+    "mos_nmos_dummies": dict(kind="nmos", width=0.5, length=0.5, fingers=3, gate="top", dummies=True),
+    "mos_pmos_top": dict(kind="pmos", width=2.0, length=0.13, fingers=1, gate="top", dummies=False),
+    "mos_pmos_dummies": dict(kind="pmos", width=0.3, length=0.13, fingers=2, gate="top", dummies=True),
+}
+
+
+def example(name, kind, width, length, fingers, gate, dummies):
+    device = mos.mos(f"{name}_device", kind, width, length, fingers, gate=gate, dummies=dummies)
+    top = gdstk.Cell(name)
+    top.add(gdstk.Reference(device.cell))
+    for net, (metal, box) in device.ports.items():
+        pin(top, net, metal, box)
+
+    subckt = Subckt(name, PORTS)
+    subckt.lines.append(mos.instance_line("XM1", kind, "D", "G", "S", "B", width, length, fingers))
+    if dummies:
+        subckt.lines += mos.dummy_lines("XMD", kind, "D", "S", "B", width, length, fingers)
+    return top, subckt
+
+
+def build(out="build"):
+    out = Path(out)
+    (out / "gds").mkdir(parents=True, exist_ok=True)
+    (out / "netlists").mkdir(parents=True, exist_ok=True)
+    for name, options in EXAMPLES.items():
+        top, subckt = example(name, **options)
+        write_gds(out / "gds" / f"{name}.gds", top)
+        netlist.write(out / "netlists" / f"{name}.spice", [subckt], f"{name}, written by birch_lattice.devices.examples")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="build one example cell for each option of the MOS generator")
+    parser.add_argument("--out", default="build")
+    build(parser.parse_args().out)
+
+
+if __name__ == "__main__":
+    main()
