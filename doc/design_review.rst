@@ -201,4 +201,7 @@ budget of the asymmetry row, so the stretch noise row is expected to stay unmet.
        f_lo differs. One schematic test runs at another f_LO with matching
        corner parameters.
      - Step 2, ``build()`` and the schematic response bench. The asymmetry
-       bench follows the same rule at step 4.
+       bench follows the same rule at step 4. The switch benches already
+       follow it: they read C_RF and noise at the f_lo given to ``build()``,
+       and a run whose corner sets another f_lo stops with an error (a test
+       runs both orders).

@@ -22,17 +22,19 @@ def stand_in(resistances, capacitance):
     return "\n".join(lines) + "\n"
 
 
-def run_bench(tmp_path, cell_text, vdd=1.2):
+def run_deck(tmp_path, deck, cell_text, f_lo=1e9):
+    """Run a bench deck as signoff would, with the corner's parameters at its head."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    deck = benches.switch_deck()
     title, body = deck.split("\n", 1)
-    text = f"{title}\n.param vdd={vdd}\n{cell_text}{body}"
-    path = tmp_path / "switch.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
-    return result
+    path = tmp_path / "bench.sp"
+    path.write_text(f"{title}\n.param vdd=1.2\n.param f_lo={f_lo:g}\n.param c_load=2e-14\n{cell_text}{body}")
+    return subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
+                          env={**os.environ, "OMP_NUM_THREADS": "1"})
+
+
+def run_bench(tmp_path, cell_text):
+    return run_deck(tmp_path, benches.switch_deck(1e9), cell_text)
 
 
 @pytest.mark.parametrize("resistances", [(300, 400, 350, 500), (500, 350, 400, 300)])
@@ -51,8 +53,22 @@ def test_missing_cell_gives_no_figures(tmp_path):
         parse_log(result.stdout, FIGURES)
 
 
+def test_capacitance_read_at_the_built_f_lo(tmp_path):
+    result = run_deck(tmp_path, benches.switch_deck(2e9), stand_in((300, 300, 300, 300), "30f"), f_lo=2e9)
+    assert parse_log(result.stdout, FIGURES)["c_rf_ff"] == pytest.approx(30, rel=1e-3)
+
+
+@pytest.mark.parametrize("built, corner", [(1e9, 2e9), (2e9, 1e9), (1e9, 1.001e9)])
+def test_corner_with_another_f_lo_stops_the_run(tmp_path, built, corner):
+    result = run_deck(tmp_path, benches.switch_deck(built), stand_in((300, 300, 300, 300), "30f"), f_lo=corner)
+    assert result.returncode != 0
+    assert "error: the corner sets f_lo" in result.stdout
+    with pytest.raises(ValueError):
+        parse_log(result.stdout, FIGURES)
+
+
 def test_deck_keeps_the_common_mode():
-    deck = benches.switch_deck()
+    deck = benches.switch_deck(1e9)
     levels = {float(value) for value in re.findall(r"^v(?:rf|c)\d\S* \S+ 0 dc (\S+)", deck, re.M)}
     assert levels == {0.235, 0.245}
     assert "{vdd}" in deck
@@ -71,11 +87,6 @@ def noise_stand_in(resistance):
 
 @pytest.mark.parametrize("resistance", [400, 800])
 def test_switch_noise_reads_4ktr(tmp_path, resistance):
-    deck = benches.switch_noise_deck()
-    title, body = deck.split("\n", 1)
-    path = tmp_path / "switch_noise.sp"
-    path.write_text(f"{title}\n.param vdd=1.2\n{noise_stand_in(resistance)}{body}")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
-                            env={**os.environ, "OMP_NUM_THREADS": "1"})
+    result = run_deck(tmp_path, benches.switch_noise_deck(1e9, 4.8e-12), noise_stand_in(resistance))
     figure = parse_log(result.stdout, NOISE)["switch_noise_aV2_per_Hz"]
     assert figure == pytest.approx(4 * BOLTZMANN * 300.15 * resistance * 1e18, rel=0.03)

@@ -23,7 +23,7 @@ def build(f_lo, gm, c_b, r_b, out="build"):
                   "switch_bank, written by birch_lattice.npath.block")
 
     bench_folder = out / "npath_filter" / "benches"
-    benches.write_switch_benches(bench_folder)
+    benches.write_switch_benches(bench_folder, f_lo, c_b)
     return {"switch_bank": bank}
 
 
