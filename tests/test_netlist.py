@@ -56,3 +56,12 @@ def test_rejects_bad_structure():
         cell.subckt("X1", ["A"], cell)
     with pytest.raises(ValueError):
         netlist.write("/dev/null", [cell, cell], "twice")
+
+
+def test_lines_from_generators():
+    cell = Subckt("cell", ["D", "G", "S", "B"])
+    cell.add("XM1 D G S B sg13_lv_nmos w=1u l=0.13u ng=1")
+    with pytest.raises(ValueError):
+        cell.add("xm1 D G S B sg13_lv_nmos w=1u l=0.13u ng=1")
+    with pytest.raises(ValueError):
+        cell.add("   ")

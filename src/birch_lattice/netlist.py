@@ -38,14 +38,20 @@ class Subckt:
         self.lines = []
         self.instance_names = set()
 
-    def instance(self, name, nets, model, **params):
-        check_name(name)
+    def add(self, line):
+        """One instance line written elsewhere, such as a device generator's."""
+        name = check_name(line.split()[0]) if line.strip() else ""
+        if not name:
+            raise ValueError(f"empty instance line in {self.name}")
         if name.upper() in self.instance_names:
             raise ValueError(f"repeated instance {name} in {self.name}")
         self.instance_names.add(name.upper())
-        words = [name] + [check_name(net) for net in nets] + [check_name(model)]
+        self.lines.append(line)
+
+    def instance(self, name, nets, model, **params):
+        words = [check_name(name)] + [check_name(net) for net in nets] + [check_name(model)]
         words += [f"{key}={spice_number(value)}" for key, value in params.items()]
-        self.lines.append(" ".join(words))
+        self.add(" ".join(words))
 
     def subckt(self, name, nets, cell):
         if not name.upper().startswith("X"):

@@ -28,9 +28,10 @@ def example(name, kind, width, length, fingers, gate, dummies):
         pin(top, net, metal, box)
 
     subckt = Subckt(name, PORTS)
-    subckt.lines.append(mos.instance_line("XM1", kind, "D", "G", "S", "B", width, length, fingers))
+    subckt.add(mos.instance_line("XM1", kind, "D", "G", "S", "B", width, length, fingers))
     if dummies:
-        subckt.lines += mos.dummy_lines("XMD", kind, "D", "S", "B", width, length, fingers)
+        for line in mos.dummy_lines("XMD", kind, "D", "S", "B", width, length, fingers):
+            subckt.add(line)
     return top, subckt
 
 

@@ -79,7 +79,8 @@ def mos(name, kind, width, length, fingers=1, gate="top", dummies=False, body=Tr
 
     Diffusions alternate S D S ..., both routed on Metal2 (D to a bus above
     the gate, S to a bus below). Dummy fingers, where asked for, sit at both
-    ends with their gates on the body tie and their diffusions on S.
+    ends with their gates on the body tie and their diffusions on the net of
+    the real diffusion beside them.
     """
     if kind not in MODELS:
         raise ValueError(f"kind must be one of {sorted(MODELS)}, got {kind!r}")
@@ -221,7 +222,6 @@ def mos(name, kind, width, length, fingers=1, gate="top", dummies=False, body=Tr
             rect(cell, "pSD", tie[0] - enclose, tie[1] - enclose, tie[2] + enclose, tie[3] + enclose)
 
     if kind == "pmos":
-        (x0, y0), (x1, y1) = cell.bounding_box()
         low = (tie[1] - tech.NW_ENCLOSE_NTAP) if body else -tech.NW_ENCLOSE_PACTIV
         rect(cell, "NWell", -tech.NW_ENCLOSE_PACTIV, low, activ_length + tech.NW_ENCLOSE_PACTIV,
              width + tech.NW_ENCLOSE_PACTIV)

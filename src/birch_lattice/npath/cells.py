@@ -15,7 +15,6 @@ class Cell:
     layout: gdstk.Cell
     netlist: Subckt
     ports: dict = field(default_factory=dict)
-    children: list = field(default_factory=list)
 
 
 SWITCH_BANK_PORTS = ["C1", "C2", "C3", "C4", "LO1", "LO2", "LO3", "LO4", "RF", "VSS"]
@@ -51,6 +50,6 @@ def switch_bank(finger_width, length, fingers, name="switch_bank"):
 
     netlist = Subckt(name, SWITCH_BANK_PORTS)
     for index in range(1, 5):
-        netlist.lines.append(mos.instance_line(f"XM{index}", "nmos", "RF", f"LO{index}", f"C{index}", "VSS",
+        netlist.add(mos.instance_line(f"XM{index}", "nmos", "RF", f"LO{index}", f"C{index}", "VSS",
                                                finger_width, length, fingers))
-    return Cell(layout=top, netlist=netlist, ports=ports, children=[device.cell])
+    return Cell(layout=top, netlist=netlist, ports=ports)
