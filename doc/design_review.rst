@@ -135,8 +135,8 @@ the reason of the part's row on signoff/pending.
 R10 was run as far as the switch bank allows. The ``switch_noise`` bench holds
 switch 1 of the extracted switch_bank on, with 4.8 pF on each capacitor node and
 the 20 fF load on RF, and reads the noise PSD at RF at 1 GHz with ``.noise``.
-The conducting switch alone gives 4.0 aV²/Hz at tt, 2.5 at ff, 8.8 at ss and
-5.1 at ss_cold, against the bound of 0.82 aV²/Hz, so the case holds for this
+The conducting switch alone gives 4.2 aV²/Hz at tt, 2.6 at ff, 8.9 at ss and
+5.2 at ss_cold, against the bound of 0.82 aV²/Hz, so the case holds for this
 design (``make figures``, which runs ``signoff sim signoff/npath_filter.toml
 switch_noise``; the table is doc/figures/switch_noise.csv). The bench reads
 4kT·R within 3 % when an ideal resistor stands in for the bank, which is a test.
