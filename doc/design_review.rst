@@ -54,8 +54,8 @@ last column below is still to come, and the column names the step that adds it.
      - 20 ns settling and budgets of 120 s for a response run, 20 s for an
        asymmetry sample and 5 min for noise. The CI table sums to
        65 CPU minutes.
-     - One extracted switch run at ss_cold takes 0.5 s of CPU, and
-       ``.ci/run`` takes 35 s under ``taskset -c 0,1`` (commit b102795,
+     - One extracted switch run at ss_cold takes 0.4 to 0.5 s of CPU, and
+       ``.ci/run`` takes 35 s under ``taskset -c 0,1`` (commit e68072c,
        clean clone). The extracted response and asymmetry runs are timed at
        step 3, and ``.ci/run`` is timed under ``taskset -c 0,1`` in every
        issue that adds runs.
