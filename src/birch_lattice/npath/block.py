@@ -1,9 +1,8 @@
 import argparse
 from pathlib import Path
 
-from birch_lattice import netlist
+from birch_lattice import netlist, tech
 from birch_lattice.layout import write_gds
-from birch_lattice import tech
 from birch_lattice.npath import benches, cells, hand
 
 
