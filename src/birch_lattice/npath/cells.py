@@ -51,5 +51,5 @@ def switch_bank(finger_width, length, fingers, name="switch_bank"):
     netlist = Subckt(name, SWITCH_BANK_PORTS)
     for index in range(1, 5):
         netlist.add(mos.instance_line(f"XM{index}", "nmos", "RF", f"LO{index}", f"C{index}", "VSS",
-                                               finger_width, length, fingers))
+                                      finger_width, length, fingers))
     return Cell(layout=top, netlist=netlist, ports=ports)

@@ -59,8 +59,7 @@ def _positive(name, value):
 
 
 def _on_grid(name, value):
-    steps = value / GRID
-    if abs(steps - round(steps)) > 1e-6:
+    if not tech.on_grid(value * 1e6):
         raise ValueError(f"{name} = {value * 1e6:.6g} um is off the {GRID * 1e9:g} nm grid")
     return value
 
