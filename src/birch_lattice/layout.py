@@ -1,3 +1,5 @@
+import math
+
 import gdstk
 
 from birch_lattice import tech
@@ -5,6 +7,10 @@ from birch_lattice.tech import layer
 
 
 def rect(cell, name, x0, y0, x1, y1, purpose=tech.DRAWING):
+    # snapping here would move the two edges of a shape centred half a step off the grid in opposite directions
+    for value in (x0, y0, x1, y1):
+        if not tech.on_grid(value):
+            raise ValueError(f"{name} edge at {value:.6g} um is off the {tech.GRID} um grid")
     x0, y0, x1, y1 = (tech.snap(value) for value in (x0, y0, x1, y1))
     if x1 <= x0 or y1 <= y0:
         raise ValueError(f"empty {name} rectangle ({x0}, {y0}, {x1}, {y1})")
@@ -17,6 +23,14 @@ def pin(cell, net, name, box):
     rect(cell, name, *box, purpose=tech.PIN)
     middle = (tech.snap((box[0] + box[2]) / 2), tech.snap((box[1] + box[3]) / 2))
     cell.add(gdstk.Label(net, middle, layer=layer(name).number, texttype=tech.TEXT))
+
+
+def centred(middle, size):
+    """Low and high edge of a span of `size` about `middle`, half a step low where the grid forces it."""
+    if not tech.on_grid(size) or size <= 0:
+        raise ValueError(f"span of {size!r} um is not a positive whole number of grid steps")
+    low = math.floor((middle - size / 2) / tech.GRID + 1e-6) * tech.GRID
+    return tech.snap(low), tech.snap(low + size)
 
 
 def offset(box, dx, dy=0.0):

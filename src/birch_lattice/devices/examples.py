@@ -10,13 +10,17 @@ from birch_lattice.netlist import Subckt
 
 PORTS = ["D", "G", "S", "B"]
 
-# one cell for each option of the generator, signed off alone
+# one cell for each option of the generator, signed off alone, and the odd-grid lengths that once
+# put dummy heads and single-finger straps half a grid step off
 EXAMPLES = {
     "mos_nmos_top": dict(kind="nmos", width=1.0, length=0.13, fingers=4, gate="top", dummies=False),
     "mos_nmos_both": dict(kind="nmos", width=0.6, length=0.2, fingers=2, gate="both", dummies=False),
     "mos_nmos_dummies": dict(kind="nmos", width=0.5, length=0.5, fingers=3, gate="top", dummies=True),
     "mos_pmos_top": dict(kind="pmos", width=2.0, length=0.13, fingers=1, gate="top", dummies=False),
     "mos_pmos_dummies": dict(kind="pmos", width=0.3, length=0.13, fingers=2, gate="top", dummies=True),
+    "mos_nmos_dummies_odd_length": dict(kind="nmos", width=7.385, length=0.165, fingers=6, gate="top", dummies=True),
+    "mos_pmos_dummies_odd_length": dict(kind="pmos", width=6.71, length=0.655, fingers=7, gate="top", dummies=True),
+    "mos_nmos_both_single": dict(kind="nmos", width=1.0, length=0.135, fingers=1, gate="both", dummies=False),
 }
 
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from birch_lattice import tech
-from birch_lattice.layout import rect
+from birch_lattice.layout import centred, rect
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 GATE_SIDES = ("top", "both")
@@ -123,8 +123,7 @@ def mos(name, kind, width, length, fingers=1, gate="top", dummies=False, body=Tr
     strap_x0 = real_x[0]
     strap_x1 = real_x[-1] + length
     if strap_x1 - strap_x0 < strap_width:
-        middle = (strap_x0 + strap_x1) / 2
-        strap_x0, strap_x1 = middle - strap_width / 2, middle + strap_width / 2
+        strap_x0, strap_x1 = centred((strap_x0 + strap_x1) / 2, strap_width)
     ports = {}
     straps = [(strap_low, strap_high, "G")]
     if gate == "both":
@@ -148,11 +147,12 @@ def mos(name, kind, width, length, fingers=1, gate="top", dummies=False, body=Tr
     # dummy gate heads
     dummy_heads = []
     for x in dummy_x:
-        middle = x + length / 2
-        rect(cell, "GatPoly", middle - strap_width / 2, bottom_low, middle + strap_width / 2, bottom_high)
+        head_x0, head_x1 = centred(x + length / 2, strap_width)
+        rect(cell, "GatPoly", head_x0, bottom_low, head_x1, bottom_high)
+        cont_x0 = head_x0 + tech.POLY_ENCLOSE_CONT
         cont_low = bottom_low + tech.POLY_ENCLOSE_CONT
-        rect(cell, "Cont", middle - tech.CONT_SIZE / 2, cont_low, middle + tech.CONT_SIZE / 2, cont_low + tech.CONT_SIZE)
-        dummy_heads.append((middle, cont_low))
+        rect(cell, "Cont", cont_x0, cont_low, cont_x0 + tech.CONT_SIZE, cont_low + tech.CONT_SIZE)
+        dummy_heads.append((cont_x0, cont_low))
 
     # source and drain strips
     edge = tech.ACTIV_ENCLOSE_CONT + tech.CONT_SIZE / 2
@@ -213,9 +213,9 @@ def mos(name, kind, width, length, fingers=1, gate="top", dummies=False, body=Tr
         tie_bar = rect(cell, "Metal1", centres[0] - tech.CONT_SIZE / 2 - tech.M1_ENDCAP_CONT, tie_cont_low,
                        centres[-1] + tech.CONT_SIZE / 2 + tech.M1_ENDCAP_CONT, tie_cont_low + tech.CONT_SIZE)
         # the endcaps of the head contact lie along the channel, so the top edge can stay flush
-        for middle, head_low in dummy_heads:
-            half = tech.CONT_SIZE / 2 + tech.M1_ENDCAP_CONT
-            rect(cell, "Metal1", middle - half, tie_bar[1], middle + half, head_low + tech.CONT_SIZE)
+        for cont_x0, head_low in dummy_heads:
+            rect(cell, "Metal1", cont_x0 - tech.M1_ENDCAP_CONT, tie_bar[1],
+                 cont_x0 + tech.CONT_SIZE + tech.M1_ENDCAP_CONT, head_low + tech.CONT_SIZE)
         ports["B"] = ("Metal1", tie_bar)
         if kind == "nmos":
             enclose = tech.PSD_ENCLOSE_PACTIV_PWELL

@@ -1,0 +1,82 @@
+import gdstk
+import klayout.db as kdb
+import pytest
+
+from birch_lattice import tech
+from birch_lattice.devices import examples
+from birch_lattice.layout import centred, rect, write_gds
+
+# the signed-off examples and more lengths that are an odd number of grid steps
+OPTION_SETS = list(examples.EXAMPLES.values()) + [
+    dict(kind="pmos", width=2.0, length=0.135, fingers=1, gate="top", dummies=False),
+    dict(kind="pmos", width=0.6, length=0.155, fingers=1, gate="both", dummies=False),
+    dict(kind="nmos", width=0.3, length=0.145, fingers=2, gate="top", dummies=True),
+    dict(kind="nmos", width=1.235, length=1.005, fingers=5, gate="top", dummies=True),
+    dict(kind="pmos", width=0.455, length=0.215, fingers=1, gate="top", dummies=True),
+]
+
+CUTS = {"Cont": tech.CONT_SIZE, "Via1": tech.VIA_SIZE}
+
+
+def read_back(tmp_path, options):
+    top, _ = examples.example("grid_case", **options)
+    path = tmp_path / "grid_case.gds"
+    write_gds(path, top)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+@pytest.mark.parametrize("options", OPTION_SETS, ids=lambda options: "{kind}_{width}_{length}_{fingers}_{gate}_{dummies}".format(**options))
+def test_every_shape_on_grid(tmp_path, options):
+    layout, top = read_back(tmp_path, options)
+    step = round(tech.GRID / layout.dbu)
+    points = 0
+    for index in layout.layer_indexes():
+        shapes = top.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text():
+                corners = [shapes.trans() * shape.text.trans.disp]
+            else:
+                corners = list(shape.polygon.transformed(shapes.trans()).each_point_hull())
+            for point in corners:
+                assert point.x % step == 0 and point.y % step == 0, f"{layout.get_info(index)} at {point}"
+            points += len(corners)
+            shapes.next()
+    assert points > 0
+
+
+@pytest.mark.parametrize("options", OPTION_SETS, ids=lambda options: "{kind}_{width}_{length}_{fingers}_{gate}_{dummies}".format(**options))
+def test_every_cut_has_the_cut_size(tmp_path, options):
+    layout, top = read_back(tmp_path, options)
+    for name, size in CUTS.items():
+        number, purpose = tech.layer(name).drawing
+        index = layout.find_layer(number, purpose)
+        assert index is not None, f"no {name} in the cell"
+        region = kdb.Region(top.begin_shapes_rec(index))
+        assert region.count() > 0
+        expected = round(size / layout.dbu)
+        for polygon in region.each():
+            box = polygon.bbox()
+            assert polygon.is_box() and (box.width(), box.height()) == (expected, expected), f"{name} {box}"
+
+
+def test_rect_refuses_half_a_step():
+    cell = gdstk.Cell("probe")
+    with pytest.raises(ValueError, match="grid"):
+        rect(cell, "Metal1", 0.0025, 0.0, 0.3, 0.3)
+    with pytest.raises(ValueError, match="grid"):
+        rect(cell, "Metal1", 0.0, 0.0, 0.3, 0.3025)
+    # rounding noise of a sum of grid values is accepted
+    assert rect(cell, "Metal1", 0.34 + 0.13, 0.0, 0.3 + 0.38, 0.3) == (0.47, 0.0, 0.68, 0.3)
+
+
+def test_centred():
+    assert centred(0.08, 0.30) == (-0.07, 0.23)
+    assert centred(0.0825, 0.30) == (-0.07, 0.23)
+    assert centred(0.0025, 0.01) == (-0.005, 0.005)
+    assert centred(-0.0025, 0.01) == (-0.01, 0.0)
+    for size in (0.3025, 0.0, -0.3, float("nan")):
+        with pytest.raises(ValueError):
+            centred(0.1, size)
