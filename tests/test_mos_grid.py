@@ -4,7 +4,8 @@ import pytest
 
 from birch_lattice import tech
 from birch_lattice.devices import examples
-from birch_lattice.layout import centred, rect, write_gds
+from birch_lattice.layout import TIMESTAMP, centred, rect, write_gds
+from birch_lattice.npath import block
 
 # the signed-off examples and more lengths that are an odd number of grid steps
 OPTION_SETS = list(examples.EXAMPLES.values()) + [
@@ -80,3 +81,50 @@ def test_centred():
     for size in (0.3025, 0.0, -0.3, float("nan")):
         with pytest.raises(ValueError):
             centred(0.1, size)
+
+
+def gds_dates(path):
+    """The dates of the BGNLIB and BGNSTR records."""
+    data = path.read_bytes()
+    dates = []
+    position = 0
+    while position < len(data):
+        length = int.from_bytes(data[position:position + 2], "big")
+        if length < 4:
+            raise ValueError(f"garbled GDS record at byte {position} of {path}")
+        if data[position + 2] in (0x01, 0x05):
+            words = data[position + 4:position + 28]
+            dates.append(tuple(int.from_bytes(words[at:at + 2], "big", signed=True) for at in range(0, 24, 2)))
+        position += length
+    return dates
+
+
+def build_all(out):
+    examples.build(out)
+    block.build(1e9, 2.5e-3, 4.8e-12, 520.0, out)
+    return sorted((out / "gds").glob("*.gds"))
+
+
+def test_rebuild_is_byte_identical(tmp_path):
+    first = build_all(tmp_path / "first")
+    second = build_all(tmp_path / "second")
+    assert [path.name for path in first] == [path.name for path in second]
+    assert len(first) == len(examples.EXAMPLES) + 1
+    for one, other in zip(first, second):
+        assert one.read_bytes() == other.read_bytes(), one.name
+
+    # the stamp is fixed, so builds a second apart agree too
+    stamp = (TIMESTAMP.month, TIMESTAMP.day, TIMESTAMP.hour, TIMESTAMP.minute, TIMESTAMP.second)
+    for path in first:
+        dates = gds_dates(path)
+        assert len(dates) >= 2
+        for date in dates:
+            for half in (date[:6], date[6:]):
+                assert half[0] in (TIMESTAMP.year, TIMESTAMP.year - 1900) and half[1:] == stamp, path.name
+
+
+def test_garbled_gds_is_refused(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(b"\x00\x02\x00\x02")
+    with pytest.raises(ValueError, match="garbled"):
+        gds_dates(path)

@@ -1,9 +1,13 @@
+import datetime
 import math
 
 import gdstk
 
 from birch_lattice import tech
 from birch_lattice.tech import layer
+
+# gdstk stamps the time of writing otherwise, and then two builds of one layout differ
+TIMESTAMP = datetime.datetime(2000, 1, 1)
 
 
 def rect(cell, name, x0, y0, x1, y1, purpose=tech.DRAWING):
@@ -40,5 +44,5 @@ def offset(box, dx, dy=0.0):
 def write_gds(path, top):
     library = gdstk.Library("birch_lattice", unit=1e-6, precision=tech.GRID * 1e-6 / 5)
     library.add(top, *top.dependencies(True))
-    library.write_gds(path)
+    library.write_gds(path, timestamp=TIMESTAMP)
     return library
