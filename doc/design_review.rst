@@ -205,3 +205,36 @@ budget of the asymmetry row, so the stretch noise row is expected to stay unmet.
        follow it: they read C_RF and noise at the f_lo given to ``build()``,
        and a run whose corner sets another f_lo stops with an error (a test
        runs both orders).
+
+Repairs of the generators
+-------------------------
+
+Generators are also reviewed by drawing random option sets and running each
+cell through the kit's DRC and LVS decks. The first such draw of the MOS
+generator (60 option sets) found two cells that failed DRC, and reading the
+code found a third. Each is now an example cell in signoff/npath_filter.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Row
+     - Failing case
+     - Repair
+     - Covered by
+   * - R13
+     - A dummy gate head, and the gate strap of a single finger, is centred
+       on its finger. When the gate length is an odd number of 5 nm grid
+       steps the centre lies half a step off the grid, and the two edges of
+       each shape were snapped in opposite directions. The head contact came
+       out 0.165 or 0.155 µm wide, which the deck reads as a ContBar
+       (nmos 7.385 µm × 6 fingers at L = 0.165 µm, pmos 6.71 µm × 7 at
+       L = 0.655 µm, both with dummies). The strap lost 5 nm of poly
+       enclosure on one side (Cnt.d, nmos 1.0 µm × 1 at L = 0.135 µm, gate
+       on both sides).
+     - Such shapes are placed half a step low as a whole, so every edge is
+       on the grid and every cut keeps its size. ``layout.rect`` now refuses
+       an edge off the grid instead of snapping it.
+     - The three cells in ``signoff run``, and a structural test over a
+       fixed list of option sets (every shape on the grid, every Cont and
+       Via1 of the exact cut size, off-grid edges refused).

@@ -22,12 +22,14 @@ The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen
 | part | state |
 | --- | --- |
 | layer map and rule values | `birch_lattice.tech`, cited by section of "SG13G2 Layout Rules" |
-| MOS generator | `birch_lattice.devices.mos`: fingers on shared diffusion, gate contacts on one or both sides, dummy fingers, body ties; one example cell of each option (`birch_lattice.devices.examples`) is signed off with the switch bank |
+| MOS generator | `birch_lattice.devices.mos`: fingers on shared diffusion, gate contacts on one or both sides, dummy fingers, body ties; one example cell of each option, and three at gate lengths of an odd number of grid steps (`birch_lattice.devices.examples`), are signed off with the switch bank |
 | netlist writer | `birch_lattice.netlist` |
 | switch_bank | four sg13_lv_nmos switches on one RF node, sized by `birch_lattice.npath.hand`, clean in DRC and LVS |
 | switch bench | R_on of each switch and the RF capacitance of the bank, after extraction at four corners (doc/figures/switch_bench.csv) |
 | switch_noise bench | noise at RF of one conducting switch, after extraction at four corners (doc/figures/switch_noise.csv) |
 
 `PYTHONPATH=src python3 -m birch_lattice.npath.hand` prints the hand analysis's table of chosen values. `make figures` runs both switch benches through `signoff sim` and writes their tables to build/figures, which `signoff run` compares with the committed copies in doc/figures.
+
+Every shape is drawn on the 5 nm grid, and `birch_lattice.layout.rect` refuses an edge that is not, rather than snap it. GDS files carry a fixed timestamp, so two builds of the same source are byte-identical.
 
 The rest of the filter is listed in signoff/pending.
