@@ -209,10 +209,9 @@ budget of the asymmetry row, so the stretch noise row is expected to stay unmet.
 Repairs of the generators
 -------------------------
 
-Generators are also reviewed by drawing random option sets and running each
-cell through the kit's DRC and LVS decks. The first such draw of the MOS
-generator (60 option sets) found two cells that failed DRC, and reading the
-code found a third. Each is now an example cell in signoff/npath_filter.toml.
+Random option sets of each generator are drawn, and every cell is run through
+the kit's DRC and LVS decks. The first such draw of the MOS generator (60 option
+sets) found two cells that failed DRC, and reading the code found a third. Each is now an example cell in signoff/npath_filter.toml.
 
 .. list-table::
    :header-rows: 1

@@ -19,6 +19,10 @@ OPTION_SETS = list(examples.EXAMPLES.values()) + [
 CUTS = {"Cont": tech.CONT_SIZE, "Via1": tech.VIA_SIZE}
 
 
+def case_name(options):
+    return "{kind}_{width}_{length}_{fingers}_{gate}_{dummies}".format(**options)
+
+
 def read_back(tmp_path, options):
     top, _ = examples.example("grid_case", **options)
     path = tmp_path / "grid_case.gds"
@@ -28,7 +32,7 @@ def read_back(tmp_path, options):
     return layout, layout.top_cell()
 
 
-@pytest.mark.parametrize("options", OPTION_SETS, ids=lambda options: "{kind}_{width}_{length}_{fingers}_{gate}_{dummies}".format(**options))
+@pytest.mark.parametrize("options", OPTION_SETS, ids=case_name)
 def test_every_shape_on_grid(tmp_path, options):
     layout, top = read_back(tmp_path, options)
     step = round(tech.GRID / layout.dbu)
@@ -48,7 +52,7 @@ def test_every_shape_on_grid(tmp_path, options):
     assert points > 0
 
 
-@pytest.mark.parametrize("options", OPTION_SETS, ids=lambda options: "{kind}_{width}_{length}_{fingers}_{gate}_{dummies}".format(**options))
+@pytest.mark.parametrize("options", OPTION_SETS, ids=case_name)
 def test_every_cut_has_the_cut_size(tmp_path, options):
     layout, top = read_back(tmp_path, options)
     for name, size in CUTS.items():

@@ -10,8 +10,8 @@ from birch_lattice.netlist import Subckt
 
 PORTS = ["D", "G", "S", "B"]
 
-# one cell for each option of the generator, signed off alone, and the odd-grid lengths that once
-# put dummy heads and single-finger straps half a grid step off
+# one cell for each option of the generator, signed off alone, and three lengths of an odd
+# number of grid steps, where the centre of a dummy head or a single-finger strap is off the grid
 EXAMPLES = {
     "mos_nmos_top": dict(kind="nmos", width=1.0, length=0.13, fingers=4, gate="top", dummies=False),
     "mos_nmos_both": dict(kind="nmos", width=0.6, length=0.2, fingers=2, gate="both", dummies=False),
