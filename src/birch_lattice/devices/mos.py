@@ -33,7 +33,7 @@ def contact_row(low, high, size, space, enclosure):
     if count < 1:
         return []
     used = count * size + (count - 1) * space
-    start = math.floor((low + enclosure + (span - used) / 2) / tech.GRID + 1e-6) * tech.GRID
+    start, _ = centred((low + high) / 2, used)
     return [round(start + size / 2 + index * (size + space), 6) for index in range(count)]
 
 
