@@ -144,6 +144,21 @@ VIA_SPACE_ARRAY = 0.29  # V1.b1, Vn.b1, arrays over 3 x 3
 M1_ENCLOSE_VIA1 = 0.01  # V1.c
 M1_ENDCAP_VIA1 = 0.05  # V1.c1
 
+# rppd and its marker layers; the kit's rule tables name these rules without a section
+RPPD_WIDTH = 0.50  # Rppd.a, GatPoly width
+PSD_ENCLOSE_RPPD = 0.18  # Rppd.b, pSD.n
+RPPD_SALBLOCK_CONT = 0.20  # Rppd.c, exact: every head contact sits at this space
+EXTBLOCK_ENCLOSE_RPPD = 0.18  # Rppd.d, of the whole GatPoly, heads included
+RPPD_LENGTH = 0.50  # Rppd.e, SalBlock length
+EXTBLOCK_WIDTH = 0.31  # EXTB.a
+EXTBLOCK_SPACE = 0.31  # EXTB.b
+EXTBLOCK_SPACE_PSD = 0.31  # EXTB.c
+SALBLOCK_WIDTH = 0.42  # Sal.a
+SALBLOCK_SPACE = 0.42  # Sal.b
+SALBLOCK_EXTENSION = 0.20  # Sal.c, over Activ or GatPoly
+SALBLOCK_SPACE_UNRELATED = 0.20  # Sal.d, to Activ or GatPoly
+SALBLOCK_SPACE_CONT = 0.20  # Sal.e
+
 # section 7.2.2, latch-up
 LATCHUP_TIE_DISTANCE = 20.0  # LU.a, LU.b
 
