@@ -3,9 +3,10 @@ from pathlib import Path
 
 import gdstk
 
-from birch_lattice import netlist
-from birch_lattice.devices import mos
-from birch_lattice.layout import pin, write_gds
+from birch_lattice import netlist, tech
+from birch_lattice.devices import mos, rppd
+from birch_lattice.devices.mos import contact_row
+from birch_lattice.layout import pin, rect, write_gds
 from birch_lattice.netlist import Subckt
 
 PORTS = ["D", "G", "S", "B"]
@@ -21,6 +22,16 @@ EXAMPLES = {
     "mos_nmos_dummies_odd_length": dict(kind="nmos", width=7.385, length=0.165, fingers=6, gate="top", dummies=True),
     "mos_pmos_dummies_odd_length": dict(kind="pmos", width=6.71, length=0.655, fingers=7, gate="top", dummies=True),
     "mos_nmos_both_single": dict(kind="nmos", width=1.0, length=0.135, fingers=1, gate="both", dummies=False),
+}
+
+RPPD_PORTS = ["A", "B", "VSS"]
+
+# the smallest rppd, a wide short one, a long one, and one of an odd number of grid steps each way
+RPPD_EXAMPLES = {
+    "rppd_minimum": dict(width=0.5, length=0.5),
+    "rppd_wide": dict(width=2.0, length=1.5),
+    "rppd_long": dict(width=1.0, length=20.0),
+    "rppd_odd": dict(width=0.735, length=3.365),
 }
 
 
@@ -39,6 +50,39 @@ def example(name, kind, width, length, fingers, gate, dummies):
     return top, subckt
 
 
+def substrate_tie(cell, x0, x1, top):
+    """A ptap row under the span x0 to x1 with its top Activ edge at `top`, and its Metal1 bar."""
+    height = tech.CONT_SIZE + 2 * tech.ACTIV_ENCLOSE_CONT
+    rect(cell, "Activ", x0, top - height, x1, top)
+    enclose = tech.PSD_ENCLOSE_PACTIV_PWELL
+    rect(cell, "pSD", x0 - enclose, top - height - enclose, x1 + enclose, top + enclose)
+    cont_low = top - height + tech.ACTIV_ENCLOSE_CONT
+    centres = contact_row(x0, x1, tech.CONT_SIZE, tech.CONT_SPACE, tech.ACTIV_ENCLOSE_CONT)
+    for centre in centres:
+        rect(cell, "Cont", centre - tech.CONT_SIZE / 2, cont_low, centre + tech.CONT_SIZE / 2, cont_low + tech.CONT_SIZE)
+    return rect(cell, "Metal1", centres[0] - tech.CONT_SIZE / 2 - tech.M1_ENDCAP_CONT, cont_low,
+                centres[-1] + tech.CONT_SIZE / 2 + tech.M1_ENDCAP_CONT, cont_low + tech.CONT_SIZE)
+
+
+def rppd_example(name, width, length):
+    device = rppd.rppd(f"{name}_device", width, length)
+    top = gdstk.Cell(name)
+    top.add(gdstk.Reference(device.cell))
+    for net, (metal, box) in device.ports.items():
+        pin(top, net, metal, box)
+
+    # the resistor's third terminal is the substrate, so a ptap row below it carries VSS
+    marker = max(tech.PSD_ENCLOSE_RPPD, tech.EXTBLOCK_ENCLOSE_RPPD)
+    tie_top = -max(tech.SALBLOCK_EXTENSION + tech.SALBLOCK_SPACE_UNRELATED,
+                   marker + tech.EXTBLOCK_SPACE_PSD + tech.PSD_ENCLOSE_PACTIV_PWELL)
+    x0, _, x1, _ = device.bbox()
+    pin(top, "VSS", "Metal1", substrate_tie(top, x0 + marker, x1 - marker, tie_top))
+
+    subckt = Subckt(name, RPPD_PORTS)
+    subckt.add(rppd.instance_line("XR1", "A", "B", "VSS", width, length))
+    return top, subckt
+
+
 def build(out="build"):
     out = Path(out)
     (out / "gds").mkdir(parents=True, exist_ok=True)
@@ -47,10 +91,14 @@ def build(out="build"):
         top, subckt = example(name, **options)
         write_gds(out / "gds" / f"{name}.gds", top)
         netlist.write(out / "netlists" / f"{name}.spice", [subckt], f"{name}, written by birch_lattice.devices.examples")
+    for name, size in RPPD_EXAMPLES.items():
+        top, subckt = rppd_example(name, **size)
+        write_gds(out / "gds" / f"{name}.gds", top)
+        netlist.write(out / "netlists" / f"{name}.spice", [subckt], f"{name}, written by birch_lattice.devices.examples")
 
 
 def main():
-    parser = argparse.ArgumentParser(description="build one example cell for each option of the MOS generator")
+    parser = argparse.ArgumentParser(description="build the example cells of the MOS and rppd generators")
     parser.add_argument("--out", default="build")
     build(parser.parse_args().out)
 
