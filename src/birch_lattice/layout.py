@@ -29,6 +29,12 @@ def pin(cell, net, name, box):
     cell.add(gdstk.Label(net, middle, layer=layer(name).number, texttype=tech.TEXT))
 
 
+def label(cell, net, name, box):
+    """A net name without a pin, so that an inner net keeps its schematic name after extraction."""
+    middle = (tech.snap((box[0] + box[2]) / 2), tech.snap((box[1] + box[3]) / 2))
+    cell.add(gdstk.Label(net, middle, layer=layer(name).number, texttype=tech.TEXT))
+
+
 def centred(middle, size):
     """Low and high edge of a span of `size` about `middle`, half a step low where the grid forces it."""
     if not tech.on_grid(size) or size <= 0:

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from birch_lattice import netlist, tech
 from birch_lattice.layout import write_gds
-from birch_lattice.npath import benches, cells, hand
+from birch_lattice.npath import benches, cells, hand, process
 
 
 def build(f_lo, gm, c_b, r_b, out="build"):
@@ -21,9 +21,17 @@ def build(f_lo, gm, c_b, r_b, out="build"):
     netlist.write(out / "netlists" / "switch_bank.spice", [bank.netlist],
                   "switch_bank, written by birch_lattice.npath.block")
 
+    gm = hand.size_gm_cell(gm)
+    gm_layout = cells.gm_cell(tech.snap(gm.rppd_width * 1e6), tech.snap(gm.rppd_length * 1e6))
+    bias = cells.bias()
+    for name, cell in (("gm_cell", gm_layout), ("bias", bias)):
+        write_gds(out / "gds" / f"{name}.gds", cell.layout)
+        netlist.write(out / "netlists" / f"{name}.spice", [cell.netlist], f"{name}, written by birch_lattice.npath.block")
+
     bench_folder = out / "npath_filter" / "benches"
     benches.write_switch_benches(bench_folder, f_lo, c_b)
-    return {"switch_bank": bank}
+    benches.write_gm_bench(bench_folder, f_lo, r_b, process.ROLES, process.BIAS_CURRENT)
+    return {"switch_bank": bank, "gm_cell": gm_layout, "bias": bias}
 
 
 def main():
