@@ -24,6 +24,8 @@ figures: layout
 	$(PYTHON) -m birch_lattice.npath.figures switch $(SIM).switch/spec/switch > build/figures/switch_bench.csv
 	signoff sim signoff/npath_filter.toml switch_noise
 	$(PYTHON) -m birch_lattice.npath.figures switch_noise $(SIM).switch_noise/spec/switch_noise > build/figures/switch_noise.csv
+	signoff sim signoff/npath_filter.toml gm
+	$(PYTHON) -m birch_lattice.npath.figures gm $(SIM).gm/spec/gm > build/figures/gm_bench.csv
 
 check: filter
 	$(PYTHON) -m pytest -q

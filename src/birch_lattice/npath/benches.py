@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 COMMON_MODE = 0.24
@@ -97,3 +98,114 @@ def write_switch_benches(folder, f_lo, c_b):
         path.write_text(text)
         paths.append(path)
     return paths
+
+
+# gm cell
+
+GM_SWEEP = 0.005
+GM_STEP = 0.001
+
+# replica of each device: role, then drain, gate, source and body nets of the cells
+HEADROOM_DEVICES = {
+    "tail": ("tail", ("xdut.sp", "vbp", "vdd", "vdd"), ("xdut.sn", "vbp", "vdd", "vdd")),
+    "input": ("input", ("outn", "inp", "xdut.sp", "vdd"), ("outp", "inn", "xdut.sn", "vdd")),
+    "sink": ("sink", ("outn", "vbn", "0", "0"), ("outp", "vbn", "0", "0")),
+    "mirror": ("mirror", ("vbn", "vbn", "0", "0")),
+    "stack": ("stack", ("ibias", "ibias", "vbn", "0")),
+    "copy": ("mirror", ("xbias.cascode", "vbn", "0", "0")),
+    "cascode": ("cascode", ("vbp", "ibias", "xbias.cascode", "0")),
+    "reference": ("reference", ("vbp", "vbp", "vddb", "vddb")),
+}
+
+
+def replica_lines(name, role, terminals):
+    """A kit device whose four terminals copy the cell's nodes, for V_DSsat at the cell's own bias.
+
+    The copies are ideal sources, so the replica draws nothing from the cells.
+    """
+    nodes = []
+    lines = []
+    for terminal, net in zip("dgsb", terminals):
+        node = f"r{name}{terminal}"
+        lines.append(f"e{name}{terminal} {node} 0 {net} 0 1")
+        nodes.append(node)
+    kind = "pmos" if role.kind == "p" else "nmos"
+    width = role.finger_width * role.fingers
+    lines.append(f"x{name} {' '.join(nodes)} sg13_lv_{kind} w={width:.6g} l={role.length:.6g} ng={role.fingers}")
+    return lines
+
+
+def gm_deck(f_lo, r_b, roles, bias_current, common_mode=COMMON_MODE):
+    """G_m, tail current, common-mode drift, headroom and node capacitance of one gm cell fed by the bias.
+
+    The cell's inputs and outputs are held at the common mode by ideal sources,
+    and the cell has a supply of its own, so its current is the two tails alone.
+    """
+    guard_netlist, guard_control = corner_guard(f_lo)
+    lines = ["gm bench: transconductance, current, drift, headroom and node capacitance of gm_cell", ""]
+    lines += guard_netlist
+    lines += [
+        "vdd vdd 0 dc {vdd}",
+        "vddb vddb 0 dc {vdd}",
+        f"ibias vddb ibias dc {bias_current:.6g}",
+        "xbias ibias vbp vbn vddb 0 bias",
+        "xdut inp inn outp outn vbp vbn vdd 0 gm_cell",
+        f"vcm cm 0 dc {common_mode:g}",
+        "vdiff din 0 dc 0 ac 2",
+        "eip inp cm din 0 0.5",
+        "ein inn cm din 0 -0.5",
+        "vodiff dout 0 dc 0 ac 0",
+        "eop outp cm dout 0 0.5",
+        "eon outn cm dout 0 -0.5",
+    ]
+    names = []
+    for device, (role_name, *instances) in HEADROOM_DEVICES.items():
+        for index, terminals in enumerate(instances, start=1):
+            name = f"{device}{index}"
+            lines += replica_lines(name, roles[role_name], terminals)
+            names.append((name, roles[role_name].kind))
+
+    omega = 2 * math.pi * f_lo
+    control = ["", ".control", *guard_control, "op",
+               "let tail = -i(vdd) / 2 * 1e6",
+               f"let drift = (i(eop) + i(eon)) / 2 * {r_b:.6g} * 1e3",
+               'echo "tail_ua = $&tail"',
+               'echo "cm_drift_mv = $&drift"']
+    margins = []
+    for name, kind in names:
+        device = f"@n.x{name}.nsg13_lv_{kind}mos"
+        control.append(f"let headroom_{name} = (abs({device}[vds]) - abs({device}[vdss])) * 1e3")
+        control.append(f'echo "headroom_{name}_mv = $&headroom_{name}"')
+        margins.append(f"headroom_{name}")
+    least = margins[0]
+    for margin in margins[1:]:
+        least = f"min({least}, {margin})"
+    control += [
+        f"let headroom = {least}",
+        'echo "headroom_mv = $&headroom"',
+        f"dc vdiff {-GM_SWEEP:g} {GM_SWEEP:g} {GM_STEP:g}",
+        "let current = i(eop) - i(eon)",
+        "let points = length(current)",
+        f"let gm = (current[points - 1] - current[0]) / {2 * GM_SWEEP:g} * 1e3",
+        'echo "gm_ms = $&gm"',
+        f"ac lin 1 {f_lo:.12g} {f_lo:.12g}",
+        f"let c_in = -imag(i(eip)) / {omega:.10g} * 1e15",
+        'echo "c_in_ff = $&c_in"',
+        "alter vdiff acmag=0",
+        "alter vodiff acmag=2",
+        f"ac lin 1 {f_lo:.12g} {f_lo:.12g}",
+        f"let c_out = -imag(i(eop)) / {omega:.10g} * 1e15",
+        "let c_node = ac1.c_in + c_out",
+        'echo "c_out_ff = $&c_out"',
+        'echo "c_node_ff = $&c_node"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines + control) + "\n"
+
+
+def write_gm_bench(folder, f_lo, r_b, roles, bias_current):
+    path = Path(folder) / "gm.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(gm_deck(f_lo, r_b, roles, bias_current))
+    return path
