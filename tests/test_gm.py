@@ -165,3 +165,21 @@ def test_budgets_close_at_every_corner():
         assert hand.window(corner) >= hand.WINDOW_MIN
         assert abs(hand.drift(corner)) <= hand.DRIFT_MAX
         assert hand.supply_current(corner) <= hand.CURRENT_BUDGET
+
+
+# LVS does not compare the third terminal of rppd, so the body net is held here
+def test_degeneration_body_is_the_substrate():
+    lines = [line.split() for line in schematic().splitlines() if " rppd " in line]
+    assert lines and all(words[3] == "VSS" for words in lines)
+
+
+def test_bias_refuses_unequal_stack_and_cascode():
+    roles = dict(process.ROLES)
+    roles["cascode"] = process.Role("n", 4.0e-6, 0.13e-6, 2, process.BIAS_CURRENT)
+    with pytest.raises(ValueError, match="equally wide"):
+        cells.bias(roles)
+
+
+def test_gm_cell_refuses_a_resistor_wider_than_its_room():
+    with pytest.raises(ValueError, match="does not fit"):
+        cells.gm_cell(4.5, 2.43)

@@ -62,6 +62,7 @@ def switch_bank(finger_width, length, fingers, name="switch_bank"):
 GM_CELL_PORTS = ["INP", "INN", "OUTP", "OUTN", "VBP", "VBN", "VDD", "VSS"]
 BIAS_PORTS = ["IBIAS", "VBP", "VBN", "VDD", "VSS"]
 COLUMN_GAP = 6.0
+RESISTOR_CLEARANCE = 1.2
 SIDE_LINK = 0.8
 
 
@@ -127,7 +128,7 @@ def role_line(instance, role, drain, gate, source, body):
 def gm_column(name, roles):
     """Tail, input and sink of one side stacked on shared buses, the sink upside down."""
     tail = role_device(f"{name}_tail", roles["tail"])
-    device = role_device(f"{name}_input", roles["input"], body=False)
+    device = role_device(f"{name}_input", roles["input"])
     sink = role_device(f"{name}_sink", roles["sink"])
 
     column = gdstk.Cell(name)
@@ -138,11 +139,19 @@ def gm_column(name, roles):
     sink_axis = tech.snap(input_drain[1] + sink.ports["D"][1][3])
     column.add(gdstk.Reference(sink.cell, (0, sink_axis), x_reflection=True))
 
-    # one well for the tail and the input, tied by the tail's row
+    # one well for the tail and the input; the input's tie row lies under the shared bus, so it
+    # reaches the tail's tie row round the far end of the column
     (x0, y0), (x1, _) = tail.cell.bounding_box()
     (_, _), (ix1, iy1) = device.cell.bounding_box()
     rect(column, "NWell", -tech.NW_ENCLOSE_PACTIV, tech.snap(y0), tech.snap(max(x1, ix1)),
          tech.snap(iy1 + input_y))
+    tail_tie = tail.ports["B"][1]
+    input_tie = offset(device.ports["B"][1], 0, input_y)
+    link_x0 = tech.snap(max(tail.ports["S"][1][2], device.ports["S"][1][2]) + tech.M1_SPACE_WIDE)
+    link_x1 = link_x0 + tech.M1_WIDTH
+    rect(column, "Metal1", tail_tie[2] - tech.M1_WIDTH, tail_tie[1], link_x1, tail_tie[3])
+    rect(column, "Metal1", input_tie[2] - tech.M1_WIDTH, input_tie[1], link_x1, input_tie[3])
+    rect(column, "Metal1", link_x0, tail_tie[1], link_x1, input_tie[3])
 
     ports = {
         "VDD": tail.ports["S"][1],
@@ -162,7 +171,11 @@ def gm_cell(r_s_width, r_s_length, roles=None, name="gm_cell"):
     """Degenerated PMOS pair with split tails and NMOS sinks, two mirror-image columns about the rppd."""
     roles = roles or process.ROLES
     column, ports = gm_column(f"{name}_column", roles)
-    half = COLUMN_GAP / 2
+    resistor = rppd.rppd(f"{name}_degeneration", r_s_width, r_s_length)
+    (rx0, ry0), (rx1, ry1) = resistor.cell.bounding_box()
+
+    # the gap grows with the resistor, so that its implant keeps clear of the PMOS wells
+    half = max(COLUMN_GAP / 2, math.ceil(((rx1 - rx0) / 2 + RESISTOR_CLEARANCE) / tech.GRID - 1e-6) * tech.GRID)
 
     top = gdstk.Cell(name)
     top.add(gdstk.Reference(column, (half, 0)))
@@ -179,10 +192,11 @@ def gm_cell(r_s_width, r_s_length, roles=None, name="gm_cell"):
     tie_link(top, right["TIE_VSS"], right["VSS"], 0)
 
     # degeneration between the two source nodes, above the bias line of the tails
-    resistor = rppd.rppd(f"{name}_degeneration", r_s_width, r_s_length)
-    (rx0, ry0), (rx1, ry1) = resistor.cell.bounding_box()
     resistor_x = tech.snap(-(resistor.ports["A"][1][0] + resistor.ports["B"][1][2]) / 2)
     resistor_y = tech.snap(right["S"][3] + 1.0 - ry0)
+    if resistor_y + ry1 + RESISTOR_CLEARANCE > right["VBN"][1]:
+        raise ValueError(f"an rppd {r_s_width} um wide does not fit between the tails' bus and the sinks' "
+                         f"gate line; the input fingers must be wider")
     top.add(gdstk.Reference(resistor.cell, (resistor_x, resistor_y)))
     for port, side in (("A", left), ("B", right)):
         head = offset(resistor.ports[port][1], resistor_x, resistor_y)
@@ -229,6 +243,8 @@ def bias(roles=None, name="bias"):
     tails and the sinks of the gm cells carry the same current.
     """
     roles = roles or process.ROLES
+    if roles["stack"].finger_width != roles["cascode"].finger_width:
+        raise ValueError("the stacked diode and the cascode share one gate line, so their fingers must be equally wide")
     mirror = role_device(f"{name}_mirror", roles["mirror"])
     stack = role_device(f"{name}_stack", roles["stack"], body=False)
     copy = role_device(f"{name}_copy", roles["mirror"])
