@@ -9,7 +9,7 @@ The package runs from the tree with `PYTHONPATH=src` and is never installed.
 | command | does |
 | --- | --- |
 | `make filter` | installs the Python packages, then builds the layouts, netlists and benches into build/ |
-| `make check` | everything that CI runs: `make filter`, pytest, the switch bench at four corners, `signoff run signoff/npath_filter.toml`, and the pending list |
+| `make check` | everything that CI runs: `make filter`, pytest, the switch, switch_noise and gm benches at four corners, `signoff run signoff/npath_filter.toml`, and the pending list |
 
 `bash .ci/run` installs what the check needs and runs `make check` with an empty HOME.
 
@@ -27,8 +27,12 @@ The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen
 | switch_bank | four sg13_lv_nmos switches on one RF node, sized by `birch_lattice.npath.hand`, clean in DRC and LVS |
 | switch bench | R_on of each switch and the RF capacitance of the bank, after extraction at four corners (doc/figures/switch_bench.csv) |
 | switch_noise bench | noise at RF of one conducting switch, after extraction at four corners (doc/figures/switch_noise.csv) |
+| rppd generator | `birch_lattice.devices.rppd`: a straight resistor with one contact column at each head, width and length 0.5 to 100 µm; four example cells on a ptap row are signed off with the MOS examples |
+| gm_cell | PMOS-input pair with split tails, an rppd between the sources and NMOS sinks, drawn as two mirror-image columns about the resistor; clean in DRC and LVS |
+| bias | IBIAS into a cascoded NMOS diode for VBN, and a copy of it into a PMOS diode for VBP; the cascode holds the copy's drain near the sinks' V_DS, so tails and sinks carry the same current |
+| gm bench | G_m, tail current, common-mode drift through R_B, least V_DS − V_DSsat of every device and the capacitance that one cell adds to a baseband node, on the extracted gm_cell and bias at four corners (doc/figures/gm_bench.csv) |
 
-`PYTHONPATH=src python3 -m birch_lattice.npath.hand` prints the hand analysis's table of chosen values. `make figures` runs both switch benches through `signoff sim` and writes their tables to build/figures, which `signoff run` compares with the committed copies in doc/figures.
+`PYTHONPATH=src python3 -m birch_lattice.npath.hand` prints the hand analysis's table of chosen values for the switches and the gm cell. The gm cell's part rests on the operating point of every device in the cell, read once from the kit by `PYTHONPATH=src python3 -m birch_lattice.npath.process gm` and kept in `birch_lattice.npath.process`. `make figures` runs the switch, switch_noise and gm benches through `signoff sim` and writes their tables to build/figures, which `signoff run` compares with the committed copies in doc/figures.
 
 Every shape is drawn on the 5 nm grid, and `birch_lattice.layout.rect` refuses an edge that is not, rather than snap it. GDS files carry a fixed timestamp, so two builds of the same source are byte-identical.
 
