@@ -12,10 +12,11 @@ refer to the section "Build order" of "birch-lattice architecture".
 Findings of the first review
 ----------------------------
 
-The repository holds the foundation so far. It contains the layer map, the MOS
-generator, the netlist writer, the switch bank with its ``switch`` bench, and
-the part of the hand analysis that sizes the switches. Every test or run in the
-last column below is still to come, and the column names the step that adds it.
+The repository holds the foundation and the gm cell so far. It contains the
+layer map, the MOS and rppd generators, the netlist writer, the switch bank with
+its ``switch`` bench, the gm cell and its bias with the ``gm`` bench, and the
+part of the hand analysis that sizes the switches and the gm cell. The last
+column names the run that covers each row, or the step that will add it.
 
 .. list-table::
    :header-rows: 1
@@ -78,10 +79,18 @@ last column below is still to come, and the column names the step that adds it.
        drift within 15 mV, for a window of at least 40 mV at every corner.
        Otherwise the topology must change, and the new one needs a review
        before it is built.
-     - The gm bench, which prints the smallest V_DS − V_DSsat at every
-       corner, and a hand analysis test against one ngspice operating point.
-       Both arrive with the gm cell, the next issue after the foundation
-       (step 1).
+     - The gm bench on the extracted gm_cell and bias prints the least
+       V_DS − V_DSsat of every device. It reads 110 mV at tt, 134 mV at ff,
+       74 mV at ss (the sinks) and 67 mV at ss_cold (the bias cascode), with
+       a common-mode drift of 2.3, 8.0, −5.3 and 2.3 mV (``make figures`` at
+       commit ea2e68b, table doc/figures/gm_bench.csv). The hand analysis
+       gives a window of 125 mV or more at every corner after the drift and
+       the 13.4 mV multitone peak. The topology stayed as planned. The bias
+       mirror needed a cascode on the copy of IBIAS, because without it the
+       copy's drain sat near 0.68 V against 0.32 V on the diode and the
+       tails ran 28 % above the sinks at tt, a drift of 60 mV. Tests compare
+       the hand G_m, headroom, drift and node capacitance with an ngspice
+       operating point of the schematic at tt and ss_cold.
    * - R6
      - The pair offset comparison passed or failed by chance. With 40
        unpaired samples each, a correct pair passes 50 % of equally good
@@ -211,7 +220,11 @@ Repairs of the generators
 
 Random option sets of each generator are drawn, and every cell is run through
 the kit's DRC and LVS decks. The first such draw of the MOS generator (60 option
-sets) found two cells that failed DRC, and reading the code found a third. Each is now an example cell in signoff/npath_filter.toml.
+sets) found two cells that failed DRC, and reading the code found a third. Each
+is now an example cell in signoff/npath_filter.toml. A draw of 100 rppd sizes
+(width 0.5 to 10 µm, length 0.5 to 50 µm) passed DRC and LVS without a
+change. A draw of 50 option sets of gm_cell and bias, with every device's
+finger width, length and count and the resistor drawn at random, found R14.
 
 .. list-table::
    :header-rows: 1
@@ -237,3 +250,15 @@ sets) found two cells that failed DRC, and reading the code found a third. Each 
      - The three cells in ``signoff run``, and a structural test over a
        fixed list of option sets (every shape on the grid, every Cont and
        Via1 of the exact cut size, off-grid edges refused).
+   * - R14
+     - The input pair of gm_cell had no well tie of its own and leaned on the
+       tail's row below it. Where the input reached further along the column
+       than the tail, or sat far above it, its P+ diffusion lay more than
+       20 µm from any tie (LU.a, 5 of 12 gm cells of the first draw).
+     - The input has a tie row of its own under its source bus, joined to
+       the tail's row round the far end of the column. The gap between the
+       two columns grows with the resistor.
+     - A second draw of 30 option sets (19 gm cells and 30 bias cells built)
+       passes DRC and LVS. The gm cell refuses, with a clear error, a
+       resistor wider than the room between the tails' bus and the sinks'
+       gate line, which took 19 of the 50 drawn gm cells.
