@@ -1,6 +1,7 @@
 import gdstk
 import klayout.db as kdb
 import pytest
+from grid_points import off_grid_points
 
 from birch_lattice import tech
 from birch_lattice.devices import examples
@@ -35,21 +36,9 @@ def read_back(tmp_path, options):
 @pytest.mark.parametrize("options", OPTION_SETS, ids=case_name)
 def test_every_shape_on_grid(tmp_path, options):
     layout, top = read_back(tmp_path, options)
-    step = round(tech.GRID / layout.dbu)
-    points = 0
-    for index in layout.layer_indexes():
-        shapes = top.begin_shapes_rec(index)
-        while not shapes.at_end():
-            shape = shapes.shape()
-            if shape.is_text():
-                corners = [shapes.trans() * shape.text.trans.disp]
-            else:
-                corners = list(shape.polygon.transformed(shapes.trans()).each_point_hull())
-            for point in corners:
-                assert point.x % step == 0 and point.y % step == 0, f"{layout.get_info(index)} at {point}"
-            points += len(corners)
-            shapes.next()
+    points, off = off_grid_points(layout, top)
     assert points > 0
+    assert not off
 
 
 @pytest.mark.parametrize("options", OPTION_SETS, ids=case_name)
@@ -136,3 +125,15 @@ def test_garbled_gds_is_refused(tmp_path):
     path.write_bytes(b"\x00\x02\x00\x02")
     with pytest.raises(ValueError, match="garbled"):
         gds_dates(path)
+
+
+def test_off_grid_point_is_found():
+    layout = kdb.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    index = layout.layer(8, 0)
+    top.shapes(index).insert(kdb.DBox(0, 0, 1.0, 1.0))
+    assert off_grid_points(layout, top) == (4, [])
+    top.shapes(index).insert(kdb.DBox(0.0025, 0, 1.0, 1.0))
+    points, off = off_grid_points(layout, top)
+    assert points == 8 and len(off) == 2

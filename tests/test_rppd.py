@@ -1,5 +1,6 @@
 import klayout.db as kdb
 import pytest
+from grid_points import off_grid_points
 
 from birch_lattice import tech
 from birch_lattice.devices import examples, rppd
@@ -76,21 +77,9 @@ def region(layout, top, name):
 @pytest.mark.parametrize("size", SIZES, ids=case_name)
 def test_every_shape_on_grid(tmp_path, size):
     layout, top = read_back(tmp_path, *size)
-    step = round(tech.GRID / layout.dbu)
-    points = 0
-    for index in layout.layer_indexes():
-        shapes = top.begin_shapes_rec(index)
-        while not shapes.at_end():
-            shape = shapes.shape()
-            if shape.is_text():
-                corners = [shapes.trans() * shape.text.trans.disp]
-            else:
-                corners = list(shape.polygon.transformed(shapes.trans()).each_point_hull())
-            for point in corners:
-                assert point.x % step == 0 and point.y % step == 0, f"{layout.get_info(index)} at {point}"
-            points += len(corners)
-            shapes.next()
+    points, off = off_grid_points(layout, top)
     assert points > 0
+    assert not off
 
 
 @pytest.mark.parametrize("size", SIZES, ids=case_name)
