@@ -56,7 +56,8 @@ column names the run that covers each row, or the step that will add it.
        asymmetry sample and 5 min for noise. The CI table sums to
        65 CPU minutes.
      - One extracted switch run at ss_cold takes 0.4 to 0.5 s of CPU, and
-       ``.ci/run`` takes 35 s under ``taskset -c 0,1`` (commit e68072c,
+       one extracted gm run about 2.4 s. With the gm bench at four corners,
+       ``.ci/run`` takes 37 s under ``taskset -c 0,1`` (commit da368d2,
        clean clone). The extracted response and asymmetry runs are timed at
        step 3, and ``.ci/run`` is timed under ``taskset -c 0,1`` in every
        issue that adds runs.
