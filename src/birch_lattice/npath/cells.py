@@ -141,7 +141,7 @@ def gm_column(name, roles):
 
     # one well for the tail and the input; the input's tie row lies under the shared bus, so it
     # reaches the tail's tie row round the far end of the column
-    (x0, y0), (x1, _) = tail.cell.bounding_box()
+    (_, y0), (x1, _) = tail.cell.bounding_box()
     (_, _), (ix1, iy1) = device.cell.bounding_box()
     rect(column, "NWell", -tech.NW_ENCLOSE_PACTIV, tech.snap(y0), tech.snap(max(x1, ix1)),
          tech.snap(iy1 + input_y))

@@ -347,7 +347,7 @@ def extract_gm_cell(name, folder):
     # the input's gate and drain both sit at the common mode, so the source is swept
     source, points["input"] = bias_point(name, ROLES["input"], {"d": V_CM, "g": V_CM, "s": 0, "b": vdd},
                                          "s", V_CM + 0.2, vdd, folder / "input")
-    gate, points["tail"] = bias_point(name, ROLES["tail"], {"d": source, "g": 0, "s": vdd, "b": vdd},
+    _, points["tail"] = bias_point(name, ROLES["tail"], {"d": source, "g": 0, "s": vdd, "b": vdd},
                                       "g", 0, vdd - 0.1, folder / "tail")
     _, points["sink"] = bias_point(name, ROLES["sink"], {"d": V_CM, "g": 0, "s": 0, "b": 0},
                                    "g", 0.1, vdd, folder / "sink")
@@ -362,9 +362,7 @@ def extract_gm_cell(name, folder):
     return points
 
 
-GM_CELL_SOURCE = "PYTHONPATH=src python3 -m birch_lattice.npath.process gm"
-
-# made by GM_CELL_SOURCE with ngspice-45 and the kit under PDK_ROOT=/opt/pdk
+# made by `PYTHONPATH=src python3 -m birch_lattice.npath.process gm` with ngspice-45 and the kit under PDK_ROOT=/opt/pdk
 GM_CELL = {
     "tt": {
         "input": BiasPoint(vgs=0.5486, vdsat=0.1595, gm=0.005147, gmb=0.0006553, gds=0.000323, cgg=3.105e-14, cgs=2.658e-14, cdd=3.248e-16, cjd=1.401e-14, cgdol=3.724e-14, cgsol=4.031e-14),
