@@ -183,3 +183,12 @@ def test_bias_refuses_unequal_stack_and_cascode():
 def test_gm_cell_refuses_a_resistor_wider_than_its_room():
     with pytest.raises(ValueError, match="does not fit"):
         cells.gm_cell(4.5, 2.43)
+
+
+@pytest.mark.parametrize("g_m, fits", [(3.9e-3, True), (4.0e-3, False)])
+def test_size_gm_cell_refuses_a_resistor_below_the_shortest_rppd(g_m, fits):
+    if fits:
+        assert hand.size_gm_cell(g_m).rppd_length >= 0.5e-6
+    else:
+        with pytest.raises(ValueError, match="shortest"):
+            hand.size_gm_cell(g_m)

@@ -268,7 +268,10 @@ def size_gm_cell(g_m=G_M):
     r_s = degeneration(g_m)
     width = RPPD_WIDTH
     body = (r_s - 2 * RPPD_CONTACT / width) * (width + RPPD_WIDTH_OFFSET) / RPPD_SHEET["typ"]
-    length = max(round(body / GRID) * GRID, tech.RPPD_LENGTH * 1e-6)
+    length = round(body / GRID) * GRID
+    if length < tech.RPPD_LENGTH * 1e-6:
+        raise ValueError(f"G_m = {g_m * 1e3:.3g} mS needs R_S = {r_s:.0f} ohm, below the shortest "
+                         f"{width * 1e6:g} um wide rppd")
     return GmCell(g_m=g_m, rppd_width=width, rppd_length=length, r_s=rppd_resistance(width, length))
 
 
