@@ -175,7 +175,7 @@ def test_degeneration_body_is_the_substrate():
 
 def test_bias_refuses_unequal_stack_and_cascode():
     roles = dict(process.ROLES)
-    roles["cascode"] = process.Role("n", 4.0e-6, 0.13e-6, 2, process.BIAS_CURRENT)
+    roles["cascode"] = process.Role("nmos", 4.0e-6, 0.13e-6, 2, process.BIAS_CURRENT)
     with pytest.raises(ValueError, match="equally wide"):
         cells.bias(roles)
 

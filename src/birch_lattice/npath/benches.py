@@ -1,6 +1,8 @@
 import math
 from pathlib import Path
 
+from birch_lattice.npath import process
+
 COMMON_MODE = 0.24
 RON_STEP = 0.01
 
@@ -129,9 +131,7 @@ def replica_lines(name, role, terminals):
         node = f"r{name}{terminal}"
         lines.append(f"e{name}{terminal} {node} 0 {net} 0 1")
         nodes.append(node)
-    kind = "pmos" if role.kind == "p" else "nmos"
-    width = role.finger_width * role.fingers
-    lines.append(f"x{name} {' '.join(nodes)} sg13_lv_{kind} w={width:.6g} l={role.length:.6g} ng={role.fingers}")
+    lines.append(f"x{name} {' '.join(nodes)} {process.device_line(role)}")
     return lines
 
 
@@ -163,7 +163,7 @@ def gm_deck(f_lo, r_b, roles, bias_current, common_mode=COMMON_MODE):
         for index, terminals in enumerate(instances, start=1):
             name = f"{device}{index}"
             lines += replica_lines(name, roles[role_name], terminals)
-            names.append((name, roles[role_name].kind))
+            names.append((name, roles[role_name].model))
 
     omega = 2 * math.pi * f_lo
     control = ["", ".control", *guard_control, "op",
@@ -172,8 +172,8 @@ def gm_deck(f_lo, r_b, roles, bias_current, common_mode=COMMON_MODE):
                'echo "tail_ua = $&tail"',
                'echo "cm_drift_mv = $&drift"']
     margins = []
-    for name, kind in names:
-        device = f"@n.x{name}.nsg13_lv_{kind}mos"
+    for name, model in names:
+        device = f"@n.x{name}.n{model}"
         control.append(f"let headroom_{name} = (abs({device}[vds]) - abs({device}[vdss])) * 1e3")
         control.append(f'echo "headroom_{name}_mv = $&headroom_{name}"')
         margins.append(f"headroom_{name}")

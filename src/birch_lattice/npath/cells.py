@@ -64,6 +64,7 @@ BIAS_PORTS = ["IBIAS", "VBP", "VBN", "VDD", "VSS"]
 COLUMN_GAP = 6.0
 RESISTOR_CLEARANCE = 1.2
 SIDE_LINK = 0.8
+BRIDGE_OVERLAP = 0.2
 
 
 def mirrored_y(box, axis):
@@ -114,15 +115,18 @@ def tie_link(cell, bar, bus, x):
 
 
 def role_device(name, role, body=True):
-    kind = "pmos" if role.kind == "p" else "nmos"
-    return mos.mos(name, kind, tech.snap(role.finger_width * 1e6), tech.snap(role.length * 1e6), role.fingers,
+    return mos.mos(name, role.kind, tech.snap(role.finger_width * 1e6), tech.snap(role.length * 1e6), role.fingers,
                    gate="top", body=body)
 
 
 def role_line(instance, role, drain, gate, source, body):
-    kind = "pmos" if role.kind == "p" else "nmos"
-    return mos.instance_line(instance, kind, drain, gate, source, body, tech.snap(role.finger_width * 1e6),
+    return mos.instance_line(instance, role.kind, drain, gate, source, body, tech.snap(role.finger_width * 1e6),
                              tech.snap(role.length * 1e6), role.fingers)
+
+
+def bridge(cell, name, left, right):
+    """A strip at the height of `left` from its right end into `right`, overlapping both."""
+    return rect(cell, name, left[2] - BRIDGE_OVERLAP, left[1], right[0] + BRIDGE_OVERLAP, left[3])
 
 
 def gm_column(name, roles):
@@ -186,8 +190,7 @@ def gm_cell(r_s_width, r_s_length, roles=None, name="gm_cell"):
     # rails and bias lines across the gap
     for key, layer in (("VDD", "Metal2"), ("TIE_VDD", "Metal1"), ("VBP", "Metal1"), ("VBN", "Metal1"),
                        ("VSS", "Metal2"), ("TIE_VSS", "Metal1")):
-        box = right[key]
-        rect(top, layer, left[key][2] - 0.2, box[1], box[0] + 0.2, box[3])
+        bridge(top, layer, left[key], right[key])
     tie_link(top, right["TIE_VDD"], right["VDD"], 0)
     tie_link(top, right["TIE_VSS"], right["VSS"], 0)
 
@@ -280,16 +283,16 @@ def bias(roles=None, name="bias"):
     # gates and rails across the gap
     mirror_gate = mirror.ports["G"][1]
     copy_gate = offset(copy.ports["G"][1], column_x)
-    rect(top, "Metal1", mirror_gate[2] - 0.2, mirror_gate[1], copy_gate[0] + 0.2, mirror_gate[3])
+    bridge(top, "Metal1", mirror_gate, copy_gate)
     stack_gate = offset(stack.ports["G"][1], 0, stack_y)
     cascode_gate = offset(cascode.ports["G"][1], column_x, cascode_y)
-    rect(top, "Metal1", stack_gate[2] - 0.2, stack_gate[1], cascode_gate[0] + 0.2, stack_gate[3])
+    bridge(top, "Metal1", stack_gate, cascode_gate)
     mirror_source = mirror.ports["S"][1]
     copy_source = offset(copy.ports["S"][1], column_x)
-    rect(top, "Metal2", mirror_source[2] - 0.2, mirror_source[1], copy_source[0] + 0.2, mirror_source[3])
+    bridge(top, "Metal2", mirror_source, copy_source)
     mirror_tie = mirror.ports["B"][1]
     copy_tie = offset(copy.ports["B"][1], column_x)
-    rect(top, "Metal1", mirror_tie[2] - 0.2, mirror_tie[1], copy_tie[0] + 0.2, mirror_tie[3])
+    bridge(top, "Metal1", mirror_tie, copy_tie)
     gap_middle = (mirror_source[2] + copy_source[0]) / 2
     tie_link(top, mirror_tie, mirror_source, gap_middle)
 

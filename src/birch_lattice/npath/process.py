@@ -33,6 +33,8 @@ import tempfile
 from dataclasses import dataclass, fields
 from pathlib import Path
 
+from birch_lattice.devices import mos
+
 PDK = "ihp-sg13g2"
 DEFAULT_PDK_ROOT = "/opt/pdk"
 
@@ -243,16 +245,20 @@ class Role:
     fingers: int
     current: float
 
+    @property
+    def model(self):
+        return mos.MODELS[self.kind]
+
 
 # every device of one gm cell and of the bias, at the geometry that build() draws
 ROLES = {
-    "input": Role("p", 4.0e-6, 0.13e-6, 24, TAIL_CURRENT),
-    "tail": Role("p", 5.0e-6, 0.5e-6, 40, TAIL_CURRENT),
-    "sink": Role("n", 5.0e-6, 0.5e-6, 40, TAIL_CURRENT),
-    "mirror": Role("n", 5.0e-6, 0.5e-6, 5, BIAS_CURRENT),
-    "stack": Role("n", 5.0e-6, 0.13e-6, 6, BIAS_CURRENT),
-    "cascode": Role("n", 5.0e-6, 0.13e-6, 2, BIAS_CURRENT),
-    "reference": Role("p", 5.0e-6, 0.5e-6, 5, BIAS_CURRENT),
+    "input": Role("pmos", 4.0e-6, 0.13e-6, 24, TAIL_CURRENT),
+    "tail": Role("pmos", 5.0e-6, 0.5e-6, 40, TAIL_CURRENT),
+    "sink": Role("nmos", 5.0e-6, 0.5e-6, 40, TAIL_CURRENT),
+    "mirror": Role("nmos", 5.0e-6, 0.5e-6, 5, BIAS_CURRENT),
+    "stack": Role("nmos", 5.0e-6, 0.13e-6, 6, BIAS_CURRENT),
+    "cascode": Role("nmos", 5.0e-6, 0.13e-6, 2, BIAS_CURRENT),
+    "reference": Role("pmos", 5.0e-6, 0.5e-6, 5, BIAS_CURRENT),
 }
 
 
@@ -283,7 +289,7 @@ OPERATING_NAMES = ("vgs", "vdss", "gm", "gmb", "gds", "cgg", "cgs", "cdd", "cjd"
 
 def device_line(role):
     width = role.finger_width * role.fingers
-    return f"sg13_lv_{role.kind}mos w={width:.6g} l={role.length:.6g} ng={role.fingers}"
+    return f"{role.model} w={width:.6g} l={role.length:.6g} ng={role.fingers}"
 
 
 def bias_deck(name, role, nodes, swept, value):
@@ -293,7 +299,7 @@ def bias_deck(name, role, nodes, swept, value):
     terminal's name tie the two together.
     """
     setting = corner(name)
-    lines = [f"{role.kind}mos bias point at {name}", f".lib cornerMOSlv.lib mos_{setting.process}",
+    lines = [f"{role.kind} bias point at {name}", f".lib cornerMOSlv.lib mos_{setting.process}",
              f".temp {setting.temperature:g}"]
     terminals = {}
     for terminal in "dgsb":
@@ -315,7 +321,7 @@ def bias_deck(name, role, nodes, swept, value):
 
 def bias_point(name, role, nodes, swept, low, high, folder):
     """Operating point at which the device carries role.current, with `swept` set between low and high."""
-    device = f"@n.x1.nsg13_lv_{role.kind}mos"
+    device = f"@n.x1.n{role.model}"
     steps = [f"dc vswept {low:.6g} {high:.6g} 0.0005", "let id = abs(i(vid))", "wrdata sweep.txt id"]
     run_ngspice(bias_deck(name, role, nodes, swept, low) + control(steps, []), folder, [])
     table = [line.split() for line in (Path(folder) / "sweep.txt").read_text().splitlines() if line.strip()]
