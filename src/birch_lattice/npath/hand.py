@@ -285,11 +285,16 @@ def multitone_peak(amplitude=TONE_AMPLITUDE, grid=TONE_GRID, span=TONE_SPAN, poi
     return float(np.max(np.abs(total)))
 
 
+def cascode_source(points):
+    """Drain of the copy of IBIAS: the two stacked diodes less the cascode's own V_GS."""
+    return points["mirror"].vgs + points["stack"].vgs - points["cascode"].vgs
+
+
 def headrooms(corner, v_cm=process.V_CM):
     """V_DS - V_DSsat of every device of the cell and the bias, common mode v_cm on the cell's pins."""
     vdd = process.corner(corner).vdd
     points = process.gm_cell(corner)
-    cascode_source = points["mirror"].vgs + points["stack"].vgs - points["cascode"].vgs
+    copy_drain = cascode_source(points)
     reference_gate = vdd - points["reference"].vgs
     return {
         "sink": v_cm - points["sink"].vdsat,
@@ -297,8 +302,8 @@ def headrooms(corner, v_cm=process.V_CM):
         "input": points["input"].vgs - points["input"].vdsat,
         "mirror": points["mirror"].vgs - points["mirror"].vdsat,
         "stack": points["stack"].vgs - points["stack"].vdsat,
-        "mirror copy": cascode_source - points["mirror"].vdsat,
-        "cascode": reference_gate - cascode_source - points["cascode"].vdsat,
+        "mirror copy": copy_drain - points["mirror"].vdsat,
+        "cascode": reference_gate - copy_drain - points["cascode"].vdsat,
         "reference": points["reference"].vgs - points["reference"].vdsat,
     }
 
@@ -313,8 +318,7 @@ def currents(corner):
     """
     points = process.gm_cell(corner)
     mirror_drain = points["mirror"].vgs
-    cascode_source = mirror_drain + points["stack"].vgs - points["cascode"].vgs
-    copy = 1 + points["mirror"].gds * (cascode_source - mirror_drain) / process.BIAS_CURRENT
+    copy = 1 + points["mirror"].gds * (cascode_source(points) - mirror_drain) / process.BIAS_CURRENT
     sink = process.TAIL_CURRENT + points["sink"].gm * (points["mirror"].vgs - points["sink"].vgs)
     tail = (process.TAIL_CURRENT + points["tail"].gm * (points["reference"].vgs - points["tail"].vgs)) * copy
     return tail, sink, process.BIAS_CURRENT * copy
@@ -351,11 +355,17 @@ def node_capacitance(r_s, corner="tt"):
 
 
 def gm_rows(cell):
+    def geometry(role):
+        return f"{role.fingers} fingers of {role.finger_width * 1e6:g} µm at {role.length * 1e6:g} µm"
+
+    roles = process.ROLES
     rows = [
-        Row("input pair", 24 * 4e-6, "m", "24 fingers of 4 µm at 0.13 µm, PMOS",
-            "V_SG leaves the tail its V_DSsat at ss_cold"),
-        Row("half tails and sinks", 40 * 5e-6, "m", "40 fingers of 5 µm at 0.5 µm",
-            f"mirror ratio {process.MIRROR_RATIO} from one 5-finger unit"),
+        Row("input pair", roles["input"].finger_width * roles["input"].fingers, "m",
+            f"{geometry(roles['input'])}, PMOS", "V_SG leaves the tail its V_DSsat at ss_cold"),
+        Row("half tails", roles["tail"].finger_width * roles["tail"].fingers, "m", geometry(roles["tail"]),
+            f"mirror ratio {process.MIRROR_RATIO} from one {roles['reference'].fingers}-finger unit"),
+        Row("sinks", roles["sink"].finger_width * roles["sink"].fingers, "m", geometry(roles["sink"]),
+            f"mirror ratio {process.MIRROR_RATIO} from one {roles['mirror'].fingers}-finger unit"),
         Row("tail current I_T", process.TAIL_CURRENT, "A", "IBIAS · mirror ratio",
             f"IBIAS = {engineering(process.BIAS_CURRENT, 'A')}"),
         Row("degeneration R_S", cell.r_s, "Ω", "2/R_S from G_m = g_m(2/R_S + g_dt)/(g_m + g_mb + g_ds + 2/R_S + g_dt)",
@@ -385,7 +395,7 @@ def gm_rows(cell):
     for corner in process.CORNERS:
         value = supply_current(corner)
         rows.append(Row(f"supply current, {corner}", value, "A", "4 cells · 2 I_tail + 2 IBIAS",
-                        f"{1e3 * (CURRENT_BUDGET - value) * 1e3:.0f} µA under {CURRENT_BUDGET * 1e3:g} mA"))
+                        f"{1e6 * (CURRENT_BUDGET - value):.0f} µA under {CURRENT_BUDGET * 1e3:g} mA"))
     rows.append(Row("fixed capacitance of a node, tt", node_capacitance(cell.r_s), "F",
                     "C_gate − (C_gs + C_gsov)·v_s/v_g + C_out of input and sink"))
     return rows
