@@ -5,8 +5,7 @@ import gdstk
 
 from birch_lattice import netlist, tech
 from birch_lattice.devices import mos, rppd
-from birch_lattice.devices.mos import contact_row
-from birch_lattice.layout import pin, rect, write_gds
+from birch_lattice.layout import pin, write_gds
 from birch_lattice.netlist import Subckt
 
 PORTS = ["D", "G", "S", "B"]
@@ -50,20 +49,6 @@ def example(name, kind, width, length, fingers, gate, dummies):
     return top, subckt
 
 
-def substrate_tie(cell, x0, x1, top):
-    """A ptap row under the span x0 to x1 with its top Activ edge at `top`, and its Metal1 bar."""
-    height = tech.CONT_SIZE + 2 * tech.ACTIV_ENCLOSE_CONT
-    rect(cell, "Activ", x0, top - height, x1, top)
-    enclose = tech.PSD_ENCLOSE_PACTIV_PWELL
-    rect(cell, "pSD", x0 - enclose, top - height - enclose, x1 + enclose, top + enclose)
-    cont_low = top - height + tech.ACTIV_ENCLOSE_CONT
-    centres = contact_row(x0, x1, tech.CONT_SIZE, tech.CONT_SPACE, tech.ACTIV_ENCLOSE_CONT)
-    for centre in centres:
-        rect(cell, "Cont", centre - tech.CONT_SIZE / 2, cont_low, centre + tech.CONT_SIZE / 2, cont_low + tech.CONT_SIZE)
-    return rect(cell, "Metal1", centres[0] - tech.CONT_SIZE / 2 - tech.M1_ENDCAP_CONT, cont_low,
-                centres[-1] + tech.CONT_SIZE / 2 + tech.M1_ENDCAP_CONT, cont_low + tech.CONT_SIZE)
-
-
 def rppd_example(name, width, length):
     device = rppd.rppd(f"{name}_device", width, length)
     top = gdstk.Cell(name)
@@ -76,7 +61,8 @@ def rppd_example(name, width, length):
     tie_top = -max(tech.SALBLOCK_EXTENSION + tech.SALBLOCK_SPACE_UNRELATED,
                    marker + tech.EXTBLOCK_SPACE_PSD + tech.PSD_ENCLOSE_PACTIV_PWELL)
     x0, _, x1, _ = device.bbox()
-    pin(top, "VSS", "Metal1", substrate_tie(top, x0 + marker, x1 - marker, tie_top))
+    _, bar = mos.tie_row(top, x0 + marker, x1 - marker, tie_top, substrate=True)
+    pin(top, "VSS", "Metal1", bar)
 
     subckt = Subckt(name, RPPD_PORTS)
     subckt.add(rppd.instance_line("XR1", "A", "B", "VSS", width, length))

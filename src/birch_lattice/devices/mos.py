@@ -37,6 +37,25 @@ def contact_row(low, high, size, space, enclosure):
     return [round(start + size / 2 + index * (size + space), 6) for index in range(count)]
 
 
+def tie_row(cell, x0, x1, top, substrate):
+    """A body tie row from x0 to x1 with its top Activ edge at `top`, and its Metal1 bar.
+
+    A substrate tie (ptap) gets its own pSD; a well tie (ntap) is n+ without it.
+    """
+    height = tech.CONT_SIZE + 2 * tech.ACTIV_ENCLOSE_CONT
+    tie = rect(cell, "Activ", x0, top - height, x1, top)
+    cont_low = tie[1] + tech.ACTIV_ENCLOSE_CONT
+    centres = contact_row(x0, x1, tech.CONT_SIZE, tech.CONT_SPACE, tech.ACTIV_ENCLOSE_CONT)
+    for centre in centres:
+        rect(cell, "Cont", centre - tech.CONT_SIZE / 2, cont_low, centre + tech.CONT_SIZE / 2, cont_low + tech.CONT_SIZE)
+    bar = rect(cell, "Metal1", centres[0] - tech.CONT_SIZE / 2 - tech.M1_ENDCAP_CONT, cont_low,
+               centres[-1] + tech.CONT_SIZE / 2 + tech.M1_ENDCAP_CONT, cont_low + tech.CONT_SIZE)
+    if substrate:
+        enclose = tech.PSD_ENCLOSE_PACTIV_PWELL
+        rect(cell, "pSD", tie[0] - enclose, tie[1] - enclose, tie[2] + enclose, tie[3] + enclose)
+    return tie, bar
+
+
 def check_size(name, value, minimum):
     if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
         raise ValueError(f"{name} must be a number, got {value!r}")
@@ -203,23 +222,12 @@ def mos(name, kind, width, length, fingers=1, gate="top", dummies=False, body=Tr
             bar_bottom = bottom_low + tech.POLY_ENCLOSE_CONT
             tie_top = min(tie_top, bar_bottom - tech.M1_SPACE - tech.ACTIV_ENCLOSE_CONT)
         tie_top = math.floor(tie_top / tech.GRID + 1e-6) * tech.GRID
-        tie_height = tech.CONT_SIZE + 2 * tech.ACTIV_ENCLOSE_CONT
-        tie = (0, tie_top - tie_height, activ_length, tie_top)
-        rect(cell, "Activ", *tie)
-        centres = contact_row(tie[0], tie[2], tech.CONT_SIZE, tech.CONT_SPACE, tech.ACTIV_ENCLOSE_CONT)
-        tie_cont_low = tie[1] + tech.ACTIV_ENCLOSE_CONT
-        for centre in centres:
-            rect(cell, "Cont", centre - tech.CONT_SIZE / 2, tie_cont_low, centre + tech.CONT_SIZE / 2, tie_cont_low + tech.CONT_SIZE)
-        tie_bar = rect(cell, "Metal1", centres[0] - tech.CONT_SIZE / 2 - tech.M1_ENDCAP_CONT, tie_cont_low,
-                       centres[-1] + tech.CONT_SIZE / 2 + tech.M1_ENDCAP_CONT, tie_cont_low + tech.CONT_SIZE)
+        tie, tie_bar = tie_row(cell, 0, activ_length, tie_top, substrate=kind == "nmos")
         # the endcaps of the head contact lie along the channel, so the top edge can stay flush
         for cont_x0, head_low in dummy_heads:
             rect(cell, "Metal1", cont_x0 - tech.M1_ENDCAP_CONT, tie_bar[1],
                  cont_x0 + tech.CONT_SIZE + tech.M1_ENDCAP_CONT, head_low + tech.CONT_SIZE)
         ports["B"] = ("Metal1", tie_bar)
-        if kind == "nmos":
-            enclose = tech.PSD_ENCLOSE_PACTIV_PWELL
-            rect(cell, "pSD", tie[0] - enclose, tie[1] - enclose, tie[2] + enclose, tie[3] + enclose)
 
     if kind == "pmos":
         low = (tie[1] - tech.NW_ENCLOSE_NTAP) if body else -tech.NW_ENCLOSE_PACTIV
