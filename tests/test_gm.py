@@ -8,8 +8,8 @@ import pytest
 from birch_lattice.npath import benches, cells, hand, process
 from birch_lattice.npath.figures import parse_log
 
-FIGURES = ("gm_ms", "tail_ua", "cm_drift_mv", "headroom_mv", "c_in_ff", "c_out_ff", "c_node_ff")
-R_B = 520.0
+FIGURES = ("gm_ms", "tail_ua", "cm_drift_mv", "headroom_mv", "c_in_ff", "c_out_ff", "c_node_ff", "g_out_ms")
+R_B = hand.DESIGN_R_B
 
 
 def corner_header(name):
@@ -43,7 +43,7 @@ def schematic():
 
 
 def stand_in(vbn=0.35, vbp=0.7, drain_current=0.6e-3, common_current=10e-6, source_drop=1e3):
-    """An ideal transconductor of 2 mS with fixed capacitances, and a bias of resistive dividers."""
+    """An ideal transconductor of 2 mS with fixed capacitances and 0.5 mS at each output, and a bias of resistive dividers."""
     return f"""
 .subckt gm_cell INP INN OUTP OUTN VBP VBN VDD VSS
 GP VSS OUTP INP INN 1m
@@ -54,6 +54,7 @@ CIP INP VSS 100f
 CIN INN VSS 100f
 COP OUTP VSS 150f
 CON OUTN VSS 150f
+RO OUTP OUTN 4k
 RSUPPLY VDD VSS {1.2 / drain_current:g}
 RSP VDD SP {source_drop:g}
 RSP2 SP VSS 1k
@@ -78,6 +79,7 @@ def test_ideal_transconductor_reads_2_ms(tmp_path):
     assert figures["c_in_ff"] == pytest.approx(100, rel=1e-3)
     assert figures["c_out_ff"] == pytest.approx(150, rel=1e-3)
     assert figures["c_node_ff"] == pytest.approx(250, rel=1e-3)
+    assert figures["g_out_ms"] == pytest.approx(0.5, rel=1e-3)
     # the two 2 kohm dividers draw 0.6 mA each beside the 0.6 mA load, and the figure is half the sum
     assert figures["tail_ua"] == pytest.approx(900, rel=1e-3)
 
@@ -123,6 +125,7 @@ def test_hand_gm_and_headroom_match_ngspice(tmp_path):
     assert min(hand.headrooms("tt").values()) == pytest.approx(figures["headroom_mv"] * 1e-3, rel=0.1)
     assert hand.drift("tt") == pytest.approx(figures["cm_drift_mv"] * 1e-3, abs=2e-3)
     assert hand.node_capacitance(design.r_s) == pytest.approx(figures["c_node_ff"] * 1e-15, rel=0.1)
+    assert hand.output_conductance("tt", design.r_s) == pytest.approx(figures["g_out_ms"] * 1e-3, rel=0.15)
 
 
 def test_hand_headroom_at_ss_cold(tmp_path):

@@ -136,13 +136,13 @@ def replica_lines(name, role, terminals):
 
 
 def gm_deck(f_lo, r_b, roles, bias_current, common_mode=COMMON_MODE):
-    """G_m, tail current, common-mode drift, headroom and node capacitance of one gm cell fed by the bias.
+    """G_m, tail current, common-mode drift, headroom, node capacitance and output conductance of one gm cell.
 
     The cell's inputs and outputs are held at the common mode by ideal sources,
     and the cell has a supply of its own, so its current is the two tails alone.
     """
     guard_netlist, guard_control = corner_guard(f_lo)
-    lines = ["gm bench: transconductance, current, drift, headroom and node capacitance of gm_cell", ""]
+    lines = ["gm bench: transconductance, current, drift, headroom, node capacitance and output conductance of gm_cell", ""]
     lines += guard_netlist
     lines += [
         "vdd vdd 0 dc {vdd}",
@@ -195,8 +195,10 @@ def gm_deck(f_lo, r_b, roles, bias_current, common_mode=COMMON_MODE):
         "alter vodiff acmag=2",
         f"ac lin 1 {f_lo:.12g} {f_lo:.12g}",
         f"let c_out = -imag(i(eop)) / {omega:.10g} * 1e15",
+        "let g_out = -real(i(eop)) * 1e3",
         "let c_node = ac1.c_in + c_out",
         'echo "c_out_ff = $&c_out"',
+        'echo "g_out_ms = $&g_out"',
         'echo "c_node_ff = $&c_node"',
         ".endc",
         ".end",

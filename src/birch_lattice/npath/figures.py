@@ -74,7 +74,7 @@ def read_csv(path):
 BENCH_FIGURES = {
     "switch": ("ron1_ohm", "ron2_ohm", "ron3_ohm", "ron4_ohm", "ron_ohm", "c_rf_ff"),
     "switch_noise": ("switch_noise_aV2_per_Hz",),
-    "gm": ("gm_ms", "tail_ua", "cm_drift_mv", "headroom_mv", "c_in_ff", "c_out_ff", "c_node_ff"),
+    "gm": ("gm_ms", "tail_ua", "cm_drift_mv", "headroom_mv", "c_in_ff", "c_out_ff", "c_node_ff", "g_out_ms"),
 }
 
 
