@@ -6,7 +6,7 @@ from grid_points import off_grid_points
 from birch_lattice import tech
 from birch_lattice.devices import examples
 from birch_lattice.layout import TIMESTAMP, centred, rect, write_gds
-from birch_lattice.npath import block
+from birch_lattice.npath import block, hand
 
 # the signed-off examples and more lengths that are an odd number of grid steps
 OPTION_SETS = list(examples.EXAMPLES.values()) + [
@@ -94,7 +94,7 @@ def gds_dates(path):
 
 def build_all(out):
     examples.build(out)
-    block.build(1e9, 2.5e-3, 4.8e-12, 520.0, out)
+    block.build(hand.F_LO, hand.DESIGN.g_m, hand.DESIGN.c_b, hand.DESIGN.r_b, out)
     return sorted((out / "gds").glob("*.gds"))
 
 

@@ -159,6 +159,16 @@ SALBLOCK_EXTENSION = 0.20  # Sal.c, over Activ or GatPoly
 SALBLOCK_SPACE_UNRELATED = 0.20  # Sal.d, to Activ or GatPoly
 SALBLOCK_SPACE_CONT = 0.20  # Sal.e
 
+# section 5.22, TopMetal1
+TM1_SPACE = 1.64  # TM1.b
+
+# section 6.11, MIM; MIM.a, .b, .e and .g come from the kit's extra rule table
+MIM_WIDTH = 1.14  # MIM.a
+MIM_SPACE = 0.60  # MIM.b
+M5_ENCLOSE_MIM = 0.60  # MIM.c
+TM1_SPACE_MIM = 0.60  # MIM.e
+MIM_AREA_MAX = 5625.0  # MIM.g, um2 per device
+
 # section 7.2.2, latch-up
 LATCHUP_TIE_DISTANCE = 20.0  # LU.a, LU.b
 

@@ -38,9 +38,9 @@ def main():
     parser = argparse.ArgumentParser(description="build the N-path filter's views")
     parser.add_argument("--out", default="build")
     parser.add_argument("--f-lo", type=float, default=1e9)
-    parser.add_argument("--gm", type=float, default=2.5e-3)
-    parser.add_argument("--c-b", type=float, default=4.8e-12)
-    parser.add_argument("--r-b", type=float, default=520.0)
+    parser.add_argument("--gm", type=float, default=hand.DESIGN.g_m)
+    parser.add_argument("--c-b", type=float, default=hand.DESIGN.c_b)
+    parser.add_argument("--r-b", type=float, default=hand.DESIGN.r_b)
     arguments = parser.parse_args()
     build(arguments.f_lo, arguments.gm, arguments.c_b, arguments.r_b, arguments.out)
 
