@@ -12,11 +12,12 @@ refer to the section "Build order" of "birch-lattice architecture".
 Findings of the first review
 ----------------------------
 
-The repository holds the foundation and the gm cell so far. It contains the
-layer map, the MOS and rppd generators, the netlist writer, the switch bank with
-its ``switch`` bench, the gm cell and its bias with the ``gm`` bench, and the
-part of the hand analysis that sizes the switches and the gm cell. The last
-column names the run that covers each row, or the step that will add it.
+The repository holds the foundation, the gm cell and the filter's analysis so
+far. It contains the layer map, the MOS and rppd generators, the netlist
+writer, the switch bank with its ``switch`` bench, the gm cell and its bias with
+the ``gm`` bench, the hand analysis of the whole filter, the LPTV model and the
+routines for the figures of a response. The last column names the run that
+covers each row, or the step that will add it.
 
 .. list-table::
    :header-rows: 1
@@ -34,9 +35,11 @@ column names the run that covers each row, or the step that will add it.
      - serious
      - Path 1 takes −G_m·v(k−1) and path 2 takes +G_m·v(k−1). The sign is set
        by the wiring, never by the cell orientation.
-     - An LPTV test that +G·v(k−1) and C_RF = G/f_LO move the centre the same
-       way, and the schematic response bench at tt showing df1 > 0 and
-       df2 < 0 (step 2).
+     - The LPTV test test_coupling_and_rf_capacitance_move_the_centre_alike:
+       at G = 0.1 mS the two centres lie below f_LO within 1.6 % of each other
+       (limit 5 %), and test_path_one_wiring_moves_against_charge_sharing
+       shows path 1's wiring moving the centre up. The schematic response
+       bench at tt showing df1 > 0 and df2 < 0 comes with step 2's bench.
    * - R2
      - The LPTV model kept the design R_B and C_B at the corners. At ff the
        reference bandwidth moves by +24 % and df1 by +11 % away from the
@@ -44,9 +47,11 @@ column names the run that covers each row, or the step that will add it.
      - serious
      - Replica rppd and cap_cmim in the response deck are measured at the
        corner and passed to the model. Δf_exp keeps the design C_B.
-     - A model test that takes corner values and recovers the corner
-       bandwidth (step 2). The response bench at four corners (step 3) and
-       the model rows (step 4).
+     - The LPTV test test_corner_values_give_the_corner_bandwidth_and_shift
+       takes R_B·234/260 and C_B·0.9 and recovers the corner bandwidth and
+       shift within 2 %. The hand analysis feeds the model each corner's
+       values in the same way. The response bench at four corners (step 3)
+       and the model rows (step 4) remain.
    * - R3
      - The CI estimate did not add up. The run times summed to about
        104 CPU minutes, or 52 minutes on two busy cores before the
@@ -69,8 +74,12 @@ column names the run that covers each row, or the step that will add it.
      - Each C_B is drawn as the design value minus its node's fixed
        capacitance. The fault moved to phase 1 of path 2, where the C_RF term
        adds. The hand analysis predicts the faulty figure at every corner.
-     - The half_cb_phase fault in ``signoff run``, compared with the hand
-       analysis prediction (step 4).
+     - The hand analysis predicts the faulty centre_offset_path2 from the
+       LPTV model at every corner: +19.5 % at tt, +31.1 % at ff, +9.8 % at ss
+       and +9.6 % at ss_cold, against +1.8, +11.9, −6.5 and −6.8 % for the
+       clean path (``PYTHONPATH=src python3 -m birch_lattice.npath.hand``,
+       table doc/figures/hand_table.txt). The fault fails the row at ff only.
+       The fault run in ``signoff run`` comes at step 4.
    * - R5
      - The gm cell had no headroom window at ss and ss_cold. With a 24 µm
        input pair and 0.3 V common mode at 1.08 V the stack needs 1.155 V,
@@ -117,7 +126,10 @@ column names the run that covers each row, or the step that will add it.
      - moderate
      - The bandwidth is the full −3 dB width, 1/(π·R_B·C_B) = 127.3 MHz at
        the published point. One routine serves the benches and the model.
-     - The LPTV unit test at the published point (step 2).
+     - The LPTV test test_full_width_without_coupling_is_one_over_pi_r_c
+       holds the width at G_m = 0 to 1/(π·R_B·C_B) within 2 %. The same
+       routine (``birch_lattice.npath.response``) serves the model and the
+       hand analysis, and will serve the benches.
    * - R9
      - An uncaught fault was said to stay pending, but a fault row cannot
        stand at a release. Only an out-of-reach row of the specification can.
@@ -215,6 +227,51 @@ budget of the asymmetry row, so the stretch noise row is expected to stay unmet.
        follow it: they read C_RF and noise at the f_lo given to ``build()``,
        and a run whose corner sets another f_lo stops with an error (a test
        runs both orders).
+
+Findings of the hand analysis
+-----------------------------
+
+Writing the hand analysis and the LPTV model of the filter turned up three
+points in which the plan's numbers do not hold for the design. Each is now
+part of the design, and the table of the hand analysis
+(``PYTHONPATH=src python3 -m birch_lattice.npath.hand``, copied to
+doc/figures/hand_table.txt by ``make figures``) shows the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Row
+     - Finding
+     - Change
+     - Covered by
+   * - R15
+     - The plan sets R_B = d/G_m = 520 Ω and leaves out the gm cells'
+       output conductance. Each node also carries one gm output of about
+       0.5 mS, mostly the g_ds of a sink at its 0.24 V drain, so the node
+       would sit at d = 1.03 and the closed form would give 12.5 dB of
+       rejection instead of 13.8 dB.
+     - R_B = 1/(G_m/d − g_out) = 710 Ω, which leaves the node at 522 Ω and
+       d = 1.3. The gm bench now reads g_out on the extracted cell, 0.480 mS
+       at tt against 0.509 mS by hand (doc/figures/gm_bench.csv, ``make
+       figures``). The common-mode drift grows with R_B, to 10.9 mV at ff on
+       the extracted cell, inside 15 mV.
+     - A test of the hand g_out against the schematic's ngspice run at tt
+       (within 15 %), and the LPTV model with g_out at every corner.
+   * - R16
+     - The plan says that at the same absolute offset the ideal
+       fourth-order response beats the second-order one by at most 3 dB for
+       any d. That holds only from d of about 0.85 upwards. Below it the
+       difference grows towards 4.2 dB as d goes to 0.
+     - None, because the rejection_gain row is taken at each filter's own
+       bandwidth and the design sits at d = 1.3 (2.3 dB).
+     - test_same_offset_gain_stays_under_3_db_only_from_d_near_one.
+   * - R17
+     - Eight time constants of R·C_B at the design point are 20.03 ns, just
+       over the plan's 20 ns of settling.
+     - The hand analysis gives the settling as eight time constants rounded
+       up to whole LO periods, 21 ns, for the response bench to take.
+     - test_settling_covers_eight_time_constants_in_whole_periods.
 
 Repairs of the generators
 -------------------------

@@ -1,0 +1,153 @@
+npath_filter
+============
+
+npath_filter is a bandwidth-extended N-path filter for IHP SG13G2 at 1.2 V and
+f_LO = 1 GHz. It subtracts the RF outputs of two 4-path filter-modulators whose
+baseband nodes are coupled by four-phase gm cells. In path 1 node k takes
+−G_m·v(k−1) and in path 2 it takes +G_m·v(k−1), so path 1 is shifted up and
+path 2 down by Δf = G_m/(2π·C_B). The difference H_s = H1 − H2 is a fourth-order
+bandpass response about f_LO. Only the switch bank, the gm cell and its bias are
+laid out so far. The rest of the block is listed on signoff/pending.
+
+Design point
+------------
+
+The design point is resized from the published one (G_m = 2.6 mS,
+R_B = 500 Ω, C_B = 5 pF, "A Multiband 4th-Order RF Transmitter Featuring an
+N-Path-Filter Modulator with a Switched gm-C Network Achieving 230MHz Signal
+Bandwidth", Section III.A). The shape of the response is held by
+d = G_m·R = 1.3, where R is the resistance of a baseband node. The bandwidth is
+held at the published 230 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - Design
+     - Set by
+   * - G_m
+     - 2.5 mS
+     - f_LO·C_RF/G_m within 2 % for C_RF = 45 fF, which leaves 3.2 % of the
+       ±5 % asymmetry row for mismatch
+   * - R_B
+     - 710 Ω
+     - 1/(G_m/d − g_out)
+   * - C_B
+     - 4.8 pF
+     - the 230 MHz bandwidth of H_s at d = 1.3
+   * - drawn C_B
+     - 4.52 pF
+     - C_B less the fixed capacitance of its node at tt
+
+Note that R_B is well above d/G_m = 520 Ω. Each gm cell loads its output nodes
+with g_out of about 0.5 mS, mostly the g_ds of the NMOS sinks at their 0.24 V
+drain, so the node resistance is R_B ∥ 1/g_out = 522 Ω. With R_B = 520 Ω the
+node would sit at d = 1.03, and the closed form would give 12.5 dB of rejection
+instead of 13.8 dB. The gm bench reads g_out on the extracted cell as g_out_ms,
+0.480 mS at tt against 0.509 mS in the hand analysis (doc/figures/gm_bench.csv,
+made by ``make figures``).
+
+The fixed capacitance of a node (one gm input, one gm output, one off switch,
+one head of R_B and an allowance for wiring) is subtracted from each C_B, so
+that every node holds the design C_B at tt. The hand analysis takes it from the
+kit's operating point of each device. The extracted gm cell puts 304 fF on a
+node at tt against 256 fF in the hand analysis (the same gm bench table), so
+the drawn C_B will be set from the extracted netlist when the array is laid
+out.
+
+Hand analysis
+-------------
+
+The table below is printed by ``PYTHONPATH=src python3 -m
+birch_lattice.npath.hand``. ``make figures`` writes it to
+build/figures/hand_table.txt, and ``signoff run`` compares that file with the
+copy below through its rebuilt check. Each row gives the value, the equation
+behind it and its margin to the limit of the specification where there is one.
+Rows that start with "model" come from the LPTV model at each corner, fed with
+the kit-scaled R_B and C_B, the hand G_m, g_out, R_on, duty and parasitics of
+that corner. The half_cb_phase rows predict the centre offset of path 2 when
+phase 1 of path 2 is built from half its units.
+
+.. literalinclude:: figures/hand_table.txt
+   :language: text
+
+The published numbers are reproduced by the closed form, except two. The paper
+reports 8.6 dB of improvement in rejection over the filter without the gm
+network, where the closed form gives 6.8 dB at each filter's own bandwidth and
+2.3 dB at the same offset. It also reports a rejection that falls by about
+6.6 dB as G_m is tuned from 1.6 to 3.1 mS, where the closed form rises from
+11.1 to 14.7 dB. Neither is used as a check.
+
+LPTV model
+----------
+
+``birch_lattice.npath.lptv`` models one path as five nodes, the four capacitor
+nodes and the RF node. Each node has its C_B plus a fixed capacitance, R_B to
+its baseband source, the gm cells' coupling and output conductance, and a
+switch with series resistance to RF. The RF node carries the switches' and
+wiring capacitance and the load. Within each of the eight intervals of an LO
+period (four switch phases and the gaps between them) the circuit is linear
+and time-invariant. The model propagates it exactly with matrix exponentials and
+solves the periodic steady state for a complex baseband tone directly. Every
+value can be given for each phase or each cell, so a bench can feed the model
+what it measures at a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check against a hand result
+     - Tolerance
+   * - full −3 dB width of a path at G_m = 0, 1/(π·R_B·C_B)
+     - 2 %
+   * - shift of path 1 and path 2, ±G_m/(2π·C_B)
+     - 1 %
+   * - centre moved by +G·v(k−1) against C_RF = G/f_LO, G = 0.1 mS
+     - 5 %
+   * - systematic asymmetry at C_RF = 100 fF, f_LO·C_RF/G_m
+     - 2 %
+   * - H_s at the published point, 231 MHz and 13.8 dB
+     - 2 %
+   * - bandwidth at 1.6 and 3.1 mS against the paper's 135 and 280 MHz
+     - 10 %
+   * - bandwidth and shift at ff (rppd 234 Ω/sq, cap_cmim 0.9)
+     - 2 %
+
+The RF node floats between phases and holds the last sample, so the conversion
+gain of an ideal path is 4·sin(π/4)/π = 0.900 whatever the duty of the
+switches. With unequal cells on the I and Q pairs the shift follows their
+geometric mean.
+
+Figures of a response
+---------------------
+
+``birch_lattice.npath.response`` computes every figure of a sampled response,
+for the model, the hand analysis and the benches alike.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - bandwidth
+     - the outermost −3 dB crossings relative to the largest sample,
+       interpolated in dB; a dip deeper than 3 dB does not split the band
+   * - centre of a path
+     - the offset where a least-squares fit of 1/H = a + b·δ is least, over
+       one bandwidth either side of the largest sample
+   * - rejection
+     - the largest sample over the larger of |H(f_c − BW)| and |H(f_c + BW)|
+   * - rejection gain
+     - rejection of H_s less that of the path with the gm cells off, each at
+       its own centre and bandwidth
+   * - same-offset rejection gain
+     - as above, with the reference read at the f_c ± BW of H_s
+   * - ripple
+     - the peak less the least sample between the outermost local maxima
+       inside the band; 0 with one maximum
+   * - asymmetry
+     - 100·(df1 + df2)/(df1 − df2)
+
+On a 10 MHz grid the largest sample of a single path can sit below its true
+peak. The reference bandwidth then reads about 2.4 % wide (130.4 against
+127.3 MHz at the published point), while H_s, which is flat at its peak, reads
+within 0.3 %.

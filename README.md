@@ -9,7 +9,7 @@ The package runs from the tree with `PYTHONPATH=src` and is never installed.
 | command | does |
 | --- | --- |
 | `make filter` | installs the Python packages, then builds the layouts, netlists and benches into build/ |
-| `make check` | everything that CI runs: `make filter`, pytest, the switch, switch_noise and gm benches at four corners, `signoff run signoff/npath_filter.toml`, and the pending list |
+| `make check` | everything that CI runs: `make filter`, pytest, the switch, switch_noise and gm benches at four corners with the table of the hand analysis, `signoff run signoff/npath_filter.toml`, and the pending list |
 
 `bash .ci/run` installs what the check needs and runs `make check` with an empty HOME.
 
@@ -30,9 +30,12 @@ The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen
 | rppd generator | `birch_lattice.devices.rppd`: a straight resistor with one contact column at each head, width and length 0.5 to 100 µm; four example cells on a ptap row are signed off with the MOS examples |
 | gm_cell | PMOS-input pair with split tails, an rppd between the sources and NMOS sinks, drawn as two mirror-image columns about the resistor; clean in DRC and LVS |
 | bias | IBIAS into a cascoded NMOS diode for VBN, and a copy of it into a PMOS diode for VBP; the cascode holds the copy's drain near the sinks' V_DS, so tails and sinks carry the same current |
-| gm bench | G_m, tail current, common-mode drift through R_B, least V_DS − V_DSsat of every device and the capacitance that one cell adds to a baseband node, on the extracted gm_cell and bias at four corners (doc/figures/gm_bench.csv) |
+| gm bench | G_m, tail current, common-mode drift through R_B, least V_DS − V_DSsat of every device, and the capacitance and output conductance that one cell adds to a baseband node, on the extracted gm_cell and bias at four corners (doc/figures/gm_bench.csv) |
+| hand analysis | `birch_lattice.npath.hand`: resizes the published design point to G_m = 2.5 mS, R_B = 710 Ω and C_B = 4.8 pF, with the switches, the gm cell, the node capacitance, the capacitor array, the area, the settling time and the half_cb_phase figures (doc/npath_filter.rst, doc/figures/hand_table.txt) |
+| LPTV model | `birch_lattice.npath.lptv`: one path as five nodes, solved exactly over each quarter period for the periodic steady state of a complex tone |
+| response figures | `birch_lattice.npath.response`: bandwidth, path centre, rejection, rejection gain, ripple and asymmetry of a sampled response, shared by the model, the hand analysis and the benches |
 
-`PYTHONPATH=src python3 -m birch_lattice.npath.hand` prints the hand analysis's table of chosen values for the switches and the gm cell. The gm cell's part rests on the operating point of every device in the cell, read once from the kit by `PYTHONPATH=src python3 -m birch_lattice.npath.process gm` and kept in `birch_lattice.npath.process`. `make figures` runs the switch, switch_noise and gm benches through `signoff sim` and writes their tables to build/figures, which `signoff run` compares with the committed copies in doc/figures.
+`PYTHONPATH=src python3 -m birch_lattice.npath.hand` prints the hand analysis's table of chosen values, each with its equation and margin. The gm cell's part rests on the operating point of every device in the cell, read once from the kit by `PYTHONPATH=src python3 -m birch_lattice.npath.process gm` and kept in `birch_lattice.npath.process`. `make figures` runs the switch, switch_noise and gm benches through `signoff sim` and writes their tables, with the hand analysis's table, to build/figures, which `signoff run` compares with the committed copies in doc/figures.
 
 Every shape is drawn on the 5 nm grid, and `birch_lattice.layout.rect` refuses an edge that is not, rather than snap it. GDS files carry a fixed timestamp, so two builds of the same source are byte-identical.
 
