@@ -250,10 +250,11 @@ doc/figures/hand_table.txt by ``make figures``) shows the result.
        output conductance. Each node also carries one gm output of about
        0.5 mS, mostly the g_ds of a sink at its 0.24 V drain, so the node
        would sit at d = 1.03 and the closed form would give 12.5 dB of
-       rejection instead of 13.8 dB.
+       rejection instead of 13.8 dB (row "d with R_B = d/G_m" of the hand
+       analysis's table).
      - R_B = 1/(G_m/d − g_out) = 710 Ω, which leaves the node at 522 Ω and
        d = 1.3. The gm bench now reads g_out on the extracted cell, 0.480 mS
-       at tt against 0.509 mS by hand (doc/figures/gm_bench.csv, ``make
+       at tt against 0.509 mS in the hand analysis (doc/figures/gm_bench.csv, ``make
        figures``). The common-mode drift grows with R_B, to 10.9 mV at ff on
        the extracted cell, inside 15 mV.
      - A test of the hand g_out against the schematic's ngspice run at tt

@@ -43,7 +43,7 @@ Note that R_B is well above d/G_m = 520 Ω. Each gm cell loads its output nodes
 with g_out of about 0.5 mS, mostly the g_ds of the NMOS sinks at their 0.24 V
 drain, so the node resistance is R_B ∥ 1/g_out = 522 Ω. With R_B = 520 Ω the
 node would sit at d = 1.03, and the closed form would give 12.5 dB of rejection
-instead of 13.8 dB. The gm bench reads g_out on the extracted cell as g_out_ms,
+instead of 13.8 dB (row "d with R_B = d/G_m" of the table below). The gm bench reads g_out on the extracted cell as g_out_ms,
 0.480 mS at tt against 0.509 mS in the hand analysis (doc/figures/gm_bench.csv,
 made by ``make figures``).
 

@@ -161,7 +161,7 @@ def test_cmim_rppd_and_switch_capacitances_match_ngspice(tmp_path):
 
     for corner, values in results.items():
         assert hand.cmim_capacitance(side, side, corner) == pytest.approx(values["cunit"], rel=0.01)
-    assert hand.r_b_node_cap(hand.R_B_WIDTH, length) == pytest.approx(results["tt"]["chead"], rel=0.25)
+    assert hand.r_b_node_cap(hand.R_B_WIDTH, length) == pytest.approx(results["tt"]["chead"], rel=0.05)
     assert hand.switch_node_cap(switch.finger_width, switch.fingers, "tt") == pytest.approx(
         results["tt"]["cside"], rel=0.10)
 

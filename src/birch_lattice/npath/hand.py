@@ -422,7 +422,7 @@ REJECTION_GAIN_MIN = 4.0
 RIPPLE_MAX = 3.0
 AREA_LIMIT = 80000e-12
 
-# benches
+# benches and the model's grid
 LO_EDGE = 20e-12
 SETTLING_TIME_CONSTANTS = 8
 MODEL_STEP = 5e6
@@ -723,6 +723,7 @@ def filter_rows(design=DESIGN):
     least = choose_g_m()
     node = node_design(design)
     ideal = ideal_figures(node)
+    unloaded = node_design(Design(design.g_m, DESIGN_D / design.g_m, design.c_b))
     rows += [
         Row("G_m", design.g_m, "S", f"f_LO·C_RF/G_m <= {100 * SYSTEMATIC_ASYMMETRY_MAX:g} % gives G_m >= {least * 1e3:.3g} mS",
             f"{100 * (design.g_m / least - 1):+.0f} % over the least"),
@@ -731,6 +732,8 @@ def filter_rows(design=DESIGN):
         Row("R_B", design.r_b, "Ω", f"1/(G_m/d − g_out), d = {DESIGN_D:g}",
             f"{choose_r_b(design.g_m):.1f} Ω rounded to {R_B_STEP:g} Ω"),
         Row("node resistance", node.r_b, "Ω", "R_B ∥ 1/g_out", f"d = G_m·R = {node.d:.3g}"),
+        Row("d with R_B = d/G_m", unloaded.d, "", "G_m·(d/G_m ∥ 1/g_out), the output left out of R_B",
+            f"rejection {ideal_figures(unloaded)['rejection_db']:.1f} dB against {ideal['rejection_db']:.1f} dB"),
         Row("C_B", design.c_b, "F", f"k(d)/(2π·R·{PUBLISHED_BANDWIDTH / 1e6:g} MHz), k = {normalized_width(node.d):.4g}",
             f"{choose_c_b(design.g_m, design.r_b) * 1e12:.4g} pF rounded to {C_B_STEP * 1e12:g} pF"),
         Row("shift Δf", design.shift, "Hz", "G_m/(2π·C_B)"),
