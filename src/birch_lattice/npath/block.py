@@ -37,7 +37,7 @@ def build(f_lo, gm, c_b, r_b, out="build"):
 def main():
     parser = argparse.ArgumentParser(description="build the N-path filter's views")
     parser.add_argument("--out", default="build")
-    parser.add_argument("--f-lo", type=float, default=1e9)
+    parser.add_argument("--f-lo", type=float, default=hand.F_LO)
     parser.add_argument("--gm", type=float, default=hand.DESIGN.g_m)
     parser.add_argument("--c-b", type=float, default=hand.DESIGN.c_b)
     parser.add_argument("--r-b", type=float, default=hand.DESIGN.r_b)

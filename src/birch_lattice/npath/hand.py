@@ -265,14 +265,19 @@ def degeneration(g_m=G_M, corner="tt"):
     return 2 / conductance
 
 
+def rppd_length(resistance, width, name):
+    """Length on the grid of an rppd of the given width that has `resistance` at tt."""
+    body = (resistance - 2 * RPPD_CONTACT / width) * (width + RPPD_WIDTH_OFFSET) / RPPD_SHEET["typ"]
+    length = round(body / GRID) * GRID
+    if length < tech.RPPD_LENGTH * 1e-6:
+        raise ValueError(f"{name} = {resistance:.0f} ohm is below the shortest {width * 1e6:g} um wide rppd")
+    return length
+
+
 def size_gm_cell(g_m=G_M):
     r_s = degeneration(g_m)
     width = RPPD_WIDTH
-    body = (r_s - 2 * RPPD_CONTACT / width) * (width + RPPD_WIDTH_OFFSET) / RPPD_SHEET["typ"]
-    length = round(body / GRID) * GRID
-    if length < tech.RPPD_LENGTH * 1e-6:
-        raise ValueError(f"G_m = {g_m * 1e3:.3g} mS needs R_S = {r_s:.0f} ohm, below the shortest "
-                         f"{width * 1e6:g} um wide rppd")
+    length = rppd_length(r_s, width, f"R_S for G_m = {g_m * 1e3:.3g} mS")
     return GmCell(g_m=g_m, rppd_width=width, rppd_length=length, r_s=rppd_resistance(width, length))
 
 
@@ -530,9 +535,14 @@ def choose_g_m(c_rf=C_RF, f_lo=F_LO):
     return f_lo * c_rf / SYSTEMATIC_ASYMMETRY_MAX
 
 
-def cell_output(g_m=G_M, corner="tt"):
+def corner_r_s(corner, g_m=G_M):
+    """The drawn degeneration resistor at a corner."""
     cell = size_gm_cell(g_m)
-    return output_conductance(corner, rppd_resistance(cell.rppd_width, cell.rppd_length, corner))
+    return rppd_resistance(cell.rppd_width, cell.rppd_length, corner)
+
+
+def cell_output(g_m=G_M, corner="tt"):
+    return output_conductance(corner, corner_r_s(corner, g_m))
 
 
 def effective_resistance(r_b, corner="tt", g_m=G_M):
@@ -570,13 +580,7 @@ def switch_node_cap(finger_width, fingers, corner):
 
 
 def size_r_b(r_b=DESIGN_R_B, width=R_B_WIDTH):
-    """Length of an rppd of the given width with r_b at tt, on the grid."""
-    r_b = _positive("r_b", r_b)
-    body = (r_b - 2 * RPPD_CONTACT / width) * (width + RPPD_WIDTH_OFFSET) / RPPD_SHEET["typ"]
-    length = round(body / GRID) * GRID
-    if length < tech.RPPD_LENGTH * 1e-6:
-        raise ValueError(f"R_B = {r_b:.0f} ohm is below the shortest {width * 1e6:g} um wide rppd")
-    return length
+    return rppd_length(_positive("r_b", r_b), width, "R_B")
 
 
 def r_b_node_cap(width, length):
@@ -586,11 +590,9 @@ def r_b_node_cap(width, length):
 
 
 def fixed_node_parts(corner, g_m=G_M, r_b=DESIGN_R_B):
-    cell = size_gm_cell(g_m)
     switch = size_switch()
-    r_s = rppd_resistance(cell.rppd_width, cell.rppd_length, corner)
     return {
-        "gm cells": node_capacitance(r_s, corner),
+        "gm cells": node_capacitance(corner_r_s(corner, g_m), corner),
         "off switch": switch_node_cap(switch.finger_width, switch.fingers, corner),
         "R_B": r_b_node_cap(R_B_WIDTH, size_r_b(r_b)),
         "wiring": NODE_WIRING,
@@ -639,7 +641,8 @@ def floorplan(array):
     Each path column holds its two gm cells turned on end, its switch bank and
     its R_B inside an n-well ring, with a routing channel on its array side.
     """
-    gm = cells.gm_cell(tech.snap(size_gm_cell().rppd_width * 1e6), tech.snap(size_gm_cell().rppd_length * 1e6))
+    resistor = size_gm_cell()
+    gm = cells.gm_cell(tech.snap(resistor.rppd_width * 1e6), tech.snap(resistor.rppd_length * 1e6))
     (x0, y0), (x1, y1) = gm.layout.bounding_box()
     (bx0, by0), (bx1, by1) = cells.bias().layout.bounding_box()
     gm_long, gm_short = (x1 - x0) * 1e-6, (y1 - y0) * 1e-6
@@ -675,8 +678,7 @@ def output_conductance(corner, r_s):
 
 def corner_path(corner, sign, design=DESIGN, halved_phase=None, cells_on=True):
     """The LPTV model's path at a corner: kit-scaled R_B and C_B, the hand G_m, R_on and parasitics."""
-    cell = size_gm_cell(design.g_m)
-    r_s = rppd_resistance(cell.rppd_width, cell.rppd_length, corner)
+    r_s = corner_r_s(corner, design.g_m)
     switch = size_switch()
     array = size_array(drawn_c_b(design))
     c_b = np.full(SWITCHES, corner_c_b(array, corner))

@@ -43,8 +43,6 @@ class Path:
         }
         if self.sign not in (1, -1):
             raise ValueError(f"sign must be +1 (path 1) or -1 (path 2), got {self.sign!r}")
-        for name in ("c_rf", "c_load"):
-            _number(name, getattr(self, name))
         if _number("c_rf", self.c_rf) + _number("c_load", self.c_load) <= 0:
             raise ValueError("the RF node needs some capacitance (c_rf + c_load > 0)")
         if _number("f_lo", self.f_lo) <= 0:
