@@ -9,13 +9,13 @@ from birch_lattice.npath import benches, cells, hand, process
 from birch_lattice.npath.figures import parse_log
 
 FIGURES = ("gm_ms", "tail_ua", "cm_drift_mv", "headroom_mv", "c_in_ff", "c_out_ff", "c_node_ff", "g_out_ms")
-R_B = hand.DESIGN_R_B
+R_B = hand.gm_cell.DESIGN_R_B
 
 
 def corner_header(name):
     setting = process.CORNERS[name]
     return "\n".join([f".lib cornerMOSlv.lib mos_{setting.process}",
-                      f".lib cornerRES.lib res_{hand.CORNER_RES[name]}",
+                      f".lib cornerRES.lib res_{hand.gm_cell.CORNER_RES[name]}",
                       f".temp {setting.temperature:g}", f".param vdd={setting.vdd:g}",
                       ".param f_lo=1e9", ".param c_load=2e-14", ""])
 
@@ -37,7 +37,7 @@ def run_bench(tmp_path, cell_text, corner="tt", deck=None):
 
 
 def schematic():
-    design = hand.size_gm_cell()
+    design = hand.gm_cell.size_gm_cell()
     gm = cells.gm_cell(round(design.rppd_width * 1e6, 3), round(design.rppd_length * 1e6, 3))
     return gm.netlist.text() + cells.bias().netlist.text()
 
@@ -120,54 +120,54 @@ def test_corner_with_another_f_lo_stops_the_run(tmp_path):
 
 def test_hand_gm_and_headroom_match_ngspice(tmp_path):
     figures = parse_log(run_bench(tmp_path, schematic()).stdout, FIGURES)
-    design = hand.size_gm_cell()
+    design = hand.gm_cell.size_gm_cell()
     assert design.g_m == pytest.approx(figures["gm_ms"] * 1e-3, rel=0.05)
-    assert min(hand.headrooms("tt").values()) == pytest.approx(figures["headroom_mv"] * 1e-3, rel=0.1)
-    assert hand.drift("tt") == pytest.approx(figures["cm_drift_mv"] * 1e-3, abs=2e-3)
-    assert hand.node_capacitance(design.r_s) == pytest.approx(figures["c_node_ff"] * 1e-15, rel=0.1)
-    assert hand.output_conductance("tt", design.r_s) == pytest.approx(figures["g_out_ms"] * 1e-3, rel=0.15)
+    assert min(hand.gm_cell.headrooms("tt").values()) == pytest.approx(figures["headroom_mv"] * 1e-3, rel=0.1)
+    assert hand.gm_cell.drift("tt") == pytest.approx(figures["cm_drift_mv"] * 1e-3, abs=2e-3)
+    assert hand.gm_cell.node_capacitance(design.r_s) == pytest.approx(figures["c_node_ff"] * 1e-15, rel=0.1)
+    assert hand.gm_cell.output_conductance("tt", design.r_s) == pytest.approx(figures["g_out_ms"] * 1e-3, rel=0.15)
 
 
 def test_hand_headroom_at_ss_cold(tmp_path):
     figures = parse_log(run_bench(tmp_path, schematic(), corner="ss_cold").stdout, FIGURES)
-    assert min(hand.headrooms("ss_cold").values()) == pytest.approx(figures["headroom_mv"] * 1e-3, rel=0.1)
+    assert min(hand.gm_cell.headrooms("ss_cold").values()) == pytest.approx(figures["headroom_mv"] * 1e-3, rel=0.1)
 
 
 def test_rppd_resistance_matches_the_model(tmp_path):
-    design = hand.size_gm_cell()
+    design = hand.gm_cell.size_gm_cell()
     for corner in ("tt", "ss"):
         deck = (f"rppd resistance\n{corner_header(corner)}"
                 f"vr a 0 0.1\nxr a 0 0 rppd w={design.rppd_width:g} l={design.rppd_length:g} b=0\n"
                 + process.control(["op", "let r = 0.1 / (-i(vr))"], ["r"]))
         simulated = process.run_ngspice(deck, tmp_path / corner, ["r"])["r"]
-        assert hand.rppd_resistance(design.rppd_width, design.rppd_length, corner) == pytest.approx(simulated, rel=0.02)
+        assert hand.gm_cell.rppd_resistance(design.rppd_width, design.rppd_length, corner) == pytest.approx(simulated, rel=0.02)
 
 
 # hand analysis on its own
 
 def test_degeneration_gives_back_the_gm():
     for g_m in (2.0e-3, 2.5e-3, 3.0e-3):
-        assert hand.cell_gm(hand.degeneration(g_m)) == pytest.approx(g_m, rel=1e-9)
+        assert hand.gm_cell.cell_gm(hand.gm_cell.degeneration(g_m)) == pytest.approx(g_m, rel=1e-9)
 
 
 @pytest.mark.parametrize("g_m", [0, -1e-3, float("nan"), True, "2.5m", 1.0])
 def test_degeneration_rejects_bad_gm(g_m):
     with pytest.raises(ValueError):
-        hand.degeneration(g_m)
+        hand.gm_cell.degeneration(g_m)
 
 
 def test_multitone_peak_lies_between_one_tone_and_all_in_phase():
-    peak = hand.multitone_peak()
-    count = round(hand.TONE_SPAN / hand.TONE_GRID)
-    assert hand.TONE_AMPLITUDE * count ** 0.5 < peak < hand.TONE_AMPLITUDE * count / 2
+    peak = hand.gm_cell.multitone_peak()
+    count = round(hand.gm_cell.TONE_SPAN / hand.gm_cell.TONE_GRID)
+    assert hand.gm_cell.TONE_AMPLITUDE * count ** 0.5 < peak < hand.gm_cell.TONE_AMPLITUDE * count / 2
 
 
 def test_budgets_close_at_every_corner():
     for corner in process.CORNERS:
-        assert min(hand.headrooms(corner).values()) >= hand.HEADROOM_MIN
-        assert hand.window(corner) >= hand.WINDOW_MIN
-        assert abs(hand.drift(corner)) <= hand.DRIFT_MAX
-        assert hand.supply_current(corner) <= hand.CURRENT_BUDGET
+        assert min(hand.gm_cell.headrooms(corner).values()) >= hand.gm_cell.HEADROOM_MIN
+        assert hand.gm_cell.window(corner) >= hand.gm_cell.WINDOW_MIN
+        assert abs(hand.gm_cell.drift(corner)) <= hand.gm_cell.DRIFT_MAX
+        assert hand.gm_cell.supply_current(corner) <= hand.gm_cell.CURRENT_BUDGET
 
 
 # LVS does not compare the third terminal of rppd, so the body net is held here
@@ -191,7 +191,7 @@ def test_gm_cell_refuses_a_resistor_wider_than_its_room():
 @pytest.mark.parametrize("g_m, fits", [(3.9e-3, True), (4.0e-3, False)])
 def test_size_gm_cell_refuses_a_resistor_below_the_shortest_rppd(g_m, fits):
     if fits:
-        assert hand.size_gm_cell(g_m).rppd_length >= 0.5e-6
+        assert hand.gm_cell.size_gm_cell(g_m).rppd_length >= 0.5e-6
     else:
         with pytest.raises(ValueError, match="shortest"):
-            hand.size_gm_cell(g_m)
+            hand.gm_cell.size_gm_cell(g_m)

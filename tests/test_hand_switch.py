@@ -7,7 +7,7 @@ from birch_lattice.npath import hand, process
 
 @pytest.fixture(scope="module")
 def switch():
-    return hand.size_switch()
+    return hand.switch.size_switch()
 
 
 def corner_header(title, name):
@@ -29,7 +29,7 @@ def test_ron_matches_ngspice_at_ss_cold(switch, tmp_path):
             + process.control(["op", "let ron = 0.01 / (-i(vd))"], ["ron"]))
     simulated = process.run_ngspice(deck, tmp_path, ["ron"])["ron"]
 
-    assert hand.switch_ron(switch.width, switch.length, "ss_cold") == pytest.approx(simulated, rel=0.10)
+    assert hand.switch.switch_ron(switch.width, switch.length, "ss_cold") == pytest.approx(simulated, rel=0.10)
 
 
 def test_bank_cap_matches_ngspice_at_tt(switch, tmp_path):
@@ -40,7 +40,7 @@ def test_bank_cap_matches_ngspice_at_tt(switch, tmp_path):
             + process.control(["ac lin 1 1e6 1e6", f"let cbank = imag(i(vprobe)) / {omega:.10g}"], ["cbank"]))
     simulated = process.run_ngspice(deck, tmp_path, ["cbank"])["cbank"]
 
-    assert hand.switch_bank_rf_cap(switch.finger_width, switch.fingers, "tt") == pytest.approx(simulated, rel=0.05)
+    assert hand.switch.switch_bank_rf_cap(switch.finger_width, switch.fingers, "tt") == pytest.approx(simulated, rel=0.05)
 
 
 # bad inputs
@@ -57,7 +57,7 @@ def test_bank_cap_matches_ngspice_at_tt(switch, tmp_path):
 ])
 def test_switch_ron_rejects(width, length, corner, message):
     with pytest.raises(ValueError, match=message):
-        hand.switch_ron(width, length, corner)
+        hand.switch.switch_ron(width, length, corner)
 
 
 @pytest.mark.parametrize("finger_width, fingers, corner, message", [
@@ -73,49 +73,49 @@ def test_switch_ron_rejects(width, length, corner, message):
 ])
 def test_bank_cap_rejects(finger_width, fingers, corner, message):
     with pytest.raises(ValueError, match=message):
-        hand.switch_bank_rf_cap(finger_width, fingers, corner)
+        hand.switch.switch_bank_rf_cap(finger_width, fingers, corner)
 
 
 def test_size_switch_rejects_unknown_corner_and_tiny_c_rf():
     with pytest.raises(ValueError, match="unknown corner"):
-        hand.size_switch(corner="nokit")
+        hand.switch.size_switch(corner="nokit")
     with pytest.raises(ValueError, match="leaves nothing"):
-        hand.size_switch(c_rf=hand.RF_LOAD)
+        hand.switch.size_switch(c_rf=hand.switch.RF_LOAD)
 
 
 # sizing
 
 def test_size_switch_meets_tau_at_ss_cold(switch):
-    r_on = hand.switch_ron(switch.width, switch.length, "ss_cold")
+    r_on = hand.switch.switch_ron(switch.width, switch.length, "ss_cold")
     assert switch.r_on == pytest.approx(r_on)
     assert switch.tau == pytest.approx(r_on * 45e-15)
     assert switch.tau < 25e-12
-    assert switch.tau <= (1 - hand.TAU_HEADROOM) * 25e-12
-    assert switch.bank_cap == pytest.approx(hand.switch_bank_rf_cap(switch.finger_width, switch.fingers, "ss_cold"))
+    assert switch.tau <= (1 - hand.switch.TAU_HEADROOM) * 25e-12
+    assert switch.bank_cap == pytest.approx(hand.switch.switch_bank_rf_cap(switch.finger_width, switch.fingers, "ss_cold"))
 
-    narrower = switch.finger_width - hand.FINGER_STEP
-    assert hand.switch_ron(narrower * switch.fingers, switch.length, "ss_cold") * 45e-15 > \
-        (1 - hand.TAU_HEADROOM) * 25e-12
+    narrower = switch.finger_width - hand.switch.FINGER_STEP
+    assert hand.switch.switch_ron(narrower * switch.fingers, switch.length, "ss_cold") * 45e-15 > \
+        (1 - hand.switch.TAU_HEADROOM) * 25e-12
 
 
 def test_size_switch_fails_just_past_the_bank_budget():
-    budget = 45e-15 - hand.RF_LOAD
+    budget = 45e-15 - hand.switch.RF_LOAD
     steps = 3
-    while hand.switch_bank_rf_cap((steps + 1) * hand.FINGER_STEP, 2, "ss_cold") <= budget:
+    while hand.switch.switch_bank_rf_cap((steps + 1) * hand.switch.FINGER_STEP, 2, "ss_cold") <= budget:
         steps += 1
-    widest = steps * hand.FINGER_STEP
-    floor = hand.switch_ron(2 * widest, process.LENGTH, "ss_cold") * 45e-15
+    widest = steps * hand.switch.FINGER_STEP
+    floor = hand.switch.switch_ron(2 * widest, process.LENGTH, "ss_cold") * 45e-15
 
-    largest = hand.size_switch(tau_max=floor, headroom=0.0)
+    largest = hand.switch.size_switch(tau_max=floor, headroom=0.0)
     assert largest.finger_width == pytest.approx(widest)
     assert largest.bank_cap <= budget
 
     with pytest.raises(ValueError, match="does not fit"):
-        hand.size_switch(tau_max=floor * 0.999, headroom=0.0)
+        hand.switch.size_switch(tau_max=floor * 0.999, headroom=0.0)
 
 
 def test_table_lists_every_corner(capsys):
-    hand.main()
+    hand.table.main()
     printed = capsys.readouterr().out
     for corner in process.CORNERS:
         assert f"switch R_on, {corner} " in printed

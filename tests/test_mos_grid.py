@@ -94,7 +94,7 @@ def gds_dates(path):
 
 def build_all(out):
     examples.build(out)
-    block.build(hand.F_LO, hand.DESIGN.g_m, hand.DESIGN.c_b, hand.DESIGN.r_b, out)
+    block.build(hand.switch.F_LO, hand.filter.DESIGN.g_m, hand.filter.DESIGN.c_b, hand.filter.DESIGN.r_b, out)
     return sorted((out / "gds").glob("*.gds"))
 
 

@@ -15,13 +15,13 @@ def build(f_lo, gm, c_b, r_b, out="build"):
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "netlists").mkdir(parents=True, exist_ok=True)
 
-    switch = hand.size_switch()
+    switch = hand.switch.size_switch()
     bank = cells.switch_bank(tech.snap(switch.finger_width * 1e6), tech.snap(switch.length * 1e6), switch.fingers)
     write_gds(out / "gds" / "switch_bank.gds", bank.layout)
     netlist.write(out / "netlists" / "switch_bank.spice", [bank.netlist],
                   "switch_bank, written by birch_lattice.npath.block")
 
-    gm = hand.size_gm_cell(gm)
+    gm = hand.gm_cell.size_gm_cell(gm)
     gm_layout = cells.gm_cell(tech.snap(gm.rppd_width * 1e6), tech.snap(gm.rppd_length * 1e6))
     bias = cells.bias()
     for name, cell in (("gm_cell", gm_layout), ("bias", bias)):
@@ -37,10 +37,10 @@ def build(f_lo, gm, c_b, r_b, out="build"):
 def main():
     parser = argparse.ArgumentParser(description="build the N-path filter's views")
     parser.add_argument("--out", default="build")
-    parser.add_argument("--f-lo", type=float, default=hand.F_LO)
-    parser.add_argument("--gm", type=float, default=hand.DESIGN.g_m)
-    parser.add_argument("--c-b", type=float, default=hand.DESIGN.c_b)
-    parser.add_argument("--r-b", type=float, default=hand.DESIGN.r_b)
+    parser.add_argument("--f-lo", type=float, default=hand.switch.F_LO)
+    parser.add_argument("--gm", type=float, default=hand.filter.DESIGN.g_m)
+    parser.add_argument("--c-b", type=float, default=hand.filter.DESIGN.c_b)
+    parser.add_argument("--r-b", type=float, default=hand.filter.DESIGN.r_b)
     arguments = parser.parse_args()
     build(arguments.f_lo, arguments.gm, arguments.c_b, arguments.r_b, arguments.out)
 

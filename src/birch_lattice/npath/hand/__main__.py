@@ -1,0 +1,3 @@
+from birch_lattice.npath.hand.table import main
+
+main()

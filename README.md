@@ -31,7 +31,7 @@ The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen
 | gm_cell | PMOS-input pair with split tails, an rppd between the sources and NMOS sinks, drawn as two mirror-image columns about the resistor; clean in DRC and LVS |
 | bias | IBIAS into a cascoded NMOS diode for VBN, and a copy of it into a PMOS diode for VBP; the cascode holds the copy's drain near the sinks' V_DS, so tails and sinks carry the same current |
 | gm bench | G_m, tail current, common-mode drift through R_B, least V_DS − V_DSsat of every device, and the capacitance and output conductance that one cell adds to a baseband node, on the extracted gm_cell and bias at four corners (doc/figures/gm_bench.csv) |
-| hand analysis | `birch_lattice.npath.hand`: resizes the published design point to G_m = 2.5 mS, R_B = 710 Ω and C_B = 4.8 pF, with the switches, the gm cell, the node capacitance, the capacitor array, the area, the settling time and the half_cb_phase figures (doc/npath_filter.rst, doc/figures/hand_table.txt) |
+| hand analysis | `birch_lattice.npath.hand`, one module a part (switch, gm_cell, filter, arrays with the floorplan, corners, table): resizes the published design point to G_m = 2.5 mS, R_B = 710 Ω and C_B = 4.8 pF, with the switches, the gm cell, the node capacitance, the capacitor array, the area, the settling time and the half_cb_phase figures (doc/npath_filter.rst, doc/figures/hand_table.txt) |
 | LPTV model | `birch_lattice.npath.lptv`: one path as five nodes, solved exactly over each quarter period for the periodic steady state of a complex tone |
 | response figures | `birch_lattice.npath.response`: bandwidth, path centre, rejection, rejection gain, ripple and asymmetry of a sampled response, shared by the model, the hand analysis and the benches |
 
