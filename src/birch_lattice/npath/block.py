@@ -4,29 +4,69 @@ from pathlib import Path
 from birch_lattice import netlist, tech
 from birch_lattice.layout import write_gds
 from birch_lattice.npath import benches, cells, hand, process
+from birch_lattice.npath.hand.common import engineering, positive
+
+
+def within(name, value, low, high, unit, source):
+    if not low <= value <= high:
+        raise ValueError(f"{name} = {engineering(value, unit)} is outside {engineering(low, unit)} to "
+                         f"{engineering(high, unit)}, {source}")
+
+
+def check_ranges(f_lo, gm, c_b, r_b):
+    """Each value inside the range that the generators draw and the hand analysis sizes."""
+    within("r_b", r_b, *hand.arrays.r_b_span(), "Ω",
+           f"the range of the {hand.arrays.R_B_WIDTH * 1e6:g} µm wide R_B rppd from its shortest to its longest")
+    within("gm", gm, *hand.gm_cell.g_m_span(), "S",
+           "the range of the gm cell from the longest to the shortest degeneration rppd")
+    highest = hand.switch.highest_f_lo()
+    if f_lo > highest:
+        raise ValueError(f"f_lo = {engineering(f_lo, 'Hz')} is above {engineering(highest, 'Hz')}, where the widest "
+                         f"switch whose bank fits in C_RF = {engineering(hand.switch.C_RF, 'F')} still meets "
+                         f"R_on·C_RF <= {100 * (1 - hand.switch.TAU_HEADROOM):g} % of "
+                         f"{hand.switch.TAU_FRACTION:g} of the quarter period at {hand.switch.DESIGN_CORNER}")
+    within("c_b", c_b, *hand.arrays.c_b_span(gm, r_b, f_lo), "F",
+           f"the range of a node drawn as {hand.arrays.UNITS} cap_cmim units from the smallest to the largest unit, "
+           f"with the node's fixed capacitance")
+
+
+def check_reach(f_lo, gm, c_b, r_b):
+    """The response about f_lo, as far as the hand analysis evaluates it, stays above 0 Hz."""
+    lowest = hand.filter.lowest_f_lo(hand.filter.Design(gm, r_b, c_b))
+    if f_lo < lowest:
+        raise ValueError(f"f_lo = {engineering(f_lo, 'Hz')} is below {engineering(lowest, 'Hz')}, the reach of the "
+                         f"response of gm = {engineering(gm, 'S')}, r_b = {engineering(r_b, 'Ω')} and "
+                         f"c_b = {engineering(c_b, 'F')} on either side of f_lo "
+                         f"({hand.filter.RESPONSE_REACH}·(Δf + path bandwidth)), so its lower side would fold over 0 Hz")
+
+
+def check_arguments(f_lo, gm, c_b, r_b):
+    """The four values as floats, or ValueError for one that is no design that build() can draw."""
+    values = tuple(positive(name, value) for name, value in (("f_lo", f_lo), ("gm", gm), ("c_b", c_b), ("r_b", r_b)))
+    check_ranges(*values)
+    check_reach(*values)
+    return values
 
 
 def build(f_lo, gm, c_b, r_b, out="build"):
     """Netlists, benches and layout of every cell of the filter drawn so far."""
-    for name, value in (("f_lo", f_lo), ("gm", gm), ("c_b", c_b), ("r_b", r_b)):
-        if not isinstance(value, (int, float)) or value <= 0:
-            raise ValueError(f"{name} must be a positive number, got {value!r}")
+    f_lo, gm, c_b, r_b = check_arguments(f_lo, gm, c_b, r_b)
     out = Path(out)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "netlists").mkdir(parents=True, exist_ok=True)
 
-    switch = hand.switch.size_switch()
+    switch = hand.switch.size_switch(f_lo)
     bank = cells.switch_bank(tech.snap(switch.finger_width * 1e6), tech.snap(switch.length * 1e6), switch.fingers)
     write_gds(out / "gds" / "switch_bank.gds", bank.layout)
     netlist.write(out / "netlists" / "switch_bank.spice", [bank.netlist],
                   "switch_bank, written by birch_lattice.npath.block")
 
-    gm = hand.gm_cell.size_gm_cell(gm)
-    gm_layout = cells.gm_cell(tech.snap(gm.rppd_width * 1e6), tech.snap(gm.rppd_length * 1e6))
+    cell = hand.gm_cell.size_gm_cell(gm)
+    gm_layout = cells.gm_cell(tech.snap(cell.rppd_width * 1e6), tech.snap(cell.rppd_length * 1e6))
     bias = cells.bias()
-    for name, cell in (("gm_cell", gm_layout), ("bias", bias)):
-        write_gds(out / "gds" / f"{name}.gds", cell.layout)
-        netlist.write(out / "netlists" / f"{name}.spice", [cell.netlist], f"{name}, written by birch_lattice.npath.block")
+    for name, drawn in (("gm_cell", gm_layout), ("bias", bias)):
+        write_gds(out / "gds" / f"{name}.gds", drawn.layout)
+        netlist.write(out / "netlists" / f"{name}.spice", [drawn.netlist], f"{name}, written by birch_lattice.npath.block")
 
     bench_folder = out / "npath_filter" / "benches"
     benches.write_switch_benches(bench_folder, f_lo, c_b)
@@ -42,7 +82,10 @@ def main():
     parser.add_argument("--c-b", type=float, default=hand.filter.DESIGN.c_b)
     parser.add_argument("--r-b", type=float, default=hand.filter.DESIGN.r_b)
     arguments = parser.parse_args()
-    build(arguments.f_lo, arguments.gm, arguments.c_b, arguments.r_b, arguments.out)
+    try:
+        build(arguments.f_lo, arguments.gm, arguments.c_b, arguments.r_b, arguments.out)
+    except ValueError as error:
+        parser.error(str(error))
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from birch_lattice.npath import cells, process
 from birch_lattice.npath.hand.common import GRID, Row, engineering, positive
 from birch_lattice.npath.hand.filter import DESIGN
 from birch_lattice.npath.hand.gm_cell import (DESIGN_R_B, G_M, corner_r_s, node_capacitance, rppd_length,
-                                              rppd_resistance, size_gm_cell)
+                                              rppd_resistance, rppd_span, size_gm_cell)
 from birch_lattice.npath.hand.switch import F_LO, size_switch, switch_node_cap
 
 AREA_LIMIT = 80000e-12
@@ -111,6 +111,18 @@ def size_array(drawn):
     gap = max(tech.MIM_SPACE, tech.TM1_SPACE) * 1e-6
     count = ARRAY_SIDE + 2 * DUMMY_RINGS
     return Array(unit_side=side, gap=gap, columns=count, rows=count)
+
+
+def c_b_span(g_m=G_M, r_b=DESIGN_R_B, f_lo=F_LO):
+    """C_B of a node drawn with the smallest and with the largest cap_cmim unit."""
+    fixed = fixed_node_capacitance("tt", g_m, r_b, f_lo)
+    smallest = tech.MIM_WIDTH * 1e-6
+    largest = math.sqrt(tech.MIM_AREA_MAX) * 1e-6
+    return tuple(fixed + UNITS * cmim_capacitance(side, side) for side in (smallest, largest))
+
+
+def r_b_span():
+    return rppd_span(R_B_WIDTH)
 
 
 def drawn_c_b(design=DESIGN, f_lo=F_LO):

@@ -29,6 +29,7 @@ RIPPLE_MAX = 3.0
 
 # benches and the model's grid
 SETTLING_TIME_CONSTANTS = 8
+RESPONSE_REACH = 3
 MODEL_STEP = 5e6
 MODEL_SPAN = 500e6
 
@@ -72,8 +73,18 @@ def node_design(design, corner="tt"):
     return Design(design.g_m, effective_resistance(design.r_b, corner, design.g_m), design.c_b)
 
 
+def response_reach(design):
+    """Offset from f_LO, either side, over which the hand analysis evaluates the response."""
+    return RESPONSE_REACH * (design.shift + design.path_bandwidth)
+
+
+def lowest_f_lo(design):
+    """Least f_LO whose lower side keeps the whole evaluated response above 0 Hz."""
+    return response_reach(node_design(design))
+
+
 def ideal_figures(design):
-    span = 3 * (design.shift + design.path_bandwidth)
+    span = response_reach(design)
     offsets = model_offsets(span / 2000, span)
     return response.filter_figures(offsets, *ideal_paths(design, offsets))
 

@@ -95,6 +95,12 @@ def rppd_length(resistance, width, name):
     return round(body / GRID) * GRID
 
 
+def g_m_span():
+    """G_m at tt of the cell with the longest and with the shortest degeneration rppd."""
+    shortest, longest = rppd_span(RPPD_WIDTH)
+    return cell_gm(longest), cell_gm(shortest)
+
+
 def size_gm_cell(g_m=G_M):
     r_s = degeneration(g_m)
     width = RPPD_WIDTH

@@ -1,0 +1,165 @@
+import math
+import subprocess
+import sys
+
+import pytest
+
+from birch_lattice.npath import block, hand
+
+DESIGN = hand.filter.DESIGN
+POINT = {"f_lo": hand.switch.F_LO, "gm": DESIGN.g_m, "c_b": DESIGN.c_b, "r_b": DESIGN.r_b}
+JUST = 1e-6
+
+
+def call(**changes):
+    values = dict(POINT, **changes)
+    return values["f_lo"], values["gm"], values["c_b"], values["r_b"]
+
+
+def refused(tmp_path, message, **changes):
+    out = tmp_path / "views"
+    with pytest.raises(ValueError, match=message):
+        block.build(*call(**changes), out=out)
+    assert not out.exists()
+
+
+# the calls that were taken before
+
+@pytest.mark.parametrize("changes, message", [
+    ({"f_lo": math.nan}, "f_lo must be a finite number"),
+    ({"c_b": math.nan}, "c_b must be a finite number"),
+    ({"r_b": math.inf}, "r_b must be a finite number"),
+    ({"f_lo": True}, "f_lo must be a real number, got bool"),
+    ({"c_b": 1.0}, "c_b = 1 F is outside 299 fF to 67.9 pF"),
+    ({"f_lo": 5e9}, "f_lo = 5 GHz is above 1.9 GHz"),
+])
+def test_reported_calls_are_refused(tmp_path, changes, message):
+    refused(tmp_path, message, **changes)
+
+
+@pytest.mark.parametrize("name", ["f_lo", "gm", "c_b", "r_b"])
+@pytest.mark.parametrize("value, message", [
+    (True, "real number, got bool"),
+    (False, "real number, got bool"),
+    ("1", "real number, got str"),
+    (None, "real number, got NoneType"),
+    (math.nan, "finite number"),
+    (math.inf, "finite number"),
+    (-math.inf, "finite number"),
+    (0, "must be positive"),
+    (0.0, "must be positive"),
+    (-1.0, "must be positive"),
+])
+def test_not_a_number_is_refused(tmp_path, name, value, message):
+    refused(tmp_path, f"{name} {'=' if 'positive' in message else 'must'}|{name} must be", **{name: value})
+    with pytest.raises(ValueError, match=message):
+        block.check_arguments(*call(**{name: value}))
+
+
+# just past each end of each range
+
+def spans():
+    return {
+        "r_b": hand.arrays.r_b_span(),
+        "gm": hand.gm_cell.g_m_span(),
+        "c_b": hand.arrays.c_b_span(DESIGN.g_m, DESIGN.r_b, hand.switch.F_LO),
+        "f_lo": (hand.filter.lowest_f_lo(DESIGN), hand.switch.highest_f_lo()),
+    }
+
+
+@pytest.mark.parametrize("name", ["r_b", "gm", "c_b", "f_lo"])
+@pytest.mark.parametrize("end", [0, 1])
+def test_range_ends(name, end):
+    limit = spans()[name][end]
+    outside = limit * (1 - JUST if end == 0 else 1 + JUST)
+    inside = limit * (1 + JUST if end == 0 else 1 - JUST)
+    block.check_ranges(*call(**{name: inside}))
+    with pytest.raises(ValueError, match=f"{name} = .* is (outside|below|above)"):
+        block.check_arguments(*call(**{name: outside}))
+
+
+def test_reach_refuses_a_response_that_folds_over_zero():
+    lowest = hand.filter.lowest_f_lo(DESIGN)
+    block.check_reach(*call(f_lo=lowest * (1 + JUST)))
+    with pytest.raises(ValueError, match="f_lo = .* is below 630 MHz"):
+        block.check_arguments(*call(f_lo=lowest * (1 - JUST)))
+
+    # a smaller C_B widens the path and the shift, so the same f_lo is too low
+    with pytest.raises(ValueError, match="f_lo = 1 GHz is below 10.1 GHz"):
+        block.check_arguments(*call(c_b=0.3e-12))
+
+
+def test_ranges_hold_the_design_point():
+    for name, (low, high) in spans().items():
+        assert low < POINT[name] < high, name
+
+
+def test_range_values_by_hand():
+    # rppd 4 um wide: 2·35 Ω·um/4 um of heads, 260 Ω/sq over W + 6 nm, 0.5 and 100 um long
+    low, high = hand.arrays.r_b_span()
+    assert low == pytest.approx(2 * 35 / 4 + 260 * 0.5 / 4.006)
+    assert high == pytest.approx(2 * 35 / 4 + 260 * 100 / 4.006)
+
+    # 8 units of 1.5 fF/um² and 40 aF/um, 1.14 and 75 um square, over 282 fF of fixed capacitance
+    low, high = hand.arrays.c_b_span()
+    fixed = hand.arrays.fixed_node_capacitance("tt")
+    assert low - fixed == pytest.approx(8 * (1.5e-15 * 1.14 ** 2 + 40e-18 * 4 * 1.14))
+    assert high - fixed == pytest.approx(8 * (1.5e-15 * 75 ** 2 + 40e-18 * 4 * 75))
+
+    node = hand.filter.node_design(DESIGN)
+    assert hand.filter.lowest_f_lo(DESIGN) == pytest.approx(3 * (2.5e-3 / (2 * math.pi * 4.8e-12)
+                                                                  + 1 / (math.pi * node.r_b * 4.8e-12)))
+
+
+def test_each_end_of_g_m_draws_a_cell():
+    low, high = hand.gm_cell.g_m_span()
+    shortest = hand.gm_cell.size_gm_cell(high * (1 - JUST))
+    longest = hand.gm_cell.size_gm_cell(low * (1 + JUST))
+    assert shortest.rppd_length == pytest.approx(0.5e-6)
+    assert longest.rppd_length == pytest.approx(100e-6)
+
+
+# switch sizing follows f_lo
+
+def test_switch_widens_with_f_lo():
+    widths = [hand.switch.size_switch(f_lo).finger_width for f_lo in (0.8e9, 1e9, 1.4e9, 1.8e9)]
+    assert widths == sorted(widths) and widths[0] < widths[-1]
+    assert hand.switch.size_switch(1e9).finger_width == pytest.approx(2.4e-6)
+
+
+def test_switch_at_highest_f_lo():
+    highest = hand.switch.highest_f_lo()
+    switch = hand.switch.size_switch(highest * (1 - JUST))
+    assert switch.finger_width == pytest.approx(hand.switch.widest_finger())
+    with pytest.raises(ValueError, match="does not fit"):
+        hand.switch.size_switch(highest * (1 + JUST))
+
+
+def test_two_gigahertz_is_past_the_switch_rule():
+    # the bank for 9.4 ps at 2 GHz is 26 fF, more than the 25 fF that C_RF leaves beside the load
+    with pytest.raises(ValueError, match="does not fit"):
+        hand.switch.size_switch(2e9)
+    with pytest.raises(ValueError, match="f_lo = 2 GHz is above 1.9 GHz"):
+        block.check_arguments(*call(f_lo=2e9))
+
+
+def test_build_draws_the_switch_for_its_f_lo(tmp_path):
+    drawn = {}
+    for f_lo in (1e9, 1.8e9):
+        out = tmp_path / f"{f_lo:g}"
+        block.build(*call(f_lo=f_lo), out=out)
+        line = next(text for text in (out / "netlists" / "switch_bank.spice").read_text().splitlines()
+                    if text.startswith("XM1 "))
+        drawn[f_lo] = float(line.split("w=")[1].split("u")[0])
+        assert f"ac lin 1 {f_lo:.12g} {f_lo:.12g}" in (out / "npath_filter" / "benches" / "switch.sp").read_text()
+    assert drawn[1e9] == pytest.approx(2 * 2.4)
+    assert drawn[1.8e9] == pytest.approx(2 * hand.switch.size_switch(1.8e9).finger_width * 1e6)
+    assert drawn[1.8e9] > drawn[1e9]
+
+
+def test_command_line_refuses_with_the_reason(tmp_path):
+    run = subprocess.run([sys.executable, "-m", "birch_lattice.npath.block", "--out", str(tmp_path / "views"),
+                          "--f-lo", "nan"], capture_output=True, text=True)
+    assert run.returncode == 2
+    assert "f_lo must be a finite number" in run.stderr
+    assert not (tmp_path / "views").exists()
