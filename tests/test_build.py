@@ -1,6 +1,8 @@
 import math
+import os
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -158,8 +160,9 @@ def test_build_draws_the_switch_for_its_f_lo(tmp_path):
 
 
 def test_command_line_refuses_with_the_reason(tmp_path):
+    environment = {**os.environ, "PYTHONPATH": str(Path(__file__).parents[1] / "src")}
     run = subprocess.run([sys.executable, "-m", "birch_lattice.npath.block", "--out", str(tmp_path / "views"),
-                          "--f-lo", "nan"], capture_output=True, text=True)
+                          "--f-lo", "nan"], capture_output=True, text=True, env=environment)
     assert run.returncode == 2
     assert "f_lo must be a finite number" in run.stderr
     assert not (tmp_path / "views").exists()

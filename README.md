@@ -2,16 +2,50 @@
 
 birch-lattice is a Python library of matched layout primitives for the IHP SG13G2 1.2 V CMOS process (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd), drawn with gdstk on the project's own layer map, and a bandwidth-extended N-path filter built from them. The filter subtracts the outputs of two 4-path switched-capacitor filters whose baseband admittances are shifted in opposite directions by four-phase gm cells, at 1.2 V and f_LO = 1 GHz.
 
-The package runs from the tree with `PYTHONPATH=src` and is never installed.
+The package runs from the tree with `PYTHONPATH=src` and is never installed. Its Python packages (gdstk, numpy, scipy, klayout, pytest) live in a virtual environment, .venv, which `make` creates with the first `python3` on PATH (or `make PYTHON=...`) and uses for every Python step. A Python whose packages the system manages (PEP 668) therefore works too. Debian's needs python3-venv, which `.ci/run` installs where it is missing.
 
 ## Commands
 
 | command | does |
 | --- | --- |
-| `make filter` | installs the Python packages, then builds the layouts, netlists and benches into build/ |
-| `make check` | everything that CI runs: `make filter`, pytest, the switch, switch_noise and gm benches at four corners with the table of the hand analysis, `signoff run signoff/npath_filter.toml`, and the pending list |
+| `make filter` | makes .venv and installs the Python packages into it, then builds the layouts, netlists and benches into build/ |
+| `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, the switch, switch_noise and gm benches at four corners with the table of the hand analysis, `signoff run signoff/npath_filter.toml`, and the pending list |
+| `make body` | compares the body net of every rppd, read from the GDS, with the committed netlist (`birch_lattice.checks.rppd_body`), because LVS does not compare that terminal |
 
 `bash .ci/run` installs what the check needs and runs `make check` with an empty HOME.
+
+## Building the filter
+
+After `make setup`, the filter's views are built for f_LO, G_m, C_B and R_B in one call. From Python started as `PYTHONPATH=src .venv/bin/python` in the project's root, at the design point:
+
+```python
+from birch_lattice.npath.block import build
+
+build(f_lo=1e9, gm=2.5e-3, c_b=4.8e-12, r_b=710.0, out="build")
+```
+
+From the shell, with the same values (each option defaults to the design point):
+
+```
+PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.block --f-lo 1e9 --gm 2.5e-3 --c-b 4.8e-12 --r-b 710 --out build
+```
+
+| view | lands in |
+| --- | --- |
+| layouts of switch_bank, gm_cell and bias | build/gds/CELL.gds |
+| their schematic netlists | build/netlists/CELL.spice |
+| the switch, switch_noise and gm benches | build/npath_filter/benches/BENCH.sp |
+
+The switches are sized for the given f_lo by the hand analysis's rule (R_on·C_RF within 75 % of a tenth of the quarter period at ss_cold), and the gm cell's degeneration for the given G_m. The other cells of the filter are not drawn yet (signoff/pending). build() refuses, with the argument, its value and the range in the message, every value that is not a finite positive real number and every value that no generator can draw:
+
+| argument | range at the design point | set by |
+| --- | --- | --- |
+| f_lo | 630 MHz to 1.90 GHz | above, the widest switch whose bank fits in C_RF = 45 fF; below, the response reaching 3·(Δf + path bandwidth) on either side of f_lo, which must stay above 0 Hz |
+| gm | 178 µS to 3.95 mS | the degeneration rppd, 2 µm wide, from 100 µm down to 0.5 µm long |
+| c_b | 299 fF to 67.9 pF | eight cap_cmim units a node from 1.14 µm to 75 µm square, with the node's fixed capacitance |
+| r_b | 50 Ω to 6.51 kΩ | the R_B rppd, 4 µm wide, from 0.5 µm to 100 µm long |
+
+The lower end of f_lo moves with G_m, R_B and C_B, so a small C_B can be refused through f_lo. The hand analysis (`PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.hand`) holds only at f_lo = 1 GHz, where the specification sets it.
 
 ## Sign-off
 
@@ -35,7 +69,7 @@ The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen
 | LPTV model | `birch_lattice.npath.lptv`: one path as five nodes, solved exactly over each quarter period for the periodic steady state of a complex tone |
 | response figures | `birch_lattice.npath.response`: bandwidth, path centre, rejection, rejection gain, ripple and asymmetry of a sampled response, shared by the model, the hand analysis and the benches |
 
-`PYTHONPATH=src python3 -m birch_lattice.npath.hand` prints the hand analysis's table of chosen values, each with its equation and margin. The gm cell's part rests on the operating point of every device in the cell, read once from the kit by `PYTHONPATH=src python3 -m birch_lattice.npath.process gm` and kept in `birch_lattice.npath.process`. `make figures` runs the switch, switch_noise and gm benches through `signoff sim` and writes their tables, with the hand analysis's table, to build/figures, which `signoff run` compares with the committed copies in doc/figures.
+`PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.hand` prints the hand analysis's table of chosen values, each with its equation and margin. The gm cell's part rests on the operating point of every device in the cell, read once from the kit by `PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.process gm` and kept in `birch_lattice.npath.process`. `make figures` runs the switch, switch_noise and gm benches through `signoff sim` and writes their tables, with the hand analysis's table, to build/figures, which `signoff run` compares with the committed copies in doc/figures.
 
 Every shape is drawn on the 5 nm grid, and `birch_lattice.layout.rect` refuses an edge that is not, rather than snap it. GDS files carry a fixed timestamp, so two builds of the same source are byte-identical.
 
