@@ -274,6 +274,197 @@ doc/figures/hand_table.txt by ``make figures``) shows the result.
        up to whole LO periods, 21 ns, for the response bench to take.
      - test_settling_covers_eight_time_constants_in_whole_periods.
 
+Findings of the gm bench
+------------------------
+
+The gm bench reads the input capacitance of one gm cell at tt as
+c_in = 80.2 fF on the schematic and 69.3 fF on the extracted cell
+(``signoff sim signoff/npath_filter.toml gm --corner tt --schematic`` and the
+same command without ``--schematic``, commit 7db3490). G_m is 2.452 mS in both
+runs. Extraction only adds capacitance, so the drop was traced to the model of
+the input pair. The schematic gives each input as one sg13_lv_pmos with
+w = 96 µm, l = 0.13 µm and ng = 24. The extraction
+(``signoff extract signoff/npath_filter.toml gm_cell``, which writes
+build/extracted/gm_cell.spice) lists 24 devices of one 4 µm finger on each
+side, with explicit ad, as, pd and ps and with pre_layout=0 on every device.
+
+The bench drives the two gates in antiphase and holds both outputs at AC
+ground, so c_in = C_gd + C_gb + (1 − k)·C_gs, where k is the part of the gate
+voltage that the source follows through the degeneration. The experiment holds
+one input device at the operating point of the schematic run at tt
+(V_G = 0.24 V, V_S = 0.785 V, V_D = 0.24 V, V_B = 1.2 V, I_D = 329.1 µA) and
+reads the gate current at 1 GHz with the AC source on one terminal at a time.
+Each deck is run as ``ngspice -b DECK`` beside a copy of the kit's .spiceinit,
+with PDK=ihp-sg13g2. The deck for C_gs of the schematic device is::
+
+   input device capacitances at 1 GHz
+   .lib cornerMOSlv.lib mos_tt
+   .temp 27
+   xi1 d g s b sg13_lv_pmos w=96u l=0.13u ng=24 pre_layout=1
+   vg g 0 dc 0.24 ac 0
+   vs s 0 dc 0.785112 ac 1
+   vd d 0 dc 0.24 ac 0
+   vb b 0 dc 1.2 ac 0
+   .control
+   set num_threads=1
+   ac lin 1 1e9 1e9
+   let c_gs = imag(i(vg)) / (2 * pi * 1e9) * 1e15
+   echo "c_gs_ff = $&c_gs"
+   .endc
+   .end
+
+C_gd and C_gb take the AC source on vd and vb instead, and C_gg takes it on vg
+with the sign reversed. The one-finger rows replace xi1 by the 24 devices on
+INP of build/extracted/gm_cell.spice, with pre_layout as given. The rows marked
+lov or dlq use a scratch copy of the kit's sg13g2_moslv_parm.lib in which
+pre_layout acts on that parameter of sg13g2_lv_pmos_psp alone. The model card
+shortens the overlap length lov by 8.85 nm and lowers the charge length offset
+dlq by 30 nm when pre_layout=0, and its outer fringe cfrw is 1e-16/ng.
+
+.. list-table:: Input device at 1 GHz, tt, in fF
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - Input device
+     - C_gs
+     - C_gd
+     - C_gb
+     - C_gg
+   * - one device, ng = 24, pre_layout=1 (as in the schematic)
+     - 66.46
+     - 36.03
+     - 5.79
+     - 108.28
+   * - 24 one-finger devices, extracted ad, as, pd, ps, pre_layout=0 (as
+       extracted)
+     - 47.41
+     - 33.02
+     - 2.64
+     - 83.07
+   * - 24 one-finger devices, extracted ad, as, pd, ps, pre_layout=1
+     - 75.69
+     - 45.27
+     - 5.79
+     - 126.75
+   * - 24 one-finger devices without ad, as, pd, ps, pre_layout=1
+     - 75.69
+     - 45.27
+     - 5.79
+     - 126.75
+   * - one device, ng = 24, pre_layout=0
+     - 38.17
+     - 23.78
+     - 2.64
+     - 64.60
+   * - one device, ng = 24, pre_layout=0 on lov only
+     - 52.48
+     - 23.12
+     - 5.79
+     - 81.39
+   * - one device, ng = 24, pre_layout=0 on dlq only
+     - 52.15
+     - 36.69
+     - 2.64
+     - 91.49
+
+The cell figures below come from decks with the gm bench's sources, its bias
+cell and its c_in, c_out and c_node expressions around each variant of the
+gm_cell netlist, run in the same way. The schematic and extracted netlists are
+the cells.spice files of the two ``signoff sim`` runs above, and the deck
+reproduces both bench readings. k is the real part of v(SP)/v(INP) at 1 GHz.
+
+.. list-table:: gm cell at 1 GHz, tt
+   :header-rows: 1
+   :widths: 48 13 13 13 13
+
+   * - gm_cell netlist
+     - c_in (fF)
+     - k
+     - c_out (fF)
+     - c_node (fF)
+   * - schematic
+     - 80.22
+     - 0.422
+     - 177.78
+     - 258.01
+   * - schematic, input pair pre_layout=0
+     - 48.50
+     - 0.422
+     - 164.76
+     - 213.26
+   * - schematic, input pair pre_layout=0 on lov only
+     - 59.25
+     - 0.422
+     - 164.69
+     - 223.94
+   * - schematic, input pair pre_layout=0 on dlq only
+     - 69.48
+     - 0.422
+     - 177.85
+     - 247.33
+   * - schematic, input pair as the 24 extracted fingers a side,
+       pre_layout=1
+     - 94.78
+     - 0.422
+     - 187.14
+     - 281.92
+   * - as above, pre_layout=0
+     - 63.07
+     - 0.422
+     - 174.11
+     - 237.18
+   * - extracted
+     - 69.28
+     - 0.420
+     - 235.00
+     - 304.28
+   * - extracted, input fingers pre_layout=1
+     - 101.04
+     - 0.421
+     - 248.08
+     - 349.11
+   * - schematic devices with the extracted wiring capacitors and bias
+     - 86.49
+     - 0.420
+     - 225.00
+     - 311.49
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Row
+     - Finding
+     - Change
+     - Covered by
+   * - R18
+     - The extracted cell reads c_in 10.9 fF below the schematic because the
+       extraction writes pre_layout=0 on every device. For the input pair
+       that takes 31.7 fF out of c_in, 21.0 fF through the overlap length lov
+       and 10.7 fF through the charge length dlq, mostly as C_gs and C_gd.
+       The kit's pre_layout switch leaves this gate edge capacitance to the
+       extractor, but the kit's Magic rules (ihp-sg13g2-extract.tech) hold no
+       capacitance from a gate to the diffusion of its own device, and the
+       extraction puts only 2.9 fF between INP and SP and OUTN. Two terms
+       work the other way. Each finger is extracted as a device with ng = 1,
+       so the outer fringe cfrw = 1e-16/ng is counted once a finger instead
+       of once a device (+14.6 fF), and the wiring adds 6.2 fF. The junctions
+       and the follow of the source take no part. The extracted fingers add
+       up to the kit's ad, as, pd and ps for ng = 24 (18.24 and 19.44 pm²,
+       105.12 and 113.72 µm), the gate capacitances do not move when those
+       are dropped, and k is 0.422 against 0.420.
+     - None to the schematic netlist or the bench, which both read their
+       netlists correctly. The drawn C_B is trimmed against the extracted
+       c_node, 304.3 fF at tt. The extracted wiring adds 47.2 fF to c_out,
+       which the schematic cannot see, and the two model terms leave the
+       extracted c_node within 7.2 fF (0.15 % of C_B) of the kit's pre-layout
+       devices on the same wiring. The extracted c_in must not be taken alone
+       as the gate load of a node, because it lies 17.2 fF below that
+       reference. Checks of the hand gate capacitance stay on the schematic.
+     - The runs of the two tables above, on the netlists of
+       ``signoff sim signoff/npath_filter.toml gm --corner tt`` with and
+       without ``--schematic`` at commit 7db3490.
+
 Repairs of the generators
 -------------------------
 
