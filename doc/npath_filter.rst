@@ -52,14 +52,18 @@ one head of R_B and an allowance for wiring) is subtracted from each C_B, so
 that every node holds the design C_B at tt. The hand analysis takes it from the
 kit's operating point of each device. The extracted gm cell puts 304 fF on a
 node at tt against 256 fF in the hand analysis (the same gm bench table), so
-the drawn C_B will be set from the extracted netlist when the array is laid
-out.
+the drawn C_B will be set from the extracted c_node when the array is laid
+out. The extracted c_in alone must not be used as a node's gate load, because
+the kit's post-layout model leaves part of the gate edge capacitance to an
+extractor that does not add it, and it reads about 17 fF low (finding R18 of
+"Design review").
 
 Hand analysis
 -------------
 
 The table below is printed by ``PYTHONPATH=src python3 -m
-birch_lattice.npath.hand``. ``make figures`` writes it to
+birch_lattice.npath.hand`` (the package birch_lattice.npath.hand holds one
+module for each part it sizes). ``make figures`` writes it to
 build/figures/hand_table.txt, and ``signoff run`` compares that file with the
 copy below through its rebuilt check. Each row gives the value, the equation
 behind it and its margin to the limit of the specification where there is one.
