@@ -232,10 +232,11 @@ Findings of the hand analysis
 -----------------------------
 
 Writing the hand analysis and the LPTV model of the filter turned up three
-points in which the plan's numbers do not hold for the design. Each is now
+points in which the plan's numbers do not hold for the design (R15 to R17), and
+sizing the switches of ``build()`` for its own f_lo a fourth (R19). Each is now
 part of the design, and the table of the hand analysis
 (``PYTHONPATH=src python3 -m birch_lattice.npath.hand``, copied to
-doc/figures/hand_table.txt by ``make figures``) shows the result.
+doc/figures/hand_table.txt by ``make figures``) shows the result at 1 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -273,6 +274,20 @@ doc/figures/hand_table.txt by ``make figures``) shows the result.
      - The hand analysis gives the settling as eight time constants rounded
        up to whole LO periods, 21 ns, for the response bench to take.
      - test_settling_covers_eight_time_constants_in_whole_periods.
+   * - R19
+     - ``build()`` sized the switches for 1 GHz whatever f_lo it was given.
+       Sized by the hand analysis's rule for the given f_lo (R_on·C_RF within
+       75 % of a tenth of the quarter period at ss_cold, C_RF = 45 fF), the
+       switch can follow f_lo only up to 1.90 GHz, where the widest switch
+       whose bank fits beside the 20 fF load (two fingers of 4.4 µm, 24.5 fF)
+       reaches its limit. At 2 GHz the rule needs two fingers of 4.7 µm, whose
+       bank of 26.2 fF leaves no room in C_RF.
+     - ``build()`` sizes the switches for its f_lo and refuses an f_lo above
+       that limit, and below 630 MHz, where the response at the design point
+       (three times Δf plus the path bandwidth on either side of f_lo) would
+       reach 0 Hz. A filter at 2 GHz needs a smaller C_RF, which the asymmetry
+       budget f_LO·C_RF/G_m asks for as well.
+     - tests/test_build.py, run by ``make check``.
 
 Findings of the gm bench
 ------------------------
@@ -475,6 +490,11 @@ is now an example cell in signoff/npath_filter.toml. A draw of 100 rppd sizes
 (width 0.5 to 10 µm, length 0.5 to 50 µm) passed DRC and LVS without a
 change. A draw of 50 option sets of gm_cell and bias, with every device's
 finger width, length and count and the resistor drawn at random, found R14.
+A draw of twelve argument sets of ``build()`` (ten with f_lo and G_m at random
+in their ranges, seed 20261219, and the two ends, 1.899 GHz with 3.944 mS and
+1 GHz with 0.178 mS) passed DRC and LVS of switch_bank, gm_cell and bias
+without a change, with switches of 2 × 2.2 to 2 × 4.4 µm and degeneration
+rppds of 0.5 to 99.95 µm.
 
 .. list-table::
    :header-rows: 1
