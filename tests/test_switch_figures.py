@@ -26,4 +26,4 @@ def test_rf_capacitance_within_budget(bench):
         devices = hand.switch.switch_bank_rf_cap(switch.finger_width, switch.fingers, corner) * 1e15
         assert devices <= row["c_rf_ff"] <= 2 * devices
         assert row["c_rf_ff"] + hand.switch.RF_LOAD * 1e15 <= hand.switch.C_RF * 1e15
-        assert row["ron_ohm"] * hand.switch.C_RF <= hand.switch.TAU_MAX
+        assert row["ron_ohm"] * hand.switch.C_RF <= hand.switch.tau_limit(hand.switch.F_LO)

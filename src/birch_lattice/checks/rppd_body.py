@@ -189,9 +189,10 @@ def compare(gds, spice):
         wells = [found[2] for _, found in drawn]
         unknown = [well for well in wells if isinstance(well, Undecided)]
         bodies = {str(well).upper() for well in wells} | {line[3].upper() for line in written}
-        for where, (head, other, well) in [] if written else drawn:
-            shown = "?" if isinstance(well, Undecided) else well
-            report.append(f"{name} - {head} {other} netlist - layout {shown} undecided: {where} has no netlist line")
+        if not written:
+            for where, (head, other, well) in drawn:
+                shown = "?" if isinstance(well, Undecided) else well
+                report.append(f"{name} - {head} {other} netlist - layout {shown} undecided: {where} has no netlist line")
         for instance, head, other, body in written:
             well = wells[0] if drawn else "-"
             if not drawn:

@@ -14,7 +14,6 @@ SWITCHES = 4
 
 # R_on·C_RF limit, as a part of the quarter period
 TAU_FRACTION = 0.1
-TAU_MAX = TAU_FRACTION / (SWITCHES * F_LO)
 
 # The switch is sized for 75 % of the R_on·C_RF limit. The rest covers the hand
 # model's error away from its 2 µm reference finger, contact and wiring
