@@ -82,13 +82,23 @@ def test_range_ends(name, end):
 
 def test_reach_refuses_a_response_that_folds_over_zero():
     lowest = hand.filter.lowest_f_lo(DESIGN)
-    block.check_reach(*call(f_lo=lowest * (1 + JUST)))
     with pytest.raises(ValueError, match="f_lo = .* is below 630 MHz"):
         block.check_arguments(*call(f_lo=lowest * (1 - JUST)))
+    with pytest.raises(ValueError, match="f_lo = .* is not above 800 MHz, twice the highest tone"):
+        block.check_reach(*call(f_lo=lowest * (1 + JUST)))
 
     # a smaller C_B widens the path and the shift, so the same f_lo is too low
     with pytest.raises(ValueError, match="f_lo = 1 GHz is below 10.1 GHz"):
         block.check_arguments(*call(c_b=0.3e-12))
+
+
+def test_tones_keep_clear_of_baseband():
+    # 40 tones on 10 MHz: the lowest response bin, f_lo - 400 MHz, must stay above the 400 MHz tone
+    lowest = hand.corners.lowest_tone_f_lo(DESIGN)
+    assert lowest == pytest.approx(800e6)
+    block.check_reach(*call(f_lo=lowest * (1 + JUST)))
+    with pytest.raises(ValueError, match="is not above 800 MHz"):
+        block.check_reach(*call(f_lo=lowest))
 
 
 def test_ranges_hold_the_design_point():

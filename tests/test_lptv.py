@@ -163,3 +163,14 @@ def test_bad_offsets_are_refused(offsets):
 def test_bad_sequence_is_refused():
     with pytest.raises(ValueError):
         lptv.response(path(1), BENCH, sequence=[1, 1j, -1])
+
+
+@pytest.mark.parametrize("g_out, taken", [
+    (-1e-9, True), (-0.99 / R_B, True), (-1 / R_B, False), (-1.01 / R_B, False), ([0.0, 0.0, -2 / R_B, 0.0], False),
+])
+def test_g_out_may_read_below_zero_while_the_node_conductance_stays_positive(g_out, taken):
+    if taken:
+        lptv.Path(r_b=R_B, c_b=C_B, g_out=g_out)
+    else:
+        with pytest.raises(ValueError, match="1/r_b \\+ g_out must be positive"):
+            lptv.Path(r_b=R_B, c_b=C_B, g_out=g_out)

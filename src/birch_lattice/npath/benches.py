@@ -1,6 +1,9 @@
+import json
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
+from birch_lattice.devices import cmim, mos, rppd
 from birch_lattice.npath import process
 
 COMMON_MODE = 0.24
@@ -210,4 +213,178 @@ def write_gm_bench(folder, f_lo, r_b, roles, bias_current):
     path = Path(folder) / "gm.sp"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(gm_deck(f_lo, r_b, roles, bias_current))
+    return path
+
+
+# response
+
+SAMPLE_STEP = 2.5e-12
+MAX_STEP = 5e-12
+PROBE_STEP = 0.01
+ADMITTANCE_BLOCKS = {"dut1": ("xdut", 1, "rf1"), "dut2": ("xdut", 2, "rf2"), "ref": ("xref", 1, "ref1")}
+WAVEFORMS = ("rf1", "rf2", "ref1", "bb_ip")
+
+
+@dataclass(frozen=True)
+class Replicas:
+    """Instance lines of one R_B, one cap_cmim unit and one switch, sized as the block draws them, in um."""
+
+    r_b_width: float
+    r_b_length: float
+    unit_side: float
+    switch_finger_width: float
+    switch_length: float
+    switch_fingers: int
+
+    def r_b(self, plus, minus, body):
+        return rppd.instance_line("XRB", plus, minus, body, self.r_b_width, self.r_b_length)
+
+    def unit(self, top, bottom):
+        return cmim.instance_line("XCU", top, bottom, self.unit_side, self.unit_side)
+
+    def switch(self, drain, gate, source, body):
+        return mos.instance_line("XSWR", "nmos", drain, gate, source, body, self.switch_finger_width,
+                                 self.switch_length, self.switch_fingers)
+
+
+def tone_plan(f_lo, count, grid, amplitude):
+    """Tone n on n·grid with a Schroeder phase, odd n above f_LO and even n below."""
+    tones = []
+    for index in range(1, count + 1):
+        offset = index * grid * (1 if index % 2 else -1)
+        tones.append({"offset": offset, "amplitude": amplitude, "phase": -math.pi * index * (index - 1) / count})
+    return tones
+
+
+def baseband_source(name, node, phase_step, tones, common_mode):
+    """Input at (phase_step)·90°: each tone leads by it on the upper side and lags on the lower."""
+    terms = [f"{common_mode:g}"]
+    for tone in tones:
+        omega = 2 * math.pi * abs(tone["offset"])
+        phase = tone["phase"] + math.copysign(phase_step * math.pi / 2, tone["offset"])
+        terms.append(f"{tone['amplitude']:.6g}*cos({omega:.12g}*time{phase:+.12g})")
+    lines = [f"{name} {node} 0 v = {terms[0]}"]
+    lines += [f"+ + {term}" for term in terms[1:]]
+    return lines
+
+
+def response_deck(plan, replicas):
+    """Coherent-tone response of npath_filter with its gm cells on (xdut) and off (xref), and the replicas.
+
+    replicas writes the instance line of an rppd of the R_B size, one cap_cmim
+    unit and one switch, each as the block draws it, from the nets given.
+    """
+    f_lo = plan["f_lo"]
+    period = 1 / f_lo
+    common_mode = plan["common_mode"]
+    guard_netlist, guard_control = corner_guard(f_lo)
+    lines = ["response bench: coherent tones through npath_filter, gm cells on and off", ""]
+    lines += guard_netlist
+
+    # supplies: the block under test, the reference block, and the replicas with IBIAS
+    lines += [
+        "vdd vdd 0 dc {vdd}",
+        "vddr vddr 0 dc {vdd}",
+        "vdda vdda 0 dc {vdd}",
+        f"ibias vdda ibias dc {plan['bias_current']:.6g}",
+        "iboff vdda iboff dc 0",
+        "xdut vdd 0 ibias bb_ip bb_qp bb_in bb_qn lo1 lo2 lo3 lo4 rf1 rf2 npath_filter",
+        "xref vddr 0 iboff bb_ip bb_qp bb_in bb_qn lo1 lo2 lo3 lo4 ref1 ref2 npath_filter",
+    ]
+    for node in ("rf1", "rf2", "ref1", "ref2"):
+        lines.append(f"cl{node} {node} 0 {{c_load}}")
+
+    # LO phases
+    for phase in range(4):
+        lines.append(f"vlo{phase + 1} lo{phase + 1} 0 pulse(0 {{vdd}} {phase * period / 4:.12g} {{lo_edge}} {{lo_edge}} "
+                     f"{{{period / 4:.12g} - 2 * lo_edge}} {period:.12g})")
+
+    # baseband tones
+    for phase, node in enumerate(("bb_ip", "bb_qp", "bb_in", "bb_qn")):
+        lines += baseband_source(f"b{node}", node, phase, plan["tones"], common_mode)
+
+    # gm replica, set to the block's bias and common mode once the operating point is known
+    lines += [
+        "vgvbp gvbp 0 dc {vdd / 2}",
+        "vgvbn gvbn 0 dc {vdd / 2}",
+        f"vgcm gcm 0 dc {common_mode:g}",
+        "vgdiff gdiff 0 dc 0",
+        "bginp ginp 0 v = v(gcm) + v(gdiff) / 2",
+        "bginn ginn 0 v = v(gcm) - v(gdiff) / 2",
+        "vgoutp goutp gcm dc 0",
+        "vgoutn goutn gcm dc 0",
+        "xgm ginp ginn goutp goutn gvbp gvbn vdda 0 gm_cell",
+    ]
+
+    # rppd, cap_cmim and switch replicas
+    low = common_mode - PROBE_STEP / 2
+    high = common_mode + PROBE_STEP / 2
+    lines += [
+        "vvss vss 0 dc 0",
+        f"vrba rba 0 dc {high:g}",
+        f"vrbb rbb 0 dc {low:g}",
+        replicas.r_b("rba", "rbb", "vss"),
+        f"vcu cu 0 dc {common_mode:g} ac 0",
+        replicas.unit("cu", "vss"),
+        f"vswd swd 0 dc {high:g}",
+        f"vsws sws 0 dc {low:g}",
+        "vswg swg 0 dc {vdd}",
+        replicas.switch("swd", "swg", "sws", "vss"),
+    ]
+
+    # current injected for the admittance of each path
+    for block, (instance, path, rf) in ADMITTANCE_BLOCKS.items():
+        for index, node in enumerate([f"{instance}.p{path}_c{phase}" for phase in range(1, 5)] + [rf], start=1):
+            name = "rf" if index == 5 else index
+            lines.append(f"iadm_{block}_{name} 0 {node} dc 0 ac 0")
+
+    omega = 2 * math.pi * f_lo
+    # print keeps numdgt digits where echo keeps six, and the reference path's g_out is a difference against R_B
+    control = ["", ".control", *guard_control, "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "op",
+               f"let replica_r_b_ohm = {PROBE_STEP:g} / abs(i(vrba))",
+               f"let replica_r_on_ohm = {PROBE_STEP:g} / abs(i(vswd))",
+               "print replica_r_b_ohm replica_r_on_ohm",
+               "let bias_p = v(xdut.vbp)",
+               "let bias_n = v(xdut.vbn)",
+               "let common = (" + " + ".join(f"v(xdut.p1_c{phase})" for phase in range(1, 5)) + ") / 4",
+               "alter vgvbp dc = bias_p",
+               "alter vgvbn dc = bias_n",
+               "alter vgcm dc = common",
+               f"dc vgdiff {-GM_SWEEP:g} {GM_SWEEP:g} {GM_STEP:g}",
+               "let current = i(vgoutp) - i(vgoutn)",
+               "let points = length(current)",
+               f"let replica_gm_ms = (current[points - 1] - current[0]) / {2 * GM_SWEEP:g} * 1e3",
+               "print replica_gm_ms",
+               "alter vcu acmag=1",
+               f"ac lin 1 {f_lo:.12g} {f_lo:.12g}",
+               f"let replica_c_unit_ff = -imag(i(vcu)) / {omega:.10g} * 1e15",
+               "print replica_c_unit_ff",
+               "alter vcu acmag=0"]
+    for block, (instance, path, rf) in ADMITTANCE_BLOCKS.items():
+        probes = " ".join([f"v({instance}.p{path}_c{phase})" for phase in range(1, 5)] + [f"v({rf})"])
+        for name in ("1", "2", "3", "4", "rf"):
+            source = f"iadm_{block}_{name}"
+            control += [f"alter {source} acmag=1",
+                        f"ac lin 1 {f_lo:.12g} {f_lo:.12g}",
+                        f"wrdata admittance_{block}_{name}.txt {probes}",
+                        f"alter {source} acmag=0"]
+
+    # an end on LO1's rising edge left ngspice a last step of 6e-24 s at 1.8 GHz, so the run goes on past the window
+    stop = plan["settling"] + plan["window"] + period / 8
+    control += [
+        "save " + " ".join(f"v({node})" for node in WAVEFORMS) + " vdd#branch",
+        f"tran {plan['sample_step']:.6g} {stop:.12g} 0 {plan['max_step']:.6g}",
+        "wrdata response.txt " + " ".join(f"v({node})" for node in WAVEFORMS) + " i(vdd)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines + control) + "\n"
+
+
+def write_response_bench(folder, plan, replicas):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "response.json").write_text(json.dumps(plan, indent=1) + "\n")
+    path = folder / "response.sp"
+    path.write_text(response_deck(plan, replicas))
     return path

@@ -1,4 +1,5 @@
 import argparse
+import math
 from pathlib import Path
 
 from birch_lattice import netlist, tech
@@ -31,13 +32,19 @@ def check_ranges(f_lo, gm, c_b, r_b):
 
 
 def check_reach(f_lo, gm, c_b, r_b):
-    """The response about f_lo, as far as the hand analysis evaluates it, stays above 0 Hz."""
-    lowest = hand.filter.lowest_f_lo(hand.filter.Design(gm, r_b, c_b))
+    """The response about f_lo, as far as the hand analysis evaluates it and the tones reach, stays clear of baseband."""
+    design = hand.filter.Design(gm, r_b, c_b)
+    lowest = hand.filter.lowest_f_lo(design)
     if f_lo < lowest:
         raise ValueError(f"f_lo = {engineering(f_lo, 'Hz')} is below {engineering(lowest, 'Hz')}, the reach of the "
                          f"response of gm = {engineering(gm, 'S')}, r_b = {engineering(r_b, 'Ω')} and "
                          f"c_b = {engineering(c_b, 'F')} on either side of f_lo "
                          f"({hand.filter.RESPONSE_REACH}·(Δf + path bandwidth)), so its lower side would fold over 0 Hz")
+    lowest = hand.corners.lowest_tone_f_lo(design)
+    if f_lo <= lowest:
+        raise ValueError(f"f_lo = {engineering(f_lo, 'Hz')} is not above {engineering(lowest, 'Hz')}, twice the highest "
+                         f"tone of the response bench for this design, so the lowest response bins would meet the "
+                         f"baseband tones")
 
 
 def check_arguments(f_lo, gm, c_b, r_b):
@@ -68,10 +75,44 @@ def build(f_lo, gm, c_b, r_b, out="build"):
         write_gds(out / "gds" / f"{name}.gds", drawn.layout)
         netlist.write(out / "netlists" / f"{name}.spice", [drawn.netlist], f"{name}, written by birch_lattice.npath.block")
 
+    # whole filter, schematic only
+    design = hand.filter.Design(gm, r_b, c_b)
+    r_b_length = tech.snap(hand.arrays.size_r_b(r_b) * 1e6)
+    r_b_width = tech.snap(hand.arrays.R_B_WIDTH * 1e6)
+    array = hand.arrays.size_array(hand.arrays.drawn_c_b(design, f_lo))
+    unit_side = tech.snap(array.unit_side * 1e6)
+    filter_cells = [bank.netlist, gm_layout.netlist, bias.netlist,
+                    cells.npath_path_netlist(1, r_b_width, r_b_length), cells.npath_path_netlist(-1, r_b_width, r_b_length),
+                    cells.cb_array_netlist(unit_side, hand.arrays.UNITS), cells.npath_filter_netlist()]
+    netlist.write(out / "netlists" / "npath_filter.spice", filter_cells, "npath_filter, written by birch_lattice.npath.block")
+
     bench_folder = out / "npath_filter" / "benches"
     benches.write_switch_benches(bench_folder, f_lo, c_b)
     benches.write_gm_bench(bench_folder, f_lo, r_b, process.ROLES, process.BIAS_CURRENT)
+    replicas = benches.Replicas(r_b_width, r_b_length, unit_side, tech.snap(switch.finger_width * 1e6),
+                                tech.snap(switch.length * 1e6), switch.fingers)
+    benches.write_response_bench(bench_folder, response_plan(design, f_lo), replicas)
     return {"switch_bank": bank, "gm_cell": gm_layout, "bias": bias}
+
+
+def response_plan(design, f_lo):
+    """Timing and tones of the response bench: a window of whole LO periods whose bins fall on the tone grid."""
+    periods = round(f_lo / hand.gm_cell.TONE_GRID)
+    window = periods / f_lo
+    samples = math.ceil(window / benches.SAMPLE_STEP - 1e-9)
+    grid = 1 / window
+    return {
+        "f_lo": f_lo,
+        "settling": hand.filter.settling_time(design, f_lo),
+        "window": window,
+        "sample_step": window / samples,
+        "max_step": benches.MAX_STEP,
+        "common_mode": benches.COMMON_MODE,
+        "tones": benches.tone_plan(f_lo, hand.corners.tone_count(design, grid), grid, hand.gm_cell.TONE_AMPLITUDE),
+        "design": {"g_m": design.g_m, "c_b": design.c_b, "r_b": design.r_b},
+        "units": hand.arrays.UNITS,
+        "bias_current": process.BIAS_CURRENT,
+    }
 
 
 def main():

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from birch_lattice import tech
-from birch_lattice.devices import mos, rppd
+from birch_lattice.devices import cmim, mos, rppd
 from birch_lattice.layout import centred, label, offset, pin, rect
 from birch_lattice.netlist import Subckt
 from birch_lattice.npath import process
@@ -315,3 +315,57 @@ def bias(roles=None, name="bias"):
     netlist.add(role_line("XM4", roles["cascode"], "VBP", "IBIAS", "CASCODE", "VSS"))
     netlist.add(role_line("XM5", roles["reference"], "VBP", "VBP", "VDD", "VDD"))
     return Cell(layout=top, netlist=netlist, ports=pins)
+
+
+# filter
+
+PHASES = ("BB_IP", "BB_QP", "BB_IN", "BB_QN")
+NPATH_PATH_PORTS = [*PHASES, "C1", "C2", "C3", "C4", "LO1", "LO2", "LO3", "LO4", "RF", "VBP", "VBN", "VDD", "VSS"]
+NPATH_FILTER_PORTS = ["VDD", "VSS", "IBIAS", *PHASES, "LO1", "LO2", "LO3", "LO4", "RF1", "RF2"]
+PATH_NAMES = {1: "npath_path1", -1: "npath_path2"}
+
+# A cell pushes G_m·v into OUTP when INP is at +v and INN at -v. Path 1 node k must take
+# -G_m·v(k-1), so the I cell (inputs C1, C3) drives C2 from OUTN, and path 2 swaps the outputs.
+GM_OUTPUTS = {
+    1: {"XGI": ("C4", "C2"), "XGQ": ("C1", "C3")},
+    -1: {"XGI": ("C2", "C4"), "XGQ": ("C3", "C1")},
+}
+GM_INPUTS = {"XGI": ("C1", "C3"), "XGQ": ("C2", "C4")}
+
+
+def capacitor_nodes(path):
+    return [f"P{path}_C{phase}" for phase in range(1, 5)]
+
+
+def cb_array_netlist(unit_side, units, name="cb_array"):
+    """The eight C_B of both paths, each of `units` cap_cmim units with the bottom plate on VSS."""
+    nodes = capacitor_nodes(1) + capacitor_nodes(2)
+    netlist = Subckt(name, [*nodes, "VSS"])
+    for node in nodes:
+        for unit in range(1, units + 1):
+            netlist.add(cmim.instance_line(f"X{node}_{unit}", node, "VSS", unit_side, unit_side))
+    return netlist
+
+
+def npath_path_netlist(sign, r_b_width, r_b_length, name=None):
+    """One path: R_B from each baseband input to its capacitor node, the switch bank and two gm cells."""
+    if sign not in GM_OUTPUTS:
+        raise ValueError(f"sign must be +1 (path 1, shifted up) or -1 (path 2, shifted down), got {sign!r}")
+    netlist = Subckt(name or PATH_NAMES[sign], NPATH_PATH_PORTS)
+    for phase, source in enumerate(PHASES, start=1):
+        netlist.add(rppd.instance_line(f"XR{phase}", source, f"C{phase}", "VSS", r_b_width, r_b_length))
+    netlist.instance("XSW", ["C1", "C2", "C3", "C4", "LO1", "LO2", "LO3", "LO4", "RF", "VSS"], "switch_bank")
+    for cell, (plus, minus) in GM_INPUTS.items():
+        outp, outn = GM_OUTPUTS[sign][cell]
+        netlist.instance(cell, [plus, minus, outp, outn, "VBP", "VBN", "VDD", "VSS"], "gm_cell")
+    return netlist
+
+
+def npath_filter_netlist(name="npath_filter", cb_array="cb_array", bias_cell="bias"):
+    netlist = Subckt(name, NPATH_FILTER_PORTS)
+    for sign, path in ((1, 1), (-1, 2)):
+        nets = [*PHASES, *capacitor_nodes(path), "LO1", "LO2", "LO3", "LO4", f"RF{path}", "VBP", "VBN", "VDD", "VSS"]
+        netlist.instance(f"XP{path}", nets, PATH_NAMES[sign])
+    netlist.instance("XCB", capacitor_nodes(1) + capacitor_nodes(2) + ["VSS"], cb_array)
+    netlist.instance("XBIAS", ["IBIAS", "VBP", "VBN", "VDD", "VSS"], bias_cell)
+    return netlist

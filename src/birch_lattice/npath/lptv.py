@@ -38,9 +38,13 @@ class Path:
             "c_b": _phases("c_b", self.c_b, positive=True),
             "r_switch": _phases("r_switch", self.r_switch, positive=True),
             "c_node": _phases("c_node", self.c_node),
-            "g_out": _phases("g_out", self.g_out),
+            "g_out": _phases("g_out", self.g_out, signed=True),
             "g_m": _cells(self.g_m),
         }
+        # a measured g_out of cells that are off can read a little below zero
+        node = 1 / values["r_b"] + values["g_out"]
+        if np.any(node <= 0):
+            raise ValueError(f"1/r_b + g_out must be positive at every node, got {node!r} S")
         if self.sign not in (1, -1):
             raise ValueError(f"sign must be +1 (path 1) or -1 (path 2), got {self.sign!r}")
         if _number("c_rf", self.c_rf) + _number("c_load", self.c_load) <= 0:
@@ -58,21 +62,21 @@ class Path:
         return self.sign * math.sqrt(values["g_m"].prod()) / (2 * math.pi * values["c_b"].mean())
 
 
-def _number(name, value):
+def _number(name, value, signed=False):
     if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
         raise ValueError(f"{name} must be a number, got {value!r}")
     if not math.isfinite(value):
         raise ValueError(f"{name} must be finite, got {value!r}")
-    if value < 0:
+    if value < 0 and not signed:
         raise ValueError(f"{name} must not be negative, got {value!r}")
     return float(value)
 
 
-def _phases(name, value, positive=False):
+def _phases(name, value, positive=False, signed=False):
     values = np.atleast_1d(np.asarray(value, dtype=object))
     if values.ndim != 1 or len(values) not in (1, PHASES):
         raise ValueError(f"{name} takes one value or one for each of the {PHASES} phases, got {value!r}")
-    numbers = np.array([_number(name, item) for item in values], dtype=float)
+    numbers = np.array([_number(name, item, signed) for item in values], dtype=float)
     if positive and np.any(numbers <= 0):
         raise ValueError(f"{name} must be positive, got {value!r}")
     return np.resize(numbers, PHASES)

@@ -5,13 +5,17 @@ import numpy as np
 
 from birch_lattice.npath import lptv, process, response
 from birch_lattice.npath.hand.arrays import R_B_WIDTH, corner_c_b, drawn_c_b, fixed_node_capacitance, size_array, size_r_b
-from birch_lattice.npath.hand.common import Row
-from birch_lattice.npath.hand.filter import (ASYMMETRY_LIMIT, DESIGN, OFFSET_ERROR_LIMIT, REJECTION_GAIN_MIN,
-                                             REJECTION_MIN, RIPPLE_MAX, model_offsets)
-from birch_lattice.npath.hand.gm_cell import cell_gm, corner_r_s, output_conductance, rppd_resistance
+from birch_lattice.npath.hand.common import Row, engineering
+from birch_lattice.npath.hand.filter import (ASYMMETRY_LIMIT, DESIGN, MODEL_SPAN, MODEL_STEP, OFFSET_ERROR_LIMIT,
+                                             REJECTION_GAIN_MIN, REJECTION_MIN, RIPPLE_MAX, model_offsets, response_reach)
+from birch_lattice.npath.hand.gm_cell import (TONE_GRID, TONE_SPAN, cell_gm, corner_r_s, output_conductance,
+                                              rppd_resistance)
 from birch_lattice.npath.hand.switch import C_RF, F_LO, RF_LOAD, SWITCHES, size_switch, switch_bank_rf_cap, switch_ron
 
 LO_EDGE = 20e-12
+
+# the tones reach this far past f_c ± BW of H_s, in bandwidths
+TONE_SPARE = 0.2
 
 
 def lo_duty(corner, f_lo=F_LO, edge=LO_EDGE):
@@ -48,7 +52,7 @@ def corner_path(corner, sign, design=DESIGN, halved_phase=None, cells_on=True):
 
 @functools.lru_cache(maxsize=None)
 def _predicted(corner, design, halved_phase):
-    offsets = model_offsets()
+    offsets = model_offsets(MODEL_STEP, max(MODEL_SPAN, response_reach(design)))
     path_1 = corner_path(corner, 1, design)
     path_2 = corner_path(corner, -1, design, halved_phase)
     reference = corner_path(corner, 1, design, cells_on=False)
@@ -64,6 +68,36 @@ def predicted_figures(corner, design=DESIGN, halved_phase=None):
     """The response bench's figures at a corner from the LPTV model; halved_phase halves that C_B of path 2."""
     process.corner(corner)
     return dict(_predicted(corner, design, halved_phase))
+
+
+@functools.lru_cache(maxsize=None)
+def tone_reach(design=DESIGN):
+    """Lowest and highest offsets that the tones must reach: f_c ∓ (1 + TONE_SPARE)·BW of H_s.
+
+    Both hold at every corner, clean and with the half_cb_phase fault, whose
+    path 2 moves out furthest.
+    """
+    low = high = 0.0
+    for corner in process.CORNERS:
+        for halved_phase in (None, 0):
+            figures = predicted_figures(corner, design, halved_phase)
+            reach = (1 + TONE_SPARE) * figures["bandwidth_hz"]
+            low = min(low, figures["centre_hz"] - reach)
+            high = max(high, figures["centre_hz"] + reach)
+    return low, high
+
+
+def tone_count(design=DESIGN, grid=TONE_GRID):
+    """Tones on multiples 1 to N of the grid, the odd ones above f_LO and the even ones below, that reach tone_reach."""
+    low, high = tone_reach(design)
+    upper = math.ceil(high / grid - 1e-9)
+    lower = math.ceil(-low / grid - 1e-9)
+    return max(upper + (upper % 2 == 0), lower + (lower % 2 == 1))
+
+
+def lowest_tone_f_lo(design=DESIGN, grid=TONE_GRID):
+    """Least f_LO whose lowest response bin stays above the highest baseband tone."""
+    return 2 * tone_count(design, grid) * grid
 
 
 def worst_corner(values, low=None, high=None):
@@ -104,6 +138,13 @@ def predicted_rows(design=DESIGN):
         corner = worst_corner(values, low, high)
         spread = ", ".join(f"{each} {value:.3g}" for each, value in values.items())
         rows.append(Row(f"model {name}, worst", values[corner], unit, equation, f"{corner}; {spread}"))
+
+    low, high = tone_reach(design)
+    count = tone_count(design)
+    rows.append(Row("tones of the response bench", count, "",
+                    f"past f_c ± {1 + TONE_SPARE:g}·BW, every corner and half_cb_phase",
+                    f"{engineering(low, 'Hz')} to {engineering(high, 'Hz')} needed, odd multiples of "
+                    f"{engineering(TONE_GRID, 'Hz')} above f_LO, even below"))
 
     for corner in process.CORNERS:
         value = predicted_figures(corner, design, halved_phase=0)["offset_error_path2_pct"]

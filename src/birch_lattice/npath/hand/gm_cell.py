@@ -18,7 +18,7 @@ GM_CELLS = 4
 # the response bench's tones: 2 mV each on a 10 MHz grid out to 300 MHz, Schroeder phases
 TONE_AMPLITUDE = 2e-3
 TONE_GRID = 10e6
-TONE_SPAN = 300e6
+TONE_SPAN = 400e6
 
 # degeneration resistor, in metres, ohms and the kit's rppd model terms
 RPPD_WIDTH = 2e-6

@@ -40,7 +40,7 @@ The switches are sized for the given f_lo by the hand analysis's rule (R_on·C_R
 
 | argument | range at the design point | set by |
 | --- | --- | --- |
-| f_lo | 630 MHz to 1.90 GHz | above, the widest switch whose bank fits in C_RF = 45 fF; below, the response reaching 3·(Δf + path bandwidth) on either side of f_lo, which must stay above 0 Hz |
+| f_lo | 800 MHz to 1.90 GHz | above, the widest switch whose bank fits in C_RF = 45 fF; below, twice the highest tone of the response bench (40 tones on 10 MHz), so that no response bin meets a baseband tone, and the response reaching 3·(Δf + path bandwidth) on either side of f_lo (630 MHz), which must stay above 0 Hz |
 | gm | 178 µS to 3.95 mS | the degeneration rppd, 2 µm wide, from 100 µm down to 0.5 µm long |
 | c_b | 299 fF to 67.9 pF | eight cap_cmim units a node from 1.14 µm to 75 µm square, with the node's fixed capacitance |
 | r_b | 50 Ω to 6.51 kΩ | the R_B rppd, 4 µm wide, from 0.5 µm to 100 µm long |
