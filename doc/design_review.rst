@@ -61,10 +61,14 @@ covers each row, or the step that will add it.
        asymmetry sample and 5 min for noise. The CI table sums to
        65 CPU minutes.
      - One extracted switch run at ss_cold takes 0.4 to 0.5 s of CPU, and
-       one extracted gm run about 2.4 s. With the gm bench at four corners,
-       ``.ci/run`` takes 37 s under ``taskset -c 0,1`` (commit da368d2,
-       clean clone). The extracted response and asymmetry runs are timed at
-       step 3, and ``.ci/run`` is timed under ``taskset -c 0,1`` in every
+       one extracted gm run about 2.4 s. One response run on the schematic
+       (with the extracted gm cells, fingers merged as in R20) takes 40.5 to
+       44.3 s of CPU with its post script, the median of two runs at each
+       corner, four corners side by side (commit f7c3a2a). With the
+       response bench at four corners, ``.ci/run`` takes 3 min 19 s under
+       ``taskset -c 0,1`` on a clean clone of f7c3a2a, of which the spec
+       check is 126 s. The extracted response and asymmetry runs are timed
+       at step 3, and ``.ci/run`` is timed under ``taskset -c 0,1`` in every
        issue that adds runs.
    * - R4
      - half_cb_phase could pass at every corner. At ff, about 190 fF of fixed
@@ -479,6 +483,70 @@ reproduces both bench readings. k is the real part of v(SP)/v(INP) at 1 GHz.
      - The runs of the two tables above, on the netlists of
        ``signoff sim signoff/npath_filter.toml gm --corner tt`` with and
        without ``--schematic`` at commit 7db3490.
+
+Findings of the response bench
+------------------------------
+
+Writing the response bench and running it on the schematic at four corners
+turned up three points, and each is now part of the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Row
+     - Finding
+     - Change
+     - Covered by
+   * - R20
+     - Magic writes one device for each finger, 208 in gm_cell. On the
+       schematic stage signoff supplies the extracted gm_cell for the
+       replica, and ngspice keeps that first definition for the block's eight
+       gm cells too, so one response run at tt took 23 min 59 s of CPU
+       (``signoff sim signoff/npath_filter.toml response --corner tt`` on the
+       working tree before f7c3a2a). The same run with the schematic gm cell
+       took 1.2 s for its first 2 ns against 31 s. The extracted block of the
+       next step has the same count. Fingers merged into one device with
+       ng are no substitute, because the kit divides the outer fringe cfrw by
+       ng, which takes 63 fF off a node (304.3 against 241.1 fF of c_node in
+       the gm bench at tt).
+     - The project signs off its own extracted gm_cell (``extracted`` in its
+       [[cell]]), Magic's netlist with each set of parallel fingers written
+       as m copies of one finger with the mean area and perimeter of its
+       fingers (``birch_lattice.extraction``, ``make merged``). signoff
+       compares it with the schematic and with Magic's capacitance. The gm
+       bench reads every figure to six digits as on Magic's netlist
+       (doc/figures/gm_bench.csv did not change), and a response run at tt
+       takes about 41 s.
+     - tests/test_extraction.py: the gm bench on both netlists of the
+       committed extraction agrees within 1e-5, the ng form loses 63 fF,
+       and fingers of other nets, length, width or finger count stay apart.
+   * - R21
+     - The plan's tones reached ±300 MHz, but the hand analysis's model puts
+       f_c ± 1.2·BW of H_s at −341 to +338 MHz at ff, and at −382 to
+       +350 MHz with the half_cb_phase fault. Tones up to 400 MHz in turn
+       put the lowest response bins of an f_LO under 800 MHz on baseband
+       tones.
+     - The hand analysis derives the tone count from that reach at every
+       corner with and without the fault, 40 tones at the design point
+       (their peak of 15.3 mV enters the common-mode window). ``build()``
+       refuses an f_lo that is not above twice the highest tone, 800 MHz at
+       the design point.
+     - test_plan_tones_reach_past_the_band_at_every_corner,
+       test_tone_count_takes_the_odd_and_even_side_each and
+       test_tones_keep_clear_of_baseband.
+   * - R22
+     - At f_lo = 1.8 GHz the transient stopped at its last point with a time
+       step of 6e-24 s, reported at the replica's input source. The run ended
+       exactly on LO1's rising edge, 217 LO periods in, and ngspice could not
+       place the two nearly equal breakpoints.
+     - The transient ends an eighth of an LO period past the window, which
+       mended the run. The replica's bias and common mode are now held by
+       sources set from the operating point, because the plan's B sources
+       followed the block through the transient for nothing. That change
+       alone did not mend the run.
+     - The 1.8 GHz run of doc/npath_filter.rst, section "Response on the
+       schematic".
 
 Repairs of the generators
 -------------------------

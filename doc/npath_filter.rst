@@ -6,8 +6,9 @@ f_LO = 1 GHz. It subtracts the RF outputs of two 4-path filter-modulators whose
 baseband nodes are coupled by four-phase gm cells. In path 1 node k takes
 −G_m·v(k−1) and in path 2 it takes +G_m·v(k−1), so path 1 is shifted up and
 path 2 down by Δf = G_m/(2π·C_B). The difference H_s = H1 − H2 is a fourth-order
-bandpass response about f_LO. Only the switch bank, the gm cell and its bias are
-laid out so far. The rest of the block is listed on signoff/pending.
+bandpass response about f_LO. The whole filter exists as a schematic, and the
+switch bank, the gm cell and its bias are laid out. The rest of the layout is
+listed on signoff/pending.
 
 Design point
 ------------
@@ -155,3 +156,146 @@ On a 10 MHz grid the largest sample of a single path can sit below its true
 peak. The reference bandwidth then reads about 2.4 % wide (130.4 against
 127.3 MHz at the published point), while H_s, which is flat at its peak, reads
 within 0.3 %.
+
+Schematic of the filter
+-----------------------
+
+``build()`` writes netlists/npath_filter.spice, which holds every cell of the
+filter. npath_filter contains the two paths, cb_array and the bias, with the
+pins of the table below. The nets VBP, VBN and the eight capacitor nodes
+P1_C1 to P2_C4 keep their names, so that a bench can probe them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Function
+   * - VDD, VSS
+     - 1.2 V and ground, VSS is the substrate
+   * - IBIAS
+     - bias current into the bias mirror, 43.75 µA; 0 A turns every gm cell off
+   * - BB_IP, BB_QP, BB_IN, BB_QN
+     - baseband phases 0°, 90°, 180° and 270°, shared by both paths
+   * - LO1 to LO4
+     - 25 % LO phases, LOk closes switch k of both paths
+   * - RF1, RF2
+     - RF node of path 1 (shifted up) and path 2 (shifted down)
+
+Each path (npath_path1, npath_path2) has an R_B rppd of 4 × 10.67 µm from each
+baseband input to its capacitor node, the switch bank and two gm cells. A gm
+cell pushes G_m·v into OUTP when INP is at +v and INN at −v, so the sign of the
+shift is set by the nodes that its outputs drive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - INP, INN
+     - OUTP, OUTN in path 1
+     - OUTP, OUTN in path 2
+   * - XGI
+     - C1, C3
+     - C4, C2
+     - C2, C4
+   * - XGQ
+     - C2, C4
+     - C1, C3
+     - C3, C1
+
+cb_array holds the eight C_B, each of eight cap_cmim units of 19.4 µm square
+(564.7 fF each at tt in the kit's model), with the top plate on the node and
+the bottom plate on VSS. The dummy units come with the array's layout. A test
+derives the coupling of each path from its netlist and compares it with the
+LPTV model's, so a swapped output cannot pass.
+
+Response bench
+--------------
+
+The response bench (build/npath_filter/benches/response.sp) runs the block
+twice from the same baseband sources, once with IBIAS and once with IBIAS = 0
+as the reference path, each on a VDD source of its own. The replicas sit on a
+third supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Gives
+   * - gm_cell replica, extracted, at the block's VBP, VBN and baseband common mode
+     - G_m, the slope of the differential output current over a ±5 mV .dc sweep
+   * - rppd of the R_B size, 10 mV across it
+     - R_B at the corner
+   * - one cap_cmim unit, .ac at f_LO
+     - capacitance of a unit at the corner
+   * - one switch, gate at VDD, 10 mV across it
+     - R_on at the corner
+   * - a 1 A AC current into each capacitor node and RF node of path 1, path 2 and the reference, at the operating point
+     - the admittance matrix of each path at f_LO, from which the fixed capacitance and the output conductance of each node and C_RF follow
+
+The replica's bias and common mode are set from the operating point by
+``alter``, so the replica takes no part in the transient. The transient runs an
+eighth of an LO period past the window, because a run at 1.8 GHz that ended on
+LO1's rising edge stopped with a time step of 6e-24 s (finding R22).
+
+Forty tones of 2 mV with Schroeder phases sit on a 10 MHz grid, the odd
+multiples above f_LO and the even ones below, from 10 to 400 MHz, so that no
+image lands on a measured tone. A tone above f_LO leads by 90° from each
+baseband input to the next and one below lags. The tones reach past f_c ± 1.2·BW
+of H_s at every corner, and with the half_cb_phase fault (row "tones of the
+response bench" of the table above). The window is 100 LO periods after 21 ns
+of settling, the maximum time step 5 ps, and each tone and f_LO fall on exact
+bins. LO timing, settling, window and tone grid all follow the f_lo given to
+``build()``. The bench stops with an error when the corner sets another
+f_lo. The lowest f_lo that ``build()`` takes is twice the highest tone,
+800 MHz at the design point, so that no response bin meets a baseband tone.
+
+The post script ``birch_lattice.npath.spectrum`` resamples the waveforms at
+2.5 ps, takes the complex response of every tone of RF1, RF2 and the reference
+path's RF1 against the tone on BB_IP, and prints every figure of the bench with
+the routines above. Each figure is computed on its own, so a figure that
+cannot be computed prints nan with its reason and fails its own row only. The
+LPTV model is fed what the bench measured at that corner (R_B, the unit
+capacitance, G_m, R_on, and the fixed capacitance, output conductance and C_RF
+of each path), and the model rows compare the two.
+
+On the schematic stage signoff supplies the extracted gm_cell for the replica,
+and ngspice keeps the first definition of a subcircuit, so the block's own gm
+cells are simulated from the extraction too. The switch bank and the bias are
+simulated from the schematic. Magic writes one device for each finger, which
+made one run at tt take 24 min of CPU. The project therefore signs off its own
+extracted gm_cell, Magic's netlist with each device's parallel fingers written
+as m copies of one finger (``make merged``, finding R20 of doc/design_review.rst).
+
+Response on the schematic
+-------------------------
+
+The table is doc/response_schematic.txt, written by
+``PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.figures response
+build/signoff/npath_filter`` from the run of ``signoff run
+signoff/npath_filter.toml`` in ``.ci/run`` on a clean clone of commit
+f7c3a2a. The rows come from that run's spec/values.csv and the other figures
+from the post script's output of the same run. Every row of the bench is met at
+every corner.
+
+.. include:: response_schematic.txt
+
+Path 1 sits above f_LO and path 2 below at every corner, and each tone's wanted
+sideband stands at least 55.9 dB above its image. The centre offsets follow
+the corner's G_m against the design C_B, as the hand analysis's model rows
+predict (−10.9 and +11.9 % at the worst corners there, −11.1 and +10.6 %
+here). The fixed capacitance of a node is 292 fF at tt, of which the schematic
+netlist's devices and the extracted gm cells give all but the wiring that the
+layout will add.
+
+Halving the tones to 1 mV once, on the same netlists at tt, moved no tone's
+gain in RF1, RF2 or the reference by more than 0.004 dB, and the rejection by
+under 0.001 dB (``signoff sim signoff/npath_filter.toml response --corner tt``
+on a copy of the working tree that became commit f7c3a2a, with TONE_AMPLITUDE
+set to 1 mV).
+
+One run at f_LO = 1.8 GHz, built with ``--f-lo 1.8e9`` and with the corner's
+f_lo set to match on a scratch copy of the same tree, is centred at the new LO
+(f_c = −2.6 MHz) with df1 = +77.6 MHz and df2 = −83.2 MHz, a bandwidth of
+225.5 MHz and 13.5 dB of rejection. Its model rows read 0.26 dB and 2.5 %.
+The wider switches put 23.4 fF on RF, against 13.4 fF at 1 GHz. ``build()``
+refuses 2 GHz (finding R19).

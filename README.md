@@ -9,7 +9,8 @@ The package runs from the tree with `PYTHONPATH=src` and is never installed. Its
 | command | does |
 | --- | --- |
 | `make filter` | makes .venv and installs the Python packages into it, then builds the layouts, netlists and benches into build/ |
-| `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, the switch, switch_noise and gm benches at four corners with the table of the hand analysis, `signoff run signoff/npath_filter.toml`, and the pending list |
+| `make merged` | extracts gm_cell with Magic through `signoff extract` and writes build/merged/gm_cell.spice, the same netlist with each device's parallel fingers as m copies, which signoff simulates in its place |
+| `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, `make merged`, the switch, switch_noise and gm benches at four corners with the table of the hand analysis, `signoff run signoff/npath_filter.toml` (which runs the response bench), and the pending list |
 | `make body` | compares the body net of every rppd, read from the GDS, with the committed netlist (`birch_lattice.checks.rppd_body`), because LVS does not compare that terminal |
 
 `bash .ci/run` installs what the check needs and runs `make check` with an empty HOME.
@@ -33,10 +34,11 @@ PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.block --f-lo 1e9 --gm 2.5
 | view | lands in |
 | --- | --- |
 | layouts of switch_bank, gm_cell and bias | build/gds/CELL.gds |
-| their schematic netlists | build/netlists/CELL.spice |
-| the switch, switch_noise and gm benches | build/npath_filter/benches/BENCH.sp |
+| their schematic netlists, and the schematic of the whole filter (npath_filter with npath_path1, npath_path2 and cb_array) | build/netlists/CELL.spice |
+| the switch, switch_noise, gm and response benches | build/npath_filter/benches/BENCH.sp |
+| the response bench's timing and tones, which its post script reads | build/npath_filter/benches/response.json |
 
-The switches are sized for the given f_lo by the hand analysis's rule (R_on·C_RF within 75 % of a tenth of the quarter period at ss_cold), and the gm cell's degeneration for the given G_m. The other cells of the filter are not drawn yet (signoff/pending). build() refuses, with the argument, its value and the range in the message, every value that is not a finite positive real number and every value that no generator can draw:
+The switches are sized for the given f_lo by the hand analysis's rule (R_on·C_RF within 75 % of a tenth of the quarter period at ss_cold), the gm cell's degeneration for the given G_m, R_B for the given R_B and the cap_cmim units for the given C_B less the fixed capacitance of a node. The paths, the capacitor array and the filter itself are netlists only so far (signoff/pending). build() refuses, with the argument, its value and the range in the message, every value that is not a finite positive real number and every value that no generator can draw:
 
 | argument | range at the design point | set by |
 | --- | --- | --- |
@@ -68,6 +70,9 @@ The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen
 | hand analysis | `birch_lattice.npath.hand`, one module a part (switch, gm_cell, filter, arrays with the floorplan, corners, table): resizes the published design point to G_m = 2.5 mS, R_B = 710 Ω and C_B = 4.8 pF, with the switches, the gm cell, the node capacitance, the capacitor array, the area, the settling time and the half_cb_phase figures (doc/npath_filter.rst, doc/figures/hand_table.txt) |
 | LPTV model | `birch_lattice.npath.lptv`: one path as five nodes, solved exactly over each quarter period for the periodic steady state of a complex tone |
 | response figures | `birch_lattice.npath.response`: bandwidth, path centre, rejection, rejection gain, ripple and asymmetry of a sampled response, shared by the model, the hand analysis and the benches |
+| filter schematic | `birch_lattice.npath.cells`: npath_path1 and npath_path2 (four R_B, the switch bank and two gm cells, the sign of the shift set by which gm output drives which node), cb_array (eight C_B of eight cap_cmim units each) and npath_filter with the bias; the SPICE line of a cap_cmim comes from `birch_lattice.devices.cmim` |
+| response bench | the filter with IBIAS on and off, replicas of the extracted gm cell, R_B, a cap_cmim unit and a switch, 40 coherent tones of 2 mV, and the post script `birch_lattice.npath.spectrum`; every row of the bench is met on the schematic at four corners (doc/npath_filter.rst) |
+| merged extraction | `birch_lattice.extraction`: writes the parallel fingers of each device of an extracted netlist as m copies of one finger, which gives the same figures to six digits in the gm bench and cut one response run at tt from 24 min to under a minute |
 
 `PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.hand` prints the hand analysis's table of chosen values, each with its equation and margin. The gm cell's part rests on the operating point of every device in the cell, read once from the kit by `PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.process gm` and kept in `birch_lattice.npath.process`. `make figures` runs the switch, switch_noise and gm benches through `signoff sim` and writes their tables, with the hand analysis's table, to build/figures, which `signoff run` compares with the committed copies in doc/figures.
 
