@@ -247,7 +247,7 @@ class Replicas:
                                  self.switch_length, self.switch_fingers)
 
 
-def tone_plan(f_lo, count, grid, amplitude):
+def tone_plan(count, grid, amplitude):
     """Tone n on n·grid with a Schroeder phase, odd n above f_LO and even n below."""
     tones = []
     for index in range(1, count + 1):

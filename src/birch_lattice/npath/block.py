@@ -108,7 +108,7 @@ def response_plan(design, f_lo):
         "sample_step": window / samples,
         "max_step": benches.MAX_STEP,
         "common_mode": benches.COMMON_MODE,
-        "tones": benches.tone_plan(f_lo, hand.corners.tone_count(design, grid), grid, hand.gm_cell.TONE_AMPLITUDE),
+        "tones": benches.tone_plan(hand.corners.tone_count(design, grid), grid, hand.gm_cell.TONE_AMPLITUDE),
         "design": {"g_m": design.g_m, "c_b": design.c_b, "r_b": design.r_b},
         "units": hand.arrays.UNITS,
         "bias_current": process.BIAS_CURRENT,
