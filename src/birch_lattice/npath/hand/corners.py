@@ -8,7 +8,7 @@ from birch_lattice.npath.hand.arrays import R_B_WIDTH, corner_c_b, drawn_c_b, fi
 from birch_lattice.npath.hand.common import Row, engineering
 from birch_lattice.npath.hand.filter import (ASYMMETRY_LIMIT, DESIGN, MODEL_SPAN, MODEL_STEP, OFFSET_ERROR_LIMIT,
                                              REJECTION_GAIN_MIN, REJECTION_MIN, RIPPLE_MAX, model_offsets, response_reach)
-from birch_lattice.npath.hand.gm_cell import (TONE_GRID, TONE_SPAN, cell_gm, corner_r_s, output_conductance,
+from birch_lattice.npath.hand.gm_cell import (TONE_GRID, cell_gm, corner_r_s, output_conductance,
                                               rppd_resistance)
 from birch_lattice.npath.hand.switch import C_RF, F_LO, RF_LOAD, SWITCHES, size_switch, switch_bank_rf_cap, switch_ron
 
