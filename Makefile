@@ -43,6 +43,8 @@ figures: merged
 	$(RUN) -m birch_lattice.npath.figures switch_noise $(SIM).switch_noise/spec/switch_noise > build/figures/switch_noise.csv
 	signoff sim signoff/npath_filter.toml gm
 	$(RUN) -m birch_lattice.npath.figures gm $(SIM).gm/spec/gm > build/figures/gm_bench.csv
+	signoff sim signoff/npath_filter.toml arrays
+	$(RUN) -m birch_lattice.npath.figures arrays $(SIM).arrays/spec/arrays > build/figures/arrays_bench.csv
 
 # cells with a netlist and no layout yet
 SCHEMATIC_ONLY := npath_filter

@@ -548,6 +548,79 @@ turned up three points, and each is now part of the design.
      - The 1.8 GHz run of doc/npath_filter.rst, section "Response on the
        schematic".
 
+Findings of the arrays
+----------------------
+
+Drawing the cap_cmim generator and the two arrays, and running the arrays bench
+on their extraction at four corners, turned up five points. Each is now part of
+the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Row
+     - Finding
+     - Change
+     - Covered by
+   * - R23
+     - The array's own wiring puts about 119 fF on each capacitor node at tt
+       (2.5 % of C_B): the two TopMetal2 lines of a row couple the nodes of
+       one phase by 48 fF, the verticals in the channel couple neighbours by
+       22 fF, and the plates and lines see VSS and the substrate. The hand
+       analysis had 20 fF of wiring for the whole node.
+     - The hand analysis adds the array's wiring (107 fF, the mean of the
+       four phases in the kit's Magic wiring rules) to the fixed capacitance of
+       a node, so the drawn C_B falls from 4.52 to 4.41 pF and the unit from
+       19.4 to 19.12 µm. The model's ff bandwidth of H_s falls by 1 MHz, the
+       tones from 40 to 38, and the lowest f_lo of ``build()`` from 800 to
+       760 MHz.
+     - test_each_node_within_3_percent_of_the_hand_prediction, on
+       doc/figures/arrays_bench.csv (within 0.3 % at every corner).
+   * - R24
+     - The kit's deck checks the recommended rule MIM.gR, at most
+       174,800 µm² of MIM on a chip, on any layout it is given. An array of
+       75 µm units holds 562,500 µm² and fails it, and a draw of several
+       arrays placed together failed it even with small units.
+     - The array draws units of 7.4 to 41.805 µm, so that its 100 units stay
+       under the chip's MIM area, and ``build()`` takes C_B up to 21.6 pF.
+       Random draws of the arrays are run a large one to a configuration.
+     - test_unit_range_and_phases_are_checked; the draws below.
+   * - R25
+     - signoff refuses a bench deck that never uses the corner's {vdd}, and a
+       supply-less circuit may say so only in a specification row's reason.
+       The arrays bench has no row, because its figures are the project's own.
+     - The arrays bench is a command, the form that signoff documents for a
+       bench that reads capacitors. It writes its deck on the header and the
+       extracted cells that signoff hands it, runs ngspice with one thread,
+       and fails when ngspice fails or a figure is missing.
+     - tests/test_array_bench.py, on ideal stand-ins for both arrays.
+   * - R26
+     - The plan puts four R_B in each npath_path, and the issue for the arrays
+       asks for all eight R_B in one matched array between the paths.
+     - npath_path holds the switch bank and the two gm cells only, and
+       npath_filter instantiates rb_array beside cb_array. The two R_B of a
+       phase are mirror images on one row, which the floorplan's mirror
+       symmetry needs, and they cannot share a centroid without splitting
+       each into series parts, which LVS is known to merge wrongly
+       (IHP-Open-PDK issues "Series rhigh extraction" and "question: why does
+       LVS dont accept distributed rppd?").
+     - test_r_b_follows_the_hand_analysis and
+       test_filter_joins_the_arrays_to_both_paths.
+   * - R27
+     - With the top plate as large as the MIM, two units need the TopMetal1
+       space of 1.64 µm between them, and the hand analysis's array was
+       209 × 209 µm before any channel for the capacitor nodes.
+     - The plate sits 0.52 µm inside its MIM and the units stand at the MIM
+       space of 0.6 µm. With a channel of 16.2 µm on each side for the
+       verticals the array is 229.0 × 200.7 µm (45,958 µm²). The floorplan
+       estimate takes the path columns' channel from 12 to 6 µm, because the
+       capacitor nodes run in the array's channel, and puts rb_array beside
+       the bias. The block is estimated at 75,282 µm², 6 % under the area
+       row.
+     - test_array_outline_is_the_hand_estimate and
+       test_resistor_outline_is_the_hand_estimate.
+
 Repairs of the generators
 -------------------------
 
@@ -562,7 +635,13 @@ A draw of twelve argument sets of ``build()`` (ten with f_lo and G_m at random
 in their ranges, seed 20261219, and the two ends, 1.899 GHz with 3.944 mS and
 1 GHz with 0.178 mS) passed DRC and LVS of switch_bank, gm_cell and bias
 without a change, with switches of 2 × 2.2 to 2 × 4.4 µm and degeneration
-rppds of 0.5 to 99.95 µm.
+rppds of 0.5 to 99.95 µm. A draw of eight cap_cmim sizes (seed 10, each side
+1.14 to 75 µm at random, three of them under 3 µm wide, within 1.3 to
+5625 µm²), cb_array with units of 7.4, 29.31, 37.24 and 41.805 µm, and four
+rb_array sizes (0.92 × 0.905 to 9.035 × 31.78 µm, one 94.13 µm long) passed
+DRC, LVS and extraction, the two largest arrays each in a configuration of
+its own. The first draw, with arrays of 57.6 and 75 µm units among the rest,
+failed only MIM.gR (R24).
 
 .. list-table::
    :header-rows: 1

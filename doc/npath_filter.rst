@@ -6,9 +6,9 @@ f_LO = 1 GHz. It subtracts the RF outputs of two 4-path filter-modulators whose
 baseband nodes are coupled by four-phase gm cells. In path 1 node k takes
 −G_m·v(k−1) and in path 2 it takes +G_m·v(k−1), so path 1 is shifted up and
 path 2 down by Δf = G_m/(2π·C_B). The difference H_s = H1 − H2 is a fourth-order
-bandpass response about f_LO. The whole filter exists as a schematic, and the
-switch bank, the gm cell and its bias are laid out. The rest of the layout is
-listed on signoff/pending.
+bandpass response about f_LO. The whole filter exists as a schematic. The
+switch bank, the gm cell, its bias and the two arrays that hold C_B and R_B are
+laid out. The block's own layout is listed on signoff/pending.
 
 Design point
 ------------
@@ -37,7 +37,7 @@ held at the published 230 MHz.
      - 4.8 pF
      - the 230 MHz bandwidth of H_s at d = 1.3
    * - drawn C_B
-     - 4.52 pF
+     - 4.41 pF
      - C_B less the fixed capacitance of its node at tt
 
 Note that R_B is well above d/G_m = 520 Ω. Each gm cell loads its output nodes
@@ -49,9 +49,11 @@ instead of 13.8 dB (row "d with R_B = d/G_m" of the table below). The gm bench r
 made by ``make figures``).
 
 The fixed capacitance of a node (one gm input, one gm output, one off switch,
-one head of R_B and an allowance for wiring) is subtracted from each C_B, so
-that every node holds the design C_B at tt. The hand analysis takes it from the
-kit's operating point of each device. The extracted gm cell puts 304 fF on a
+one head of R_B, the node's wiring in the capacitor array and an allowance for
+the route to the paths) is subtracted from each C_B, so that every node holds
+the design C_B at tt. The hand analysis takes the devices' part from the kit's
+operating point of each device, and the array's part, 107 fF, from the array's
+geometry and the wiring capacitances of the kit's Magic extraction rules. The extracted gm cell puts 304 fF on a
 node at tt against 256 fF in the hand analysis (the same gm bench table), so
 the drawn C_B will be set from the extracted c_node when the array is laid
 out. The extracted c_in alone must not be used as a node's gate load, because
@@ -181,10 +183,11 @@ P1_C1 to P2_C4 keep their names, so that a bench can probe them.
    * - RF1, RF2
      - RF node of path 1 (shifted up) and path 2 (shifted down)
 
-Each path (npath_path1, npath_path2) has an R_B rppd of 4 × 10.67 µm from each
-baseband input to its capacitor node, the switch bank and two gm cells. A gm
-cell pushes G_m·v into OUTP when INP is at +v and INN at −v, so the sign of the
-shift is set by the nodes that its outputs drive.
+Each path (npath_path1, npath_path2) holds the switch bank and two gm cells on
+its four capacitor nodes. rb_array holds the eight R_B, rppd of 4 × 10.67 µm
+from each baseband input to its capacitor node. A gm cell pushes G_m·v into
+OUTP when INP is at +v and INN at −v, so the sign of the shift is set by the
+nodes that its outputs drive.
 
 .. list-table::
    :header-rows: 1
@@ -202,11 +205,132 @@ shift is set by the nodes that its outputs drive.
      - C1, C3
      - C3, C1
 
-cb_array holds the eight C_B, each of eight cap_cmim units of 19.4 µm square
-(564.7 fF each at tt in the kit's model), with the top plate on the node and
-the bottom plate on VSS. The dummy units come with the array's layout. A test
-derives the coupling of each path from its netlist and compares it with the
-LPTV model's, so a swapped output cannot pass.
+cb_array holds the eight C_B, each of eight cap_cmim units of 19.12 µm square
+(551.4 fF each at tt in the kit's model), with the top plate on the node and
+the bottom plate on VSS, and a ring of 36 dummy units with both plates on VSS.
+A test derives the coupling of each path from its netlist and compares it with
+the LPTV model's, so a swapped output cannot pass.
+
+Capacitor and resistor arrays
+-----------------------------
+
+``birch_lattice.devices.cmim`` draws one cap_cmim: the MIM, a Metal5 bottom
+plate 0.6 µm beyond it, a TopMetal1 top plate 0.52 µm inside it, and Vmim on
+the TopVia1 rules (0.42 µm cuts 0.42 µm apart, 0.42 µm inside the plate). The
+plate stays inside the MIM so that two units can stand at the MIM space of
+0.6 µm and still keep the TopMetal1 space of 1.64 µm. A MIM too small for that
+gets a plate of the least TopMetal1 width, centred on it. Its SPICE line is
+written from the same parameters by a separate function, the top plate first.
+Sizes off the grid, under 1.14 µm, or outside 1.3 to 5625 µm² of one device are
+refused.
+
+cb_array places the 64 units and the dummy ring in a 10 × 10 grid. Each phase
+owns two core rows that are point images of each other, rows 1 and 8 for phase
+1 up to rows 4 and 5 for phase 4, and in each row the units of path 1 and path 2
+alternate. Every capacitor therefore has its centroid at the array's centre,
+and the left half of the array is the mirror image of the right with the paths
+exchanged. The bottom plates share one Metal5 sheet on VSS. The dummy units'
+plates are one TopMetal1 ring, tied to the sheet by TopVia1 outside the MIMs.
+Each core row carries two TopMetal2 lines, each dropping TopVia2 onto its own
+units. The lines of path 1 leave on the left and those of path 2 on the right,
+to a TopMetal1 vertical for each capacitor in a channel beside the array, which
+joins the capacitor's two rows and carries its pin. No unit touches another,
+because LVS reads touching MIM units wrongly (IHP-Open-PDK issue "LVS behaviour
+with parallel MIM Capacitors").
+
+rb_array places the eight R_B in four rows of two rppd end to end. The left one
+of each row is path 1's and the right one, its mirror image, path 2's. Their
+inner heads meet on the row's baseband input in the middle, and their outer
+heads are the capacitor nodes, path 1's on the left. A dummy row lies below and
+above, with every head on VSS, and a substrate tie row lies under the lower
+dummy row. The pins of both arrays face the path that they serve.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Drawn
+     - Hand estimate
+   * - cb_array
+     - 229.0 × 200.7 µm, 45,958 µm²
+     - 229.0 × 200.7 µm
+   * - rb_array
+     - 24.5 × 30.1 µm, 736 µm²
+     - 24.5 × 30.1 µm
+
+The arrays bench runs on the extracted cb_array and rb_array at every corner.
+It reads each node's capacitance with a 1 V AC drive at f_LO while the other
+seven nodes are AC ground, each in its own copy of the array, and each R_B from
+the current of a 10 mV step about the baseband common mode. It also counts the
+resistors of the drawn size in the extracted rb_array. The arrays have no
+supply, and signoff refuses a deck that does not use the corner's {vdd}, so the
+bench is a command (``birch_lattice.npath.array_bench``) that runs its own deck
+on the header and the extracted cells that signoff hands it. The table is
+doc/figures/arrays_bench.csv, written by ``make figures``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff
+     - ss
+     - ss_cold
+     - Hand, tt
+   * - node capacitance, phase 1 (fF)
+     - 4530.5
+     - 4090.9
+     - 4971.0
+     - 4968.0
+     - 4522.2
+   * - node capacitance, phase 4 (fF)
+     - 4516.1
+     - 4076.5
+     - 4956.6
+     - 4953.7
+     - 4506.7
+   * - largest difference of one phase across the paths (%)
+     - 0.032
+     - 0.035
+     - 0.029
+     - 0.029
+     -
+   * - spread of all eight nodes (%)
+     - 0.33
+     - 0.36
+     - 0.30
+     - 0.30
+     -
+   * - R_B, each of the eight (Ω)
+     - 708.98
+     - 634.97
+     - 792.09
+     - 771.94
+     - 710.01
+   * - R_B of the drawn size in the extraction
+     - 8
+     - 8
+     - 8
+     - 8
+     - 8
+
+Every node lies within 0.3 % of the hand prediction at every corner, and every
+R_B within 0.2 %. The two capacitors of a phase differ by at most 0.035 %, far
+under the 0.25 % that would show as systematic asymmetry, and all eight differ
+by at most 0.36 % because the verticals of the outer phases are longer. Of the
+4530 fF of a phase 1 node at tt, 4411 fF is the eight units in the kit's model
+and 119 fF the array's wiring in the extraction: 48 fF to the other path's node
+of the same phase (the two lines share each row), 22 fF to the next vertical in
+the channel, 28 fF to VSS and 20 fF to the substrate, against 111 fF in the
+hand analysis. Extraction adds no second copy of the MIM's own capacitance. A
+test takes the hand wiring from the bench's node capacitance and finds
+552.4 fF per unit against the 551.4 fF of 1.5 fF/µm² and 40 aF/µm, so a unit
+counted twice would fail it.
+
+The recommended rule MIM.gR (at most 174,800 µm² of MIM on a chip) is checked
+by the kit's deck on any layout it is given, so the array draws units of 7.4 to
+41.805 µm and ``build()`` takes C_B of 0.996 to 21.6 pF at the design point.
+
 
 Response bench
 --------------
@@ -237,8 +361,8 @@ The replica's bias and common mode are set from the operating point by
 eighth of an LO period past the window, because a run at 1.8 GHz that ended on
 LO1's rising edge stopped with a time step of 6e-24 s (finding R22).
 
-Forty tones of 2 mV with Schroeder phases sit on a 10 MHz grid, the odd
-multiples above f_LO and the even ones below, from 10 to 400 MHz, so that no
+Thirty-eight tones of 2 mV with Schroeder phases sit on a 10 MHz grid, the odd
+multiples above f_LO and the even ones below, from 10 to 380 MHz, so that no
 image lands on a measured tone. A tone above f_LO leads by 90° from each
 baseband input to the next and one below lags. The tones reach past f_c ± 1.2·BW
 of H_s at every corner, and with the half_cb_phase fault (row "tones of the
@@ -247,7 +371,7 @@ of settling, the maximum time step 5 ps, and each tone and f_LO fall on exact
 bins. LO timing, settling, window and tone grid all follow the f_lo given to
 ``build()``. The bench stops with an error when the corner sets another
 f_lo. The lowest f_lo that ``build()`` takes is twice the highest tone,
-800 MHz at the design point, so that no response bin meets a baseband tone.
+760 MHz at the design point, so that no response bin meets a baseband tone.
 
 The post script ``birch_lattice.npath.spectrum`` resamples the waveforms at
 2.5 ps, takes the complex response of every tone of RF1, RF2 and the reference

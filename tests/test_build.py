@@ -32,7 +32,7 @@ def refused(tmp_path, message, **changes):
     ({"c_b": math.nan}, "c_b must be a finite number"),
     ({"r_b": math.inf}, "r_b must be a finite number"),
     ({"f_lo": True}, "f_lo must be a real number, got bool"),
-    ({"c_b": 1.0}, "c_b = 1 F is outside 299 fF to 67.9 pF"),
+    ({"c_b": 1.0}, "c_b = 1 F is outside 996 fF to 21.6 pF"),
     ({"f_lo": 5e9}, "f_lo = 5 GHz is above 1.9 GHz"),
 ])
 def test_reported_calls_are_refused(tmp_path, changes, message):
@@ -84,20 +84,20 @@ def test_reach_refuses_a_response_that_folds_over_zero():
     lowest = hand.filter.lowest_f_lo(DESIGN)
     with pytest.raises(ValueError, match="f_lo = .* is below 630 MHz"):
         block.check_arguments(*call(f_lo=lowest * (1 - JUST)))
-    with pytest.raises(ValueError, match="f_lo = .* is not above 800 MHz, twice the highest tone"):
+    with pytest.raises(ValueError, match="f_lo = .* is not above 760 MHz, twice the highest tone"):
         block.check_reach(*call(f_lo=lowest * (1 + JUST)))
 
     # a smaller C_B widens the path and the shift, so the same f_lo is too low
-    with pytest.raises(ValueError, match="f_lo = 1 GHz is below 10.1 GHz"):
-        block.check_arguments(*call(c_b=0.3e-12))
+    with pytest.raises(ValueError, match="f_lo = 1 GHz is below 3.02 GHz"):
+        block.check_arguments(*call(c_b=1.0e-12))
 
 
 def test_tones_keep_clear_of_baseband():
-    # 40 tones on 10 MHz: the lowest response bin, f_lo - 400 MHz, must stay above the 400 MHz tone
+    # 38 tones on 10 MHz: the lowest response bin, f_lo - 380 MHz, must stay above the 380 MHz tone
     lowest = hand.corners.lowest_tone_f_lo(DESIGN)
-    assert lowest == pytest.approx(800e6)
+    assert lowest == pytest.approx(760e6)
     block.check_reach(*call(f_lo=lowest * (1 + JUST)))
-    with pytest.raises(ValueError, match="is not above 800 MHz"):
+    with pytest.raises(ValueError, match="is not above 760 MHz"):
         block.check_reach(*call(f_lo=lowest))
 
 
@@ -112,11 +112,13 @@ def test_range_values_by_hand():
     assert low == pytest.approx(2 * 35 / 4 + 260 * 0.5 / 4.006)
     assert high == pytest.approx(2 * 35 / 4 + 260 * 100 / 4.006)
 
-    # 8 units of 1.5 fF/um² and 40 aF/um, 1.14 and 75 um square, over 282 fF of fixed capacitance
+    # 8 units of 1.5 fF/um² and 40 aF/um, 7.4 and 41.805 um square, over the devices' part of the node and
+    # the array's wiring at that unit
     low, high = hand.arrays.c_b_span()
-    fixed = hand.arrays.fixed_node_capacitance("tt")
-    assert low - fixed == pytest.approx(8 * (1.5e-15 * 1.14 ** 2 + 40e-18 * 4 * 1.14))
-    assert high - fixed == pytest.approx(8 * (1.5e-15 * 75 ** 2 + 40e-18 * 4 * 75))
+    devices = sum(hand.arrays.device_node_parts("tt").values())
+    for span, side in ((low, 7.4), (high, 41.805)):
+        wiring = hand.arrays.mean_array_wiring(hand.arrays.square_array(side * 1e-6))
+        assert span - devices - wiring == pytest.approx(8 * (1.5e-15 * side ** 2 + 40e-18 * 4 * side))
 
     node = hand.filter.node_design(DESIGN)
     assert hand.filter.lowest_f_lo(DESIGN) == pytest.approx(3 * (2.5e-3 / (2 * math.pi * 4.8e-12)

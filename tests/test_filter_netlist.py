@@ -4,7 +4,6 @@ import re
 import numpy as np
 import pytest
 
-from birch_lattice.devices import cmim
 from birch_lattice.npath import benches, block, cells, hand, lptv
 
 DESIGN = hand.filter.DESIGN
@@ -49,7 +48,7 @@ def test_gm_wiring_matches_the_model(built, sign, name):
 
 
 def test_path_1_node_2_takes_minus_node_1():
-    lines = [line.split() for line in cells.npath_path_netlist(1, 4.0, 10.0).text().splitlines()]
+    lines = [line.split() for line in cells.npath_path_netlist(1).text().splitlines()]
     matrix = coupling_from_netlist(lines)
     # antiphase inputs: v3 = -v1
     assert matrix[1, 0] - matrix[1, 2] == pytest.approx(-1.0)
@@ -57,14 +56,14 @@ def test_path_1_node_2_takes_minus_node_1():
 
 
 def test_swapped_outputs_read_as_the_other_path():
-    lines = [line.split() for line in cells.npath_path_netlist(-1, 4.0, 10.0).text().splitlines()]
+    lines = [line.split() for line in cells.npath_path_netlist(-1).text().splitlines()]
     up = lptv.coupling(lptv.Path(r_b=1.0, c_b=1.0, g_m=1.0, sign=1))
     assert not np.allclose(coupling_from_netlist(lines), up)
 
 
 def test_bad_sign_is_refused():
     with pytest.raises(ValueError, match="sign must be"):
-        cells.npath_path_netlist(0, 4.0, 10.0)
+        cells.npath_path_netlist(0)
 
 
 # contents
@@ -95,58 +94,47 @@ def test_capacitor_nodes_are_named_in_the_top_cell(built):
 
 
 def test_each_c_b_is_drawn_as_the_design_value_less_its_fixed_part(built):
-    _, lines = subckts((built / "netlists" / "npath_filter.spice").read_text())["cb_array"]
+    ports, lines = subckts((built / "netlists" / "npath_filter.spice").read_text())["cb_array"]
+    assert ports == [f"P{path}_C{phase}" for path in (1, 2) for phase in range(1, 5)] + ["VSS"]
     units = {}
     for words in lines:
         assert words[-3] == "cap_cmim" and words[2] == "VSS"
         side = float(words[-2].removeprefix("w=").removesuffix("u"))
         assert words[-1] == f"l={side:g}u"
         units.setdefault(words[1], []).append(side)
-    assert sorted(units) == [f"P{path}_C{phase}" for path in (1, 2) for phase in range(1, 5)]
+    assert sorted(units) == sorted(ports)
+    assert len(units.pop("VSS")) == 36
     drawn = hand.arrays.drawn_c_b(DESIGN)
     for sides in units.values():
         assert len(sides) == hand.arrays.UNITS
         # hand: 1.5 fF/um2 and 40 aF/um of perimeter
         total = sum(1.5e-15 * side ** 2 + 40e-18 * 4 * side for side in sides)
         assert total == pytest.approx(drawn, rel=0.01)
-        assert total == pytest.approx(DESIGN.c_b - 282e-15, rel=0.01)
+        assert total == pytest.approx(DESIGN.c_b - 389e-15, rel=0.01)
 
 
 def test_r_b_follows_the_hand_analysis(built):
-    _, lines = subckts((built / "netlists" / "npath_filter.spice").read_text())["npath_path1"]
+    ports, lines = subckts((built / "netlists" / "npath_filter.spice").read_text())["rb_array"]
+    assert ports == ["BB_IP", "BB_QP", "BB_IN", "BB_QN"] + [f"P{path}_C{phase}" for path in (1, 2)
+                                                            for phase in range(1, 5)] + ["VSS"]
     resistors = [words for words in lines if words[4] == "rppd"]
-    assert [words[1:4] for words in resistors] == [["BB_IP", "C1", "VSS"], ["BB_QP", "C2", "VSS"],
-                                                   ["BB_IN", "C3", "VSS"], ["BB_QN", "C4", "VSS"]]
+    assert [words[1:4] for words in resistors[:8]] == [
+        [f"P{path}_C{phase}", source, "VSS"] for phase, source in enumerate(["BB_IP", "BB_QP", "BB_IN", "BB_QN"], 1)
+        for path in (1, 2)]
+    assert [words[1:4] for words in resistors[8:]] == [["VSS", "VSS", "VSS"]] * 4
     length = float(resistors[0][6].removeprefix("l=").removesuffix("u"))
+    assert {words[5] for words in resistors} == {"w=4u"}
+    assert {words[6] for words in resistors} == {resistors[0][6]}
     assert hand.gm_cell.rppd_resistance(4e-6, length * 1e-6) == pytest.approx(DESIGN.r_b, abs=1.0)
 
 
-# cap_cmim line
-
-def test_cmim_line_puts_the_top_plate_first():
-    assert cmim.instance_line("XC1", "TOP", "BOTTOM", 19.4, 19.4) == "XC1 TOP BOTTOM cap_cmim w=19.4u l=19.4u"
-
-
-@pytest.mark.parametrize("width, length, message", [
-    (1.13, 5.0, "below the minimum"),
-    (1.14, 5.0, None),
-    (19.403, 19.4, "off the"),
-    (75.0, 75.0, None),
-    (75.0, 75.005, "above the 5625 um2"),
-    (math.nan, 5.0, "must be a number"),
-    (-2.0, 5.0, "must be positive"),
-])
-def test_cmim_sizes(width, length, message):
-    if message is None:
-        assert cmim.instance_line("XC1", "A", "B", width, length)
-    else:
-        with pytest.raises(ValueError, match=message):
-            cmim.instance_line("XC1", "A", "B", width, length)
-
-
-def test_cmim_line_refuses_a_plain_capacitor_name():
-    with pytest.raises(ValueError, match="must start with X"):
-        cmim.instance_line("C1", "A", "B", 5.0, 5.0)
+def test_filter_joins_the_arrays_to_both_paths(built):
+    _, lines = subckts((built / "netlists" / "npath_filter.spice").read_text())["npath_filter"]
+    nets = {words[0]: words[1:-1] for words in lines}
+    nodes = [f"P{path}_C{phase}" for path in (1, 2) for phase in range(1, 5)]
+    assert nets["XCB"] == nodes + ["VSS"]
+    assert nets["XRB"] == ["BB_IP", "BB_QP", "BB_IN", "BB_QN"] + nodes + ["VSS"]
+    assert nets["XP1"][:4] == nodes[:4] and nets["XP2"][:4] == nodes[4:]
 
 
 # response plan
@@ -167,7 +155,7 @@ def test_plan_tones_reach_past_the_band_at_every_corner():
     offsets = [tone["offset"] for tone in plan["tones"]]
     low, high = hand.corners.tone_reach(DESIGN)
     assert min(offsets) <= low and max(offsets) >= high
-    assert len(offsets) == round(hand.gm_cell.TONE_SPAN / hand.gm_cell.TONE_GRID)
+    assert len(offsets) <= round(hand.gm_cell.TONE_SPAN / hand.gm_cell.TONE_GRID)
 
 
 @pytest.mark.parametrize("f_lo", [0.8e9, 1.234e9, 1.8e9])

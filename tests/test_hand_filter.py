@@ -120,11 +120,11 @@ def test_array_units_hold_the_drawn_capacitance():
 
 
 def test_array_unit_limits():
-    largest = hand.arrays.UNITS * hand.arrays.cmim_capacitance(75e-6, 75e-6)
+    largest = hand.arrays.UNITS * hand.arrays.cmim_capacitance(41.805e-6, 41.805e-6)
     hand.arrays.size_array(largest * 0.999)
     with pytest.raises(ValueError, match="outside"):
         hand.arrays.size_array(largest * 1.002)
-    smallest = hand.arrays.UNITS * hand.arrays.cmim_capacitance(1.14e-6, 1.14e-6)
+    smallest = hand.arrays.UNITS * hand.arrays.cmim_capacitance(7.4e-6, 7.4e-6)
     hand.arrays.size_array(smallest * 1.01)
     with pytest.raises(ValueError, match="outside"):
         hand.arrays.size_array(smallest * 0.95)

@@ -99,14 +99,15 @@ def build_all(out):
 
 
 # the cells that block.build() writes
-BLOCK_CELLS = ("switch_bank", "gm_cell", "bias")
+BLOCK_CELLS = ("switch_bank", "gm_cell", "bias", "cb_array", "rb_array")
 
 
 def test_rebuild_is_byte_identical(tmp_path):
     first = build_all(tmp_path / "first")
     second = build_all(tmp_path / "second")
     assert [path.name for path in first] == [path.name for path in second]
-    assert len(first) == len(examples.EXAMPLES) + len(examples.RPPD_EXAMPLES) + len(BLOCK_CELLS)
+    assert len(first) == (len(examples.EXAMPLES) + len(examples.RPPD_EXAMPLES) + len(examples.CMIM_EXAMPLES)
+                          + len(BLOCK_CELLS))
     for one, other in zip(first, second):
         assert one.read_bytes() == other.read_bytes(), one.name
 

@@ -63,6 +63,8 @@ LAYERS = {
         Layer("PolyRes", 128),
         Layer("MIM", 36),
         Layer("Vmim", 129),
+        Layer("TopVia2", 133),
+        Layer("TopMetal2", 134, (DRAWING, PIN, TEXT)),
         Layer("prBoundary", 189),
     )
 }
@@ -75,7 +77,7 @@ def layer(name):
         raise ValueError(f"unknown layer {name!r}") from None
 
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
 # section 5.1, NWell
@@ -159,15 +161,39 @@ SALBLOCK_EXTENSION = 0.20  # Sal.c, over Activ or GatPoly
 SALBLOCK_SPACE_UNRELATED = 0.20  # Sal.d, to Activ or GatPoly
 SALBLOCK_SPACE_CONT = 0.20  # Sal.e
 
+# section 5.21, TopVia1; Vmim has no rules of its own and is drawn to these
+TV1_SIZE = 0.42  # TV1.a, exact
+TV1_SPACE = 0.42  # TV1.b
+M5_ENCLOSE_TV1 = 0.10  # TV1.c
+TM1_ENCLOSE_TV1 = 0.42  # TV1.d
+
 # section 5.22, TopMetal1
+TM1_WIDTH = 1.64  # TM1.a
 TM1_SPACE = 1.64  # TM1.b
+
+# section 5.24, TopVia2
+TV2_SIZE = 0.90  # TV2.a, exact
+TV2_SPACE = 1.06  # TV2.b
+TM1_ENCLOSE_TV2 = 0.50  # TV2.c
+TM2_ENCLOSE_TV2 = 0.50  # TV2.d
+
+# section 5.25, TopMetal2
+TM2_WIDTH = 2.00  # TM2.a
+TM2_SPACE = 2.00  # TM2.b
+TM2_SPACE_WIDE = 5.00  # TM2.bR, lines over 5 um wide with a run over 50 um
+
+# section 5.17, Metal5 wider than 10 um with a run over 10 um
+MN_SPACE_WIDER = 0.60  # Mn.f
 
 # section 6.11, MIM; MIM.a, .b, .e and .g come from the kit's extra rule table
 MIM_WIDTH = 1.14  # MIM.a
 MIM_SPACE = 0.60  # MIM.b
 M5_ENCLOSE_MIM = 0.60  # MIM.c
 TM1_SPACE_MIM = 0.60  # MIM.e
+MIM_ENCLOSE_TV1 = 0.36  # MIM.d, of TopVia1 or Vmim
+MIM_AREA_MIN = 1.3  # MIM.f, um2 per device
 MIM_AREA_MAX = 5625.0  # MIM.g, um2 per device
+MIM_AREA_CHIP = 174800.0  # MIM.gR, recommended, um2 per chip, which the kit's deck checks on any layout
 
 # section 7.2.2, latch-up
 LATCHUP_TIE_DISTANCE = 20.0  # LU.a, LU.b

@@ -7,7 +7,7 @@ import klayout.db as kdb
 
 from birch_lattice import tech
 
-VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
+VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 MODEL = "rppd"
 INSTANCE = re.compile(r"^[A-Za-z][\w.]*$")
 NET = re.compile(r"^[\w.$#:<>\[\]/-]+$")

@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 
 from birch_lattice import netlist, tech
-from birch_lattice.devices import mos, rppd
+from birch_lattice.devices import cmim, mos, rppd
 from birch_lattice.layout import pin, write_gds
 from birch_lattice.netlist import Subckt
 
@@ -33,6 +33,16 @@ RPPD_EXAMPLES = {
     "rppd_odd": dict(width=0.735, length=3.365),
 }
 
+CMIM_PORTS = ["TOP", "BOTTOM"]
+
+# the smallest area, a narrow long one, the largest area, and one of an odd number of grid steps each way
+CMIM_EXAMPLES = {
+    "cmim_minimum": dict(width=1.14, length=1.145),
+    "cmim_long": dict(width=1.2, length=70.0),
+    "cmim_largest": dict(width=75.0, length=75.0),
+    "cmim_odd": dict(width=7.385, length=13.005),
+}
+
 
 def example(name, kind, width, length, fingers, gate, dummies):
     device = mos.mos(f"{name}_device", kind, width, length, fingers, gate=gate, dummies=dummies)
@@ -58,14 +68,24 @@ def rppd_example(name, width, length):
 
     # the resistor's third terminal is the substrate, so a ptap row below it carries VSS
     marker = max(tech.PSD_ENCLOSE_RPPD, tech.EXTBLOCK_ENCLOSE_RPPD)
-    tie_top = -max(tech.SALBLOCK_EXTENSION + tech.SALBLOCK_SPACE_UNRELATED,
-                   marker + tech.EXTBLOCK_SPACE_PSD + tech.PSD_ENCLOSE_PACTIV_PWELL)
+    tie_top = -rppd.tie_clearance()
     x0, _, x1, _ = device.bbox()
     _, bar = mos.tie_row(top, x0 + marker, x1 - marker, tie_top, substrate=True)
     pin(top, "VSS", "Metal1", bar)
 
     subckt = Subckt(name, RPPD_PORTS)
     subckt.add(rppd.instance_line("XR1", "A", "B", "VSS", width, length))
+    return top, subckt
+
+
+def cmim_example(name, width, length):
+    device = cmim.cmim(f"{name}_device", width, length)
+    top = gdstk.Cell(name)
+    top.add(gdstk.Reference(device.cell))
+    for net, (metal, box) in device.ports.items():
+        pin(top, net, metal, box)
+    subckt = Subckt(name, CMIM_PORTS)
+    subckt.add(cmim.instance_line("XC1", "TOP", "BOTTOM", width, length))
     return top, subckt
 
 
@@ -77,14 +97,15 @@ def build(out="build"):
         top, subckt = example(name, **options)
         write_gds(out / "gds" / f"{name}.gds", top)
         netlist.write(out / "netlists" / f"{name}.spice", [subckt], f"{name}, written by birch_lattice.devices.examples")
-    for name, size in RPPD_EXAMPLES.items():
-        top, subckt = rppd_example(name, **size)
-        write_gds(out / "gds" / f"{name}.gds", top)
-        netlist.write(out / "netlists" / f"{name}.spice", [subckt], f"{name}, written by birch_lattice.devices.examples")
+    for maker, sizes in ((rppd_example, RPPD_EXAMPLES), (cmim_example, CMIM_EXAMPLES)):
+        for name, size in sizes.items():
+            top, subckt = maker(name, **size)
+            write_gds(out / "gds" / f"{name}.gds", top)
+            netlist.write(out / "netlists" / f"{name}.spice", [subckt], f"{name}, written by birch_lattice.devices.examples")
 
 
 def main():
-    parser = argparse.ArgumentParser(description="build the example cells of the MOS and rppd generators")
+    parser = argparse.ArgumentParser(description="build the example cells of the MOS, rppd and cap_cmim generators")
     parser.add_argument("--out", default="build")
     build(parser.parse_args().out)
 

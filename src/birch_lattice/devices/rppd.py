@@ -22,6 +22,13 @@ def head_length():
     return round(tech.POLY_ENCLOSE_CONT + tech.CONT_SIZE + tech.RPPD_SALBLOCK_CONT, 6)
 
 
+def tie_clearance():
+    """Least space from the GatPoly edge of an rppd to the Activ of a substrate tie beside it."""
+    marker = max(tech.PSD_ENCLOSE_RPPD, tech.EXTBLOCK_ENCLOSE_RPPD)
+    return round(max(tech.SALBLOCK_EXTENSION + tech.SALBLOCK_SPACE_UNRELATED,
+                     marker + tech.EXTBLOCK_SPACE_PSD + tech.PSD_ENCLOSE_PACTIV_PWELL), 6)
+
+
 def rppd(name, width, length):
     """One straight rppd along x, head A at the left end and head B at the right.
 

@@ -216,6 +216,83 @@ def write_gm_bench(folder, f_lo, r_b, roles, bias_current):
     return path
 
 
+# arrays
+
+ARRAY_NODES = [f"p{path}_c{phase}" for path in (1, 2) for phase in range(1, 5)]
+R_B_STEP = 0.01
+
+
+def spread_lines(name, values):
+    """Control lines that set `name` to 100·(largest − least)/mean of the named vectors."""
+    largest, least = values[0], values[0]
+    for value in values[1:]:
+        largest, least = f"max({largest}, {value})", f"min({least}, {value})"
+    mean = f"({' + '.join(values)}) / {len(values)}"
+    return [f"let {name} = 100 * ({largest} - {least}) / ({mean})"]
+
+
+def spread_report(vector, figure, unit):
+    """Echo each node's value, the largest spread of one phase across the paths, and the spread of all eight."""
+    lines = []
+    pairs = []
+    for phase in range(1, 5):
+        lines += spread_lines(f"{vector}_pair{phase}", [f"{vector}_p1_c{phase}", f"{vector}_p2_c{phase}"])
+        pairs.append(f"{vector}_pair{phase}")
+    largest = pairs[0]
+    for pair in pairs[1:]:
+        largest = f"max({largest}, {pair})"
+    lines.append(f"let {vector}_pair_spread = {largest}")
+    lines += spread_lines(f"{vector}_spread", [f"{vector}_{node}" for node in ARRAY_NODES])
+    lines += [f'echo "{figure}_{node}_{unit} = $&{vector}_{node}"' for node in ARRAY_NODES]
+    lines.append(f'echo "{figure}_pair_spread_pct = $&{vector}_pair_spread"')
+    lines.append(f'echo "{figure}_spread_pct = $&{vector}_spread"')
+    return lines
+
+
+def arrays_deck(f_lo, common_mode=COMMON_MODE):
+    """Capacitance of each node of cb_array at f_lo and resistance of each R_B of rb_array.
+
+    The array is placed once for each node, so that one AC run drives each node
+    with 1 V in its own copy while the other seven are AC ground. Each R_B has
+    its node R_B_STEP below its baseband input, both near the common mode.
+    """
+    guard_netlist, guard_control = corner_guard(f_lo)
+    lines = ["arrays bench: node capacitance of cb_array and R_B of rb_array", ""]
+    lines += guard_netlist
+    for index, driven in enumerate(ARRAY_NODES):
+        nets = [f"a{index}_{node}" for node in ARRAY_NODES]
+        lines.append(f"xcb{index} {' '.join(nets)} 0 cb_array")
+        for node, net in zip(ARRAY_NODES, nets):
+            lines.append(f"v{net} {net} 0 dc 0 ac {1 if node == driven else 0}")
+    high = common_mode + R_B_STEP / 2
+    low = common_mode - R_B_STEP / 2
+    inputs = ["bb_ip", "bb_qp", "bb_in", "bb_qn"]
+    lines.append(f"xrb {' '.join(inputs)} {' '.join(f'r_{node}' for node in ARRAY_NODES)} 0 rb_array")
+    lines += [f"v{net} {net} 0 dc {high:g}" for net in inputs]
+    lines += [f"vr_{node} r_{node} 0 dc {low:g}" for node in ARRAY_NODES]
+
+    lines += ["", ".control", "set num_threads=1", *guard_control, "op"]
+    lines += [f"let res_{node} = {R_B_STEP:g} / abs(i(vr_{node}))" for node in ARRAY_NODES]
+    lines += spread_report("res", "r", "ohm")
+    lines.append(f"ac lin 1 {f_lo:.12g} {f_lo:.12g}")
+    lines += [f"let cap_{node} = abs(imag(i(va{index}_{node}))) / (2 * pi * {f_lo:.12g}) * 1e15"
+              for index, node in enumerate(ARRAY_NODES)]
+    lines += spread_report("cap", "c", "ff")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def write_arrays_bench(folder, f_lo, r_b_width, r_b_length, unit_side):
+    """The deck, and the plan that the bench's command reads: the deck's name and the drawn sizes."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "arrays.sp").write_text(arrays_deck(f_lo))
+    plan = {"deck": "arrays.sp", "f_lo": f_lo, "r_b_width": r_b_width, "r_b_length": r_b_length, "unit_side": unit_side}
+    path = folder / "arrays.json"
+    path.write_text(json.dumps(plan, indent=1) + "\n")
+    return path
+
+
 # response
 
 SAMPLE_STEP = 2.5e-12

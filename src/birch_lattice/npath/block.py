@@ -27,7 +27,8 @@ def check_ranges(f_lo, gm, c_b, r_b):
                          f"R_on·C_RF <= {100 * (1 - hand.switch.TAU_HEADROOM):g} % of "
                          f"{hand.switch.TAU_FRACTION:g} of the quarter period at {hand.switch.DESIGN_CORNER}")
     within("c_b", c_b, *hand.arrays.c_b_span(gm, r_b, f_lo), "F",
-           f"the range of a node drawn as {hand.arrays.UNITS} cap_cmim units from the smallest to the largest unit, "
+           f"the range of a node drawn as {hand.arrays.UNITS} cap_cmim units from the smallest to the largest unit "
+           f"that the array draws, "
            f"with the node's fixed capacitance")
 
 
@@ -75,15 +76,21 @@ def build(f_lo, gm, c_b, r_b, out="build"):
         write_gds(out / "gds" / f"{name}.gds", drawn.layout)
         netlist.write(out / "netlists" / f"{name}.spice", [drawn.netlist], f"{name}, written by birch_lattice.npath.block")
 
-    # whole filter, schematic only
+    # arrays
     design = hand.filter.Design(gm, r_b, c_b)
     r_b_length = tech.snap(hand.arrays.size_r_b(r_b) * 1e6)
     r_b_width = tech.snap(hand.arrays.R_B_WIDTH * 1e6)
     array = hand.arrays.size_array(hand.arrays.drawn_c_b(design, f_lo))
     unit_side = tech.snap(array.unit_side * 1e6)
-    filter_cells = [bank.netlist, gm_layout.netlist, bias.netlist,
-                    cells.npath_path_netlist(1, r_b_width, r_b_length), cells.npath_path_netlist(-1, r_b_width, r_b_length),
-                    cells.cb_array_netlist(unit_side, hand.arrays.UNITS), cells.npath_filter_netlist()]
+    capacitors = cells.cb_array(unit_side)
+    resistors = cells.rb_array(r_b_width, r_b_length)
+    for name, drawn in (("cb_array", capacitors), ("rb_array", resistors)):
+        write_gds(out / "gds" / f"{name}.gds", drawn.layout)
+        netlist.write(out / "netlists" / f"{name}.spice", [drawn.netlist], f"{name}, written by birch_lattice.npath.block")
+
+    # whole filter, schematic only
+    filter_cells = [bank.netlist, gm_layout.netlist, bias.netlist, cells.npath_path_netlist(1),
+                    cells.npath_path_netlist(-1), capacitors.netlist, resistors.netlist, cells.npath_filter_netlist()]
     netlist.write(out / "netlists" / "npath_filter.spice", filter_cells, "npath_filter, written by birch_lattice.npath.block")
 
     bench_folder = out / "npath_filter" / "benches"
@@ -92,7 +99,8 @@ def build(f_lo, gm, c_b, r_b, out="build"):
     replicas = benches.Replicas(r_b_width, r_b_length, unit_side, tech.snap(switch.finger_width * 1e6),
                                 tech.snap(switch.length * 1e6), switch.fingers)
     benches.write_response_bench(bench_folder, response_plan(design, f_lo), replicas)
-    return {"switch_bank": bank, "gm_cell": gm_layout, "bias": bias}
+    benches.write_arrays_bench(bench_folder, f_lo, r_b_width, r_b_length, unit_side)
+    return {"switch_bank": bank, "gm_cell": gm_layout, "bias": bias, "cb_array": capacitors, "rb_array": resistors}
 
 
 def response_plan(design, f_lo):

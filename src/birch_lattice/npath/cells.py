@@ -5,6 +5,7 @@ import gdstk
 
 from birch_lattice import tech
 from birch_lattice.devices import cmim, mos, rppd
+from birch_lattice.devices.mos import contact_row
 from birch_lattice.layout import centred, label, offset, pin, rect
 from birch_lattice.netlist import Subckt
 from birch_lattice.npath import process
@@ -320,7 +321,7 @@ def bias(roles=None, name="bias"):
 # filter
 
 PHASES = ("BB_IP", "BB_QP", "BB_IN", "BB_QN")
-NPATH_PATH_PORTS = [*PHASES, "C1", "C2", "C3", "C4", "LO1", "LO2", "LO3", "LO4", "RF", "VBP", "VBN", "VDD", "VSS"]
+NPATH_PATH_PORTS = ["C1", "C2", "C3", "C4", "LO1", "LO2", "LO3", "LO4", "RF", "VBP", "VBN", "VDD", "VSS"]
 NPATH_FILTER_PORTS = ["VDD", "VSS", "IBIAS", *PHASES, "LO1", "LO2", "LO3", "LO4", "RF1", "RF2"]
 PATH_NAMES = {1: "npath_path1", -1: "npath_path2"}
 
@@ -337,23 +338,263 @@ def capacitor_nodes(path):
     return [f"P{path}_C{phase}" for phase in range(1, 5)]
 
 
-def cb_array_netlist(unit_side, units, name="cb_array"):
-    """The eight C_B of both paths, each of `units` cap_cmim units with the bottom plate on VSS."""
-    nodes = capacitor_nodes(1) + capacitor_nodes(2)
+# capacitor array
+
+# TopVia1 of the dummy ring stand this far outside the MIM, and the ring and the Metal5 sheet end beyond them
+RING_VIA_GAP = 1.2
+RING_VIA_PITCH = 5.0
+RING_EDGE = round(RING_VIA_GAP + tech.TV1_SIZE + tech.TM1_ENCLOSE_TV1, 6)
+SHEET_EDGE = round(RING_EDGE + tech.MN_ENCLOSE_VIA, 6)
+VERTICAL_WIDTH = round(tech.TV2_SIZE + 2 * tech.TM1_ENCLOSE_TV2, 6)
+
+
+def cb_rows(phases):
+    """The two core rows of each phase, which are point images of each other."""
+    return {phase: (phase - 1, 2 * phases - phase) for phase in range(1, phases + 1)}
+
+
+def cb_arrangement(phases):
+    """Path and phase of each core unit by (column, row): the two paths alternate along each row.
+
+    Each capacitor holds half its units in each of its phase's rows, so that all
+    capacitors share the array's centre, and the left half of the array is the
+    mirror image of the right half with the paths exchanged.
+    """
+    size = 2 * phases
+    arrangement = {}
+    for phase, (low, high) in cb_rows(phases).items():
+        for column in range(size):
+            first = 1 if column % 2 == 0 else 2
+            arrangement[(column, low)] = (first, phase)
+            arrangement[(column, high)] = (3 - first, phase)
+    return arrangement
+
+
+def line_offset(plate, pitch):
+    """Distance of the two TopMetal2 lines of a row from the row's centre, near a quarter of the plate."""
+    least = tech.TM2_WIDTH / 2 + tech.TM2_SPACE / 2
+    most = min(plate / 2 - tech.TV2_SIZE / 2 - tech.TM1_ENCLOSE_TV2, (pitch - tech.TM2_WIDTH - tech.TM2_SPACE) / 2)
+    if most < least - 1e-9:
+        raise ValueError(f"a plate {plate:g} um high at a {pitch:g} um pitch does not hold two TopMetal2 lines "
+                         f"with their TopVia2")
+    quarter = math.floor(plate / 4 / tech.GRID + 1e-6) * tech.GRID
+    return tech.snap(min(max(quarter, least), math.floor(most / tech.GRID + 1e-6) * tech.GRID))
+
+
+def cb_array_unit_range():
+    """Smallest and largest unit side that the array draws, in um."""
+    least = tech.TM2_WIDTH / 2 + tech.TM2_SPACE / 2
+    plate = 2 * (least + tech.TV2_SIZE / 2 + tech.TM1_ENCLOSE_TV2)
+    pitch = 2 * least + tech.TM2_WIDTH + tech.TM2_SPACE
+    smallest = max(plate + 2 * cmim.PLATE_INSET, pitch - tech.MIM_SPACE)
+
+    # the units and their dummy ring may hold all the MIM area of a chip, and no more
+    units = (2 * len(PHASES) + 2) ** 2
+    largest = min(math.sqrt(tech.MIM_AREA_MAX), math.sqrt(tech.MIM_AREA_CHIP / units))
+    return tech.snap(smallest), tech.snap(math.floor(largest / tech.GRID + 1e-6) * tech.GRID)
+
+
+def cb_array_netlist(unit_side, phases=len(PHASES), name="cb_array"):
+    """The C_B of both paths with their bottom plates on VSS, 2·phases units each, and the dummy ring."""
+    nodes = [f"P{path}_C{phase}" for path in (1, 2) for phase in range(1, phases + 1)]
     netlist = Subckt(name, [*nodes, "VSS"])
     for node in nodes:
-        for unit in range(1, units + 1):
+        for unit in range(1, 2 * phases + 1):
             netlist.add(cmim.instance_line(f"X{node}_{unit}", node, "VSS", unit_side, unit_side))
+    for dummy in range(1, 4 * (2 * phases + 1) + 1):
+        netlist.add(cmim.instance_line(f"XDUMMY_{dummy}", "VSS", "VSS", unit_side, unit_side))
     return netlist
 
 
-def npath_path_netlist(sign, r_b_width, r_b_length, name=None):
-    """One path: R_B from each baseband input to its capacitor node, the switch bank and two gm cells."""
+def cb_array(unit_side, phases=len(PHASES), name="cb_array"):
+    """The eight C_B as one array of cap_cmim units with a ring of dummy units tied to VSS.
+
+    The bottom plates share one Metal5 sheet, which is VSS. Each core row holds
+    two TopMetal2 lines, one for each path, and each path's lines leave on its
+    own side, path 1 on the left, to a TopMetal1 vertical that joins the two rows
+    of a capacitor and carries its pin.
+    """
+    if not isinstance(phases, int) or phases < 1:
+        raise ValueError(f"phases = {phases!r}: the array needs a whole number of phases")
+    smallest, largest = cb_array_unit_range()
+    if not smallest - 1e-9 <= unit_side <= largest + 1e-9:
+        raise ValueError(f"unit side {unit_side} um is outside {smallest} to {largest} um, the units that the array draws")
+    unit = cmim.cmim(f"{name}_unit", unit_side, unit_side)
+    gap = cmim.tile_gap(unit_side)
+    pitch = tech.snap(unit_side + gap)
+    count = 2 * phases + 2
+    extent = tech.snap(count * pitch - gap)
+    plate_low, plate_high = cmim.plate_span(unit_side)
+
+    top = gdstk.Cell(name)
+    for column in range(count):
+        for row in range(count):
+            top.add(gdstk.Reference(unit.cell, (column * pitch, row * pitch)))
+
+    # VSS: the Metal5 sheet, and the dummy ring on TopMetal1 with TopVia1 down to the sheet
+    sheet = rect(top, "Metal5", -SHEET_EDGE, -SHEET_EDGE, extent + SHEET_EDGE, extent + SHEET_EDGE)
+    inner_low = plate_high
+    inner_high = tech.snap((count - 1) * pitch + plate_low)
+    outer_low, outer_high = -RING_EDGE, tech.snap(extent + RING_EDGE)
+    rect(top, "TopMetal1", outer_low, outer_low, outer_high, inner_low)
+    rect(top, "TopMetal1", outer_low, inner_high, outer_high, outer_high)
+    rect(top, "TopMetal1", outer_low, inner_low, inner_low, inner_high)
+    rect(top, "TopMetal1", inner_high, inner_low, outer_high, inner_high)
+    via_low = -(RING_VIA_GAP + tech.TV1_SIZE)
+    via_high = tech.snap(extent + RING_VIA_GAP)
+    for centre in contact_row_pitch(0, extent, RING_VIA_PITCH):
+        along0, along1 = centred(centre, tech.TV1_SIZE)
+        for across in (via_low, via_high):
+            rect(top, "TopVia1", along0, across, along1, tech.snap(across + tech.TV1_SIZE))
+            rect(top, "TopVia1", across, along0, tech.snap(across + tech.TV1_SIZE), along1)
+
+    # TopMetal1 verticals in a channel on each side, the middle rows' phase innermost
+    first = tech.snap(RING_EDGE + tech.TM1_SPACE)
+    slot = tech.snap(VERTICAL_WIDTH + tech.TM1_SPACE)
+    verticals = {}
+    for phase in range(1, phases + 1):
+        inner = tech.snap(first + (phases - phase) * slot)
+        verticals[(1, phase)] = (-inner - VERTICAL_WIDTH, -inner)
+        verticals[(2, phase)] = (tech.snap(extent + inner), tech.snap(extent + inner + VERTICAL_WIDTH))
+
+    # two lines a row, path 1's on top in the lower row of a phase and below in the upper row
+    offset = line_offset(plate_high - plate_low, pitch)
+    arrangement = cb_arrangement(phases)
+    ports = {}
+    for phase, rows in cb_rows(phases).items():
+        ends = {1: [], 2: []}
+        for row, sign in zip(rows, (1, -1)):
+            middle = (row + 1) * pitch + unit_side / 2
+            for path, side in ((1, sign), (2, -sign)):
+                line_y0, line_y1 = centred(middle + side * offset, tech.TM2_WIDTH)
+                columns = [column for column in range(2 * phases) if arrangement[(column, row)] == (path, phase)]
+                for column in columns:
+                    x = (column + 1) * pitch
+                    for centre in contact_row(x + plate_low, x + plate_high, tech.TV2_SIZE, tech.TV2_SPACE,
+                                              tech.TM1_ENCLOSE_TV2):
+                        via_x0, via_x1 = centred(centre, tech.TV2_SIZE)
+                        via_y0, via_y1 = centred(middle + side * offset, tech.TV2_SIZE)
+                        rect(top, "TopVia2", via_x0, via_y0, via_x1, via_y1)
+                vertical = verticals[(path, phase)]
+                if path == 1:
+                    rect(top, "TopMetal2", vertical[0], line_y0, tech.snap((max(columns) + 1) * pitch + plate_high), line_y1)
+                else:
+                    rect(top, "TopMetal2", tech.snap((min(columns) + 1) * pitch + plate_low), line_y0, vertical[1], line_y1)
+                via_x0, via_x1 = centred((vertical[0] + vertical[1]) / 2, tech.TV2_SIZE)
+                via_y0, via_y1 = centred((line_y0 + line_y1) / 2, tech.TV2_SIZE)
+                rect(top, "TopVia2", via_x0, via_y0, via_x1, via_y1)
+                ends[path].append((line_y0, line_y1))
+        # both verticals of a phase span all four lines, so that they are mirror images
+        low = min(end[0] for path in (1, 2) for end in ends[path])
+        high = max(end[1] for path in (1, 2) for end in ends[path])
+        for path in (1, 2):
+            x0, x1 = verticals[(path, phase)]
+            box = rect(top, "TopMetal1", x0, low, x1, high)
+            ports[f"P{path}_C{phase}"] = ("TopMetal1", box)
+
+    ports["VSS"] = ("Metal5", (sheet[0], sheet[1], sheet[2], tech.snap(sheet[1] + SHEET_EDGE - tech.M5_ENCLOSE_MIM)))
+    for net, (metal, box) in ports.items():
+        pin(top, net, metal, box)
+    return Cell(layout=top, netlist=cb_array_netlist(unit_side, phases, name), ports=ports)
+
+
+def contact_row_pitch(low, high, pitch):
+    """Centres at `pitch` or a little closer, from low to high, the first and last half a pitch in."""
+    count = max(1, int(math.floor((high - low) / pitch + 1e-9)))
+    step = (high - low) / count
+    return [low + step * (index + 0.5) for index in range(count)]
+
+
+# resistor array
+
+RB_GAP = 1.0
+RB_ROW_GAP = 1.0
+RB_STRAP = 1.0
+
+
+def rb_array_netlist(width, length, name="rb_array"):
+    """The R_B of both paths, from each baseband input to its capacitor node, and a dummy row at each end."""
+    nodes = [f"P{path}_C{phase}" for path in (1, 2) for phase in range(1, len(PHASES) + 1)]
+    netlist = Subckt(name, [*PHASES, *nodes, "VSS"])
+    for phase, source in enumerate(PHASES, start=1):
+        for path in (1, 2):
+            netlist.add(rppd.instance_line(f"XR{path}_{phase}", f"P{path}_C{phase}", source, "VSS", width, length))
+    for dummy in range(1, 5):
+        netlist.add(rppd.instance_line(f"XRDUMMY_{dummy}", "VSS", "VSS", "VSS", width, length))
+    return netlist
+
+
+def rb_array(width, length, name="rb_array"):
+    """Eight R_B as four rows of two rppd end to end, with a dummy row below and above.
+
+    The left resistor of a row is path 1's and the right one, its mirror image,
+    path 2's. Their inner heads meet on the row's baseband input in the middle,
+    and their outer heads are the capacitor nodes. A substrate tie row lies
+    under the lower dummy row.
+    """
+    device = rppd.rppd(f"{name}_resistor", width, length)
+    _, a_bar = device.ports["A"]
+    _, b_bar = device.ports["B"]
+    poly = tech.snap(2 * rppd.head_length() + length)
+    half_gap = RB_GAP / 2
+    left_x = -tech.snap(half_gap + poly)
+    right_axis = tech.snap(half_gap + poly)
+    pitch = tech.snap(width + RB_ROW_GAP)
+
+    top = gdstk.Cell(name)
+    rows = {}
+    for row in range(len(PHASES) + 2):
+        y = row * pitch
+        top.add(gdstk.Reference(device.cell, (left_x, y)))
+        top.add(gdstk.Reference(device.cell, (right_axis, y), rotation=math.pi, x_reflection=True))
+        left_b = offset(b_bar, left_x, y)
+        right_b = offset(mirrored_x(b_bar, right_axis), 0, y)
+        bridge = rect(top, "Metal1", left_b[0], left_b[1], right_b[2], left_b[3])
+        rows[row] = (offset(a_bar, left_x, y), bridge, offset(mirrored_x(a_bar, right_axis), 0, y))
+
+    ports = {}
+    for phase, source in enumerate(PHASES, start=1):
+        left_a, bridge, right_a = rows[phase]
+        ports[f"P1_C{phase}"] = ("Metal1", left_a)
+        ports[f"P2_C{phase}"] = ("Metal1", right_a)
+        ports[source] = ("Metal1", bridge)
+
+    # dummy rows: every head on one Metal1 bar, the upper bar strapped down to the lower on Metal2
+    dummies = []
+    for row in (0, len(PHASES) + 1):
+        left_a, _, right_a = rows[row]
+        dummies.append(rect(top, "Metal1", left_a[0], left_a[1], right_a[2], left_a[3]))
+    lower, upper = dummies
+    for middle in (left_x + poly / 2, right_axis - poly / 2):
+        strap_x0, strap_x1 = centred(middle, tech.VIA_SIZE + 2 * tech.MN_ENDCAP_VIA)
+        via_x0, via_x1 = centred(middle, tech.VIA_SIZE)
+        ends = []
+        for bar in (lower, upper):
+            via_y0, via_y1 = centred((bar[1] + bar[3]) / 2, tech.VIA_SIZE)
+            rect(top, "Via1", via_x0, via_y0, via_x1, via_y1)
+            ends.append((via_y0, via_y1))
+        rect(top, "Metal2", strap_x0, tech.snap(ends[0][0] - tech.MN_ENDCAP_VIA), strap_x1,
+             tech.snap(ends[1][1] + tech.MN_ENDCAP_VIA))
+
+    # substrate tie for the bodies, joined to the lower dummy bar at both ends and in the middle
+    marker = max(tech.PSD_ENCLOSE_RPPD, tech.EXTBLOCK_ENCLOSE_RPPD)
+    tie_top = -rppd.tie_clearance()
+    _, tie = mos.tie_row(top, left_x - marker, tech.snap(right_axis + marker), tie_top, substrate=True)
+    for middle in (lower[0] + RB_STRAP / 2, 0.0, lower[2] - RB_STRAP / 2):
+        strap_x0, strap_x1 = centred(middle, RB_STRAP)
+        rect(top, "Metal1", strap_x0, tie[1], strap_x1, lower[3])
+    ports["VSS"] = ("Metal1", tie)
+
+    for net, (metal, box) in ports.items():
+        pin(top, net, metal, box)
+    return Cell(layout=top, netlist=rb_array_netlist(width, length, name), ports=ports)
+
+
+def npath_path_netlist(sign, name=None):
+    """One path: the switch bank and two gm cells on the four capacitor nodes."""
     if sign not in GM_OUTPUTS:
         raise ValueError(f"sign must be +1 (path 1, shifted up) or -1 (path 2, shifted down), got {sign!r}")
     netlist = Subckt(name or PATH_NAMES[sign], NPATH_PATH_PORTS)
-    for phase, source in enumerate(PHASES, start=1):
-        netlist.add(rppd.instance_line(f"XR{phase}", source, f"C{phase}", "VSS", r_b_width, r_b_length))
     netlist.instance("XSW", ["C1", "C2", "C3", "C4", "LO1", "LO2", "LO3", "LO4", "RF", "VSS"], "switch_bank")
     for cell, (plus, minus) in GM_INPUTS.items():
         outp, outn = GM_OUTPUTS[sign][cell]
@@ -361,11 +602,13 @@ def npath_path_netlist(sign, r_b_width, r_b_length, name=None):
     return netlist
 
 
-def npath_filter_netlist(name="npath_filter", cb_array="cb_array", bias_cell="bias"):
+def npath_filter_netlist(name="npath_filter", cb_array="cb_array", rb_array="rb_array", bias_cell="bias"):
     netlist = Subckt(name, NPATH_FILTER_PORTS)
     for sign, path in ((1, 1), (-1, 2)):
-        nets = [*PHASES, *capacitor_nodes(path), "LO1", "LO2", "LO3", "LO4", f"RF{path}", "VBP", "VBN", "VDD", "VSS"]
+        nets = [*capacitor_nodes(path), "LO1", "LO2", "LO3", "LO4", f"RF{path}", "VBP", "VBN", "VDD", "VSS"]
         netlist.instance(f"XP{path}", nets, PATH_NAMES[sign])
-    netlist.instance("XCB", capacitor_nodes(1) + capacitor_nodes(2) + ["VSS"], cb_array)
+    nodes = capacitor_nodes(1) + capacitor_nodes(2)
+    netlist.instance("XCB", [*nodes, "VSS"], cb_array)
+    netlist.instance("XRB", [*PHASES, *nodes, "VSS"], rb_array)
     netlist.instance("XBIAS", ["IBIAS", "VBP", "VBN", "VDD", "VSS"], bias_cell)
     return netlist

@@ -153,7 +153,14 @@ BENCH_FIGURES = {
     "switch": ("ron1_ohm", "ron2_ohm", "ron3_ohm", "ron4_ohm", "ron_ohm", "c_rf_ff"),
     "switch_noise": ("switch_noise_aV2_per_Hz",),
     "gm": ("gm_ms", "tail_ua", "cm_drift_mv", "headroom_mv", "c_in_ff", "c_out_ff", "c_node_ff", "g_out_ms"),
+    "arrays": tuple(f"r_p{path}_c{phase}_ohm" for path in (1, 2) for phase in range(1, 5))
+    + ("r_pair_spread_pct", "r_spread_pct")
+    + tuple(f"c_p{path}_c{phase}_ff" for path in (1, 2) for phase in range(1, 5))
+    + ("c_pair_spread_pct", "c_spread_pct", "r_b_devices"),
 }
+
+# a bench run as a command logs to command.log, a deck to run.log
+BENCH_LOGS = {"arrays": "command.log"}
 
 
 def main():
@@ -166,7 +173,7 @@ def main():
         write_response_table(sys.stdout, response_table(arguments.folder), "signoff run signoff/npath_filter.toml")
         return
     expected = BENCH_FIGURES[arguments.bench]
-    table = collect(arguments.folder, expected)
+    table = collect(arguments.folder, expected, log_name=BENCH_LOGS.get(arguments.bench, "run.log"))
     write_csv(sys.stdout, table, expected, f"signoff sim signoff/npath_filter.toml {arguments.bench}")
 
 

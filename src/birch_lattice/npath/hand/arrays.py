@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 from birch_lattice import tech
+from birch_lattice.devices import cmim, rppd
 from birch_lattice.npath import cells, process
 from birch_lattice.npath.hand.common import GRID, Row, engineering, positive
 from birch_lattice.npath.hand.filter import DESIGN
@@ -29,12 +30,22 @@ UNITS = 8
 ARRAY_SIDE = 8
 DUMMY_RINGS = 1
 
-# floorplan allowances, in metres: node wiring, routing beside each path, rings
+# floorplan allowances, in metres: node wiring outside the array, routing beside each path (the
+# capacitor nodes run in the array's own channel), rings
 NODE_WIRING = 20e-15
-PATH_CHANNEL = 12e-6
+PATH_CHANNEL = 6e-6
 NWELL_RING = 3e-6
 SUBSTRATE_RING = 5e-6
 LO_ENTRY = 10e-6
+
+
+# wiring capacitance in the kit's Magic extraction rules, aF/um2 for an area and aF/um for an edge
+TM1_SUBSTRATE = (5.649, 37.383)
+TM1_SIDEWALL = (162.172, 0.343)
+TM2_TM1 = (12.965, 44.735)
+TM2_M5 = (6.425, 37.206)
+TM2_SUBSTRATE = (3.233, 31.175)
+TM2_SIDEWALL = (227.323, 1.893)
 
 
 @dataclass(frozen=True)
@@ -45,12 +56,26 @@ class Array:
     rows: int
 
     @property
+    def pitch(self):
+        return self.unit_side + self.gap
+
+    @property
+    def core(self):
+        return (self.columns - 1) * self.pitch + self.unit_side
+
+    @property
+    def channel(self):
+        """Width of the channel of TopMetal1 verticals on each side, ring included."""
+        phases = CAPACITORS // 2
+        return (cells.RING_EDGE + phases * (cells.VERTICAL_WIDTH + tech.TM1_SPACE)) * 1e-6
+
+    @property
     def width(self):
-        return self.columns * self.unit_side + (self.columns - 1) * self.gap + 2 * tech.M5_ENCLOSE_MIM * 1e-6
+        return self.core + 2 * self.channel
 
     @property
     def height(self):
-        return self.rows * self.unit_side + (self.rows - 1) * self.gap + 2 * tech.M5_ENCLOSE_MIM * 1e-6
+        return self.core + 2 * cells.SHEET_EDGE * 1e-6
 
     @property
     def dummies(self):
@@ -59,6 +84,7 @@ class Array:
 
 NODE_PART_EQUATIONS = {
     "gm cells": "C_gate − (C_gs + C_gsov)·v_s/v_g + C_out of input and sink",
+    "capacitor array": "plates, lines and vertical by Magic's wiring rules, phase mean",
     "off switch": "Cj·A_S + Cjsw·P_S + Cjg·W + Cov·W + Cfr·w_f of the outer sources",
     "R_B": "one head of the rppd, the kit's cax and cpx",
     "wiring": "estimate for the route from the array to the switch and gm cells",
@@ -75,7 +101,7 @@ def r_b_node_cap(width, length):
             + RPPD_PERIMETER_CAP * (length + RPPD_HEAD + width))
 
 
-def fixed_node_parts(corner, g_m=G_M, r_b=DESIGN_R_B, f_lo=F_LO):
+def device_node_parts(corner, g_m=G_M, r_b=DESIGN_R_B, f_lo=F_LO):
     switch = size_switch(f_lo)
     return {
         "gm cells": node_capacitance(corner_r_s(corner, g_m), corner),
@@ -85,8 +111,25 @@ def fixed_node_parts(corner, g_m=G_M, r_b=DESIGN_R_B, f_lo=F_LO):
     }
 
 
-def fixed_node_capacitance(corner, g_m=G_M, r_b=DESIGN_R_B, f_lo=F_LO):
-    return sum(fixed_node_parts(corner, g_m, r_b, f_lo).values())
+def mean_array_wiring(array):
+    phases = CAPACITORS // 2
+    return sum(array_wiring(array, phase) for phase in range(1, phases + 1)) / phases
+
+
+def square_array(side):
+    count = ARRAY_SIDE + 2 * DUMMY_RINGS
+    return Array(unit_side=side, gap=cmim.tile_gap(tech.snap(side * 1e6)) * 1e-6, columns=count, rows=count)
+
+
+def fixed_node_parts(corner, g_m=G_M, r_b=DESIGN_R_B, f_lo=F_LO, c_b=DESIGN.c_b):
+    """The node's capacitance besides its C_B; the array's share comes from an array sized without it."""
+    devices = device_node_parts(corner, g_m, r_b, f_lo)
+    array = size_array(c_b - sum(devices.values()))
+    return {"gm cells": devices.pop("gm cells"), "capacitor array": mean_array_wiring(array), **devices}
+
+
+def fixed_node_capacitance(corner, g_m=G_M, r_b=DESIGN_R_B, f_lo=F_LO, c_b=DESIGN.c_b):
+    return sum(fixed_node_parts(corner, g_m, r_b, f_lo, c_b).values())
 
 
 def cmim_capacitance(width, length, corner="tt"):
@@ -97,28 +140,96 @@ def cmim_capacitance(width, length, corner="tt"):
     return CMIM_AREA_CAP * scale * width * length + CMIM_PERIMETER_CAP * 2 * (width + length)
 
 
+def unit_side_range():
+    return tuple(side * 1e-6 for side in cells.cb_array_unit_range())
+
+
 def size_array(drawn):
     """Square cap_cmim unit, on the grid, whose UNITS copies hold the drawn C_B at tt."""
     drawn = positive("drawn C_B", drawn)
     unit = drawn / UNITS
     side = (-4 * CMIM_PERIMETER_CAP + math.sqrt((4 * CMIM_PERIMETER_CAP) ** 2 + 4 * CMIM_AREA_CAP * unit)) / (2 * CMIM_AREA_CAP)
     side = round(side / GRID) * GRID
-    if side < tech.MIM_WIDTH * 1e-6 or (side * 1e6) ** 2 > tech.MIM_AREA_MAX:
-        raise ValueError(f"a unit of {unit * 1e15:.4g} fF needs a {side * 1e6:.4g} um square MIM, "
-                         f"outside {tech.MIM_WIDTH} um wide and {tech.MIM_AREA_MAX:g} um2")
+    smallest, largest = unit_side_range()
+    if not smallest - GRID / 2 <= side <= largest + GRID / 2:
+        raise ValueError(f"a unit of {unit * 1e15:.4g} fF needs a {side * 1e6:.4g} um square MIM, outside the "
+                         f"{smallest * 1e6:.4g} to {largest * 1e6:.4g} um that the array draws")
+    return square_array(side)
 
-    # each top plate on TopMetal1 covers its MIM, so units keep the TopMetal1 space
-    gap = max(tech.MIM_SPACE, tech.TM1_SPACE) * 1e-6
-    count = ARRAY_SIDE + 2 * DUMMY_RINGS
-    return Array(unit_side=side, gap=gap, columns=count, rows=count)
+
+def line_terms(length, coefficients, width=tech.TM2_WIDTH):
+    area, edge = coefficients
+    return length * (width * area + 2 * edge)
+
+
+def plate_wiring(array):
+    """A unit's TopMetal1 plate as a wire over the substrate."""
+    plate = array.unit_side * 1e6 - 2 * cmim.PLATE_INSET
+    area, edge = TM1_SUBSTRATE
+    return (plate * plate * area + 4 * plate * edge) * 1e-18
+
+
+def array_wiring(array, phase):
+    """Wiring capacitance of one capacitor node in the array, with every other node grounded.
+
+    The node's TopMetal1 vertical sees the substrate and its neighbours in the
+    channel. Its two TopMetal2 lines see the other path's plates and the dummy
+    ring (TopMetal1), the Metal5 sheet between units, the substrate over the
+    channel, and the line beside each of them. The other path's lines cross the
+    node's own plates as often as its lines cross theirs.
+    """
+    phases = CAPACITORS // 2
+    side, gap, pitch = (value * 1e6 for value in (array.unit_side, array.gap, array.pitch))
+    plate = side - 2 * cmim.PLATE_INSET
+    offset = cells.line_offset(tech.snap(plate), tech.snap(pitch))
+    slot = cells.VERTICAL_WIDTH + tech.TM1_SPACE
+
+    def vertical_length(index):
+        return (2 * phases + 1 - 2 * index) * pitch + 2 * offset + tech.TM2_WIDTH
+
+    length = vertical_length(phase)
+    vertical = line_terms(length, TM1_SUBSTRATE, cells.VERTICAL_WIDTH)
+    inner = vertical_length(phase + 1) if phase < phases else length
+    outer = length if phase > 1 else 0.0
+    vertical += (inner + outer) * TM1_SIDEWALL[0] / (tech.TM1_SPACE + TM1_SIDEWALL[1])
+
+    # the line of row a crosses phases - 1 plates of the other path, that of row b phases
+    channel = cells.RING_EDGE + tech.TM1_SPACE + (phases - phase) * slot
+    lines = 0.0
+    for crossed in (phases - 1, phases):
+        lines += line_terms(channel - cells.RING_EDGE, TM2_SUBSTRATE)
+        lines += line_terms(cells.RING_EDGE + side - cmim.PLATE_INSET + 2 * crossed * plate, TM2_TM1)
+        lines += line_terms((2 * crossed + 1) * (gap + 2 * cmim.PLATE_INSET), TM2_M5)
+        beside = (2 * crossed + 1) * pitch
+        lines += beside * TM2_SIDEWALL[0] / (2 * offset - tech.TM2_WIDTH + TM2_SIDEWALL[1])
+        lines += beside * TM2_SIDEWALL[0] / (pitch - 2 * offset - tech.TM2_WIDTH + TM2_SIDEWALL[1])
+    return UNITS * plate_wiring(array) + (vertical + lines) * 1e-18
+
+
+def array_node_capacitance(array, phase, corner="tt"):
+    return UNITS * cmim_capacitance(array.unit_side, array.unit_side, corner) + array_wiring(array, phase)
+
+
+def rb_array_size(width=R_B_WIDTH, length=None):
+    """Width and height of the resistor array: two rppd end to end a row, six rows, the tie row below."""
+    length = size_r_b() if length is None else length
+    width_um, length_um = tech.snap(width * 1e6), tech.snap(length * 1e6)
+    marker = max(tech.PSD_ENCLOSE_RPPD, tech.EXTBLOCK_ENCLOSE_RPPD)
+    # the tie row's implant reaches past the resistors' markers at both ends
+    row = 2 * (2 * rppd.head_length() + length_um) + cells.RB_GAP + 2 * (marker + tech.PSD_ENCLOSE_PACTIV_PWELL)
+    tie = rppd.tie_clearance() + tech.CONT_SIZE + 2 * tech.ACTIV_ENCLOSE_CONT + tech.PSD_ENCLOSE_PACTIV_PWELL
+    rows = len(cells.PHASES) + 2
+    height = rows * width_um + (rows - 1) * cells.RB_ROW_GAP + max(marker, tech.SALBLOCK_EXTENSION) + tie
+    return row * 1e-6, height * 1e-6
 
 
 def c_b_span(g_m=G_M, r_b=DESIGN_R_B, f_lo=F_LO):
-    """C_B of a node drawn with the smallest and with the largest cap_cmim unit."""
-    fixed = fixed_node_capacitance("tt", g_m, r_b, f_lo)
-    smallest = tech.MIM_WIDTH * 1e-6
-    largest = math.sqrt(tech.MIM_AREA_MAX) * 1e-6
-    return tuple(fixed + UNITS * cmim_capacitance(side, side) for side in (smallest, largest))
+    """C_B of a node drawn with the smallest and with the largest unit that the array draws."""
+    devices = sum(device_node_parts("tt", g_m, r_b, f_lo).values())
+    span = []
+    for side in unit_side_range():
+        span.append(devices + mean_array_wiring(square_array(side)) + UNITS * cmim_capacitance(side, side))
+    return tuple(span)
 
 
 def r_b_span():
@@ -126,19 +237,21 @@ def r_b_span():
 
 
 def drawn_c_b(design=DESIGN, f_lo=F_LO):
-    return design.c_b - fixed_node_capacitance("tt", design.g_m, design.r_b, f_lo)
+    return design.c_b - fixed_node_capacitance("tt", design.g_m, design.r_b, f_lo, design.c_b)
 
 
 def corner_c_b(array, corner):
     return UNITS * cmim_capacitance(array.unit_side, array.unit_side, corner)
 
 
-def floorplan(array):
-    """Width and height of the block: the array between two path columns, bias and LO entry below.
+def floorplan(array, resistors=None):
+    """Width and height of the block: the capacitor array between two path columns, bias and R_B array below.
 
-    Each path column holds its two gm cells turned on end, its switch bank and
-    its R_B inside an n-well ring, with a routing channel on its array side.
+    Each path column holds its two gm cells turned on end and its switch bank
+    inside an n-well ring, with a routing channel on its array side. The bias
+    and the R_B array sit side by side under the capacitor array, above the LO entry.
     """
+    resistors = resistors or rb_array_size()
     resistor = size_gm_cell()
     gm = cells.gm_cell(tech.snap(resistor.rppd_width * 1e6), tech.snap(resistor.rppd_length * 1e6))
     (x0, y0), (x1, y1) = gm.layout.bounding_box()
@@ -146,8 +259,9 @@ def floorplan(array):
     gm_long, gm_short = (x1 - x0) * 1e-6, (y1 - y0) * 1e-6
     column_width = gm_short + 2 * NWELL_RING + PATH_CHANNEL
     column_height = 2 * gm_long + 2 * NWELL_RING
+    band = max((by1 - by0) * 1e-6, resistors[1])
     width = array.width + 2 * column_width + 2 * SUBSTRATE_RING
-    height = max(array.height, column_height) + (by1 - by0) * 1e-6 + LO_ENTRY + 2 * SUBSTRATE_RING
+    height = max(array.height, column_height) + band + LO_ENTRY + 2 * SUBSTRATE_RING
     return width, height
 
 
@@ -170,11 +284,19 @@ def array_rows(design=DESIGN):
         Row("cap_cmim unit side", array.unit_side, "m", f"drawn C_B / {UNITS} units, 1.5 fF/µm² and 40 aF/µm",
             f"unit {engineering(unit, 'F')}, C_B {engineering(UNITS * unit, 'F')}"),
         Row("capacitor array", array.width * array.height * 1e12, "µm²",
-            f"{array.columns} × {array.rows} units of which {array.dummies} dummies, {array.gap * 1e6:g} µm apart",
-            f"{array.width * 1e6:.0f} × {array.height * 1e6:.0f} µm"),
+            f"{array.columns} × {array.rows} units of which {array.dummies} dummies, {array.gap * 1e6:g} µm apart, "
+            f"verticals beside", f"{array.width * 1e6:.1f} × {array.height * 1e6:.1f} µm"),
+        Row("capacitor node in the array, tt", array_node_capacitance(array, 1), "F",
+            f"{UNITS}·(1.5 fF/µm²·A + 40 aF/µm·P) + wiring, phase 1",
+            f"phase 4 {engineering(array_node_capacitance(array, CAPACITORS // 2), 'F')}"),
     ]
-    width, height = floorplan(array)
-    rows.append(Row("block area", width * height * 1e12, "µm²", "array between two path columns, bias and LO below, rings",
+    resistors = rb_array_size(R_B_WIDTH, r_b_length)
+    rows.append(Row("R_B array", resistors[0] * resistors[1] * 1e12, "µm²",
+                    f"{len(cells.PHASES) + 2} rows of two rppd end to end, the outer two dummies, a tie row",
+                    f"{resistors[0] * 1e6:.1f} × {resistors[1] * 1e6:.1f} µm"))
+    width, height = floorplan(array, resistors)
+    rows.append(Row("block area", width * height * 1e12, "µm²",
+                    "arrays between two path columns, bias beside R_B, LO entry, rings",
                     f"{width * 1e6:.0f} × {height * 1e6:.0f} µm, {100 * (1 - width * height / AREA_LIMIT):.0f} % under "
                     f"{AREA_LIMIT * 1e12:,.0f} µm²"))
     return rows

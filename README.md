@@ -10,7 +10,7 @@ The package runs from the tree with `PYTHONPATH=src` and is never installed. Its
 | --- | --- |
 | `make filter` | makes .venv and installs the Python packages into it, then builds the layouts, netlists and benches into build/ |
 | `make merged` | extracts gm_cell with Magic through `signoff extract` and writes build/merged/gm_cell.spice, the same netlist with each device's parallel fingers as m copies, which signoff simulates in its place |
-| `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, `make merged`, the switch, switch_noise and gm benches at four corners with the table of the hand analysis, `signoff run signoff/npath_filter.toml` (which runs the response bench), and the pending list |
+| `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, `make merged`, the switch, switch_noise, gm and arrays benches at four corners with the table of the hand analysis, `signoff run signoff/npath_filter.toml` (which runs the response bench), and the pending list |
 | `make body` | compares the body net of every rppd, read from the GDS, with the committed netlist (`birch_lattice.checks.rppd_body`), because LVS does not compare that terminal |
 
 `bash .ci/run` installs what the check needs and runs `make check` with an empty HOME.
@@ -33,18 +33,18 @@ PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.block --f-lo 1e9 --gm 2.5
 
 | view | lands in |
 | --- | --- |
-| layouts of switch_bank, gm_cell and bias | build/gds/CELL.gds |
-| their schematic netlists, and the schematic of the whole filter (npath_filter with npath_path1, npath_path2 and cb_array) | build/netlists/CELL.spice |
-| the switch, switch_noise, gm and response benches | build/npath_filter/benches/BENCH.sp |
-| the response bench's timing and tones, which its post script reads | build/npath_filter/benches/response.json |
+| layouts of switch_bank, gm_cell, bias, cb_array and rb_array | build/gds/CELL.gds |
+| their schematic netlists, and the schematic of the whole filter (npath_filter with npath_path1, npath_path2, cb_array, rb_array and bias) | build/netlists/CELL.spice |
+| the switch, switch_noise, gm, arrays and response benches | build/npath_filter/benches/BENCH.sp |
+| the response bench's timing and tones, which its post script reads, and the arrays bench's drawn sizes, which its command reads | build/npath_filter/benches/response.json and arrays.json |
 
-The switches are sized for the given f_lo by the hand analysis's rule (R_on·C_RF within 75 % of a tenth of the quarter period at ss_cold), the gm cell's degeneration for the given G_m, R_B for the given R_B and the cap_cmim units for the given C_B less the fixed capacitance of a node. The paths, the capacitor array and the filter itself are netlists only so far (signoff/pending). build() refuses, with the argument, its value and the range in the message, every value that is not a finite positive real number and every value that no generator can draw:
+The switches are sized for the given f_lo by the hand analysis's rule (R_on·C_RF within 75 % of a tenth of the quarter period at ss_cold), the gm cell's degeneration for the given G_m, R_B for the given R_B and the cap_cmim units for the given C_B less the fixed capacitance of a node. The paths and the filter itself are netlists only so far (signoff/pending). build() refuses, with the argument, its value and the range in the message, every value that is not a finite positive real number and every value that no generator can draw:
 
 | argument | range at the design point | set by |
 | --- | --- | --- |
-| f_lo | 800 MHz to 1.90 GHz | above, the widest switch whose bank fits in C_RF = 45 fF; below, twice the highest tone of the response bench (40 tones on 10 MHz), so that no response bin meets a baseband tone, and the response reaching 3·(Δf + path bandwidth) on either side of f_lo (630 MHz), which must stay above 0 Hz |
+| f_lo | 760 MHz to 1.90 GHz | above, the widest switch whose bank fits in C_RF = 45 fF; below, twice the highest tone of the response bench (38 tones on 10 MHz), so that no response bin meets a baseband tone, and the response reaching 3·(Δf + path bandwidth) on either side of f_lo (630 MHz), which must stay above 0 Hz |
 | gm | 178 µS to 3.95 mS | the degeneration rppd, 2 µm wide, from 100 µm down to 0.5 µm long |
-| c_b | 299 fF to 67.9 pF | eight cap_cmim units a node from 1.14 µm to 75 µm square, with the node's fixed capacitance |
+| c_b | 996 fF to 21.6 pF | eight cap_cmim units a node from 7.4 µm square, the least that holds two TopMetal2 lines a row, to 41.805 µm, where the array's 100 units reach the 174,800 µm² of MIM that a chip may hold, with the node's fixed capacitance |
 | r_b | 50 Ω to 6.51 kΩ | the R_B rppd, 4 µm wide, from 0.5 µm to 100 µm long |
 
 The lower end of f_lo moves with G_m, R_B and C_B, so a small C_B can be refused through f_lo. The hand analysis (`PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.hand`) holds only at f_lo = 1 GHz, where the specification sets it.
@@ -60,6 +60,7 @@ The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen
 | layer map and rule values | `birch_lattice.tech`, cited by section of "SG13G2 Layout Rules" |
 | MOS generator | `birch_lattice.devices.mos`: fingers on shared diffusion, gate contacts on one or both sides, dummy fingers, body ties; one example cell of each option, and three at gate lengths of an odd number of grid steps (`birch_lattice.devices.examples`), are signed off with the switch bank |
 | netlist writer | `birch_lattice.netlist` |
+| cap_cmim generator | `birch_lattice.devices.cmim`: MIM with a Metal5 bottom plate, a TopMetal1 top plate inside it and Vmim, sides from 1.14 µm and areas of 1.3 to 5625 µm²; four example cells are signed off with the other examples |
 | switch_bank | four sg13_lv_nmos switches on one RF node, sized by `birch_lattice.npath.hand`, clean in DRC and LVS |
 | switch bench | R_on of each switch and the RF capacitance of the bank, after extraction at four corners (doc/figures/switch_bench.csv) |
 | switch_noise bench | noise at RF of one conducting switch, after extraction at four corners (doc/figures/switch_noise.csv) |
@@ -70,11 +71,14 @@ The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen
 | hand analysis | `birch_lattice.npath.hand`, one module a part (switch, gm_cell, filter, arrays with the floorplan, corners, table): resizes the published design point to G_m = 2.5 mS, R_B = 710 Ω and C_B = 4.8 pF, with the switches, the gm cell, the node capacitance, the capacitor array, the area, the settling time and the half_cb_phase figures (doc/npath_filter.rst, doc/figures/hand_table.txt) |
 | LPTV model | `birch_lattice.npath.lptv`: one path as five nodes, solved exactly over each quarter period for the periodic steady state of a complex tone |
 | response figures | `birch_lattice.npath.response`: bandwidth, path centre, rejection, rejection gain, ripple and asymmetry of a sampled response, shared by the model, the hand analysis and the benches |
-| filter schematic | `birch_lattice.npath.cells`: npath_path1 and npath_path2 (four R_B, the switch bank and two gm cells, the sign of the shift set by which gm output drives which node), cb_array (eight C_B of eight cap_cmim units each) and npath_filter with the bias; the SPICE line of a cap_cmim comes from `birch_lattice.devices.cmim` |
-| response bench | the filter with IBIAS on and off, replicas of the extracted gm cell, R_B, a cap_cmim unit and a switch, 40 coherent tones of 2 mV, and the post script `birch_lattice.npath.spectrum`; every row of the bench is met on the schematic at four corners (doc/npath_filter.rst) |
+| filter schematic | `birch_lattice.npath.cells`: npath_path1 and npath_path2 (the switch bank and two gm cells, the sign of the shift set by which gm output drives which node), and npath_filter with both arrays and the bias |
+| cb_array | the eight C_B, eight cap_cmim units each, in a 10 × 10 grid with a dummy ring; each phase's two capacitors share the array's centre, and the lines leave path 1's nodes on the left and path 2's on the right; clean in DRC and LVS |
+| rb_array | the eight R_B as four rows of two mirror-image rppd end to end, dummy rows above and below; clean in DRC and LVS |
+| arrays bench | each node's capacitance at f_LO and each R_B on the extracted arrays at four corners, run as a command because the arrays have no supply (doc/figures/arrays_bench.csv) |
+| response bench | the filter with IBIAS on and off, replicas of the extracted gm cell, R_B, a cap_cmim unit and a switch, 38 coherent tones of 2 mV, and the post script `birch_lattice.npath.spectrum`; every row of the bench is met on the schematic at four corners (doc/npath_filter.rst) |
 | merged extraction | `birch_lattice.extraction`: writes the parallel fingers of each device of an extracted netlist as m copies of one finger, which gives the same figures to six digits in the gm bench and cut one response run at tt from 24 min to under a minute |
 
-`PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.hand` prints the hand analysis's table of chosen values, each with its equation and margin. The gm cell's part rests on the operating point of every device in the cell, read once from the kit by `PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.process gm` and kept in `birch_lattice.npath.process`. `make figures` runs the switch, switch_noise and gm benches through `signoff sim` and writes their tables, with the hand analysis's table, to build/figures, which `signoff run` compares with the committed copies in doc/figures.
+`PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.hand` prints the hand analysis's table of chosen values, each with its equation and margin. The gm cell's part rests on the operating point of every device in the cell, read once from the kit by `PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.process gm` and kept in `birch_lattice.npath.process`. `make figures` runs the switch, switch_noise, gm and arrays benches through `signoff sim` and writes their tables, with the hand analysis's table, to build/figures, which `signoff run` compares with the committed copies in doc/figures.
 
 Every shape is drawn on the 5 nm grid, and `birch_lattice.layout.rect` refuses an edge that is not, rather than snap it. GDS files carry a fixed timestamp, so two builds of the same source are byte-identical.
 
