@@ -1,27 +1,17 @@
 import klayout.db as kdb
 import pytest
+from gds_reading import read_back, region
 from grid_points import off_grid_points
 
 from birch_lattice import tech
-from birch_lattice.layout import write_gds
 from birch_lattice.npath import cells, hand
 
 UNIT = tech.snap(hand.arrays.size_array(hand.arrays.drawn_c_b()).unit_side * 1e6)
 R_B_LENGTH = tech.snap(hand.arrays.size_r_b() * 1e6)
 
 
-def read_back(tmp_path, cell):
-    path = tmp_path / f"{cell.layout.name}.gds"
-    write_gds(path, cell.layout)
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
-def region(layout, top, name):
-    index = layout.find_layer(*tech.layer(name).drawing)
-    assert index is not None, f"no {name} in the cell"
-    return kdb.Region(top.begin_shapes_rec(index))
+def read_cell(tmp_path, cell):
+    return read_back(tmp_path / f"{cell.layout.name}.gds", cell.layout)
 
 
 def labels(layout, top):
@@ -101,7 +91,7 @@ def test_line_offset_by_hand():
 
 @pytest.mark.parametrize("side", [7.4, 13.005, UNIT, 41.805])
 def test_array_on_grid_with_every_unit_in_place(tmp_path, side):
-    layout, top = read_back(tmp_path, cells.cb_array(side, name="cb_case"))
+    layout, top = read_cell(tmp_path, cells.cb_array(side, name="cb_case"))
     points, off = off_grid_points(layout, top)
     assert points > 0 and not off
 
@@ -124,7 +114,7 @@ def test_pins_of_the_two_paths_are_mirror_images(capacitors):
 
 
 def test_every_port_is_labelled_once(tmp_path, capacitors):
-    layout, top = read_back(tmp_path, capacitors)
+    layout, top = read_cell(tmp_path, capacitors)
     found = labels(layout, top)
     assert sorted(found) == sorted(capacitors.netlist.ports)
     for net, metals in found.items():
@@ -146,7 +136,7 @@ def resistors():
 
 
 def test_twelve_rppd_bodies_of_the_drawn_size(tmp_path, resistors):
-    layout, top = read_back(tmp_path, resistors)
+    layout, top = read_cell(tmp_path, resistors)
     bodies = (region(layout, top, "GatPoly") & region(layout, top, "SalBlock")).merged()
     assert bodies.count() == 12
     for polygon in bodies.each():
@@ -163,7 +153,7 @@ def test_resistor_pins_mirror_about_the_centre_line(tmp_path, resistors):
         assert mirrored(left) == right
         _, bridge = resistors.ports[source]
         assert bridge[0] == -bridge[2]
-    layout, top = read_back(tmp_path, resistors)
+    layout, top = read_cell(tmp_path, resistors)
     assert sorted(labels(layout, top)) == sorted(resistors.netlist.ports)
 
 

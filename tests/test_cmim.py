@@ -1,12 +1,11 @@
 import math
 
-import klayout.db as kdb
 import pytest
+from gds_reading import read_back, region
 from grid_points import off_grid_points
 
 from birch_lattice import tech
 from birch_lattice.devices import cmim, examples
-from birch_lattice.layout import write_gds
 
 # the examples, the design's unit, odd grid steps, a plate at the TopMetal1 minimum, and the largest area
 SIZES = [tuple(size.values()) for size in examples.CMIM_EXAMPLES.values()] + [
@@ -69,19 +68,13 @@ def test_instance_line_puts_the_top_plate_first():
 
 # layout
 
-def read_back(tmp_path, width, length):
+def read_case(tmp_path, width, length):
     top, _ = examples.cmim_example("cmim_case", width, length)
-    path = tmp_path / "cmim_case.gds"
-    write_gds(path, top)
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
+    return read_back(tmp_path / "cmim_case.gds", top)
 
 
-def region(layout, top, name):
-    index = layout.find_layer(*tech.layer(name).drawing)
-    assert index is not None, f"no {name} in the cell"
-    return kdb.Region(top.begin_shapes_rec(index)).merged()
+def merged(layout, top, name):
+    return region(layout, top, name).merged()
 
 
 def microns(box, dbu):
@@ -90,7 +83,7 @@ def microns(box, dbu):
 
 @pytest.mark.parametrize("size", SIZES, ids=case_name)
 def test_every_shape_on_grid(tmp_path, size):
-    layout, top = read_back(tmp_path, *size)
+    layout, top = read_case(tmp_path, *size)
     points, off = off_grid_points(layout, top)
     assert points > 0
     assert not off
@@ -99,16 +92,16 @@ def test_every_shape_on_grid(tmp_path, size):
 @pytest.mark.parametrize("size", SIZES, ids=case_name)
 def test_plates_and_mim(tmp_path, size):
     width, length = size
-    layout, top = read_back(tmp_path, width, length)
-    mim = region(layout, top, "MIM")
+    layout, top = read_case(tmp_path, width, length)
+    mim = merged(layout, top, "MIM")
     assert mim.count() == 1
     assert microns(mim.bbox(), layout.dbu) == (0.0, 0.0, width, length)
-    bottom = region(layout, top, "Metal5")
+    bottom = merged(layout, top, "Metal5")
     assert bottom.count() == 1
     assert microns(bottom.bbox(), layout.dbu) == (-0.6, -0.6, round(width + 0.6, 6), round(length + 0.6, 6))
 
     # the plate stays 0.52 um inside the MIM, and is 1.64 um wide where the MIM is too small for that
-    plate = region(layout, top, "TopMetal1")
+    plate = merged(layout, top, "TopMetal1")
     assert plate.count() == 1
     x0, y0, x1, y1 = microns(plate.bbox(), layout.dbu)
     for low, high, side in ((x0, x1, width), (y0, y1, length)):
@@ -120,9 +113,9 @@ def test_plates_and_mim(tmp_path, size):
 @pytest.mark.parametrize("size", SIZES, ids=case_name)
 def test_vmim_fills_the_plate(tmp_path, size):
     width, length = size
-    layout, top = read_back(tmp_path, width, length)
-    vias = region(layout, top, "Vmim")
-    plate = microns(region(layout, top, "TopMetal1").bbox(), layout.dbu)
+    layout, top = read_case(tmp_path, width, length)
+    vias = merged(layout, top, "Vmim")
+    plate = microns(merged(layout, top, "TopMetal1").bbox(), layout.dbu)
     columns, rows = set(), set()
     for polygon in vias.each():
         x0, y0, x1, y1 = microns(polygon.bbox(), layout.dbu)

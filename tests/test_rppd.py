@@ -1,10 +1,8 @@
-import klayout.db as kdb
 import pytest
+from gds_reading import read_back, region
 from grid_points import off_grid_points
 
-from birch_lattice import tech
 from birch_lattice.devices import examples, rppd
-from birch_lattice.layout import write_gds
 
 # the examples, odd grid steps each way, and both maxima
 SIZES = [tuple(size.values()) for size in examples.RPPD_EXAMPLES.values()] + [
@@ -59,24 +57,14 @@ def test_instance_line():
     assert rppd.instance_line("XR2", "P", "N", "SUB", 0.735, 3.365) == "XR2 P N SUB rppd w=0.735u l=3.365u b=0"
 
 
-def read_back(tmp_path, width, length):
+def read_case(tmp_path, width, length):
     top, _ = examples.rppd_example("rppd_case", width, length)
-    path = tmp_path / "rppd_case.gds"
-    write_gds(path, top)
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout, layout.top_cell()
-
-
-def region(layout, top, name):
-    index = layout.find_layer(*tech.layer(name).drawing)
-    assert index is not None, f"no {name} in the cell"
-    return kdb.Region(top.begin_shapes_rec(index))
+    return read_back(tmp_path / "rppd_case.gds", top)
 
 
 @pytest.mark.parametrize("size", SIZES, ids=case_name)
 def test_every_shape_on_grid(tmp_path, size):
-    layout, top = read_back(tmp_path, *size)
+    layout, top = read_case(tmp_path, *size)
     points, off = off_grid_points(layout, top)
     assert points > 0
     assert not off
@@ -85,7 +73,7 @@ def test_every_shape_on_grid(tmp_path, size):
 @pytest.mark.parametrize("size", SIZES, ids=case_name)
 def test_body_has_the_asked_size(tmp_path, size):
     width, length = size
-    layout, top = read_back(tmp_path, width, length)
+    layout, top = read_case(tmp_path, width, length)
     body = (region(layout, top, "GatPoly") & region(layout, top, "SalBlock")).merged()
     assert body.count() == 1
     box = body.bbox()

@@ -44,12 +44,18 @@ CMIM_EXAMPLES = {
 }
 
 
-def example(name, kind, width, length, fingers, gate, dummies):
-    device = mos.mos(f"{name}_device", kind, width, length, fingers, gate=gate, dummies=dummies)
+def pinned(name, device):
+    """A top cell holding the device, with a pin on each of its ports."""
     top = gdstk.Cell(name)
     top.add(gdstk.Reference(device.cell))
     for net, (metal, box) in device.ports.items():
         pin(top, net, metal, box)
+    return top
+
+
+def example(name, kind, width, length, fingers, gate, dummies):
+    device = mos.mos(f"{name}_device", kind, width, length, fingers, gate=gate, dummies=dummies)
+    top = pinned(name, device)
 
     subckt = Subckt(name, PORTS)
     subckt.add(mos.instance_line("XM1", kind, "D", "G", "S", "B", width, length, fingers))
@@ -61,10 +67,7 @@ def example(name, kind, width, length, fingers, gate, dummies):
 
 def rppd_example(name, width, length):
     device = rppd.rppd(f"{name}_device", width, length)
-    top = gdstk.Cell(name)
-    top.add(gdstk.Reference(device.cell))
-    for net, (metal, box) in device.ports.items():
-        pin(top, net, metal, box)
+    top = pinned(name, device)
 
     # the resistor's third terminal is the substrate, so a ptap row below it carries VSS
     marker = max(tech.PSD_ENCLOSE_RPPD, tech.EXTBLOCK_ENCLOSE_RPPD)
@@ -79,11 +82,7 @@ def rppd_example(name, width, length):
 
 
 def cmim_example(name, width, length):
-    device = cmim.cmim(f"{name}_device", width, length)
-    top = gdstk.Cell(name)
-    top.add(gdstk.Reference(device.cell))
-    for net, (metal, box) in device.ports.items():
-        pin(top, net, metal, box)
+    top = pinned(name, cmim.cmim(f"{name}_device", width, length))
     subckt = Subckt(name, CMIM_PORTS)
     subckt.add(cmim.instance_line("XC1", "TOP", "BOTTOM", width, length))
     return top, subckt
