@@ -64,12 +64,15 @@ covers each row, or the step that will add it.
        one extracted gm run about 2.4 s. One response run on the schematic
        (with the extracted gm cells, fingers merged as in R20) takes 40.5 to
        44.3 s of CPU with its post script, the median of two runs at each
-       corner, four corners side by side (commit f7c3a2a). With the
-       response bench at four corners, ``.ci/run`` takes 3 min 19 s under
-       ``taskset -c 0,1`` on a clean clone of f7c3a2a, of which the spec
-       check is 126 s. The extracted response and asymmetry runs are timed
-       at step 3, and ``.ci/run`` is timed under ``taskset -c 0,1`` in every
-       issue that adds runs.
+       corner, four corners side by side (commit f7c3a2a). DRC, LVS and
+       extraction of cb_array and rb_array take 15.1 s of wall time and
+       22.4 s of CPU in a configuration of their own (median of three runs on
+       two cores, commit df4dd14). With the arrays bench, ``.ci/run`` takes 3 min 36 s under
+       ``taskset -c 0,1`` on a clean clone of df4dd14, of which the spec
+       check is 119 s and the DRC of all 21 cells 74 s beside it. The
+       extracted response and asymmetry runs are timed at step 3, and
+       ``.ci/run`` is timed under ``taskset -c 0,1`` in every issue that adds
+       runs.
    * - R4
      - half_cb_phase could pass at every corner. At ff, about 190 fF of fixed
        capacitance on each baseband node and the C_RF term left the faulty

@@ -266,7 +266,8 @@ resistors of the drawn size in the extracted rb_array. The arrays have no
 supply, and signoff refuses a deck that does not use the corner's {vdd}, so the
 bench is a command (``birch_lattice.npath.array_bench``) that runs its own deck
 on the header and the extracted cells that signoff hands it. The table is
-doc/figures/arrays_bench.csv, written by ``make figures``.
+doc/figures/arrays_bench.csv, written by ``make figures`` in ``.ci/run`` on a
+clean clone of commit df4dd14.
 
 .. list-table::
    :header-rows: 1
@@ -397,28 +398,30 @@ The table is doc/response_schematic.txt, written by
 ``PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.figures response
 build/signoff/npath_filter`` from the run of ``signoff run
 signoff/npath_filter.toml`` in ``.ci/run`` on a clean clone of commit
-f7c3a2a. The rows come from that run's spec/values.csv and the other figures
+df4dd14. The rows come from that run's spec/values.csv and the other figures
 from the post script's output of the same run. Every row of the bench is met at
 every corner.
 
 .. include:: response_schematic.txt
 
 Path 1 sits above f_LO and path 2 below at every corner, and each tone's wanted
-sideband stands at least 55.9 dB above its image. The centre offsets follow
-the corner's G_m against the design C_B, as the hand analysis's model rows
-predict (−10.9 and +11.9 % at the worst corners there, −11.1 and +10.6 %
-here). The fixed capacitance of a node is 292 fF at tt, of which the schematic
-netlist's devices and the extracted gm cells give all but the wiring that the
-layout will add.
+sideband stands at least 61.0 dB above its image. The centre offsets follow
+the corner's G_m, as the hand analysis's model rows predict, but read about
+2.4 % higher (+10.2 and +13.1 % at ff here, against +7.8 and +11.7 % there).
+The drawn C_B leaves room for the 107 fF of the array's wiring, which the
+schematic does not hold, so each node carries 2.4 % less than the design C_B
+until the block is extracted. The fixed capacitance of a node is 292 fF at tt,
+of which the schematic netlist's devices and the extracted gm cells give all
+but that wiring and the route to the paths.
 
-Halving the tones to 1 mV once, on the same netlists at tt, moved no tone's
-gain in RF1, RF2 or the reference by more than 0.004 dB, and the rejection by
-under 0.001 dB (``signoff sim signoff/npath_filter.toml response --corner tt``
-on a copy of the working tree that became commit f7c3a2a, with TONE_AMPLITUDE
-set to 1 mV).
+Halving the tones to 1 mV once, at tt with the netlists of commit f7c3a2a
+(the unit then 19.4 µm and 40 tones), moved no tone's gain in RF1, RF2 or the
+reference by more than 0.004 dB, and the rejection by under 0.001 dB
+(``signoff sim signoff/npath_filter.toml response --corner tt`` on a copy of
+the working tree that became that commit, with TONE_AMPLITUDE set to 1 mV).
 
 One run at f_LO = 1.8 GHz, built with ``--f-lo 1.8e9`` and with the corner's
-f_lo set to match on a scratch copy of the same tree, is centred at the new LO
+f_lo set to match on a scratch copy of that tree, is centred at the new LO
 (f_c = −2.6 MHz) with df1 = +77.6 MHz and df2 = −83.2 MHz, a bandwidth of
 225.5 MHz and 13.5 dB of rejection. Its model rows read 0.26 dB and 2.5 %.
 The wider switches put 23.4 fF on RF, against 13.4 fF at 1 GHz. ``build()``
