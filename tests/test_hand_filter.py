@@ -219,3 +219,11 @@ def test_table_names_the_half_cb_phase_figure_at_every_corner():
     assert rows["half_cb_phase, path 2 offset, ff"].margin.endswith("fails the row")
     for row in rows.values():
         assert math.isfinite(row.value)
+
+
+def test_model_takes_the_array_wiring_of_its_own_c_b():
+    # a smaller C_B has smaller units and shorter lines, so less of the array's wiring on each node
+    small = hand.filter.Design(hand.filter.DESIGN.g_m, hand.filter.DESIGN.r_b, 3.0e-12)
+    path = hand.corners.corner_path("tt", 1, small)
+    assert path.c_node == pytest.approx(hand.arrays.fixed_node_capacitance("tt", c_b=3.0e-12))
+    assert path.c_node < hand.arrays.fixed_node_capacitance("tt") - 5e-15

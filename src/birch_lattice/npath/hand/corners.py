@@ -43,7 +43,7 @@ def corner_path(corner, sign, design=DESIGN, halved_phase=None, cells_on=True):
         r_switch=switch_ron(switch.width, switch.length, corner),
         c_rf=switch_bank_rf_cap(switch.finger_width, switch.fingers, corner) + wiring,
         c_load=RF_LOAD,
-        c_node=fixed_node_capacitance(corner, design.g_m, design.r_b),
+        c_node=fixed_node_capacitance(corner, design.g_m, design.r_b, F_LO, design.c_b),
         g_out=output_conductance(corner, r_s) if cells_on else 0.0,
         f_lo=F_LO,
         duty=lo_duty(corner),
