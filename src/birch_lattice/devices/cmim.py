@@ -26,18 +26,21 @@ def plate_span(size):
     return centred(size / 2, max(tech.snap(size - 2 * PLATE_INSET), tech.TM1_WIDTH))
 
 
+def plate_overhang(size):
+    """How far the plate reaches past each MIM edge on average; below zero where it lies inside."""
+    low, high = plate_span(size)
+    return (high - low - size) / 2
+
+
 def tile_gap(size):
     """Least MIM space between two units of one size side by side, with their plates."""
-    low, high = plate_span(size)
-    overhang = (high - low - size) / 2
+    overhang = plate_overhang(size)
     return tech.snap(max(tech.MIM_SPACE, tech.TM1_SPACE + 2 * overhang, tech.TM1_SPACE_MIM + overhang))
 
 
 def via_margin(size):
     """Least space from the MIM edge to a Vmim, so that the plate also encloses it as it would a TopVia1."""
-    low, high = plate_span(size)
-    overhang = (high - low - size) / 2
-    return max(tech.MIM_ENCLOSE_TV1, tech.TM1_ENCLOSE_TV1 - overhang)
+    return max(tech.MIM_ENCLOSE_TV1, tech.TM1_ENCLOSE_TV1 - plate_overhang(size))
 
 
 def cmim(name, width, length):

@@ -2,14 +2,10 @@ import argparse
 import json
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from birch_lattice.npath import benches, process
-
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
 def expected_figures():
@@ -61,28 +57,8 @@ def run(plan_path, environment):
     netlist = Path(environment["SIGNOFF_NETLIST"])
     body = (plan_path.parent / plan["deck"]).read_text()
 
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise RuntimeError("ngspice is not on PATH")
-    init = Path(environment.get("PDK_ROOT", process.DEFAULT_PDK_ROOT)) / process.PDK / "libs.tech" / "ngspice" / ".spiceinit"
-    if not init.is_file():
-        raise RuntimeError(f"the kit's {init} is missing")
-    shutil.copy(init, folder / ".spiceinit")
-    (folder / "arrays.sp").write_text(deck(environment["SIGNOFF_HEADER"], netlist, body))
-    result = subprocess.run([executable, "-b", "arrays.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(environment, OMP_NUM_THREADS="1"))
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice stopped with {result.returncode}; see {folder / 'ngspice.log'}")
-
-    figures = {}
-    for name, word in FIGURE.findall(result.stdout):
-        if name in figures:
-            raise RuntimeError(f"{name} printed twice")
-        figures[name] = float(word)
-    missing = [name for name in expected_figures() if name not in figures]
-    if missing:
-        raise RuntimeError(f"ngspice printed no {', '.join(missing)}; see {folder / 'ngspice.log'}")
+    deck_text = deck(environment["SIGNOFF_HEADER"], netlist, body)
+    figures = process.run_ngspice(deck_text, folder, expected_figures())
     figures["r_b_devices"] = resistor_count(netlist.read_text(), plan["r_b_width"], plan["r_b_length"])
     return figures
 

@@ -462,7 +462,7 @@ def cb_array(unit_side, phases=len(PHASES), name="cb_array"):
     arrangement = cb_arrangement(phases)
     ports = {}
     for phase, rows in cb_rows(phases).items():
-        ends = {1: [], 2: []}
+        ends = []
         for row, sign in zip(rows, (1, -1)):
             middle = (row + 1) * pitch + unit_side / 2
             for path, side in ((1, sign), (2, -sign)):
@@ -483,10 +483,10 @@ def cb_array(unit_side, phases=len(PHASES), name="cb_array"):
                 via_x0, via_x1 = centred((vertical[0] + vertical[1]) / 2, tech.TV2_SIZE)
                 via_y0, via_y1 = centred((line_y0 + line_y1) / 2, tech.TV2_SIZE)
                 rect(top, "TopVia2", via_x0, via_y0, via_x1, via_y1)
-                ends[path].append((line_y0, line_y1))
+                ends.append((line_y0, line_y1))
         # both verticals of a phase span all four lines, so that they are mirror images
-        low = min(end[0] for path in (1, 2) for end in ends[path])
-        high = max(end[1] for path in (1, 2) for end in ends[path])
+        low = min(end[0] for end in ends)
+        high = max(end[1] for end in ends)
         for path in (1, 2):
             x0, x1 = verticals[(path, phase)]
             box = rect(top, "TopMetal1", x0, low, x1, high)

@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from birch_lattice.npath import array_bench
+
 CORNERS = ("tt", "ff", "ss", "ss_cold")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NAMED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=")
@@ -153,10 +155,7 @@ BENCH_FIGURES = {
     "switch": ("ron1_ohm", "ron2_ohm", "ron3_ohm", "ron4_ohm", "ron_ohm", "c_rf_ff"),
     "switch_noise": ("switch_noise_aV2_per_Hz",),
     "gm": ("gm_ms", "tail_ua", "cm_drift_mv", "headroom_mv", "c_in_ff", "c_out_ff", "c_node_ff", "g_out_ms"),
-    "arrays": tuple(f"r_p{path}_c{phase}_ohm" for path in (1, 2) for phase in range(1, 5))
-    + ("r_pair_spread_pct", "r_spread_pct")
-    + tuple(f"c_p{path}_c{phase}_ff" for path in (1, 2) for phase in range(1, 5))
-    + ("c_pair_spread_pct", "c_spread_pct", "r_b_devices"),
+    "arrays": (*array_bench.expected_figures(), "r_b_devices"),
 }
 
 # a bench run as a command logs to command.log, a deck to run.log
