@@ -29,10 +29,12 @@ filter: layout
 netlists: layout
 	cp build/netlists/*.spice netlists/
 
-# Magic's netlist of the gm cell with its parallel fingers merged, which signoff simulates in its place
+# Magic's netlists of the gm cell and the filter with their parallel fingers merged, which signoff simulates
+# in their place
 merged: layout
-	signoff extract signoff/npath_filter.toml gm_cell -D gm_extracted= --to build/extracted
+	signoff extract signoff/npath_filter.toml gm_cell npath_filter -D gm_extracted= -D filter_extracted= --to build/extracted
 	$(RUN) -m birch_lattice.extraction build/extracted/gm_cell.spice build/merged/gm_cell.spice
+	$(RUN) -m birch_lattice.extraction build/extracted/npath_filter.spice build/merged/npath_filter.spice
 
 figures: merged
 	mkdir -p build/figures
@@ -46,9 +48,9 @@ figures: merged
 	signoff sim signoff/npath_filter.toml arrays
 	$(RUN) -m birch_lattice.npath.figures arrays $(SIM).arrays/spec/arrays > build/figures/arrays_bench.csv
 
-# cells with a netlist and no layout yet
-SCHEMATIC_ONLY := npath_filter
-DRAWN := $(filter-out $(SCHEMATIC_ONLY),$(notdir $(basename $(wildcard netlists/*.spice))))
+# the body check reads netlists of one subcircuit; the filter's rppd are those of gm_cell and rb_array
+HIERARCHICAL := npath_filter
+DRAWN := $(filter-out $(HIERARCHICAL),$(notdir $(basename $(wildcard netlists/*.spice))))
 
 # LVS leaves the body of an rppd uncompared, so each cell's bodies are read from its GDS
 body: layout

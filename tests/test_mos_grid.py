@@ -99,7 +99,7 @@ def build_all(out):
 
 
 # the cells that block.build() writes
-BLOCK_CELLS = ("switch_bank", "gm_cell", "bias", "cb_array", "rb_array")
+BLOCK_CELLS = ("switch_bank", "gm_cell", "bias", "cb_array", "rb_array", "npath_filter")
 
 
 def test_rebuild_is_byte_identical(tmp_path):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from birch_lattice import netlist, tech
 from birch_lattice.layout import write_gds
-from birch_lattice.npath import benches, cells, hand, process
+from birch_lattice.npath import benches, cells, floorplan, hand, process
 from birch_lattice.npath.hand.common import engineering, positive
 
 
@@ -88,7 +88,10 @@ def build(f_lo, gm, c_b, r_b, out="build"):
         write_gds(out / "gds" / f"{name}.gds", drawn.layout)
         netlist.write(out / "netlists" / f"{name}.spice", [drawn.netlist], f"{name}, written by birch_lattice.npath.block")
 
-    # whole filter, schematic only
+    # whole filter
+    parts = floorplan.Parts(bank=bank, gm=gm_layout, bias=bias, capacitors=capacitors, resistors=resistors)
+    block, _ = floorplan.npath_filter(parts)
+    write_gds(out / "gds" / "npath_filter.gds", block.layout)
     filter_cells = [bank.netlist, gm_layout.netlist, bias.netlist, cells.npath_path_netlist(1),
                     cells.npath_path_netlist(-1), capacitors.netlist, resistors.netlist, cells.npath_filter_netlist()]
     netlist.write(out / "netlists" / "npath_filter.spice", filter_cells, "npath_filter, written by birch_lattice.npath.block")
@@ -100,7 +103,8 @@ def build(f_lo, gm, c_b, r_b, out="build"):
                                 tech.snap(switch.length * 1e6), switch.fingers)
     benches.write_response_bench(bench_folder, response_plan(design, f_lo), replicas)
     benches.write_arrays_bench(bench_folder, f_lo, r_b_width, r_b_length, unit_side)
-    return {"switch_bank": bank, "gm_cell": gm_layout, "bias": bias, "cb_array": capacitors, "rb_array": resistors}
+    return {"switch_bank": bank, "gm_cell": gm_layout, "bias": bias, "cb_array": capacitors, "rb_array": resistors,
+            "npath_filter": block}
 
 
 def response_plan(design, f_lo):

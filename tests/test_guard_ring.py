@@ -1,0 +1,167 @@
+import math
+
+import klayout.db as kdb
+import pytest
+from gds_reading import read_back, region
+from grid_points import off_grid_points
+
+from birch_lattice import tech
+from birch_lattice.primitives.guard_ring import guard_ring, least_width, ring_outer
+
+INNER = (-1.5, 0.0, 2.035, 4.205)
+RINGS = [
+    ("substrate", None),
+    ("substrate", 0.655),
+    ("nwell", None),
+    ("nwell", 1.005),
+]
+
+
+def read_ring(tmp_path, ring):
+    return read_back(tmp_path / f"{ring.layout.name}.gds", ring.layout)
+
+
+def box(layout, values):
+    return kdb.Box(*(round(value / layout.dbu) for value in values))
+
+
+@pytest.fixture(params=RINGS, ids=[f"{kind}-{width}" for kind, width in RINGS])
+def drawn(request, tmp_path):
+    kind, width = request.param
+    ring = guard_ring(f"ring_{kind}", INNER, kind, width=width)
+    layout, top = read_ring(tmp_path, ring)
+    return kind, width, ring, layout, top
+
+
+# structure
+
+def test_rings_are_closed_about_inner(drawn):
+    kind, _, _, layout, top = drawn
+    inner = kdb.Region(box(layout, INNER))
+    names = ["Activ", "Metal1"] + (["NWell"] if kind == "nwell" else ["pSD"])
+    for name in names:
+        merged = region(layout, top, name).merged()
+        assert merged.count() == 1, name
+        polygon = next(merged.each())
+        assert polygon.holes() == 1, name
+        hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(0))))
+        assert (inner - hole).is_empty(), name
+
+
+def test_nothing_overlaps_inner(drawn):
+    _, _, _, layout, top = drawn
+    inner = box(layout, INNER)
+    for index in layout.layer_indexes():
+        shapes = kdb.Region(top.begin_shapes_rec(index))
+        assert (shapes & kdb.Region(inner)).is_empty(), layout.get_info(index)
+
+
+def test_implant_and_well_follow_the_kind(drawn):
+    kind, _, _, layout, top = drawn
+    has = {name: layout.find_layer(*tech.layer(name).drawing) is not None for name in ("pSD", "NWell")}
+    assert has == {"pSD": kind == "substrate", "NWell": kind == "nwell"}
+
+
+def test_pin_and_label_on_metal1(drawn):
+    kind, _, ring, layout, top = drawn
+    net = "VSS" if kind == "substrate" else "VDD"
+    assert list(ring.ports) == [net]
+    metal, side = ring.ports[net]
+    assert metal == "Metal1"
+
+    texts = kdb.Texts(top.begin_shapes_rec(layout.find_layer(*tech.layer("Metal1").text)))
+    assert [text.string for text in texts.each()] == [net]
+    pins = kdb.Region(top.begin_shapes_rec(layout.find_layer(*tech.layer("Metal1").pin)))
+    assert pins.bbox() == box(layout, side)
+    assert (pins - region(layout, top, "Metal1")).is_empty()
+    assert region(layout, top, "Metal1").interacting(kdb.Region(next(texts.each()).bbox().enlarged(1))).count() == 1
+
+    assert ring.netlist.ports == [net]
+    assert ring.netlist.lines == []
+
+
+def test_contacts_enclosed_by_activ_and_metal1(drawn):
+    _, _, _, layout, top = drawn
+    contacts = region(layout, top, "Cont")
+    assert contacts.count() > 8
+    enclosure = round(tech.ACTIV_ENCLOSE_CONT / layout.dbu)
+    assert (contacts.sized(enclosure) - region(layout, top, "Activ")).is_empty()
+    assert (contacts - region(layout, top, "Metal1")).is_empty()
+    space = round(tech.CONT_SPACE / layout.dbu)
+    assert contacts.space_check(space).is_empty()
+
+
+def test_activ_width_and_outer_box(drawn):
+    kind, width, ring, layout, top = drawn
+    width = least_width(kind) if width is None else width
+    outer = ring_outer(INNER, kind, width)
+    assert top.dbbox() == kdb.DBox(*outer)
+    activ = region(layout, top, "Activ")
+    assert activ.width_check(round(width / layout.dbu)).is_empty()
+    assert not activ.width_check(round(width / layout.dbu) + 1).is_empty()
+
+
+def test_on_grid(drawn):
+    _, _, _, layout, top = drawn
+    points, off = off_grid_points(layout, top)
+    assert points and not off
+
+
+def test_least_width():
+    assert least_width("substrate") == 0.3
+    assert least_width("nwell") == 0.3
+
+
+def test_net_is_given():
+    ring = guard_ring("ring_tap", INNER, "nwell", net="AVDD")
+    assert list(ring.ports) == ["AVDD"]
+    assert ring.netlist.text().splitlines()[0] == ".subckt ring_tap AVDD"
+
+
+# refusals
+
+@pytest.mark.parametrize("kind", ["substrate", "nwell"])
+def test_width_limit(kind):
+    least = least_width(kind)
+    guard_ring("ring", INNER, kind, width=least)
+    with pytest.raises(ValueError, match="width.*minimum"):
+        guard_ring("ring", INNER, kind, width=round(least - tech.GRID, 6))
+    with pytest.raises(ValueError, match="width.*grid"):
+        guard_ring("ring", INNER, kind, width=least + 0.0025)
+    with pytest.raises(ValueError, match="width"):
+        ring_outer(INNER, kind, math.nan)
+
+
+@pytest.mark.parametrize("inner, message", [
+    ((0.0, 0.0, 2.0025, 2.0), "grid"),
+    ((0.0, 0.0025, 2.0, 2.0), "grid"),
+    ((0.0, 0.0, math.nan, 2.0), "finite"),
+    ((0.0, -math.inf, 2.0, 2.0), "finite"),
+    ((0.0, 0.0, "2", 2.0), "finite"),
+    ((0.0, 0.0, 0.0, 2.0), "empty"),
+    ((0.0, 2.0, 2.0, 1.0), "empty"),
+    ((0.0, 0.0, 2.0), "box"),
+    (None, "box"),
+])
+def test_bad_inner(inner, message):
+    with pytest.raises(ValueError, match=f"inner.*{message}"):
+        guard_ring("ring", inner, "substrate")
+
+
+@pytest.mark.parametrize("kind, hole", [("substrate", tech.PSD_SPACE), ("nwell", tech.NW_SPACE)])
+def test_hole_limit(kind, hole):
+    guard_ring("ring", (0.0, 0.0, hole, 5.0), kind)
+    with pytest.raises(ValueError, match="inner.*narrower"):
+        guard_ring("ring", (0.0, 0.0, 5.0, round(hole - tech.GRID, 6)), kind)
+
+
+def test_bad_kind_and_names():
+    with pytest.raises(ValueError, match="kind.*nokit"):
+        guard_ring("ring", INNER, "nokit_substrate")
+    with pytest.raises(ValueError, match="kind.*ptap"):
+        ring_outer(INNER, "ptap")
+    for net in ("V DD", "", "1VSS", 3):
+        with pytest.raises(ValueError, match="net"):
+            guard_ring("ring", INNER, "nwell", net=net)
+    with pytest.raises(ValueError, match="name.*ring one"):
+        guard_ring("ring one", INNER, "nwell")
