@@ -32,7 +32,7 @@ def refused(tmp_path, message, **changes):
     ({"c_b": math.nan}, "c_b must be a finite number"),
     ({"r_b": math.inf}, "r_b must be a finite number"),
     ({"f_lo": True}, "f_lo must be a real number, got bool"),
-    ({"c_b": 1.0}, "c_b = 1 F is outside 996 fF to 21.6 pF"),
+    ({"c_b": 1.0}, "c_b = 1 F is outside 1.03 pF to 21.6 pF"),
     ({"f_lo": 5e9}, "f_lo = 5 GHz is above 1.9 GHz"),
 ])
 def test_reported_calls_are_refused(tmp_path, changes, message):

@@ -223,7 +223,8 @@ def plan_block(parts):
     top = plan.array_y + array_box[3]
     plan.substrate_inner = (grid_down(left - EDGE_CLEARANCE), grid_down(plan.pin_y - PAD / 2 - EDGE_CLEARANCE),
                             grid_up(-left + EDGE_CLEARANCE), grid_up(top + EDGE_CLEARANCE))
-    plan.substrate_line = tech.snap(tech.PSD_ENCLOSE_PACTIV_PWELL + 0.15)
+    # pads on the ring's Metal1 reach its outer edge and no further
+    plan.substrate_line = tech.snap(ring_outer(plan.substrate_inner, "substrate")[2] - plan.substrate_inner[2] - PAD / 2)
     return plan
 
 

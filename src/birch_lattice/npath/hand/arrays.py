@@ -30,13 +30,22 @@ UNITS = 8
 ARRAY_SIDE = 8
 DUMMY_RINGS = 1
 
-# floorplan allowances, in metres: node wiring outside the array, routing beside each path (the
-# capacitor nodes run in the array's own channel), rings
-NODE_WIRING = 20e-15
-PATH_CHANNEL = 6e-6
-NWELL_RING = 3e-6
-SUBSTRATE_RING = 5e-6
-LO_ENTRY = 10e-6
+# routes of a node outside the capacitor array: the response bench's fixed node capacitance on the extracted
+# block at tt, less the other parts below, 55.7 to 61.0 fF over the four phases
+NODE_WIRING = 58e-15
+
+# floorplan allowances, in metres: the gm cells to the R_B array and to each other, contents to the n-well
+# ring, each ring's width, the switch bank on end with the LO lines beside the array, the LO trunks and pins
+# below the n-well ring, and the space inside the substrate ring
+CENTRE_GAP = 8e-6
+STACK_GAP = 5e-6
+RING_SPACE = 2e-6
+NWELL_RING = 0.78e-6
+SUBSTRATE_RING = 0.36e-6
+ARRAY_GAP = 2e-6
+BANK_SIDE = 12.5e-6
+LO_BAND = 7e-6
+EDGE = 1.5e-6
 
 
 # wiring capacitance in the kit's Magic extraction rules, aF/um2 for an area and aF/um for an edge
@@ -87,7 +96,7 @@ NODE_PART_EQUATIONS = {
     "capacitor array": "plates, lines and vertical by Magic's wiring rules, phase mean",
     "off switch": "Cj·A_S + Cjsw·P_S + Cjg·W + Cov·W + Cfr·w_f of the outer sources",
     "R_B": "one head of the rppd, the kit's cax and cpx",
-    "wiring": "estimate for the route from the array to the switch and gm cells",
+    "wiring": "routes from the array to the switch, gm cells and R_B, from the extracted block",
 }
 
 
@@ -245,11 +254,12 @@ def corner_c_b(array, corner):
 
 
 def floorplan(array, resistors=None):
-    """Width and height of the block: the capacitor array between two path columns, bias and R_B array below.
+    """Width and height of the block: the capacitor array above a band of the gm cells, R_B array and bias.
 
-    Each path column holds its two gm cells turned on end and its switch bank
-    inside an n-well ring, with a routing channel on its array side. The bias
-    and the R_B array sit side by side under the capacitor array, above the LO entry.
+    Each path's two gm cells lie one above the other on either side of the R_B
+    array, with the bias above it, all inside the n-well ring. The switch banks
+    stand on end beside the array with their LO lines outside them, and the LO
+    trunks run under the n-well ring.
     """
     resistors = resistors or rb_array_size()
     resistor = size_gm_cell()
@@ -257,11 +267,11 @@ def floorplan(array, resistors=None):
     (x0, y0), (x1, y1) = gm.layout.bounding_box()
     (bx0, by0), (bx1, by1) = cells.bias().layout.bounding_box()
     gm_long, gm_short = (x1 - x0) * 1e-6, (y1 - y0) * 1e-6
-    column_width = gm_short + 2 * NWELL_RING + PATH_CHANNEL
-    column_height = 2 * gm_long + 2 * NWELL_RING
-    band = max((by1 - by0) * 1e-6, resistors[1])
-    width = array.width + 2 * column_width + 2 * SUBSTRATE_RING
-    height = max(array.height, column_height) + band + LO_ENTRY + 2 * SUBSTRATE_RING
+    band_width = 2 * (gm_long + CENTRE_GAP) + resistors[0] + 2 * (RING_SPACE + NWELL_RING)
+    band_height = max(2 * gm_short + STACK_GAP, resistors[1] + (by1 - by0) * 1e-6 + RING_SPACE)
+    width = max(array.width, band_width) + 2 * (BANK_SIDE + EDGE + SUBSTRATE_RING)
+    height = (array.height + ARRAY_GAP + band_height + 2 * (RING_SPACE + NWELL_RING) + LO_BAND
+              + 2 * (EDGE + SUBSTRATE_RING))
     return width, height
 
 
@@ -296,7 +306,7 @@ def array_rows(design=DESIGN):
                     f"{resistors[0] * 1e6:.1f} × {resistors[1] * 1e6:.1f} µm"))
     width, height = floorplan(array, resistors)
     rows.append(Row("block area", width * height * 1e12, "µm²",
-                    "arrays between two path columns, bias beside R_B, LO entry, rings",
+                    "array over the gm cells, R_B array and bias, banks and LO beside, rings",
                     f"{width * 1e6:.0f} × {height * 1e6:.0f} µm, {100 * (1 - width * height / AREA_LIMIT):.0f} % under "
                     f"{AREA_LIMIT * 1e12:,.0f} µm²"))
     return rows

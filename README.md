@@ -44,7 +44,7 @@ The switches are sized for the given f_lo by the hand analysis's rule (R_on·C_R
 | --- | --- | --- |
 | f_lo | 760 MHz to 1.90 GHz | above, the widest switch whose bank fits in C_RF = 45 fF; below, twice the highest tone of the response bench (38 tones on 10 MHz), so that no response bin meets a baseband tone, and the response reaching 3·(Δf + path bandwidth) on either side of f_lo (630 MHz), which must stay above 0 Hz |
 | gm | 178 µS to 3.95 mS | the degeneration rppd, 2 µm wide, from 100 µm down to 0.5 µm long |
-| c_b | 996 fF to 21.6 pF | eight cap_cmim units a node from 7.4 µm square, the least that holds two TopMetal2 lines a row, to 41.805 µm, where the array's 100 units reach the 174,800 µm² of MIM that a chip may hold, with the node's fixed capacitance |
+| c_b | 1.03 pF to 21.6 pF | eight cap_cmim units a node from 7.4 µm square, the least that holds two TopMetal2 lines a row, to 41.805 µm, where the array's 100 units reach the 174,800 µm² of MIM that a chip may hold, with the node's fixed capacitance |
 | r_b | 50 Ω to 6.51 kΩ | the R_B rppd, 4 µm wide, from 0.5 µm to 100 µm long |
 
 The lower end of f_lo moves with G_m, R_B and C_B, so a small C_B can be refused through f_lo. The hand analysis (`PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.hand`) holds only at f_lo = 1 GHz, where the specification sets it.
