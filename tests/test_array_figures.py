@@ -36,9 +36,9 @@ def test_each_r_b_within_3_percent_of_the_hand_value(bench, corner):
 
 
 def test_one_unit_against_a_hand_calculation(bench, array):
-    # 19.12 um square: 1.5 fF/um2 · 365.57 um2 + 40 aF/um · 76.48 um = 551.4 fF, and the node holds eight
+    # 19.04 um square: 1.5 fF/um2 · 362.52 um2 + 40 aF/um · 76.16 um = 546.8 fF, and the node holds eight
     side = array.unit_side * 1e6
-    assert side == pytest.approx(19.12)
+    assert side == pytest.approx(19.04)
     unit = 1.5 * side ** 2 + 0.040 * 4 * side
     wiring = hand.arrays.array_wiring(array, 1) * 1e15
     measured = (bench["tt"]["c_p1_c1_ff"] - wiring) / hand.arrays.UNITS

@@ -88,8 +88,8 @@ def test_reach_refuses_a_response_that_folds_over_zero():
         block.check_reach(*call(f_lo=lowest * (1 + JUST)))
 
     # a smaller C_B widens the path and the shift, so the same f_lo is too low
-    with pytest.raises(ValueError, match="f_lo = 1 GHz is below 3.02 GHz"):
-        block.check_arguments(*call(c_b=1.0e-12))
+    with pytest.raises(ValueError, match="f_lo = 1 GHz is below 2.88 GHz"):
+        block.check_arguments(*call(c_b=1.05e-12))
 
 
 def test_tones_keep_clear_of_baseband():
