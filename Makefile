@@ -10,7 +10,7 @@ export OMP_NUM_THREADS := 1
 
 SIM := build/signoff/npath_filter.sim
 
-.PHONY: setup layout filter netlists merged figures check body pending
+.PHONY: setup layout filter netlists merged figures picture check body pending
 
 setup: $(VENV)/installed
 
@@ -47,6 +47,10 @@ figures: merged
 	$(RUN) -m birch_lattice.npath.figures gm $(SIM).gm/spec/gm > build/figures/gm_bench.csv
 	signoff sim signoff/npath_filter.toml arrays
 	$(RUN) -m birch_lattice.npath.figures arrays $(SIM).arrays/spec/arrays > build/figures/arrays_bench.csv
+
+# the datasheet's picture of the block
+picture: layout
+	$(RUN) -m birch_lattice.picture build/gds/npath_filter.gds doc/npath_filter_layout.png --width 1400
 
 # the body check reads netlists of one subcircuit; the filter's rppd are those of gm_cell and rb_array
 HIERARCHICAL := npath_filter

@@ -623,6 +623,35 @@ the design.
        row.
      - test_array_outline_is_the_hand_estimate and
        test_resistor_outline_is_the_hand_estimate.
+   * - R28
+     - The plan's floorplan puts each path in a column beside the array, with
+       its gm cells on end. Turned on end, a gm cell's inputs and outputs lie
+       along the column's length, and every R_B sits in rb_array on the centre
+       line, so each capacitor node would need a route of about 100 µm from
+       its column to its R_B across the band under the array.
+     - The gm cells lie flat in a band under the array, one above the other on
+       each side of rb_array, with the bias above rb_array, all inside one
+       n-well ring. Each node's bus runs over its path's gm cells straight to
+       its R_B head on the same row. The switch banks stand on end beside the
+       array, and the LO trunks run under the band. The block is
+       256.3 × 274.0 µm (70,232 µm²) against the 75,282 µm² that the hand
+       analysis estimated for the columns, and the estimate now follows the
+       drawn arrangement (69,327 µm²).
+     - ``signoff run`` (drc, lvs and pex of npath_filter) and
+       test_hand_floorplan_is_near_the_drawn_block.
+   * - R29
+     - The fixed capacitance of a node on the extracted block is 417.5 to
+       430.8 fF at tt, against 389 fF in the hand analysis, whose 20 fF for
+       the routes outside the array was an allowance. With units drawn for
+       389 fF the nodes held 4829 to 4843 fF, 0.6 to 0.9 % over the design
+       C_B, and the
+       half_cb_phase fault is caught only if every node holds C_B (R4).
+     - The hand analysis takes the routes outside the array from the
+       extracted block, 58 fF (55.7 to 61.0 fF over the four phases). The
+       unit falls from 19.12 to 19.04 µm, and the nodes hold 4792.1 to
+       4805.4 fF at tt on the extraction.
+     - The response bench's c_node figures at tt (doc/npath_filter.rst,
+       section "Response after extraction").
 
 Repairs of the generators
 -------------------------

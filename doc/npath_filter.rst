@@ -6,9 +6,9 @@ f_LO = 1 GHz. It subtracts the RF outputs of two 4-path filter-modulators whose
 baseband nodes are coupled by four-phase gm cells. In path 1 node k takes
 −G_m·v(k−1) and in path 2 it takes +G_m·v(k−1), so path 1 is shifted up and
 path 2 down by Δf = G_m/(2π·C_B). The difference H_s = H1 − H2 is a fourth-order
-bandpass response about f_LO. The whole filter exists as a schematic. The
-switch bank, the gm cell, its bias and the two arrays that hold C_B and R_B are
-laid out. The block's own layout is listed on signoff/pending.
+bandpass response about f_LO. The whole block is laid out, clean in DRC and
+LVS, and every row of the response bench is met on its extraction at all four
+corners. The asymmetry row over mismatch is listed on signoff/pending.
 
 Design point
 ------------
@@ -37,8 +37,9 @@ held at the published 230 MHz.
      - 4.8 pF
      - the 230 MHz bandwidth of H_s at d = 1.3
    * - drawn C_B
-     - 4.41 pF
-     - C_B less the fixed capacitance of its node at tt
+     - 4.37 pF
+     - C_B less the fixed capacitance of its node at tt, 426 fF on the
+       extracted block
 
 Note that R_B is well above d/G_m = 520 Ω. Each gm cell loads its output nodes
 with g_out of about 0.5 mS, mostly the g_ds of the NMOS sinks at their 0.24 V
@@ -49,17 +50,18 @@ instead of 13.8 dB (row "d with R_B = d/G_m" of the table below). The gm bench r
 made by ``make figures``).
 
 The fixed capacitance of a node (one gm input, one gm output, one off switch,
-one head of R_B, the node's wiring in the capacitor array and an allowance for
-the route to the paths) is subtracted from each C_B, so that every node holds
-the design C_B at tt. The hand analysis takes the devices' part from the kit's
-operating point of each device, and the array's part, 107 fF, from the array's
-geometry and the wiring capacitances of the kit's Magic extraction rules. The extracted gm cell puts 304 fF on a
-node at tt against 256 fF in the hand analysis (the same gm bench table), so
-the drawn C_B will be set from the extracted c_node when the array is laid
-out. The extracted c_in alone must not be used as a node's gate load, because
-the kit's post-layout model leaves part of the gate edge capacitance to an
-extractor that does not add it, and it reads about 17 fF low (finding R18 of
-"Design review").
+one head of R_B, the node's wiring in the capacitor array and its routes to the
+switch, the gm cells and R_B) is subtracted from each C_B, so that every node
+holds the design C_B at tt. The hand analysis takes the devices' part from the
+kit's operating point of each device and the array's part, 106 fF, from the
+array's geometry and the wiring capacitances of the kit's Magic extraction
+rules. The routes outside the array, 58 fF, are taken from the extracted block:
+the response bench reads the fixed capacitance of each node from the path's
+admittance at f_LO, and the route is what remains after the other parts
+(section "Layout of the filter"). The extracted c_in alone must not be used as
+a node's gate load, because the kit's post-layout model leaves part of the
+gate edge capacitance to an extractor that does not add it, and it reads about
+17 fF low (finding R18 of "Design review").
 
 Hand analysis
 -------------
@@ -205,8 +207,8 @@ nodes that its outputs drive.
      - C1, C3
      - C3, C1
 
-cb_array holds the eight C_B, each of eight cap_cmim units of 19.12 µm square
-(551.4 fF each at tt in the kit's model), with the top plate on the node and
+cb_array holds the eight C_B, each of eight cap_cmim units of 19.04 µm square
+(546.8 fF each at tt in the kit's model), with the top plate on the node and
 the bottom plate on VSS, and a ring of 36 dummy units with both plates on VSS.
 A test derives the coupling of each path from its netlist and compares it with
 the LPTV model's, so a swapped output cannot pass.
@@ -252,8 +254,8 @@ dummy row. The pins of both arrays face the path that they serve.
      - Drawn
      - Hand estimate
    * - cb_array
-     - 229.0 × 200.7 µm, 45,958 µm²
-     - 229.0 × 200.7 µm
+     - 228.2 × 199.9 µm, 45,615 µm²
+     - 228.2 × 199.9 µm
    * - rb_array
      - 24.5 × 30.1 µm, 736 µm²
      - 24.5 × 30.1 µm
@@ -267,7 +269,7 @@ supply, and signoff refuses a deck that does not use the corner's {vdd}, so the
 bench is a command (``birch_lattice.npath.array_bench``) that runs its own deck
 on the header and the extracted cells that signoff hands it. The table is
 doc/figures/arrays_bench.csv, written by ``make figures`` in ``.ci/run`` on a
-clean clone of commit df4dd14.
+clean clone of commit 4fc43ef.
 
 .. list-table::
    :header-rows: 1
@@ -279,17 +281,17 @@ clean clone of commit df4dd14.
      - ss_cold
      - Hand, tt
    * - node capacitance, phase 1 (fF)
-     - 4530.5
-     - 4090.9
-     - 4971.0
-     - 4968.0
-     - 4522.2
+     - 4493.3
+     - 4057.3
+     - 4930.1
+     - 4927.2
+     - 4485.0
    * - node capacitance, phase 4 (fF)
-     - 4516.1
-     - 4076.5
-     - 4956.6
-     - 4953.7
-     - 4506.7
+     - 4478.9
+     - 4043.0
+     - 4915.7
+     - 4912.8
+     - 4469.6
    * - largest difference of one phase across the paths (%)
      - 0.032
      - 0.035
@@ -319,19 +321,100 @@ Every node lies within 0.3 % of the hand prediction at every corner, and every
 R_B within 0.2 %. The two capacitors of a phase differ by at most 0.035 %, far
 under the 0.25 % that would show as systematic asymmetry, and all eight differ
 by at most 0.36 % because the verticals of the outer phases are longer. Of the
-4530 fF of a phase 1 node at tt, 4411 fF is the eight units in the kit's model
-and 119 fF the array's wiring in the extraction: 48 fF to the other path's node
-of the same phase (the two lines share each row), 22 fF to the next vertical in
-the channel, 28 fF to VSS and 20 fF to the substrate, against 111 fF in the
-hand analysis. Extraction adds no second copy of the MIM's own capacitance. A
-test takes the hand wiring from the bench's node capacitance and finds
-552.4 fF per unit against the 551.4 fF of 1.5 fF/µm² and 40 aF/µm, so a unit
-counted twice would fail it.
+4493 fF of a phase 1 node at tt, 4375 fF is the eight units in the kit's model
+and 119 fF the array's wiring in the extraction, against 111 fF in the hand
+analysis. At commit df4dd14 that wiring was split into 48 fF to the other
+path's node of the same phase (the two lines share each row), 22 fF to the next
+vertical in the channel, 28 fF to VSS and 20 fF to the substrate. Extraction
+adds no second copy of the MIM's own capacitance. A test takes the hand wiring
+from the bench's node capacitance and finds 547.8 fF per unit against the
+546.8 fF of 1.5 fF/µm² and 40 aF/µm, so a unit counted twice would fail it.
 
 The recommended rule MIM.gR (at most 174,800 µm² of MIM on a chip) is checked
 by the kit's deck on any layout it is given, so the array draws units of 7.4 to
-41.805 µm and ``build()`` takes C_B of 0.996 to 21.6 pF at the design point.
+41.805 µm and ``build()`` takes C_B of 1.03 to 21.6 pF at the design point.
 
+
+Layout of the filter
+--------------------
+
+``birch_lattice.npath.floorplan`` assembles npath_filter from the cells above.
+The capacitor array sits on top, centred on the vertical centre line. Below it
+the two gm cells of each path lie one above the other, the upper one flipped so
+that both NMOS sink rows face the gap between them, with rb_array on the centre
+line between the paths and the bias above rb_array. An n-well ring surrounds
+the gm cells, rb_array and the bias. Each switch bank stands on end beside the
+array, its capacitor nodes facing the array, and the LO lines run down outside
+it to four trunks under the n-well ring. A substrate ring surrounds the whole
+block. Path 2 (npath_path2) is the mirror image of path 1 about the centre line.
+The two path cells differ only in which bus each gm output meets, as in the
+table of the previous section, so the sign of the shift comes from the wiring
+and never from the mirror.
+
+.. image:: npath_filter_layout.png
+   :width: 100 %
+
+The picture is made from build/gds/npath_filter.gds by ``make picture``
+(``birch_lattice.picture``, KLayout's Python module) at the design point.
+
+Each capacitor node has a Metal3 bus that runs over both gm cells of its path
+from its node column to the head of its R_B, on the same row as that head. The
+gm inputs and outputs reach their buses on short Metal4 lines. The node columns
+are Metal4 lines under the array's TopMetal1 verticals, joined to them through
+TopVia1 at the vertical's lower end, and the switch bank's capacitor nodes
+reach them on Metal3. Where the array is narrower than the gm band, as for small
+C_B, each column moves out from under its vertical on a Metal3 line above the
+n-well ring. VBP and VBN run on Metal4 from the middle of each gm cell and meet
+the bias on Metal3 lines across the block. IBIAS and the four baseband inputs
+come down on Metal4 to pins under the LO trunks.
+
+Each LO phase is one Metal3 trunk that crosses the centre line, where its pin
+is, and turns up at each end into a Metal4 line to its switch. The outer LO
+lines take the higher trunks, in steps of 1.69 µm out and 1.00 µm up against a
+gate pitch of 2.38 µm, so every route from the centre line to its gate is
+167.74 µm long at the design point, and the mirror makes the two switches of a
+phase equal. The LO length check, which will measure these routes from the
+GDS, is listed on signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Drawn
+     - Hand estimate
+   * - block
+     - 256.3 × 274.0 µm, 70,232 µm²
+     - 257 × 270 µm, 69,327 µm²
+   * - n-well ring
+     - 201.7 × 62.2 µm outside, 0.78 µm wide
+     -
+   * - substrate ring
+     - 256.3 × 274.0 µm outside, 0.36 µm wide
+     -
+   * - second design point (G_m = 2.0 mS, C_B = 4.0 pF, R_B = 943 Ω)
+     - 64,131 µm²
+     -
+
+The area is the row "area" of ``signoff run`` in ``.ci/run`` on a clean clone
+of commit 4fc43ef, 12 % under the 80,000 µm² limit. The hand estimate comes
+from ``birch_lattice.npath.hand`` (row "block area"), and a test holds it
+within 3 % of the drawn width and height. The second design point, with R_B
+from the hand analysis's 1/(G_m/d − g_out), was built with ``--gm 2.0e-3
+--c-b 4.0e-12 --r-b 942.58`` on a scratch copy of that commit and passed
+``signoff run --only drc,lvs`` in a configuration of its own.
+
+The guard rings come from ``birch_lattice.primitives.guard_ring``: a closed
+ring of p+ Activ with pSD on the substrate, or of n+ Activ inside an NWell
+ring, with one contact row under a closed Metal1 ring and a pin of its net.
+The block's VDD pin is on the n-well ring and its VSS pin on the substrate
+ring. The gm cells' VDD rails join the n-well ring, and their VSS rails, the
+bias, rb_array, the switch banks and the array's Metal5 sheet join the
+substrate ring. Extraction carries no substrate coupling, so the rings do not
+change any figure below; the ring check that will confirm they are closed is
+listed on signoff/pending.
+
+The cells inside npath_filter are copies of the signed-off cells without their
+labels and pins, so that the extraction sees only the block's own names.
 
 Response bench
 --------------
@@ -383,18 +466,53 @@ LPTV model is fed what the bench measured at that corner (R_B, the unit
 capacitance, G_m, R_on, and the fixed capacitance, output conductance and C_RF
 of each path), and the model rows compare the two.
 
-On the schematic stage signoff supplies the extracted gm_cell for the replica,
-and ngspice keeps the first definition of a subcircuit, so the block's own gm
-cells are simulated from the extraction too. The switch bank and the bias are
-simulated from the schematic. Magic writes one device for each finger, which
-made one run at tt take 24 min of CPU. The project therefore signs off its own
-extracted gm_cell, Magic's netlist with each device's parallel fingers written
-as m copies of one finger (``make merged``, finding R20 of doc/design_review.rst).
+Magic writes one device for each finger, which made one run at tt on the
+schematic with Magic's gm cells take 24 min of CPU. The project therefore signs
+off its own extractions of gm_cell and of npath_filter: Magic's netlists with
+each device's parallel fingers written as m copies of one finger
+(``make merged``, finding R20 of "Design review"). Those of npath_filter carry
+coupling capacitance only (parasitics "c", the default). With "rc" every net
+splits into pieces, so the fingers of one device no longer share their nets
+and cannot be merged (section "Response after extraction").
+
+Response after extraction
+-------------------------
+
+The table is doc/response_extracted.txt, written by
+``PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.figures response
+build/signoff/npath_filter`` from the run of ``signoff run
+signoff/npath_filter.toml`` in ``.ci/run`` on a clean clone of commit 4fc43ef.
+The rows come from that run's spec/values.csv, where every row reads
+"layout", and the other figures from the post script's output of the same
+run. Every row of the bench is met at every corner, and so is the area row
+(70,232 µm²). The model rows are fed what the bench measured at each corner.
+
+.. include:: response_extracted.txt
+
+Path 1 sits above f_LO and path 2 below at every corner, and each tone's wanted
+sideband stands at least 43.3 dB above its image (61.0 dB on the schematic).
+The tones run from −380 to +370 MHz, and f_c ± 1.2·BW of H_s reaches −335.5
+and +332.0 MHz at ff, the widest corner, so every corner keeps more than the
+20 % of BW that the span needs. At ff the hand analysis puts path 2 of the
+half_cb_phase fault 30 % out, where its model needs −380 to +349 MHz (row
+"tones of the response bench"), which the tones still cover. The fault itself
+is run at the next step of the build order.
+
+Every node holds the design C_B at tt within 0.2 %: eight units of 546.83 fF
+in the replica and 417.5 to 430.8 fF of fixed capacitance, against 426 fF in
+the hand analysis once its routes are taken from this extraction (finding R29
+of "Design review"). Of the hand's parts outside the array, 282 fF at the
+plan's first estimate and 320 fF now, the routes from the array to the switch,
+the gm cells and R_B are the largest change (58 against 20 fF). C_RF without
+the 20 fF load is 19.7 fF at tt in both paths (20.1 fF at ss_cold), so the RF
+node holds 39.7 fF against the 45 fF that the hand analysis allows.
 
 Response on the schematic
 -------------------------
 
-The table is doc/response_schematic.txt, written by
+This section records the schematic stage at commit df4dd14, before the block
+was laid out and C_B was trimmed on its extraction. The table is
+doc/response_schematic.txt, written by
 ``PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.figures response
 build/signoff/npath_filter`` from the run of ``signoff run
 signoff/npath_filter.toml`` in ``.ci/run`` on a clean clone of commit

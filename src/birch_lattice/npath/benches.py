@@ -417,7 +417,8 @@ def response_deck(plan, replicas):
 
     omega = 2 * math.pi * f_lo
     # print keeps numdgt digits where echo keeps six, and the reference path's g_out is a difference against R_B
-    control = ["", ".control", *guard_control, "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "op",
+    control = ["", ".control", "set num_threads=1", *guard_control, "set wr_singlescale", "set wr_vecnames",
+               "set numdgt=15", "op",
                f"let replica_r_b_ohm = {PROBE_STEP:g} / abs(i(vrba))",
                f"let replica_r_on_ohm = {PROBE_STEP:g} / abs(i(vswd))",
                "print replica_r_b_ohm replica_r_on_ohm",

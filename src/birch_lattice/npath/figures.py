@@ -124,8 +124,11 @@ RESPONSE_FIGURES = {
     "gm_ms": ("G_m of the replica", "mS"),
     "sideband_suppression_db": ("least sideband suppression", "dB"),
     "c_rf1_ff": ("C_RF of path 1 without the load", "fF"),
-    "c_node_p1_1_ff": ("fixed capacitance of node 1 of path 1", "fF"),
+    "c_rf2_ff": ("C_RF of path 2 without the load", "fF"),
+    **{f"c_node_p{path}_{phase}_ff": (f"fixed capacitance of node {phase} of path {path}", "fF")
+       for path in (1, 2) for phase in range(1, 5)},
     "model_df1_mhz": ("df1 of the LPTV model", "MHz"),
+    "model_df2_mhz": ("df2 of the LPTV model", "MHz"),
     "model_bw_mhz": ("bandwidth of H_s in the LPTV model", "MHz"),
 }
 

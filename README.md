@@ -9,7 +9,8 @@ The package runs from the tree with `PYTHONPATH=src` and is never installed. Its
 | command | does |
 | --- | --- |
 | `make filter` | makes .venv and installs the Python packages into it, then builds the layouts, netlists and benches into build/ |
-| `make merged` | extracts gm_cell with Magic through `signoff extract` and writes build/merged/gm_cell.spice, the same netlist with each device's parallel fingers as m copies, which signoff simulates in its place |
+| `make merged` | extracts gm_cell and npath_filter with Magic through `signoff extract` and writes build/merged/CELL.spice, the same netlists with each device's parallel fingers as m copies, which signoff simulates in their place |
+| `make picture` | draws the datasheet's picture of the block, doc/npath_filter_layout.png, from its GDS with KLayout (`birch_lattice.picture`) |
 | `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, `make merged`, the switch, switch_noise, gm and arrays benches at four corners with the table of the hand analysis, `signoff run signoff/npath_filter.toml` (which runs the response bench), and the pending list |
 | `make body` | compares the body net of every rppd, read from the GDS, with the committed netlist (`birch_lattice.checks.rppd_body`), because LVS does not compare that terminal |
 
@@ -33,12 +34,12 @@ PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.block --f-lo 1e9 --gm 2.5
 
 | view | lands in |
 | --- | --- |
-| layouts of switch_bank, gm_cell, bias, cb_array and rb_array | build/gds/CELL.gds |
+| layouts of npath_filter, switch_bank, gm_cell, bias, cb_array and rb_array | build/gds/CELL.gds |
 | their schematic netlists, and the schematic of the whole filter (npath_filter with npath_path1, npath_path2, cb_array, rb_array and bias) | build/netlists/CELL.spice |
 | the switch, switch_noise, gm, arrays and response benches | build/npath_filter/benches/BENCH.sp |
 | the response bench's timing and tones, which its post script reads, and the arrays bench's drawn sizes, which its command reads | build/npath_filter/benches/response.json and arrays.json |
 
-The switches are sized for the given f_lo by the hand analysis's rule (R_on·C_RF within 75 % of a tenth of the quarter period at ss_cold), the gm cell's degeneration for the given G_m, R_B for the given R_B and the cap_cmim units for the given C_B less the fixed capacitance of a node. The paths and the filter itself are netlists only so far (signoff/pending). build() refuses, with the argument, its value and the range in the message, every value that is not a finite positive real number and every value that no generator can draw:
+The switches are sized for the given f_lo by the hand analysis's rule (R_on·C_RF within 75 % of a tenth of the quarter period at ss_cold), the gm cell's degeneration for the given G_m, R_B for the given R_B and the cap_cmim units for the given C_B less the fixed capacitance of a node. The whole block is laid out around them (`birch_lattice.npath.floorplan`). build() refuses, with the argument, its value and the range in the message, every value that is not a finite positive real number and every value that no generator can draw:
 
 | argument | range at the design point | set by |
 | --- | --- | --- |
@@ -72,10 +73,13 @@ The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen
 | LPTV model | `birch_lattice.npath.lptv`: one path as five nodes, solved exactly over each quarter period for the periodic steady state of a complex tone |
 | response figures | `birch_lattice.npath.response`: bandwidth, path centre, rejection, rejection gain, ripple and asymmetry of a sampled response, shared by the model, the hand analysis and the benches |
 | filter schematic | `birch_lattice.npath.cells`: npath_path1 and npath_path2 (the switch bank and two gm cells, the sign of the shift set by which gm output drives which node), and npath_filter with both arrays and the bias |
+| filter layout | `birch_lattice.npath.floorplan`: the capacitor array on the centre line above the gm cells, rb_array and the bias, the paths as mirror images about the centre line, switch banks on end beside the array, LO trunks that cross the centre line, an n-well ring round the gm cells and the bias and a substrate ring round the block; clean in DRC and LVS, 70,232 µm² |
+| guard ring | `birch_lattice.primitives.guard_ring`: a closed p+ ring on the substrate or n+ ring in an NWell ring about a box, with a Metal1 pin of its net |
+| wiring | `birch_lattice.primitives.wiring`: via stacks from Metal1 to TopMetal1 and straight lines on the grid |
 | cb_array | the eight C_B, eight cap_cmim units each, in a 10 × 10 grid with a dummy ring; each phase's two capacitors share the array's centre, and the lines leave path 1's nodes on the left and path 2's on the right; clean in DRC and LVS |
 | rb_array | the eight R_B as four rows of two mirror-image rppd end to end, dummy rows above and below; clean in DRC and LVS |
 | arrays bench | each node's capacitance at f_LO and each R_B on the extracted arrays at four corners, run as a command because the arrays have no supply (doc/figures/arrays_bench.csv) |
-| response bench | the filter with IBIAS on and off, replicas of the extracted gm cell, R_B, a cap_cmim unit and a switch, 38 coherent tones of 2 mV, and the post script `birch_lattice.npath.spectrum`; every row of the bench is met on the schematic at four corners (doc/npath_filter.rst) |
+| response bench | the filter with IBIAS on and off, replicas of the extracted gm cell, R_B, a cap_cmim unit and a switch, 38 coherent tones of 2 mV, and the post script `birch_lattice.npath.spectrum`; every row of the bench is met on the extracted block at four corners (doc/npath_filter.rst) |
 | merged extraction | `birch_lattice.extraction`: writes the parallel fingers of each device of an extracted netlist as m copies of one finger, which gives the same figures to six digits in the gm bench and cut one response run at tt from 24 min to under a minute |
 
 `PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.hand` prints the hand analysis's table of chosen values, each with its equation and margin. The gm cell's part rests on the operating point of every device in the cell, read once from the kit by `PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.process gm` and kept in `birch_lattice.npath.process`. `make figures` runs the switch, switch_noise, gm and arrays benches through `signoff sim` and writes their tables, with the hand analysis's table, to build/figures, which `signoff run` compares with the committed copies in doc/figures.
