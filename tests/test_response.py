@@ -261,6 +261,37 @@ def test_asymmetry_refuses(df1, df2):
         response.asymmetry(df1, df2)
 
 
+# reach of the samples past the band
+
+def test_span_margin_by_hand():
+    # a flat top from 0 to 20 MHz on samples from -30 to +60 MHz, the low side the nearer
+    offsets = np.arange(-30e6, 61e6, 1e6)
+    levels = np.where((offsets >= 0) & (offsets <= 20e6), 0.0, -20.0)
+    levels[(offsets == -1e6) | (offsets == 21e6)] = -6.0
+    samples = 10 ** (levels / 20) + 0j
+    # the -3 dB edges lie 3.0103/6 of a step outside the flat top: BW = 21.0034 MHz about 10 MHz, so the low
+    # side reaches 18.9966 MHz, 90.45 % of BW
+    assert response.span_margin(offsets, samples) == pytest.approx(100 * 18.9966 / 21.0034, rel=1e-4)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_span_margin_takes_the_nearer_side(flip):
+    # the band sits 40 MHz above the middle of the samples, so the high side is the nearer one, either way round
+    offsets = np.arange(-200e6, 201e6, 10e6)
+    samples = path(offsets, 2 * math.pi * 40e6 * R_B * C_B)
+    if flip:
+        offsets, samples = mirror(offsets, samples)
+    low, high = response.passband(offsets, samples)
+    width, centre = high - low, (low + high) / 2
+    nearer = 200e6 - abs(centre) - width
+    assert response.span_margin(offsets, samples) == pytest.approx(100 * nearer / width, rel=1e-9)
+
+
+def test_span_margin_negative_when_the_band_reaches_past_the_samples():
+    offsets = np.arange(-150e6, 151e6, 10e6)
+    assert response.span_margin(offsets, output(offsets)) < 0
+
+
 # garbled input
 
 GOOD_OFFSETS = FINE[::60]
@@ -306,7 +337,8 @@ def test_fewest_samples():
 
 @pytest.mark.parametrize("case", sorted(GARBLED))
 @pytest.mark.parametrize("routine", [response.passband, response.bandwidth, response.band_centre,
-                                     response.rejection, response.ripple, response.pole_centre])
+                                     response.rejection, response.ripple, response.pole_centre,
+                                     response.span_margin])
 def test_garbled(routine, case):
     offsets, samples = GARBLED[case]
     with pytest.raises(ValueError):

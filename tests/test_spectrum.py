@@ -594,7 +594,7 @@ def test_bad_plan_fails_the_run(tmp_path, good_run, capsys):
 FIGURE_NAMES = {
     "offset_error_path1_pct", "offset_error_path2_pct", "rejection_db", "rejection_gain_db",
     "rejection_gain_same_offset_db", "ripple_db", "gm_current_ma", "model_gain_error_db", "model_frequency_error_pct",
-    "df1_mhz", "df2_mhz", "bw_mhz", "centre_mhz", "reference_bw_mhz", "peak_gain_db", "gm_ms",
+    "df1_mhz", "df2_mhz", "bw_mhz", "span_margin_pct", "centre_mhz", "reference_bw_mhz", "peak_gain_db", "gm_ms",
     "sideband_suppression_db", "c_rf1_ff", "c_rf2_ff", "model_df1_mhz", "model_df2_mhz", "model_bw_mhz",
     *(f"c_node_p{path}_{phase}_ff" for path in (1, 2) for phase in range(1, 5)),
 }

@@ -118,6 +118,7 @@ RESPONSE_FIGURES = {
     "df2_mhz": ("centre of path 2, df2", "MHz"),
     "bw_mhz": ("bandwidth of H_s", "MHz"),
     "centre_mhz": ("centre of H_s", "MHz"),
+    "span_margin_pct": ("reach of the tones past f_c ± BW, nearer side", "% of BW"),
     "reference_bw_mhz": ("bandwidth of the path with IBIAS = 0", "MHz"),
     "peak_gain_db": ("peak gain of H_s", "dB"),
     "rejection_gain_same_offset_db": ("same-offset rejection gain", "dB"),

@@ -97,6 +97,16 @@ def band_centre(offsets, response):
     return (low + high) / 2
 
 
+def span_margin(offsets, response):
+    """How far the samples reach past f_c ± BW on the nearer side, in percent of BW."""
+    offsets, response = _samples(offsets, response)
+    low, high = _passband(offsets, _levels(response))
+    width = high - low
+    centre = (low + high) / 2
+    reach = min((centre - width) - offsets[0], offsets[-1] - (centre + width))
+    return 100 * reach / width
+
+
 # levels between samples
 
 def _level_at(offsets, levels, offset, name="offset"):

@@ -520,6 +520,7 @@ def figure_rules(run):
         ("df1_mhz", lambda: measured.df1() / 1e6),
         ("df2_mhz", lambda: measured.df2() / 1e6),
         ("bw_mhz", lambda: measured.bandwidth() / 1e6),
+        ("span_margin_pct", lambda: response.span_margin(measured.offsets, measured.output)),
         ("centre_mhz", lambda: measured.centre() / 1e6),
         ("reference_bw_mhz", lambda: measured.reference_bandwidth() / 1e6),
         ("peak_gain_db", measured.peak_gain),
