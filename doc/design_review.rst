@@ -69,10 +69,21 @@ covers each row, or the step that will add it.
        22.4 s of CPU in a configuration of their own (median of three runs on
        two cores, commit df4dd14). With the arrays bench, ``.ci/run`` takes 3 min 36 s under
        ``taskset -c 0,1`` on a clean clone of df4dd14, of which the spec
-       check is 119 s and the DRC of all 21 cells 74 s beside it. The
-       extracted response and asymmetry runs are timed at step 3, and
-       ``.ci/run`` is timed under ``taskset -c 0,1`` in every issue that adds
-       runs.
+       check is 119 s and the DRC of all 21 cells 74 s beside it. On the
+       extracted block (commit 4fc43ef, fingers merged, parasitics "c") one
+       response run with its post script takes 85.5 s of CPU at tt, 92.9 s
+       at ff, 81.2 s at ss and 91.5 s at ss_cold, the median of two runs
+       each with the four corners side by side (76.8 to 95.4 s over all
+       runs), on the decks of the ``signoff run`` of 4fc43ef. The same block cut to the asymmetry bench's plan (the block
+       once with IBIAS on, 20 ns of settling, a 50 ns window, eight tones)
+       takes 15.3 s of CPU, the median of three runs (14.5 to 17.9 s), on a
+       scratch deck made from the tt run's deck. ``signoff run --only
+       drc,pex`` on npath_filter alone takes 29.4 s of wall time and 48.1 s
+       of CPU on two cores (median of three). ``.ci/run`` takes 10 min 11 s
+       under ``taskset -c 0,1`` on a clean clone of 4fc43ef with the rest of
+       the machine loaded, of which the spec check is 473 s. Every figure is
+       inside its budget. ``.ci/run`` is timed under ``taskset -c 0,1`` in
+       every issue that adds runs.
    * - R4
      - half_cb_phase could pass at every corner. At ff, about 190 fF of fixed
        capacitance on each baseband node and the C_RF term left the faulty
@@ -675,6 +686,18 @@ DRC, LVS and extraction, the two largest arrays each in a configuration of
 its own. The first draw, with arrays of 57.6 and 75 µm units among the rest,
 failed only MIM.gR (R24).
 
+A draw of seventeen argument sets of ``build()`` through DRC and LVS of the
+whole npath_filter (twelve at random with seed 16, each value log-uniform in
+its range and f_lo from 40 MHz up, 43 refused sets drawn again, all for
+f_lo; the design point; and the nearest accepted points to the four corners
+of G_m and C_B at 1 GHz and 710 Ω) failed one set, draw 7 (1.605 GHz,
+1.518 mS, 4.754 pF, 147.7 Ω), in DRC and LVS (R30, R31). Sweeps of R_B and of
+C_B about the failing values found R32 and R33, and the corners found R34.
+The arrays of all seventeen draws together exceed MIM.gR, which the deck sums
+over a run; the largest, 41.555 µm units, passed alone. After the repairs
+the seventeen draws and nine more sets, R_B of 50 to 560 Ω among them, pass
+LVS, and DRC finds nothing but the summed MIM.gR.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 40 30 25
@@ -711,3 +734,48 @@ failed only MIM.gR (R24).
        passes DRC and LVS. The gm cell refuses, with a clear error, a
        resistor wider than the room between the tails' bus and the sinks'
        gate line, which took 19 of the 50 drawn gm cells.
+   * - R30
+     - The node buses of npath_filter ended on the R_B heads, and the
+       baseband lines left the middle of rb_array at fixed offsets of 3.0 and
+       4.5 µm on the same rows. An R_B shorter than 3.9 µm (below about
+       270 Ω) brings its heads inside those offsets, so a bus met a baseband
+       line (draw 7: BB_IP on P1_C1 and BB_QN on P2_C4, LVS and M3.b).
+     - Every bus ends 5.14 µm from the centre line, outside the baseband
+       lines, and a short R_B's head is reached on Metal1 from there.
+     - test_short_r_b_keeps_buses_and_ties_clear, three sets.
+   * - R31
+     - The bias's VSS strap dropped onto rb_array's upper dummy bar at a
+       fixed 2 µm left of the bias's VSS, where an R_B of 1.33 to 2.95 µm
+       puts rb_array's own dummy strap (V1.b in draw 7, with M2.a).
+     - The strap drops at the middle of the bias's VSS, clear of any R_B.
+     - The draw of 26 sets after the repair.
+   * - R32
+     - The straps from rb_array's tie row to the substrate ring stood at a
+       fixed ±10 µm, past the end of the tie row of an R_B shorter than
+       8.3 µm (below about 550 Ω). The row, the dummies and the bias's VSS
+       then reached the ring only through the substrate (LVS at 260 and
+       400 Ω), and at 50 Ω the strap ran into the gm cells and shorted VDD
+       to VSS.
+     - Each strap stands at 10 µm or at the end of the tie row, whichever is
+       nearer the centre line.
+     - test_short_r_b_keeps_buses_and_ties_clear.
+   * - R33
+     - Where the array's channel falls within about 5 µm of the n-well ring's
+       edge, some node lines kept their columns under the array's verticals
+       and others moved out on transfer lines, and a riser could land
+       between two columns (M4.b at 1.8 GHz, 2.5 mS, 3.34 pF, 260 Ω).
+     - If any vertical needs a transfer, all four move out, with the columns
+       a pitch clear of the first vertical.
+     - test_narrow_array_moves_every_column_out and
+       test_wide_array_keeps_columns_under_its_lines.
+   * - R34
+     - ``build()`` refused the lowest G_m of its own range, because the
+       longest degeneration rppd turned into G_m and back came out a few ulp
+       longer, and the top 1.1 % of its range of C_B, because the array that
+       sets a node's wiring was sized without that wiring and needed a unit
+       past the largest.
+     - The length is taken at an end of the span when it lies within 1 ppb of
+       it, and the array for the wiring is held to the units that the array
+       draws. The design point's netlists and hand table do not change.
+     - test_each_end_of_g_m_draws_a_cell and
+       test_top_of_c_b_draws_the_largest_unit.

@@ -132,6 +132,26 @@ def test_each_end_of_g_m_draws_a_cell():
     assert shortest.rppd_length == pytest.approx(0.5e-6)
     assert longest.rppd_length == pytest.approx(100e-6)
 
+    # the ends themselves, which a draw of build() found refused by round-off
+    assert hand.gm_cell.size_gm_cell(high).rppd_length == pytest.approx(0.5e-6)
+    assert hand.gm_cell.size_gm_cell(low).rppd_length == pytest.approx(100e-6)
+    with pytest.raises(ValueError, match="above the longest"):
+        hand.gm_cell.size_gm_cell(low * (1 - JUST))
+
+
+@pytest.mark.parametrize("end", [0, 1])
+def test_top_of_c_b_draws_the_largest_unit(end):
+    # a draw of build() found the top 1 % of C_B refused, because the array that sets the wiring was sized
+    # without it and needed a unit past the largest
+    g_m = hand.gm_cell.g_m_span()[end]
+    _, top = hand.arrays.c_b_span(g_m, DESIGN.r_b)
+    block.check_arguments(hand.switch.F_LO, g_m, top, DESIGN.r_b)
+    design = hand.filter.Design(g_m, DESIGN.r_b, top)
+    side = hand.arrays.size_array(hand.arrays.drawn_c_b(design)).unit_side
+    assert side == pytest.approx(hand.arrays.unit_side_range()[1], abs=hand.common.GRID)
+    with pytest.raises(ValueError, match=r"c_b = 21.6 pF is outside 1.0\d pF to 21.6 pF"):
+        block.check_arguments(hand.switch.F_LO, g_m, top * (1 + JUST), DESIGN.r_b)
+
 
 # switch sizing follows f_lo
 

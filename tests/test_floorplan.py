@@ -144,3 +144,41 @@ def test_hand_floorplan_is_near_the_drawn_block(drawn):
     width, height = hand.arrays.floorplan(hand.arrays.size_array(hand.arrays.drawn_c_b()))
     assert width * 1e6 == pytest.approx(x1 - x0, rel=0.03)
     assert height * 1e6 == pytest.approx(y1 - y0, rel=0.03)
+
+
+# repairs found by random draws of build()
+
+def plan_for(tmp_path, f_lo, g_m, c_b, r_b):
+    views = block.build(f_lo, g_m, c_b, r_b, tmp_path)
+    parts = floorplan.Parts(bank=views["switch_bank"], gm=views["gm_cell"], bias=views["bias"],
+                            capacitors=views["cb_array"], resistors=views["rb_array"])
+    return views, floorplan.plan_block(parts)
+
+
+@pytest.mark.parametrize("f_lo, g_m, c_b, r_b", [(1.6048e9, 1.518e-3, 4.754e-12, 147.7),
+                                                  (1.8e9, 2.5e-3, 12e-12, 50.0),
+                                                  (1.8e9, 2.5e-3, 3.34e-12, 260.0)])
+def test_short_r_b_keeps_buses_and_ties_clear(tmp_path, f_lo, g_m, c_b, r_b):
+    # draw 7 of seed 16, the first case, shorted its buses to the baseband lines
+    views, _ = plan_for(tmp_path, f_lo, g_m, c_b, r_b)
+    outermost = -max(abs(x) for x in floorplan.BASEBAND_X)
+    assert floorplan.BUS_END <= outermost - floorplan.PAD / 2 - floorplan.WIRE / 2 - tech.MN_SPACE
+    _, tie = views["rb_array"].ports["VSS"]
+    strap = min(floorplan.VSS_RB_X, tie[2] - floorplan.PAD / 2)
+    assert tie[0] + floorplan.PAD / 2 <= -strap and strap + floorplan.PAD / 2 <= tie[2]
+
+
+def test_narrow_array_moves_every_column_out(tmp_path):
+    # an array whose channel falls over the n-well ring's edge once left a riser between two columns
+    _, plan = plan_for(tmp_path, 1.8e9, 2.5e-3, 3.34e-12, 260.0)
+    assert all(transfer is not None for transfer in plan.transfers)
+    risers = [(vertical[0] + vertical[2]) / 2 for vertical in plan.verticals]
+    assert max(plan.columns) <= min(risers) - floorplan.NODE_PITCH + 1e-9
+    steps = [b - a for a, b in zip(plan.columns, plan.columns[1:])]
+    assert min(steps) >= floorplan.NODE_PITCH - 1e-9
+
+
+def test_wide_array_keeps_columns_under_its_lines(drawn):
+    _, _, plan, _, _ = drawn
+    assert plan.transfers == [None] * 4
+    assert plan.columns == [(vertical[0] + vertical[2]) / 2 for vertical in plan.verticals]

@@ -25,13 +25,12 @@ IN_ACCESS = {"q": 3.0, "i": 1.4}
 OUT_ACCESS = {"q": 7.8, "i": 5.8}
 BIAS_ACCESS = 1.0
 
-# LO: the gates of the switch bank sit GATE_PITCH apart, so lines LO_PITCH apart with trunks TRUNK_PITCH apart
-# make every route from the centre line to its gate equally long
-LO_PITCH = 1.69
 LO_CLEARANCE = 1.5
 
 # centre column: baseband lines and IBIAS on Metal4 down to the lower edge
 BASEBAND_X = (-4.5, -3.0, 3.0, 4.5)
+# buses end clear of the outer baseband lines, on Metal1 out from a short R_B's heads
+BUS_END = -tech.snap(max(abs(x) for x in BASEBAND_X) + PAD + tech.MN_SPACE_WIDE)
 IBIAS_X = 6.2
 BIAS_VDD_X = 14.5
 VSS_RB_X = 10.0
@@ -184,17 +183,16 @@ def plan_block(parts):
         _, box = parts.capacitors.ports[f"P1_C{phase}"]
         plan.verticals.append(moved(box, plan.array_x, plan.array_y))
 
-    # node columns left of the n-well ring; a vertical over the ring moves out on a transfer line above it
-    plan.columns, plan.transfers = [], []
-    for phase, vertical in enumerate(plan.verticals, start=1):
-        x = middle(vertical)[0]
-        limit = tech.snap(well_outer[0] - EDGE_CLEARANCE - (4 - phase) * NODE_PITCH)
-        if x <= limit:
-            plan.columns.append(x)
-            plan.transfers.append(None)
-        else:
-            plan.columns.append(limit)
-            plan.transfers.append(tech.snap(well_outer[3] + 0.6 + (phase - 1) * NODE_PITCH))
+    # node columns left of the n-well ring; if one vertical is over the ring or the columns, all four move
+    # out on transfer lines above it, the columns a pitch clear of the first vertical
+    lines = [middle(vertical)[0] for vertical in plan.verticals]
+    outer = tech.snap(well_outer[0] - EDGE_CLEARANCE)
+    if all(x <= tech.snap(outer - (4 - phase) * NODE_PITCH) for phase, x in enumerate(lines, start=1)):
+        plan.columns, plan.transfers = lines, [None] * 4
+    else:
+        outer = min(outer, tech.snap(lines[0] - NODE_PITCH))
+        plan.columns = [tech.snap(outer - (4 - phase) * NODE_PITCH) for phase in range(1, 5)]
+        plan.transfers = [tech.snap(well_outer[3] + 0.6 + (phase - 1) * NODE_PITCH) for phase in range(1, 5)]
     for vertical, transfer in zip(plan.verticals, plan.transfers):
         if transfer is not None and vertical[1] < transfer + 1.0:
             raise ValueError("the capacitor array's node lines end below their transfer lines")
@@ -207,13 +205,13 @@ def plan_block(parts):
     _, rf = parts.bank.ports["RF"]
     plan.access_x = bank_point(plan, (0.0, tech.snap(rf[3] + tech.MN_SPACE + PAD / 2 + 0.2)))[0]
 
-    # LO lines and trunks, LO1 outermost on the highest trunk
-    pitch = plan.gates[1][1] - plan.gates[0][1]
-    trunk_pitch = tech.snap(2 * LO_PITCH - pitch)
-    if trunk_pitch < WIRE + LINE_SPACE - 1e-9:
-        raise ValueError(f"gates {pitch} um apart leave the LO trunks too close")
+    # LO lines and trunks, LO1 outermost on the highest trunk: a route that runs one line pitch further out
+    # climbs one gate pitch more, so its trunk sits lower by twice the line pitch less the gate pitch
+    gate_pitch = tech.snap(plan.gates[1][1] - plan.gates[0][1])
+    line_pitch = grid_up((gate_pitch + WIRE + LINE_SPACE) / 2)
+    trunk_pitch = tech.snap(2 * line_pitch - gate_pitch)
     innermost = tech.snap(plan.access_x - LO_CLEARANCE)
-    plan.lo_x = [tech.snap(innermost - (3 - index) * LO_PITCH) for index in range(4)]
+    plan.lo_x = [tech.snap(innermost - (3 - index) * line_pitch) for index in range(4)]
     first_trunk = tech.snap(well_outer[1] - 1.5)
     plan.trunks = [tech.snap(first_trunk - index * trunk_pitch) for index in range(4)]
     plan.pin_y = tech.snap(plan.trunks[-1] - 1.5)
@@ -260,7 +258,8 @@ def npath_path(parts, plan, sign, name):
 
     buses = {f"C{phase}": y for phase, y in zip(range(1, 5), plan.buses)}
     columns = {f"C{phase}": x for phase, x in zip(range(1, 5), plan.columns)}
-    head_x = middle(parts.resistors.ports["P1_C1"][1])[0]
+    _, head = parts.resistors.ports["P1_C1"]
+    head_x = min(middle(head)[0], BUS_END)
 
     # gm inputs and outputs to their buses
     for instance, (kind, place) in placements.items():
@@ -300,6 +299,9 @@ def npath_path(parts, plan, sign, name):
     for node, y in buses.items():
         wire(top, "Metal3", (columns[node], y), (head_x, y))
         via_stack(top, head_x, y, "Metal1", "Metal3")
+        if head_x < head[0]:
+            y0, y1 = centred(y, PAD)
+            rect(top, "Metal1", tech.snap(head_x - PAD / 2), y0, head[2], y1)
 
     # columns up to the capacitor array's node lines
     for index, (node, x) in enumerate(columns.items()):
@@ -467,13 +469,13 @@ def npath_filter(parts, name="npath_filter"):
     via_stack(top, x, well_high, "Metal1", "Metal2")
     vss = bias_port("VSS")
     upper_dummy = tech.snap(plan.rb_y + box_of(parts.resistors.layout)[3] - 2.0)
-    x = tech.snap(middle(vss)[0] - 2.0)
+    x = middle(vss)[0]
     x0, x1 = centred(x, 0.3)
     rect(top, "Metal2", x0, tech.snap(upper_dummy - PAD / 2), x1, vss[3])
     via_stack(top, x, upper_dummy, "Metal1", "Metal2")
     tie = resistor_port("VSS")
     for side in (-1, 1):
-        x = tech.snap(side * VSS_RB_X)
+        x = tech.snap(side * min(VSS_RB_X, tie[2] - PAD / 2))
         y = tech.snap(tie[3] - PAD / 2)
         via_stack(top, x, y, "Metal1", "Metal2")
         x0, x1 = centred(x, 0.3)

@@ -131,9 +131,14 @@ def square_array(side):
 
 
 def fixed_node_parts(corner, g_m=G_M, r_b=DESIGN_R_B, f_lo=F_LO, c_b=DESIGN.c_b):
-    """The node's capacitance besides its C_B; the array's share comes from an array sized without it."""
+    """The node's capacitance besides its C_B; the array's share comes from an array sized without it.
+
+    That array's unit is held to the range that the array draws, because near the
+    top of the range of C_B the unit sized without the wiring would be too large.
+    """
     devices = device_node_parts(corner, g_m, r_b, f_lo)
-    array = size_array(c_b - sum(devices.values()))
+    smallest, largest = unit_side_range()
+    array = square_array(min(max(unit_side(c_b - sum(devices.values())), smallest), largest))
     return {"gm cells": devices.pop("gm cells"), "capacitor array": mean_array_wiring(array), **devices}
 
 
@@ -153,12 +158,17 @@ def unit_side_range():
     return tuple(side * 1e-6 for side in cells.cb_array_unit_range())
 
 
-def size_array(drawn):
-    """Square cap_cmim unit, on the grid, whose UNITS copies hold the drawn C_B at tt."""
-    drawn = positive("drawn C_B", drawn)
-    unit = drawn / UNITS
+def unit_side(drawn):
+    """Side on the grid of the square cap_cmim unit whose UNITS copies hold the drawn C_B at tt."""
+    unit = positive("drawn C_B", drawn) / UNITS
     side = (-4 * CMIM_PERIMETER_CAP + math.sqrt((4 * CMIM_PERIMETER_CAP) ** 2 + 4 * CMIM_AREA_CAP * unit)) / (2 * CMIM_AREA_CAP)
-    side = round(side / GRID) * GRID
+    return round(side / GRID) * GRID
+
+
+def size_array(drawn):
+    """The array whose units hold the drawn C_B at tt, refused where its unit is not one that the array draws."""
+    side = unit_side(drawn)
+    unit = drawn / UNITS
     smallest, largest = unit_side_range()
     if not smallest - GRID / 2 <= side <= largest + GRID / 2:
         raise ValueError(f"a unit of {unit * 1e15:.4g} fF needs a {side * 1e6:.4g} um square MIM, outside the "

@@ -86,6 +86,12 @@ def rppd_length(resistance, width, name):
     """Length on the grid of an rppd of the given width that has `resistance` at tt."""
     body = (resistance - 2 * RPPD_CONTACT / width) * (width + RPPD_WIDTH_OFFSET) / RPPD_SHEET["typ"]
     low, high = rppd_span(width)
+
+    # the ends of the span, turned into G_m and back, come out a few ulp past the lengths they came from
+    if abs(body - SHORTEST_RPPD) <= 1e-9 * SHORTEST_RPPD:
+        body = SHORTEST_RPPD
+    if abs(body - LONGEST_RPPD) <= 1e-9 * LONGEST_RPPD:
+        body = LONGEST_RPPD
     if body < SHORTEST_RPPD:
         raise ValueError(f"{name} = {resistance:.0f} ohm is below the shortest {width * 1e6:g} um wide rppd "
                          f"({low:.1f} ohm)")
