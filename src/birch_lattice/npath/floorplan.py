@@ -116,14 +116,16 @@ def gm_points(gm):
     return points, bias
 
 
-def gm_line_access(cell, gm, point, port):
-    """Metal1 from the end of an input gate line to its access point, and the stack up to Metal4."""
+def gm_line_access(cell, gm, point, port, place):
+    """Metal1 from the end of an input gate line out to its access point, drawn where `place` puts the cell."""
     _, line = gm.ports[port]
-    x, y = point
+    x, _ = point
     if x < line[0]:
-        rect(cell, "Metal1", tech.snap(x - PAD / 2), line[1], line[0] + tech.M1_WIDTH, line[3])
+        box = (tech.snap(x - PAD / 2), line[1], tech.snap(line[0] + tech.M1_WIDTH), line[3])
     else:
-        rect(cell, "Metal1", line[2] - tech.M1_WIDTH, line[1], tech.snap(x + PAD / 2), line[3])
+        box = (tech.snap(line[2] - tech.M1_WIDTH), line[1], tech.snap(x + PAD / 2), line[3])
+    (x0, y0), (x1, y1) = place(box[:2]), place(box[2:])
+    rect(cell, "Metal1", min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
 # plan
@@ -269,9 +271,7 @@ def npath_path(parts, plan, sign, name):
             point = points[kind][port]
             x, y = place(point)
             if port in inputs:
-                access = gdstk.Cell(f"{name}_{instance}_{port}")
-                gm_line_access(access, parts.gm, point, port)
-                top.add(*[polygon.copy() for polygon in transformed(access, place)])
+                gm_line_access(top, parts.gm, point, port, place)
                 via_stack(top, x, y, "Metal1", "Metal4")
             else:
                 via_stack(top, x, y, "Metal2", "Metal4", base=False)
@@ -370,13 +370,6 @@ def bank_box(plan, box):
     return (min(low[0], high[0]), min(low[1], high[1]), max(low[0], high[0]), max(low[1], high[1]))
 
 
-def transformed(cell, place):
-    """The polygons of a flat cell moved by `place`, a map of points."""
-    for polygon in cell.polygons:
-        points = [place((tech.snap(x), tech.snap(y))) for x, y in polygon.points]
-        yield gdstk.Polygon(points, layer=polygon.layer, datatype=polygon.datatype)
-
-
 # filter
 
 def mirrored_box(box):
@@ -458,8 +451,8 @@ def npath_filter(parts, name="npath_filter"):
     top.add(gdstk.Reference(stripped(substrate.layout, f"{name}_substrate_ring")))
     ports["VDD"] = well.ports["VDD"]
     ports["VSS"] = substrate.ports["VSS"]
-    well_x, well_low, well_high = ring_centre(plan.well_inner, plan.well_line)
-    substrate_x, substrate_low, substrate_high = ring_centre(plan.substrate_inner, plan.substrate_line)
+    _, _, well_high = ring_centre(plan.well_inner, plan.well_line)
+    _, substrate_low, substrate_high = ring_centre(plan.substrate_inner, plan.substrate_line)
 
     # bias and resistor array supplies
     vdd = bias_port("VDD")
@@ -483,7 +476,6 @@ def npath_filter(parts, name="npath_filter"):
         via_stack(top, x, substrate_low, "Metal1", "Metal2")
 
     # capacitor array's Metal5 sheet up to the substrate ring
-    _, sheet = parts.capacitors.ports["VSS"]
     sheet_top = tech.snap(plan.array_y + box_of(parts.capacitors.layout)[3])
     rect(top, "Metal5", -1.0, tech.snap(sheet_top - 1.0), 1.0, tech.snap(substrate_high + PAD / 2))
     via_stack(top, 0.0, substrate_high, "Metal1", "Metal5")
