@@ -74,14 +74,16 @@ covers each row, or the step that will add it.
        response run with its post script takes 85.5 s of CPU at tt, 92.9 s
        at ff, 81.2 s at ss and 91.5 s at ss_cold, the median of two runs
        each with the four corners side by side (76.8 to 95.4 s over all
-       runs), on the decks of the ``signoff run`` of 4fc43ef. The same block cut to the asymmetry bench's plan (the block
-       once with IBIAS on, 20 ns of settling, a 50 ns window, eight tones)
+       runs), on the decks of the ``signoff run`` of 4fc43ef. The same
+       block cut to the asymmetry bench's plan (the block once with IBIAS
+       on, 20 ns of settling, a 50 ns window, eight tones)
        takes 15.3 s of CPU, the median of three runs (14.5 to 17.9 s), on a
        scratch deck made from the tt run's deck. ``signoff run --only
        drc,pex`` on npath_filter alone takes 29.4 s of wall time and 48.1 s
-       of CPU on two cores (median of three). ``.ci/run`` takes 10 min 11 s
-       under ``taskset -c 0,1`` on a clean clone of 4fc43ef with the rest of
-       the machine loaded, of which the spec check is 473 s. Every figure is
+       of CPU on two cores (median of three). ``.ci/run`` takes 6 min 53 s
+       under ``taskset -c 0,1`` on a clean clone of 770bbb8, of which the
+       spec check is 237 s and the DRC of all 22 cells 53 s beside it (10 min
+       11 s at 4fc43ef with the rest of the machine loaded). Every figure is
        inside its budget. ``.ci/run`` is timed under ``taskset -c 0,1`` in
        every issue that adds runs.
    * - R4

@@ -396,11 +396,11 @@ GDS, is listed on signoff/pending.
      -
 
 The area is the row "area" of ``signoff run`` in ``.ci/run`` on a clean clone
-of commit 4fc43ef, 12 % under the 80,000 µm² limit. The hand estimate comes
+of commit 770bbb8, 12 % under the 80,000 µm² limit. The hand estimate comes
 from ``birch_lattice.npath.hand`` (row "block area"), and a test holds it
 within 3 % of the drawn width and height. The second design point, with R_B
 from the hand analysis's 1/(G_m/d − g_out), was built with ``--gm 2.0e-3
---c-b 4.0e-12 --r-b 942.58`` on a scratch copy of that commit and passed
+--c-b 4.0e-12 --r-b 942.58`` on a scratch copy of commit 4fc43ef and passed
 ``signoff run --only drc,lvs`` in a configuration of its own.
 
 The guard rings come from ``birch_lattice.primitives.guard_ring``: a closed
@@ -481,7 +481,7 @@ Response after extraction
 The table is doc/response_extracted.txt, written by
 ``PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.figures response
 build/signoff/npath_filter`` from the run of ``signoff run
-signoff/npath_filter.toml`` in ``.ci/run`` on a clean clone of commit 4fc43ef.
+signoff/npath_filter.toml`` in ``.ci/run`` on a clean clone of commit 770bbb8.
 The rows come from that run's spec/values.csv, where every row reads
 "layout", and the other figures from the post script's output of the same
 run. Every row of the bench is met at every corner, and so is the area row
@@ -492,8 +492,9 @@ run. Every row of the bench is met at every corner, and so is the area row
 Path 1 sits above f_LO and path 2 below at every corner, and each tone's wanted
 sideband stands at least 43.3 dB above its image (61.0 dB on the schematic).
 The tones run from −380 to +370 MHz, and f_c ± 1.2·BW of H_s reaches −335.5
-and +332.0 MHz at ff, the widest corner, so every corner keeps more than the
-20 % of BW that the span needs. At ff the hand analysis puts path 2 of the
+and +332.0 MHz at ff, the widest corner. The bench prints how far the tones
+reach past f_c ± BW on the nearer side (row "reach of the tones"), 33.7 % of
+BW at ff and more elsewhere, against the 20 % that the span needs. At ff the hand analysis puts path 2 of the
 half_cb_phase fault 30 % out, where its model needs −380 to +349 MHz (row
 "tones of the response bench"), which the tones still cover. The fault itself
 is run at the next step of the build order.
@@ -506,6 +507,21 @@ plan's first estimate and 320 fF now, the routes from the array to the switch,
 the gm cells and R_B are the largest change (58 against 20 fF). C_RF without
 the 20 fF load is 19.7 fF at tt in both paths (20.1 fF at ss_cold), so the RF
 node holds 39.7 fF against the 45 fF that the hand analysis allows.
+
+The block is extracted with coupling capacitance only (parasitics "c"), and
+its fingers are merged. With "rc" Magic splits every net into pieces joined by
+4,258 resistors, and the 987 fingers merge only into 871 devices, because the
+fingers of one device no longer share their nets. One response run at tt on
+that netlist had not finished after 30 minutes of CPU, the time-out that
+signoff gives a run (``signoff sim signoff/npath_filter.toml response --corner
+tt`` on a scratch copy of commit 4fc43ef with parasitics "rc" on npath_filter),
+against a budget of 120 s and 85 s with "c". "c" therefore stays the sign-off
+setting, and no figure of the table above holds the wiring's resistance. The
+largest part of it lies between each capacitor node and its R_B: the node's
+Metal3 bus (about 100 µm of 0.4 µm line) and its Metal4 column (74 to 118 µm)
+come to 38 to 48 Ω in the kit's Magic rules (88 mΩ per square), 5 to 7 % of
+R_B, where the gm outputs and the switch join the node along the way. The LO
+lines (168 µm of 0.4 µm line, about 37 Ω) are driven by ideal sources.
 
 Response on the schematic
 -------------------------
