@@ -283,7 +283,7 @@ def npath_path(parts, plan, sign, name):
         _, line = parts.gm.ports[port]
         point = bias_points[port]
         ends = []
-        for instance, (kind, place) in placements.items():
+        for _, place in placements.values():
             x, y = place(point)
             edges = [place((point[0], line[1]))[1], place((point[0], line[3]))[1]]
             x0, x1 = centred(x, PAD)
@@ -331,7 +331,6 @@ def npath_path(parts, plan, sign, name):
 
     # LO gates out past the RF bus, across to the LO lines and down to the trunks
     for phase in range(1, 5):
-        _, gate = parts.bank.ports[f"LO{phase}"]
         gate_x, gate_y = plan.gates[phase - 1]
         y0, y1 = centred(gate_y, 0.3)
         rect(top, "Metal1", tech.snap(plan.access_x - PAD / 2), y0, tech.snap(gate_x + 0.08), y1)
@@ -343,12 +342,12 @@ def npath_path(parts, plan, sign, name):
         via_stack(top, line_x, plan.trunks[phase - 1], "Metal3", "Metal4")
 
     # supplies: VDD rails to the n-well ring, VSS rails and the bank's tie to the substrate ring
-    well_x, well_low, well_high = ring_centre(plan.well_inner, plan.well_line)
+    well_x, _, _ = ring_centre(plan.well_inner, plan.well_line)
     substrate_x, _, _ = ring_centre(plan.substrate_inner, plan.substrate_line)
     _, vdd = parts.gm.ports["VDD"]
     _, vss = parts.gm.ports["VSS"]
     gm_left = tech.snap(plan.gm_x + box_of(parts.gm.layout)[0] + 0.6)
-    for instance, (kind, place) in placements.items():
+    for _, place in placements.values():
         for rail, ring_x in ((vdd, well_x), (vss, substrate_x)):
             y0, y1 = sorted((place((0, rail[1]))[1], place((0, rail[3]))[1]))
             rect(top, "Metal2", tech.snap(ring_x - PAD / 2), y0, gm_left, y1)
