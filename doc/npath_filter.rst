@@ -520,8 +520,13 @@ setting, and no figure of the table above holds the wiring's resistance. The
 largest part of it lies between each capacitor node and its R_B: the node's
 Metal3 bus (about 100 µm of 0.4 µm line) and its Metal4 column (74 to 118 µm)
 come to 38 to 48 Ω in the kit's Magic rules (88 mΩ per square), 5 to 7 % of
-R_B, where the gm outputs and the switch join the node along the way. The LO
-lines (168 µm of 0.4 µm line, about 37 Ω) are driven by ideal sources.
+R_B, where the gm outputs and the switch join the node along the way. Fed the
+measured values of the tt run with 38 or 48 Ω added to R_B, which lumps all
+of that wire into R_B, the LPTV model moves both centre offsets by at most
+0.13 points, the bandwidth of H_s by −0.4 % and the rejection by +0.25 dB
+(``birch_lattice.npath.spectrum.model_filter`` on the tt run folder of that
+CI run). The LO lines (168 µm of 0.4 µm line, about 37 Ω) are driven by ideal
+sources.
 
 Response on the schematic
 -------------------------
