@@ -515,7 +515,8 @@ fingers of one device no longer share their nets. One response run at tt on
 that netlist had not finished after 30 minutes of CPU, the time-out that
 signoff gives a run (``signoff sim signoff/npath_filter.toml response --corner
 tt`` on a scratch copy of commit 4fc43ef with parasitics "rc" on npath_filter),
-against a budget of 120 s and 85 s with "c". "c" therefore stays the sign-off
+and the same deck run by ngspice alone was stopped after 142 minutes of CPU
+without having finished, against a budget of 120 s and 85 s with "c". "c" therefore stays the sign-off
 setting, and no figure of the table above holds the wiring's resistance. The
 largest part of it lies between each capacitor node and its R_B: the node's
 Metal3 bus (about 100 µm of 0.4 µm line) and its Metal4 column (74 to 118 µm)
