@@ -76,17 +76,6 @@ def wire(cell, metal, start, end, width=WIRE):
                 max(x0, x1) + half_high, max(y0, y1) + half_high)
 
 
-def path(cell, points, metals, width=WIRE):
-    """Wires through the points, each leg on the metal that `metals` gives for it, with cuts at every change."""
-    if len(points) < 2 or len(metals) != len(points) - 1:
-        raise ValueError("a path needs one metal for each of its legs")
-    for leg, metal in enumerate(metals):
-        wire(cell, metal, points[leg], points[leg + 1], width)
-        if leg and metals[leg - 1] != metal:
-            low, high = sorted((metals[leg - 1], metal), key=STACK.index)
-            via_stack(cell, *points[leg], low, high)
-
-
 def stripped(cell, name):
     """A copy of a cell without its labels and pin shapes, for use inside a larger one."""
     copy = gdstk.Cell(name)
