@@ -2,7 +2,7 @@
 PYTHON ?= python3
 VENV := .venv
 RUN := $(VENV)/bin/python
-PACKAGES := gdstk numpy scipy klayout pytest
+PACKAGES := gdstk numpy scipy klayout matplotlib pytest
 export PYTHONPATH := src
 # the model's small matrices gain nothing from BLAS threads, which spin against each other when steps run side by side
 export OPENBLAS_NUM_THREADS := 1
@@ -15,7 +15,7 @@ SIM := build/signoff/npath_filter.sim
 setup: $(VENV)/installed
 
 # a system Python refuses pip installs of its own (PEP 668), so the packages go into a venv
-$(VENV)/installed:
+$(VENV)/installed: Makefile
 	test -x $(RUN) || $(PYTHON) -m venv $(VENV)
 	$(RUN) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 	touch $@

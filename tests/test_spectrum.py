@@ -56,7 +56,8 @@ NODES = {
 def plan_data(tones, f_lo=F_LO, window=20e-9, settling=2e-9, sample_step=2.5e-12, phases=None):
     phases = phases if phases is not None else [0.7 * index * index for index in range(len(tones))]
     return {
-        "f_lo": f_lo, "settling": settling, "window": window, "sample_step": sample_step, "common_mode": 0.24,
+        "f_lo": f_lo, "settling": settling, "window": window, "sample_step": sample_step, "max_step": 5e-12,
+        "common_mode": 0.24,
         "tones": [{"offset": offset, "amplitude": 0.002, "phase": phase} for offset, phase in zip(tones, phases)],
         "design": {"g_m": 0.0025, "c_b": 4.8e-12, "r_b": 710.0},
         "units": UNITS, "bias_current": BIAS_CURRENT,

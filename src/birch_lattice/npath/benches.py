@@ -345,6 +345,39 @@ def baseband_source(name, node, phase_step, tones, common_mode):
     return lines
 
 
+def load_lines(nodes):
+    return [f"cl{node} {node} 0 {{c_load}}" for node in nodes]
+
+
+def lo_lines(f_lo):
+    """Four non-overlapping LO phases of a quarter period each, less the edges."""
+    period = 1 / f_lo
+    lines = []
+    for phase in range(4):
+        lines.append(f"vlo{phase + 1} lo{phase + 1} 0 pulse(0 {{vdd}} {phase * period / 4:.12g} {{lo_edge}} {{lo_edge}} "
+                     f"{{{period / 4:.12g} - 2 * lo_edge}} {period:.12g})")
+    return lines
+
+
+def tone_lines(plan):
+    lines = []
+    for phase, node in enumerate(("bb_ip", "bb_qp", "bb_in", "bb_qn")):
+        lines += baseband_source(f"b{node}", node, phase, plan["tones"], plan["common_mode"])
+    return lines
+
+
+def transient_lines(plan, file_name, nodes, supplies=()):
+    """The transient over settling and window, and the waveform written for the post script."""
+    # an end on LO1's rising edge left ngspice a last step of 6e-24 s at 1.8 GHz, so the run goes on past the window
+    stop = plan["settling"] + plan["window"] + 1 / plan["f_lo"] / 8
+    voltages = " ".join(f"v({node})" for node in nodes)
+    return [
+        "save " + voltages + "".join(f" {supply}#branch" for supply in supplies),
+        f"tran {plan['sample_step']:.6g} {stop:.12g} 0 {plan['max_step']:.6g}",
+        "wrdata " + file_name + " " + voltages + "".join(f" i({supply})" for supply in supplies),
+    ]
+
+
 def response_deck(plan, replicas):
     """Coherent-tone response of npath_filter with its gm cells on (xdut) and off (xref), and the replicas.
 
@@ -352,7 +385,6 @@ def response_deck(plan, replicas):
     unit and one switch, each as the block draws it, from the nets given.
     """
     f_lo = plan["f_lo"]
-    period = 1 / f_lo
     common_mode = plan["common_mode"]
     guard_netlist, guard_control = corner_guard(f_lo)
     lines = ["response bench: coherent tones through npath_filter, gm cells on and off", ""]
@@ -368,17 +400,9 @@ def response_deck(plan, replicas):
         "xdut vdd 0 ibias bb_ip bb_qp bb_in bb_qn lo1 lo2 lo3 lo4 rf1 rf2 npath_filter",
         "xref vddr 0 iboff bb_ip bb_qp bb_in bb_qn lo1 lo2 lo3 lo4 ref1 ref2 npath_filter",
     ]
-    for node in ("rf1", "rf2", "ref1", "ref2"):
-        lines.append(f"cl{node} {node} 0 {{c_load}}")
-
-    # LO phases
-    for phase in range(4):
-        lines.append(f"vlo{phase + 1} lo{phase + 1} 0 pulse(0 {{vdd}} {phase * period / 4:.12g} {{lo_edge}} {{lo_edge}} "
-                     f"{{{period / 4:.12g} - 2 * lo_edge}} {period:.12g})")
-
-    # baseband tones
-    for phase, node in enumerate(("bb_ip", "bb_qp", "bb_in", "bb_qn")):
-        lines += baseband_source(f"b{node}", node, phase, plan["tones"], common_mode)
+    lines += load_lines(("rf1", "rf2", "ref1", "ref2"))
+    lines += lo_lines(f_lo)
+    lines += tone_lines(plan)
 
     # gm replica, set to the block's bias and common mode once the operating point is known
     lines += [
@@ -447,15 +471,8 @@ def response_deck(plan, replicas):
                         f"wrdata admittance_{block}_{name}.txt {probes}",
                         f"alter {source} acmag=0"]
 
-    # an end on LO1's rising edge left ngspice a last step of 6e-24 s at 1.8 GHz, so the run goes on past the window
-    stop = plan["settling"] + plan["window"] + period / 8
-    control += [
-        "save " + " ".join(f"v({node})" for node in WAVEFORMS) + " vdd#branch",
-        f"tran {plan['sample_step']:.6g} {stop:.12g} 0 {plan['max_step']:.6g}",
-        "wrdata response.txt " + " ".join(f"v({node})" for node in WAVEFORMS) + " i(vdd)",
-        ".endc",
-        ".end",
-    ]
+    control += transient_lines(plan, "response.txt", WAVEFORMS, ["vdd"])
+    control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
@@ -465,4 +482,43 @@ def write_response_bench(folder, plan, replicas):
     (folder / "response.json").write_text(json.dumps(plan, indent=1) + "\n")
     path = folder / "response.sp"
     path.write_text(response_deck(plan, replicas))
+    return path
+
+
+# asymmetry
+
+ASYMMETRY_WAVEFORMS = ("rf1", "rf2", "bb_ip")
+
+
+def asymmetry_deck(plan):
+    """Coherent-tone response of npath_filter with its gm cells on, for the centres of both paths.
+
+    One run is one mismatch sample, so the deck holds the block alone.
+    """
+    guard_netlist, guard_control = corner_guard(plan["f_lo"])
+    lines = ["asymmetry bench: path centres of npath_filter through coherent tones", ""]
+    lines += guard_netlist
+    lines += [
+        "vdd vdd 0 dc {vdd}",
+        "vdda vdda 0 dc {vdd}",
+        f"ibias vdda ibias dc {plan['bias_current']:.6g}",
+        "xdut vdd 0 ibias bb_ip bb_qp bb_in bb_qn lo1 lo2 lo3 lo4 rf1 rf2 npath_filter",
+    ]
+    lines += load_lines(("rf1", "rf2"))
+    lines += lo_lines(plan["f_lo"])
+    lines += tone_lines(plan)
+
+    control = ["", ".control", "set num_threads=1", *guard_control, "set wr_singlescale", "set wr_vecnames",
+               "set numdgt=15"]
+    control += transient_lines(plan, "asymmetry.txt", ASYMMETRY_WAVEFORMS)
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def write_asymmetry_bench(folder, plan):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "asymmetry.json").write_text(json.dumps(plan, indent=1) + "\n")
+    path = folder / "asymmetry.sp"
+    path.write_text(asymmetry_deck(plan))
     return path

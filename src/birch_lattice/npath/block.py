@@ -102,14 +102,15 @@ def build(f_lo, gm, c_b, r_b, out="build"):
     replicas = benches.Replicas(r_b_width, r_b_length, unit_side, tech.snap(switch.finger_width * 1e6),
                                 tech.snap(switch.length * 1e6), switch.fingers)
     benches.write_response_bench(bench_folder, response_plan(design, f_lo), replicas)
+    benches.write_asymmetry_bench(bench_folder, asymmetry_plan(design, f_lo))
     benches.write_arrays_bench(bench_folder, f_lo, r_b_width, r_b_length, unit_side)
     return {"switch_bank": bank, "gm_cell": gm_layout, "bias": bias, "cb_array": capacitors, "rb_array": resistors,
             "npath_filter": block}
 
 
-def response_plan(design, f_lo):
-    """Timing and tones of the response bench: a window of whole LO periods whose bins fall on the tone grid."""
-    periods = round(f_lo / hand.gm_cell.TONE_GRID)
+def bench_plan(design, f_lo, grid, count):
+    """Timing and tones of a coherent-tone bench: a window of whole LO periods whose bins fall on the tone grid."""
+    periods = round(f_lo / grid)
     window = periods / f_lo
     samples = math.ceil(window / benches.SAMPLE_STEP - 1e-9)
     grid = 1 / window
@@ -120,11 +121,19 @@ def response_plan(design, f_lo):
         "sample_step": window / samples,
         "max_step": benches.MAX_STEP,
         "common_mode": benches.COMMON_MODE,
-        "tones": benches.tone_plan(hand.corners.tone_count(design, grid), grid, hand.gm_cell.TONE_AMPLITUDE),
+        "tones": benches.tone_plan(count(design, grid), grid, hand.gm_cell.TONE_AMPLITUDE),
         "design": {"g_m": design.g_m, "c_b": design.c_b, "r_b": design.r_b},
         "units": hand.arrays.UNITS,
         "bias_current": process.BIAS_CURRENT,
     }
+
+
+def response_plan(design, f_lo):
+    return bench_plan(design, f_lo, hand.gm_cell.TONE_GRID, hand.corners.tone_count)
+
+
+def asymmetry_plan(design, f_lo):
+    return bench_plan(design, f_lo, hand.corners.ASYMMETRY_GRID, hand.corners.asymmetry_tone_count)
 
 
 def main():

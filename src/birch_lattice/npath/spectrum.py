@@ -34,6 +34,7 @@ REPLICA_FIGURES = ("replica_gm_ms", "replica_r_b_ohm", "replica_c_unit_ff", "rep
 BIN_TOLERANCE = 1e-6
 FREQUENCY_TOLERANCE = 1e-9
 END_TOLERANCE = 1e-8
+STEP_TOLERANCE = 0.01
 TONE_TOLERANCE = 0.1
 
 # refuse a nearly singular Z too, because a copied admittance file seldom makes it exactly singular
@@ -64,6 +65,7 @@ class Plan:
     settling: float
     window: float
     sample_step: float
+    max_step: float
     common_mode: float
     tones: tuple
     design: Design
@@ -145,7 +147,7 @@ def parse_plan(data):
     """The response bench's plan from its JSON object, refused unless every tone lands on a bin of its own."""
     where = "the plan"
     number = {key: positive(key, _entry(data, key, where))
-              for key in ("f_lo", "settling", "window", "sample_step", "common_mode", "bias_current")}
+              for key in ("f_lo", "settling", "window", "sample_step", "max_step", "common_mode", "bias_current")}
     design = _entry(data, "design", where)
     design = Design(**{key: positive(f"design {key}", _entry(design, key, "the plan's design"))
                        for key in ("g_m", "r_b", "c_b")})
@@ -205,7 +207,7 @@ def _data_lines(path):
             if line.strip()]
 
 
-def read_waveform(path, plan):
+def read_waveform(path, plan, columns=COLUMNS):
     """The bench's columns by name, over a time that rises strictly and covers the settling and the window."""
     path = Path(path)
     if not path.is_file():
@@ -218,7 +220,7 @@ def read_waveform(path, plan):
     for name in names:
         if names.count(name) > 1:
             raise ValueError(f"{path}: column {name} appears {names.count(name)} times in the header")
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise ValueError(f"{path}: the header has no column {', '.join(missing)}")
     if len(lines) < 2:
@@ -253,7 +255,14 @@ def read_waveform(path, plan):
     if time[-1] < end * (1 - END_TOLERANCE):
         raise ValueError(f"{path} ends at {time[-1]:.9g} s, before the window closes at {end:.9g} s, "
                          f"so the run was cut short")
-    return {name: table[:, names.index(name)] for name in COLUMNS}
+
+    # the simulator steps no further than max_step, so fewer points mean a thinned or resampled file
+    points = int(np.count_nonzero((time >= plan.settling) & (time <= end)))
+    least = math.floor(plan.window / plan.max_step * (1 - STEP_TOLERANCE))
+    if points < least:
+        raise ValueError(f"{path} holds {points} samples in the window, fewer than the {least} that steps of at "
+                         f"most {plan.max_step:.3g} s give")
+    return {name: table[:, names.index(name)] for name in columns}
 
 
 # admittance
@@ -338,10 +347,10 @@ def resample(plan, time, values):
     return np.interp(grid, time, values)
 
 
-def tone_responses(plan, waveform):
+def tone_responses(plan, waveform, paths=PATH_COLUMNS):
     """Offsets in rising order, and for each path column its response and image at every tone over the input."""
     time = waveform["time"]
-    spectra = {name: np.fft.rfft(resample(plan, time, waveform[name])) for name in (INPUT_COLUMN, *PATH_COLUMNS)}
+    spectra = {name: np.fft.rfft(resample(plan, time, waveform[name])) for name in (INPUT_COLUMN, *paths)}
 
     # refer every phase to t = 0 rather than to the window's start, because the image's phase would otherwise
     # turn with the settling time
@@ -362,7 +371,7 @@ def tone_responses(plan, waveform):
 
     offsets = np.array([tone.offset for tone in tones])
     responses = {}
-    for name in PATH_COLUMNS:
+    for name in paths:
         wanted = np.array([line(name, plan.f_lo + offset) for offset in offsets])
         images = np.array([line(name, plan.f_lo - offset) for offset in offsets])
         responses[name] = (wanted / inputs, images / inputs)
@@ -547,10 +556,10 @@ def reason_line(error):
     return re.sub(r"(\w)\s*=(?!=)\s*", r"\1 of ", text)
 
 
-def evaluate(run):
-    """(name, value, reason) for every figure. A figure that cannot be computed has nan and the reason."""
+def evaluate(rules):
+    """(name, value, reason) for every (name, routine). A figure that cannot be computed has nan and the reason."""
     results = []
-    for name, routine in figure_rules(run):
+    for name, routine in rules:
         try:
             value = float(routine())
             if not math.isfinite(value):
@@ -614,7 +623,7 @@ def main(arguments=None):
     except (OSError, ValueError) as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
-    report(evaluate(run))
+    report(evaluate(figure_rules(run)))
     return 0
 
 

@@ -3,19 +3,27 @@ import math
 
 import numpy as np
 
-from birch_lattice.npath import lptv, process, response
+from birch_lattice.npath import cells, lptv, process, response
 from birch_lattice.npath.hand.arrays import R_B_WIDTH, corner_c_b, drawn_c_b, fixed_node_capacitance, size_array, size_r_b
 from birch_lattice.npath.hand.common import Row, engineering
 from birch_lattice.npath.hand.filter import (ASYMMETRY_LIMIT, DESIGN, MODEL_SPAN, MODEL_STEP, OFFSET_ERROR_LIMIT,
                                              REJECTION_GAIN_MIN, REJECTION_MIN, RIPPLE_MAX, model_offsets, response_reach)
-from birch_lattice.npath.hand.gm_cell import (TONE_GRID, cell_gm, corner_r_s, output_conductance,
-                                              rppd_resistance)
+from birch_lattice.npath.hand.gm_cell import (TONE_GRID, cell_gm, corner_r_s, gate_capacitance, output_capacitance,
+                                              output_conductance, rppd_resistance)
 from birch_lattice.npath.hand.switch import C_RF, F_LO, RF_LOAD, SWITCHES, size_switch, switch_bank_rf_cap, switch_ron
 
 LO_EDGE = 20e-12
 
 # the tones reach this far past f_c ± BW of H_s, in bandwidths
 TONE_SPARE = 0.2
+
+# asymmetry bench: a 50 ns window at tt, its tones past each path's own band
+ASYMMETRY_GRID = 20e6
+ASYMMETRY_CORNER = "tt"
+
+# the wide_gm_cell fault draws every device of XGI in path 1 this many times wider
+WIDE_CELL = 4
+WIDE_INSTANCE = "XGI"
 
 
 def lo_duty(corner, f_lo=F_LO, edge=LO_EDGE):
@@ -26,34 +34,58 @@ def lo_duty(corner, f_lo=F_LO, edge=LO_EDGE):
     return (top + 2 * edge * (1 - level)) * f_lo
 
 
-def corner_path(corner, sign, design=DESIGN, halved_phase=None, cells_on=True):
-    """The LPTV model's path at a corner: kit-scaled R_B and C_B, the hand G_m, R_on and parasitics."""
+def widened(corner, sign, r_s, g_m, g_out, c_node, scale=WIDE_CELL, instance=WIDE_INSTANCE):
+    """(g_m, g_out, c_node) of a path whose one gm cell acts as `scale` cells in parallel."""
+    g_m = [g_m, g_m]
+    g_m[0 if instance == "XGI" else 1] *= scale
+    g_out = np.full(SWITCHES, g_out)
+    c_node = np.array(c_node, dtype=float)
+    for node in cells.GM_INPUTS[instance]:
+        c_node[int(node[1:]) - 1] += (scale - 1) * gate_capacitance(r_s, corner)
+    for node in cells.GM_OUTPUTS[sign][instance]:
+        index = int(node[1:]) - 1
+        g_out[index] *= scale
+        c_node[index] += (scale - 1) * output_capacitance(corner)
+    return tuple(g_m), tuple(g_out), tuple(c_node)
+
+
+def corner_path(corner, sign, design=DESIGN, halved_phase=None, cells_on=True, wide_cell=False):
+    """The LPTV model's path at a corner: kit-scaled R_B and C_B, the hand G_m, R_on and parasitics.
+
+    halved_phase halves that phase's C_B; wide_cell draws gm cell XGI WIDE_CELL times wider.
+    """
     r_s = corner_r_s(corner, design.g_m)
     switch = size_switch()
     array = size_array(drawn_c_b(design))
     c_b = np.full(SWITCHES, corner_c_b(array, corner))
     if halved_phase is not None:
         c_b[halved_phase] /= 2
+    g_m = cell_gm(r_s, corner) if cells_on else 0.0
+    g_out = output_conductance(corner, r_s) if cells_on else 0.0
+    c_node = fixed_node_capacitance(corner, design.g_m, design.r_b, F_LO, design.c_b)
+    if wide_cell:
+        c_node = np.full(SWITCHES, c_node)
+        g_m, g_out, c_node = widened(corner, sign, r_s, g_m, g_out, c_node)
     wiring = C_RF - RF_LOAD - switch_bank_rf_cap(switch.finger_width, switch.fingers, "tt")
     return lptv.Path(
         r_b=rppd_resistance(R_B_WIDTH, size_r_b(design.r_b), corner),
         c_b=tuple(c_b),
-        g_m=cell_gm(r_s, corner) if cells_on else 0.0,
+        g_m=g_m,
         sign=sign,
         r_switch=switch_ron(switch.width, switch.length, corner),
         c_rf=switch_bank_rf_cap(switch.finger_width, switch.fingers, corner) + wiring,
         c_load=RF_LOAD,
-        c_node=fixed_node_capacitance(corner, design.g_m, design.r_b, F_LO, design.c_b),
-        g_out=output_conductance(corner, r_s) if cells_on else 0.0,
+        c_node=c_node,
+        g_out=g_out,
         f_lo=F_LO,
         duty=lo_duty(corner),
     )
 
 
 @functools.lru_cache(maxsize=None)
-def _predicted(corner, design, halved_phase):
+def _predicted(corner, design, halved_phase, wide_cell):
     offsets = model_offsets(MODEL_STEP, max(MODEL_SPAN, response_reach(design)))
-    path_1 = corner_path(corner, 1, design)
+    path_1 = corner_path(corner, 1, design, wide_cell=wide_cell)
     path_2 = corner_path(corner, -1, design, halved_phase)
     reference = corner_path(corner, 1, design, cells_on=False)
     h1, h2, _ = lptv.filter_response(path_1, path_2, offsets)
@@ -64,10 +96,13 @@ def _predicted(corner, design, halved_phase):
     return figures
 
 
-def predicted_figures(corner, design=DESIGN, halved_phase=None):
-    """The response bench's figures at a corner from the LPTV model; halved_phase halves that C_B of path 2."""
+def predicted_figures(corner, design=DESIGN, halved_phase=None, wide_cell=False):
+    """The response bench's figures at a corner from the LPTV model.
+
+    halved_phase halves that C_B of path 2, and wide_cell widens gm cell XGI of path 1.
+    """
     process.corner(corner)
-    return dict(_predicted(corner, design, halved_phase))
+    return dict(_predicted(corner, design, halved_phase, wide_cell))
 
 
 @functools.lru_cache(maxsize=None)
@@ -87,17 +122,44 @@ def tone_reach(design=DESIGN):
     return low, high
 
 
-def tone_count(design=DESIGN, grid=TONE_GRID):
-    """Tones on multiples 1 to N of the grid, the odd ones above f_LO and the even ones below, that reach tone_reach."""
-    low, high = tone_reach(design)
+def grid_count(low, high, grid):
+    """Tones on multiples 1 to N of the grid, the odd ones above f_LO and the even ones below, that reach low and high."""
     upper = math.ceil(high / grid - 1e-9)
     lower = math.ceil(-low / grid - 1e-9)
     return max(upper + (upper % 2 == 0), lower + (lower % 2 == 1))
 
 
-def lowest_tone_f_lo(design=DESIGN, grid=TONE_GRID):
-    """Least f_LO whose lowest response bin stays above the highest baseband tone."""
-    return 2 * tone_count(design, grid) * grid
+def tone_count(design=DESIGN, grid=TONE_GRID):
+    """Tones of the response bench that reach tone_reach."""
+    return grid_count(*tone_reach(design), grid)
+
+
+@functools.lru_cache(maxsize=None)
+def asymmetry_reach(design=DESIGN):
+    """Lowest and highest offsets that the asymmetry bench's tones must reach.
+
+    Each path's own band, with TONE_SPARE of its width beyond either edge, at
+    ASYMMETRY_CORNER, clean and with the wide_gm_cell fault, which moves path 1 out.
+    """
+    offsets = model_offsets(MODEL_STEP, max(MODEL_SPAN, response_reach(design)))
+    low = high = 0.0
+    for wide_cell in (False, True):
+        for sign in (1, -1):
+            path = corner_path(ASYMMETRY_CORNER, sign, design, wide_cell=wide_cell and sign == 1)
+            lower, upper = response.passband(offsets, lptv.response(path, offsets))
+            spare = TONE_SPARE * (upper - lower)
+            low = min(low, lower - spare)
+            high = max(high, upper + spare)
+    return low, high
+
+
+def asymmetry_tone_count(design=DESIGN, grid=ASYMMETRY_GRID):
+    return grid_count(*asymmetry_reach(design), grid)
+
+
+def lowest_tone_f_lo(design=DESIGN, grid=TONE_GRID, asymmetry_grid=ASYMMETRY_GRID):
+    """Least f_LO whose lowest response bin stays above the highest baseband tone of either bench."""
+    return 2 * max(tone_count(design, grid) * grid, asymmetry_tone_count(design, asymmetry_grid) * asymmetry_grid)
 
 
 def worst_corner(values, low=None, high=None):
@@ -145,6 +207,18 @@ def predicted_rows(design=DESIGN):
                     f"past f_c ± {1 + TONE_SPARE:g}·BW, every corner and half_cb_phase",
                     f"{engineering(low, 'Hz')} to {engineering(high, 'Hz')} needed, odd multiples of "
                     f"{engineering(TONE_GRID, 'Hz')} above f_LO, even below"))
+
+    low, high = asymmetry_reach(design)
+    rows.append(Row("tones of the asymmetry bench", asymmetry_tone_count(design), "",
+                    f"each path's band and {TONE_SPARE:g} of its width beyond, {ASYMMETRY_CORNER}, clean and wide_gm_cell",
+                    f"{engineering(low, 'Hz')} to {engineering(high, 'Hz')} needed, odd multiples of "
+                    f"{engineering(ASYMMETRY_GRID, 'Hz')} above f_LO, even below"))
+    wide = predicted_figures(ASYMMETRY_CORNER, design, wide_cell=True)
+    verdict = "fails the row" if abs(wide["asymmetry_pct"]) > 100 * ASYMMETRY_LIMIT else "inside the row, not caught"
+    rows.append(Row(f"wide_gm_cell, asymmetry, {ASYMMETRY_CORNER}", wide["asymmetry_pct"], "%",
+                    f"LPTV model, XGI of path 1 as {WIDE_CELL} cells",
+                    f"df1 {wide['df1_hz'] / 1e6:+.1f} MHz, clean {figures[ASYMMETRY_CORNER]['asymmetry_pct']:+.2f} %, "
+                    f"{verdict}"))
 
     for corner in process.CORNERS:
         value = predicted_figures(corner, design, halved_phase=0)["offset_error_path2_pct"]

@@ -183,14 +183,23 @@ def supply_current(corner):
     return GM_CELLS * 2 * tail + copy + process.BIAS_CURRENT
 
 
+def gate_capacitance(r_s, corner="tt"):
+    """Capacitance of one input of a cell, less the part that its source follows."""
+    points = process.gm_cell(corner)
+    device = points["input"]
+    follow = device.gm / source_conductance(points, r_s)
+    return device.cgg + device.cgsol + device.cgdol - (device.cgs + device.cgsol) * follow
+
+
+def output_capacitance(corner="tt"):
+    """Capacitance of one output of a cell: the drains of the input device and the sink."""
+    points = process.gm_cell(corner)
+    return sum(point.cdd + point.cjd + point.cgdol for point in (points["input"], points["sink"]))
+
+
 def node_capacitance(r_s, corner="tt"):
     """Fixed capacitance that one cell adds to one baseband node: one input gate and one output."""
-    points = process.gm_cell(corner)
-    device, sink = points["input"], points["sink"]
-    follow = device.gm / source_conductance(points, r_s)
-    gate = device.cgg + device.cgsol + device.cgdol - (device.cgs + device.cgsol) * follow
-    output = sum(point.cdd + point.cjd + point.cgdol for point in (device, sink))
-    return gate + output
+    return gate_capacitance(r_s, corner) + output_capacitance(corner)
 
 
 def output_conductance(corner, r_s):

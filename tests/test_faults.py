@@ -1,0 +1,36 @@
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parents[1]
+CONFIG = ROOT / "signoff" / "npath_filter.toml"
+FAULTS = tomllib.loads(CONFIG.read_text())["fault"]
+
+
+def fault_id(fault):
+    return Path(fault["patch"]).stem
+
+
+def test_every_fault_is_listed():
+    assert sorted(fault_id(fault) for fault in FAULTS) == ["half_cb_phase", "wide_gm_cell"]
+    assert {fault_id(fault): fault["fails"] for fault in FAULTS} == {
+        "wide_gm_cell": "spec:asymmetry", "half_cb_phase": "spec:centre_offset_path2"}
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=fault_id)
+def test_patch_says_what_it_is(fault):
+    text = (ROOT / fault["patch"]).read_text()
+    assert text.startswith("deliberate test bug: ")
+    changed = [line[len("+++ b/"):] for line in text.splitlines() if line.startswith("+++ b/")]
+    assert changed and all(path.startswith("src/birch_lattice/") for path in changed)
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=fault_id)
+def test_patch_applies_to_the_tree(tmp_path, fault):
+    shutil.copytree(ROOT / "src", tmp_path / "src")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "--force", "-F0", "-i", str(ROOT / fault["patch"])],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
