@@ -11,10 +11,11 @@ The package runs from the tree with `PYTHONPATH=src` and is never installed. Its
 | `make filter` | makes .venv and installs the Python packages into it, then builds the layouts, netlists and benches into build/ |
 | `make merged` | extracts gm_cell and npath_filter with Magic through `signoff extract` and writes build/merged/CELL.spice, the same netlists with each device's parallel fingers as m copies, which signoff simulates in their place |
 | `make picture` | draws the datasheet's picture of the block, doc/npath_filter_layout.png, from its GDS with KLayout (`birch_lattice.picture`) |
-| `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, `make merged`, the switch, switch_noise, gm and arrays benches at four corners with the table of the hand analysis, `signoff run signoff/npath_filter.toml` (which runs the response bench), and the pending list |
+| `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, `make merged`, the switch, switch_noise, gm and arrays benches at four corners with the table of the hand analysis, `signoff run signoff/npath_filter.toml` (which runs the response and asymmetry benches and plants the faults), and the pending list |
+| `make spread` | runs the gm bench over 40 mismatch samples and writes doc/asymmetry_spread.txt, the asymmetry's spread predicted by hand from it beside the 40 samples of the last `signoff run`, and their histogram, doc/asymmetry_histogram.png (`birch_lattice.npath.spread`); not part of `make check` |
 | `make body` | compares the body net of every rppd, read from the GDS, with the committed netlist (`birch_lattice.checks.rppd_body`), because LVS does not compare that terminal |
 
-`bash .ci/run` installs what the check needs and runs `make check` with an empty HOME.
+`bash .ci/run` installs what the check needs (python3-venv and patch where they are missing) and runs `make check` with an empty HOME.
 
 ## Building the filter
 
@@ -52,7 +53,7 @@ The lower end of f_lo moves with G_m, R_B and C_B, so a small C_B can be refused
 
 ## Sign-off
 
-The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. A block is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on signoff/pending, which lists every row, cell and fault of the specification that is not met or not built yet, with its reason.
+The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. A block is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on signoff/pending, which lists every row, cell and fault of the specification that is not met or not built yet, with its reason. signoff judges only the rows under its own checks' keys, so it can end in `SIGNOFF PASS` while the project's own rows (unbuilt:, own:) still stand; no release is cut while the list holds any row.
 
 ## What is built
 
@@ -80,6 +81,8 @@ The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen
 | rb_array | the eight R_B as four rows of two mirror-image rppd end to end, dummy rows above and below; clean in DRC and LVS |
 | arrays bench | each node's capacitance at f_LO and each R_B on the extracted arrays at four corners, run as a command because the arrays have no supply (doc/figures/arrays_bench.csv) |
 | response bench | the filter with IBIAS on and off, replicas of the extracted gm cell, R_B, a cap_cmim unit and a switch, 38 coherent tones of 2 mV, and the post script `birch_lattice.npath.spectrum`; every row of the bench is met on the extracted block at four corners (doc/npath_filter.rst) |
+| asymmetry bench | the filter once with IBIAS on, 15 coherent tones of 2 mV on a 20 MHz grid and the post script `birch_lattice.npath.asymmetry`, which finds each path's centre with the response bench's estimator; the asymmetry row over 40 mismatch samples at tt is met on the extracted block (doc/npath_filter.rst) |
+| faults | tests/faults/wide_gm_cell.patch and tests/faults/half_cb_phase.patch, planted by `signoff run` in a copy of the project, whose netlists and extraction are rebuilt with `make netlists merged`; each must fail the row that signoff/npath_filter.toml names |
 | merged extraction | `birch_lattice.extraction`: writes the parallel fingers of each device of an extracted netlist as m copies of one finger, which gives the same figures to six digits in the gm bench and cut one response run at tt from 24 min to under a minute |
 
 `PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.hand` prints the hand analysis's table of chosen values, each with its equation and margin. The gm cell's part rests on the operating point of every device in the cell, read once from the kit by `PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.process gm` and kept in `birch_lattice.npath.process`. `make figures` runs the switch, switch_noise, gm and arrays benches through `signoff sim` and writes their tables, with the hand analysis's table, to build/figures, which `signoff run` compares with the committed copies in doc/figures.
