@@ -83,9 +83,24 @@ covers each row, or the step that will add it.
        of CPU on two cores (median of three). ``.ci/run`` takes 6 min 53 s
        under ``taskset -c 0,1`` on a clean clone of 770bbb8, of which the
        spec check is 237 s and the DRC of all 22 cells 53 s beside it (10 min
-       11 s at 4fc43ef with the rest of the machine loaded). Every figure is
-       inside its budget. ``.ci/run`` is timed under ``taskset -c 0,1`` in
-       every issue that adds runs.
+       11 s at 4fc43ef with the rest of the machine loaded). At commit
+       41423f2, with the asymmetry bench and the two faults, one asymmetry
+       sample with its post script takes 10.8 s of CPU on one pinned core
+       (median of three, 9.8 to 11.2 s, the deck of seed 1), against 20 s.
+       The 40 samples take 523 s of CPU and 4 min 26 s of wall time
+       (``signoff sim ... asymmetry -j 2`` under ``taskset -c 4,5``),
+       against 13 min. The wide_gm_cell fault takes 583 s of CPU
+       (11.9 s for ``make netlists merged`` and 571 s for its 40 samples)
+       and the half_cb_phase fault 198 s (7.3 s and 191 s for the response
+       at four corners), against 13 and 8 min, each timed on a scratch copy
+       with the patch applied under ``taskset -c 2,3``. ``signoff run`` as a
+       whole takes 1,576 s of CPU, 8 min 37 s of wall time on four cores
+       (``-j 4`` under ``taskset -c 4-7``). ``.ci/run`` takes 18 min 24 s
+       under ``taskset -c 0,1`` on a clean clone of 41423f2, of which the
+       spec check is 384 s and the faults check 574 s, while the other six
+       cores ran the timings above. Every figure is inside its budget.
+       ``.ci/run`` is timed under ``taskset -c 0,1`` in every issue that
+       adds runs.
    * - R4
      - half_cb_phase could pass at every corner. At ff, about 190 fF of fixed
        capacitance on each baseband node and the C_RF term left the faulty
@@ -95,11 +110,13 @@ covers each row, or the step that will add it.
        capacitance. The fault moved to phase 1 of path 2, where the C_RF term
        adds. The hand analysis predicts the faulty figure at every corner.
      - The hand analysis predicts the faulty centre_offset_path2 from the
-       LPTV model at every corner: +19.5 % at tt, +31.1 % at ff, +9.8 % at ss
-       and +9.6 % at ss_cold, against +1.8, +11.9, −6.5 and −6.8 % for the
+       LPTV model at every corner: +18.7 % at tt, +29.6 % at ff, +9.4 % at ss
+       and +9.2 % at ss_cold, against +1.8, +11.5, −6.3 and −6.6 % for the
        clean path (``PYTHONPATH=src python3 -m birch_lattice.npath.hand``,
-       table doc/figures/hand_table.txt). The fault fails the row at ff only.
-       The fault run in ``signoff run`` comes at step 4.
+       table doc/figures/hand_table.txt). The half_cb_phase fault in
+       ``signoff run`` reads +18.3, +29.8, +9.3 and +8.7 % on the extracted
+       block and fails the row at ff only ("npath_filter", section "Planted
+       faults", from ``.ci/run`` on a clean clone of 41423f2).
    * - R5
      - The gm cell had no headroom window at ss and ss_cold. With a 24 µm
        input pair and 0.3 V common mode at 1.08 V the stack needs 1.155 V,
@@ -781,3 +798,60 @@ LVS, and DRC finds nothing but the summed MIM.gR.
        draws. The design point's netlists and hand table do not change.
      - test_each_end_of_g_m_draws_a_cell and
        test_top_of_c_b_draws_the_largest_unit.
+
+Findings of the asymmetry bench and the faults
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Row
+     - Failing case
+     - Repair
+     - Covered by
+   * - R35
+     - The plan's four tones about each path's peak do not reach past the
+       path's own band, which the centre estimator needs before it fits. At
+       tt path 1 spans +16 to +146 MHz, past the fourth tone at +140 MHz, and
+       under the wide_gm_cell fault it spans +61 to +229 MHz, so the fault
+       would have failed by a figure that could not be computed.
+     - The hand analysis counts the tones on the 20 MHz grid that reach each
+       path's band with 20 % of its width to spare at tt, clean and under
+       the fault: 15 tones from −280 to +300 MHz. ``build()`` takes f_lo
+       only above twice the highest tone of either bench.
+     - test_plan_tones_reach_past_each_band,
+       test_wide_gm_cell_centres_are_found and
+       test_plans_hold_whole_bins_across_the_range.
+   * - R36
+     - The first wide_gm_cell patch widened every finger of the cell four
+       times (tails and sinks 20 µm, inputs 16 µm). The kit's MOS model does
+       not scale with finger width: at the cell's bias 40 PMOS fingers of
+       20 µm carry 2.53 times the current of 40 fingers of 5 µm, and NMOS
+       fingers 7.16 times (ngspice, mos_tt, VBP 0.706 V, VBN 0.319 V). The
+       wide cell's sinks pulled nodes P1_C2 and P1_C4 to 35 mV, and the
+       asymmetry read −62 % against the +26 % that four cells in parallel
+       give.
+     - The fault draws the cell four times wider by its finger count at
+       gm_cell's finger width and length, and turns the four times wider
+       degeneration rppd across the gap between the cell's columns. Every
+       current ratio of the filter is already set by finger count at one
+       finger width of 5 µm.
+     - The wide_gm_cell fault in ``signoff run``: +25.5 % at tt without
+       mismatch.
+   * - R37
+     - signoff's spec/values.csv holds only mean − 3σ and mean + 3σ of a row
+       with samples, so the 40 values cannot be drawn from it.
+     - ``birch_lattice.npath.spread`` reads each sample's post.log and stops
+       unless their mean ± 3σ equal the two values of spec/values.csv.
+     - test_bounds_in_either_order_and_off.
+   * - R38
+     - The kit draws the mismatch of an rppd's sheet resistance as
+       gauss(1, 1) standard deviations, so its mean is one σ rather than 0.
+       A hundred seeds of one rppd of each drawn size read 0.56 % (2 × 2.43 µm)
+       and 0.21 % (4 × 10.7 µm) above the value without mismatch, for σ of
+       0.74 % and 0.23 %.
+     - None in the design. Every rppd moves alike, which lowers G_m by about
+       0.25 % in every cell and leaves the asymmetry as it is.
+     - ngspice runs of the kit's res_typ_mismatch library, recorded in
+       "npath_filter", section "Asymmetry over mismatch".

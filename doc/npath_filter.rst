@@ -8,7 +8,9 @@ baseband nodes are coupled by four-phase gm cells. In path 1 node k takes
 path 2 down by Δf = G_m/(2π·C_B). The difference H_s = H1 − H2 is a fourth-order
 bandpass response about f_LO. The whole block is laid out, clean in DRC and
 LVS, and every row of the response bench is met on its extraction at all four
-corners. The asymmetry row over mismatch is listed on signoff/pending.
+corners. The asymmetry row is met over 40 mismatch samples at tt, and the
+two planted faults, wide_gm_cell and half_cb_phase, each fail the row that
+they must.
 
 Design point
 ------------
@@ -75,7 +77,9 @@ behind it and its margin to the limit of the specification where there is one.
 Rows that start with "model" come from the LPTV model at each corner, fed with
 the kit-scaled R_B and C_B, the hand G_m, g_out, R_on, duty and parasitics of
 that corner. The half_cb_phase rows predict the centre offset of path 2 when
-phase 1 of path 2 is built from half its units.
+phase 1 of path 2 is built from half its units, and the wide_gm_cell row the
+asymmetry at tt when gm cell XGI of path 1 acts as four cells in parallel
+(G_m, g_out and its part of each node's capacitance four times).
 
 .. literalinclude:: figures/hand_table.txt
    :language: text
@@ -497,7 +501,7 @@ reach past f_c ± BW on the nearer side (row "reach of the tones"), 33.7 % of
 BW at ff and more elsewhere, against the 20 % that the span needs. At ff the hand analysis puts path 2 of the
 half_cb_phase fault 30 % out, where its model needs −380 to +349 MHz (row
 "tones of the response bench"), which the tones still cover. The fault itself
-is run at the next step of the build order.
+reads +29.8 % at ff (section "Planted faults").
 
 Every node holds the design C_B at tt within 0.2 %: eight units of 546.83 fF
 in the replica and 417.5 to 430.8 fF of fixed capacitance, against 426 fF in
@@ -528,6 +532,200 @@ of that wire into R_B, the LPTV model moves both centre offsets by at most
 (``birch_lattice.npath.spectrum.model_filter`` on the tt run folder of that
 CI run). The LO lines (168 µm of 0.4 µm line, about 37 Ω) are driven by ideal
 sources.
+
+Asymmetry over mismatch
+-----------------------
+
+The asymmetry bench (build/npath_filter/benches/asymmetry.sp) runs the
+extracted block once, with IBIAS on, and each run is one mismatch sample at
+tt. It has no reference block and no replicas, because the row needs only the
+two path centres. Settling is the response bench's (21 ns), the window 50 LO
+periods (50 ns) and the maximum time step 5 ps. Fifteen tones of 2 mV with
+Schroeder phases sit on a 20 MHz grid, the odd multiples above f_LO and the
+even ones below, from −280 to +300 MHz. The post script
+``birch_lattice.npath.asymmetry`` reads the response of RF1 and RF2 to every
+tone as the response bench does, finds each centre with the same routine
+(``birch_lattice.npath.response.pole_centre``), and prints df1_mhz, df2_mhz,
+asymmetry_pct = 100·(df1 + df2)/(df1 − df2), each with its sign, and the least
+sideband suppression.
+
+The plan put four tones about each path's peak. The estimator finds the band
+of a path from its −3 dB crossings first, so the tones must reach past both
+edges of each path's band. Path 1 at tt spans +16 to +146 MHz, past a tone at
++140 MHz, and under the wide_gm_cell fault it spans +61 to +229 MHz. The hand
+analysis therefore counts the tones that reach each path's band with 20 % of
+its width to spare, clean and under the fault (row "tones of the asymmetry
+bench" of the table above, finding R35 of "Design review"). The tones add
+little to the run time, which the 20 ns of settling and the 5 ps step set.
+
+At tt without mismatch the two benches agree. On the same extracted block the
+asymmetry bench reads df1 = +79.573 MHz and df2 = −82.579 MHz, and the response
+bench +79.586 and −82.529 MHz (−0.02 % and +0.06 %). The asymmetry reads
+−1.854 % against −1.816 % from the response bench's centres
+(``signoff sim signoff/npath_filter.toml asymmetry --corner tt --samples 0``
+at commit 41423f2, and the response bench's tt run in ``.ci/run`` on a clean
+clone of the same commit).
+
+Where the mismatch lands
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+For a sample signoff loads the kit's mismatch libraries (mos_tt_mismatch,
+res_typ_mismatch and cap_typ_mismatch) and sets the sample's seed. Every kind
+of device in the block varies, with these terms of the kit's model files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - In the block
+     - Varied per instance
+   * - sg13_lv_nmos
+     - switches, sinks, bias mirror, stack and cascode
+     - V_T by 3.9 mV and mobility by 0.5 % over √(W·L in µm²), W by 4 nm and L by 2 nm
+   * - sg13_lv_pmos
+     - half tails, input pairs, bias reference
+     - V_T by 2.2 mV and mobility by 0.33 % over √(W·L in µm²), W by 4 nm and L by 2 nm
+   * - rppd
+     - R_B and the degeneration resistors
+     - sheet resistance by 1.5 %, less on a larger resistor, and W and L by 0.01 µm
+   * - cap_cmim
+     - C_B units and the dummies
+     - capacitance by 1 % over √(area in µm²)
+
+The W and L terms are drawn once for each instance. The schematic has one
+instance a device and the merged extraction one instance with m copies of a
+finger, so both draw one W and one L for a whole device and V_T and mobility
+by its whole area. Magic's own netlist, with a device for each finger, would
+draw them for each finger. A hundred seeds of one rppd of each drawn size
+(ngspice with res_typ_mismatch, seeds 1 to 100) give σ of 0.74 % for the
+2 × 2.43 µm degeneration and 0.23 % for the 4 × 10.7 µm R_B. Their mean lies
+0.56 % and 0.21 % above the value without mismatch, because the kit draws the
+sheet term as gauss(1, 1) standard deviations (finding R38).
+
+G_m differs between seeds. The gm bench on the extracted gm_cell and bias
+reads 2.4409 mS and 334.83 µA of tail current with seed 1 and 2.4492 mS and
+335.33 µA with seed 2. Over 40 seeds G_m spans 2.3939 to 2.4918 mS, with
+σ = 0.0207 mS (``signoff sim signoff/npath_filter.toml gm --samples 40`` at
+commit 41423f2).
+
+Forty samples
+~~~~~~~~~~~~~
+
+The row is met. Over the seeds 1 to 40 at tt the asymmetry has a mean of
+−1.89 % and σ = 0.217 %, so mean ± 3σ spans −2.54 to −1.24 % against ±5 %.
+df1 is 79.18 MHz with σ = 0.807 MHz and df2 is −82.23 MHz with
+σ = 0.782 MHz. The two centres move together, because one bias sets the tail
+current of every cell, so the asymmetry spreads far less than either centre.
+The figures come from the run of ``signoff run signoff/npath_filter.toml`` in
+``.ci/run`` on a clean clone of commit 41423f2, whose spec/values.csv holds
+−2.5409 and −1.2418 %. signoff keeps only those two values of a row with
+samples, so the histogram is drawn from the 40 samples' post.log files, which
+``birch_lattice.npath.spread`` checks against them (finding R37).
+
+.. image:: asymmetry_histogram.png
+
+The spread is predicted by hand in ``birch_lattice.npath.spread`` and compared
+with the 40 samples in the table below, doc/asymmetry_spread.txt, written with
+doc/asymmetry_histogram.png by ``make spread`` from that run and from
+``signoff sim signoff/npath_filter.toml gm --samples 40`` at the same commit.
+For small changes δ of the four cells' G_m the asymmetry is
+100·(δ1a + δ1b − δ2a − δ2b)/4, so its σ is 50 times the σ of the part of one
+cell's G_m that the other cells do not share. The gm bench spreads G_m by
+0.846 %, but 0.725 % of it follows the tail current (a slope of 0.318 on a
+tail spread of 2.28 %), which the shared bias sets for every cell alike.
+The rest, 0.442 %, from the input pair and the degeneration, and the cell's own
+half tails (0.109 % by the kit's terms) give 0.455 % for one cell alone. With
+the LPTV model's slopes at tt this predicts σ = 0.225 %, against 0.217 %
+measured (ratio 0.96). R_B, C_B and the switches add less than 0.01 point
+between them.
+
+The mean stands where the charge sharing on the RF node puts it. The hand
+analysis's f_LO·C_RF/G_m gives −1.8 % for C_RF = 45 fF, the LPTV model at tt
+−1.97 %, and the 40 samples −1.89 %.
+
+.. literalinclude:: asymmetry_spread.txt
+   :language: text
+
+Planted faults
+--------------
+
+Each fault is a patch under tests/faults whose first lines say that it is a
+deliberate test bug. ``signoff run`` applies it to a copy of the project,
+rebuilds the netlists and the merged extraction there with ``make netlists
+merged``, and runs the row that signoff/npath_filter.toml names. The fault is
+caught when that row fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change, in layout and netlist
+     - Row
+   * - wide_gm_cell
+     - every device of gm cell A (XGI) of path 1 four times wider: 160
+       fingers for each half tail and sink and 96 for each input device at
+       gm_cell's finger widths and lengths, and the degeneration rppd 8 µm
+       wide, turned across the gap between the cell's columns; the block
+       grows to 672.6 × 274.0 µm
+     - asymmetry
+   * - half_cb_phase
+     - C_B of phase 1 of path 2 (P2_C1) from 4 of its 8 units; the four
+       farther from the array's centre are tied to VSS as dummies
+     - centre_offset_path2
+
+The figures below come from the faults check of the same run of
+``signoff run`` in ``.ci/run`` on a clean clone of commit 41423f2. Both faults
+are caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Figure
+     - tt
+     - ff
+     - ss
+     - ss_cold
+   * - half_cb_phase
+     - centre_offset_path2, measured
+     - +18.3 %
+     - **+29.8 %**
+     - +9.3 %
+     - +8.7 %
+   * - half_cb_phase
+     - centre_offset_path2, hand analysis
+     - +18.7 %
+     - +29.6 %
+     - +9.4 %
+     - +9.2 %
+   * - wide_gm_cell
+     - asymmetry, 40 samples, measured
+     - **+24.8 to +26.1 %**
+     -
+     -
+     -
+   * - wide_gm_cell
+     - asymmetry, hand analysis
+     - +26.1 %
+     -
+     -
+     -
+
+half_cb_phase moves path 2 out at every corner within 0.5 point of the hand
+analysis's LPTV model, and fails the row at ff only, where the clean block
+already reads +11.4 %. Under this fault the bench's model rows print no value,
+because the halved node holds less than the design C_B and the model refuses
+a negative fixed capacitance. Only the fault's own row is judged.
+
+wide_gm_cell moves path 1 out to df1 = 137.0 MHz (mean of the 40 samples,
+σ 0.92 MHz), where the model of four cells in parallel puts it at 143.7 MHz,
+and leaves df2 at −81.5 MHz. The asymmetry's mean is +25.44 % with
+σ = 0.206 %, so mean ± 3σ spans +24.8 to +26.1 %, against +26.1 % in the hand
+analysis. With its I cell four times its Q cell path 1 turns elliptically, so
+part of each tone leaves on the image: the least sideband suppression reads
+−3.4 dB under the fault. The first version of this fault widened every
+finger instead, and failed the row by pulling the cell's outputs to 35 mV
+(finding R36 of "Design review").
 
 Response on the schematic
 -------------------------

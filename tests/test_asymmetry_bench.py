@@ -157,6 +157,21 @@ def test_too_few_samples(tmp_path, good_run, capsys):
     assert "samples in the window, fewer than" in err
 
 
+@pytest.mark.parametrize("short, passes", [(0, True), (1, False)], ids=["at the least count", "one short"])
+def test_sample_count_limit(tmp_path, short, passes):
+    plan = spectrum.parse_plan(PLAN)
+    least = math.floor(plan.window / plan.max_step * (1 - spectrum.STEP_TOLERANCE))
+    time = np.concatenate([[0.0], np.linspace(plan.settling, plan.settling + plan.window, least - short)])
+    zeros = np.zeros(len(time))
+    write_waveform(tmp_path / "asymmetry.txt", {"time": time, "v(rf1)": zeros, "v(rf2)": zeros, "v(bb_ip)": zeros},
+                   NAMES)
+    if passes:
+        spectrum.read_waveform(tmp_path / "asymmetry.txt", plan, asymmetry.COLUMNS)
+    else:
+        with pytest.raises(ValueError, match=f"holds {least - 1} samples in the window, fewer than the {least}"):
+            spectrum.read_waveform(tmp_path / "asymmetry.txt", plan, asymmetry.COLUMNS)
+
+
 def test_steps_just_under_the_largest_pass(tmp_path):
     plan = dict(PLAN, max_step=2.5e-12 * 1.005)
     write_run(tmp_path, shaped(pole(OFFSETS, 85e6), pole(OFFSETS, -80e6)), plan=plan)
