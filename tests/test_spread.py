@@ -160,3 +160,15 @@ def test_histogram_is_small_and_repeatable(tmp_path):
     assert first.read_bytes() == second.read_bytes()
     assert first.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert first.stat().st_size < spread.PICTURE_LIMIT
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "does not start with the header"),
+    (ROWS + 'asymmetry,"tt, 3sigma of 40 samples",-2.5,%\n', "unparsed line"),
+    (ROWS + 'asymmetry,"tt, 3sigma of 40 samples",low,%,layout\n', "has no number"),
+])
+def test_bounds_table_garbled(tmp_path, text, words):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=words):
+        spread.check_bounds(path, spread.spread([1.0, 2.0]))

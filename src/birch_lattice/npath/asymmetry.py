@@ -1,6 +1,5 @@
 import argparse
 import functools
-import os
 import sys
 from pathlib import Path
 
@@ -39,9 +38,7 @@ def main(arguments=None):
     parser.add_argument("--folder", help="run folder, default $SIGNOFF_DIR")
     options = parser.parse_args(arguments)
 
-    folder = options.folder or os.environ.get("SIGNOFF_DIR", "").strip()
-    if not folder:
-        parser.error("no run folder: give --folder or set SIGNOFF_DIR")
+    folder = spectrum._setting(parser, options, "folder")
     try:
         offsets, responses = load(options.plan, folder)
     except (OSError, ValueError) as error:

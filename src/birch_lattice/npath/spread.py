@@ -1,4 +1,5 @@
 import argparse
+import csv
 import dataclasses
 import math
 import re
@@ -89,8 +90,19 @@ def check_bounds(values_csv, result, row="asymmetry", tolerance=1e-6):
     path = Path(values_csv)
     if not path.is_file():
         raise FileNotFoundError(f"no values table at {path}")
-    bounds = sorted(float(line.split(",")[-3]) for line in path.read_text().splitlines()[1:]
-                    if line.startswith(f"{row},"))
+    lines = list(csv.reader(path.read_text().splitlines()))
+    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise ValueError(f"{path} does not start with the header row,where,value,unit,netlist")
+    bounds = []
+    for line in lines[1:]:
+        if len(line) != 5:
+            raise ValueError(f"{path}: unparsed line {line}")
+        if line[0] == row:
+            try:
+                bounds.append(float(line[2]))
+            except ValueError:
+                raise ValueError(f"{path}: {row} has no number but {line[2]!r}") from None
+    bounds.sort()
     if len(bounds) != 2:
         raise ValueError(f"{path} holds {len(bounds)} values of {row} where mean - 3 sigma and mean + 3 sigma belong")
     for bound, own in zip(bounds, (result.low, result.high)):
