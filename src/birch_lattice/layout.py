@@ -1,10 +1,19 @@
 import datetime
 import math
+from dataclasses import dataclass, field
 
 import gdstk
 
 from birch_lattice import tech
 from birch_lattice.tech import layer
+
+@dataclass
+class Cell:
+    """A drawn cell with the netlist written for it and its ports, each a (metal, box)."""
+    layout: gdstk.Cell
+    netlist: object
+    ports: dict = field(default_factory=dict)
+
 
 # gdstk stamps the time of writing otherwise, and then two builds of one layout differ
 TIMESTAMP = datetime.datetime(2000, 1, 1)

@@ -1,23 +1,15 @@
 import math
-from dataclasses import dataclass, field
 
 import gdstk
 
 from birch_lattice import tech
 from birch_lattice.devices import cmim, mos, rppd
 from birch_lattice.devices.mos import contact_row
-from birch_lattice.layout import centred, label, offset, pin, rect
+from birch_lattice.layout import Cell, centred, label, offset, pin, rect
 from birch_lattice.netlist import Subckt
 from birch_lattice.npath import process
 
 DEVICE_GAP = 1.0
-
-
-@dataclass
-class Cell:
-    layout: gdstk.Cell
-    netlist: Subckt
-    ports: dict = field(default_factory=dict)
 
 
 SWITCH_BANK_PORTS = ["C1", "C2", "C3", "C4", "LO1", "LO2", "LO3", "LO4", "RF", "VSS"]

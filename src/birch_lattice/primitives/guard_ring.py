@@ -4,9 +4,8 @@ import gdstk
 
 from birch_lattice import tech
 from birch_lattice.devices.mos import check_size, contact_row
-from birch_lattice.layout import centred, pin, rect
+from birch_lattice.layout import Cell, centred, pin, rect
 from birch_lattice.netlist import NAME, Subckt
-from birch_lattice.npath.cells import Cell
 
 KINDS = ("substrate", "nwell")
 NETS = {"substrate": "VSS", "nwell": "VDD"}
