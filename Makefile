@@ -10,7 +10,7 @@ export OMP_NUM_THREADS := 1
 
 SIM := build/signoff/npath_filter.sim
 
-.PHONY: setup layout filter netlists merged figures picture spread check body pending
+.PHONY: setup layout filter netlists merged figures picture pictures spread check body centroid pending
 
 setup: $(VENV)/installed
 
@@ -22,6 +22,7 @@ $(VENV)/installed: Makefile
 
 layout: setup
 	$(RUN) -m birch_lattice.devices.examples --out build
+	$(RUN) -m birch_lattice.primitives.examples --out build
 	$(RUN) -m birch_lattice.npath.block --out build
 
 filter: layout
@@ -52,6 +53,11 @@ figures: merged
 picture: layout
 	$(RUN) -m birch_lattice.picture build/gds/npath_filter.gds doc/npath_filter_layout.png --width 1400
 
+# the pictures of the primitives' examples in doc/primitives.rst
+PRIMITIVES := pair_small pair_input pair_input_ringed mirror_equal mirror_ratio array_pair array_quad array_tall
+pictures: layout
+	$(foreach cell,$(PRIMITIVES),$(RUN) -m birch_lattice.picture build/gds/$(cell).gds doc/primitives/$(cell).png --width 900 &&) true
+
 # the asymmetry's spread by hand from 40 samples of the gm bench, beside the 40 samples of the last signoff run
 GM_SAMPLES := build/signoff/gm_samples
 SIGNOFF_RUN := build/signoff/npath_filter
@@ -69,11 +75,18 @@ DRAWN := $(filter-out $(HIERARCHICAL),$(notdir $(basename $(wildcard netlists/*.
 body: layout
 	$(RUN) -m birch_lattice.checks.rppd_body $(foreach cell,$(DRAWN),build/gds/$(cell).gds netlists/$(cell).spice)
 
+# the matched groups of every primitive example and of the filter's capacitor array share one centroid
+centroid: layout
+	$(RUN) -m birch_lattice.checks.centroid $(foreach cell,$(PRIMITIVES) cb_array,build/gds/$(cell).gds)
+
 check: filter
 	$(RUN) -m pytest -q
 	$(MAKE) body
+	$(MAKE) centroid
 	$(MAKE) figures
-	signoff run signoff/npath_filter.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	signoff run signoff/primitives.toml; primitives=$$?; \
+	signoff run signoff/npath_filter.toml; filter=$$?; \
+	$(MAKE) --no-print-directory pending; test $$primitives -eq 0 -a $$filter -eq 0
 
 pending:
 	@echo "signoff/pending:"

@@ -855,3 +855,25 @@ Findings of the asymmetry bench and the faults
        0.25 % in every cell and leaves the asymmetry as it is.
      - ngspice runs of the kit's res_typ_mismatch library, recorded in
        "npath_filter", section "Asymmetry over mismatch".
+   * - R39
+     - signoff's analog kind ends the spec check of a configuration without a
+       [[spec]] row in an error ("the configuration has no [[spec]] row"),
+       and the specification gives the matched primitives no figure before
+       the pair_offset bench, so ``signoff run signoff/primitives.toml``
+       cannot pass.
+     - None in the design. The row primitives:spec of signoff/pending,
+       whose reason starts with "tool:", holds the run at SIGNOFF OPEN, and
+       the centroid check stands in for the primitives' matching. The row
+       goes when the pair_offset bench brings its [[spec]] row.
+     - ``signoff run signoff/primitives.toml`` in CI: drc, lvs, pex and
+       faults pass, spec open.
+   * - R40
+     - ``layout.centred`` places a span of an odd number of grid steps half
+       a step low. Drawn the same way on both halves of a row, the gate
+       contacts, bars and dummy heads of the right half would shift the
+       same way as those of the left, and a unit's centroid could move by
+       2.5 nm, half the centroid limit, on lengths such as 0.135 µm.
+     - The matched calls draw the right half of each row as the mirror
+       image of the left, about a row centre that always falls on the grid.
+     - tests/test_matched.py compares every layer with its mirror image; a
+       half-step shift of one dummy head fails two of its cases.

@@ -4,7 +4,9 @@ from gds_reading import read_back, region
 from grid_points import off_grid_points
 
 from birch_lattice import tech
+from birch_lattice.devices import cmim
 from birch_lattice.npath import cells, hand
+from birch_lattice.primitives import capacitor_array
 
 UNIT = tech.snap(hand.arrays.size_array(hand.arrays.drawn_c_b()).unit_side * 1e6)
 R_B_LENGTH = tech.snap(hand.arrays.size_r_b() * 1e6)
@@ -79,14 +81,14 @@ def test_unit_range_and_phases_are_checked():
 
 def test_line_offset_by_hand():
     # a quarter of an 18.08 um plate, floored to the grid
-    assert cells.line_offset(18.08, 19.72) == pytest.approx(4.52)
+    assert capacitor_array.line_offset(18.08, 19.72) == pytest.approx(4.52)
     # lines 2 um wide and 2 um apart need an 8 um pitch, and a TopVia2 0.5 um inside a 5.9 um plate
-    assert cells.line_offset(6.36, 8.0) == pytest.approx(2.0)
-    assert cells.line_offset(5.9, 8.0) == pytest.approx(2.0)
+    assert capacitor_array.line_offset(6.36, 8.0) == pytest.approx(2.0)
+    assert capacitor_array.line_offset(5.9, 8.0) == pytest.approx(2.0)
     with pytest.raises(ValueError, match="does not hold two"):
-        cells.line_offset(5.895, 8.0)
+        capacitor_array.line_offset(5.895, 8.0)
     with pytest.raises(ValueError, match="does not hold two"):
-        cells.line_offset(6.36, 7.99)
+        capacitor_array.line_offset(6.36, 7.99)
 
 
 @pytest.mark.parametrize("side", [7.4, 13.005, UNIT, 41.805])
@@ -95,7 +97,7 @@ def test_array_on_grid_with_every_unit_in_place(tmp_path, side):
     points, off = off_grid_points(layout, top)
     assert points > 0 and not off
 
-    pitch = tech.snap(side + cells.cmim.tile_gap(side))
+    pitch = tech.snap(side + cmim.tile_gap(side))
     corners = sorted((round(polygon.bbox().left * layout.dbu, 6), round(polygon.bbox().bottom * layout.dbu, 6))
                      for polygon in region(layout, top, "MIM").merged().each())
     assert corners == sorted((round(column * pitch, 6), round(row * pitch, 6)) for column in range(10) for row in range(10))

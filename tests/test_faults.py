@@ -6,8 +6,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).parents[1]
-CONFIG = ROOT / "signoff" / "npath_filter.toml"
-FAULTS = tomllib.loads(CONFIG.read_text())["fault"]
+CONFIGS = ("npath_filter", "primitives")
+FAULTS = [fault for name in CONFIGS
+          for fault in tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())["fault"]]
 
 
 def fault_id(fault):
@@ -15,9 +16,22 @@ def fault_id(fault):
 
 
 def test_every_fault_is_listed():
-    assert sorted(fault_id(fault) for fault in FAULTS) == ["half_cb_phase", "wide_gm_cell"]
-    assert {fault_id(fault): fault["fails"] for fault in FAULTS} == {
+    assert sorted(fault_id(fault) for fault in FAULTS) == [
+        "array_missing_dummy", "array_moved_unit", "half_cb_phase", "mirror_missing_dummy", "pair_moved_unit",
+        "wide_gm_cell"]
+    assert {fault_id(fault): fault["fails"] for fault in FAULTS if "fails" in fault} == {
         "wide_gm_cell": "spec:asymmetry", "half_cb_phase": "spec:centre_offset_path2"}
+
+
+def test_centroid_faults_name_their_failing_words():
+    checked = {fault_id(fault): (fault["command"], fault["says"]) for fault in FAULTS if "command" in fault}
+    assert checked == {
+        "pair_moved_unit": ("make centroid", "pair_small: FAIL largest distance"),
+        "mirror_missing_dummy": ("make centroid", "mirror_equal: FAIL dummies"),
+        "array_moved_unit": ("make centroid", "array_pair: FAIL largest distance"),
+        "array_missing_dummy": ("make centroid", "array_pair: FAIL dummies"),
+    }
+    assert all(fault["name"] == fault_id(fault) for fault in FAULTS if "command" in fault)
 
 
 @pytest.mark.parametrize("fault", FAULTS, ids=fault_id)

@@ -3,11 +3,11 @@ import math
 import gdstk
 
 from birch_lattice import tech
-from birch_lattice.devices import cmim, mos, rppd
-from birch_lattice.devices.mos import contact_row
+from birch_lattice.devices import mos, rppd
 from birch_lattice.layout import Cell, centred, label, offset, pin, rect
 from birch_lattice.netlist import Subckt
 from birch_lattice.npath import process
+from birch_lattice.primitives import capacitor_array
 
 DEVICE_GAP = 1.0
 
@@ -332,169 +332,38 @@ def capacitor_nodes(path):
 
 # capacitor array
 
-# TopVia1 of the dummy ring stand this far outside the MIM, and the ring and the Metal5 sheet end beyond them
-RING_VIA_GAP = 1.2
-RING_VIA_PITCH = 5.0
-RING_EDGE = round(RING_VIA_GAP + tech.TV1_SIZE + tech.TM1_ENCLOSE_TV1, 6)
-SHEET_EDGE = round(RING_EDGE + tech.MN_ENCLOSE_VIA, 6)
-VERTICAL_WIDTH = round(tech.TV2_SIZE + 2 * tech.TM1_ENCLOSE_TV2, 6)
+def cb_pairs(phases):
+    """Path 1's and path 2's node of each phase, which share a pair of rows."""
+    return [(f"P1_C{phase}", f"P2_C{phase}") for phase in range(1, phases + 1)]
 
 
-def cb_rows(phases):
-    """The two core rows of each phase, which are point images of each other."""
-    return {phase: (phase - 1, 2 * phases - phase) for phase in range(1, phases + 1)}
+def check_phases(phases):
+    if isinstance(phases, bool) or not isinstance(phases, int) or phases < 1:
+        raise ValueError(f"phases = {phases!r}: the array needs a whole number of phases")
+    return phases
 
 
 def cb_arrangement(phases):
-    """Path and phase of each core unit by (column, row): the two paths alternate along each row.
-
-    Each capacitor holds half its units in each of its phase's rows, so that all
-    capacitors share the array's centre, and the left half of the array is the
-    mirror image of the right half with the paths exchanged.
-    """
-    size = 2 * phases
-    arrangement = {}
-    for phase, (low, high) in cb_rows(phases).items():
-        for column in range(size):
-            first = 1 if column % 2 == 0 else 2
-            arrangement[(column, low)] = (first, phase)
-            arrangement[(column, high)] = (3 - first, phase)
-    return arrangement
+    """Path and phase of each core unit by (column, row), counted from 0 at the core's lower left unit."""
+    owners = {node: (path, phase) for phase, pair in enumerate(cb_pairs(check_phases(phases)), start=1)
+              for path, node in enumerate(pair, start=1)}
+    grid = capacitor_array.arrangement(cb_pairs(phases), 2 * phases)
+    return {(column - 1, row - 1): owners[net] for (column, row), net in grid.items() if net in owners}
 
 
-def line_offset(plate, pitch):
-    """Distance of the two TopMetal2 lines of a row from the row's centre, near a quarter of the plate."""
-    least = tech.TM2_WIDTH / 2 + tech.TM2_SPACE / 2
-    most = min(plate / 2 - tech.TV2_SIZE / 2 - tech.TM1_ENCLOSE_TV2, (pitch - tech.TM2_WIDTH - tech.TM2_SPACE) / 2)
-    if most < least - 1e-9:
-        raise ValueError(f"a plate {plate:g} um high at a {pitch:g} um pitch does not hold two TopMetal2 lines "
-                         f"with their TopVia2")
-    quarter = math.floor(plate / 4 / tech.GRID + 1e-6) * tech.GRID
-    return tech.snap(min(max(quarter, least), math.floor(most / tech.GRID + 1e-6) * tech.GRID))
-
-
-def cb_array_unit_range():
+def cb_array_unit_range(phases=len(PHASES)):
     """Smallest and largest unit side that the array draws, in um."""
-    least = tech.TM2_WIDTH / 2 + tech.TM2_SPACE / 2
-    plate = 2 * (least + tech.TV2_SIZE / 2 + tech.TM1_ENCLOSE_TV2)
-    pitch = 2 * least + tech.TM2_WIDTH + tech.TM2_SPACE
-    smallest = max(plate + 2 * cmim.PLATE_INSET, pitch - tech.MIM_SPACE)
-
-    # the units and their dummy ring may hold all the MIM area of a chip, and no more
-    units = (2 * len(PHASES) + 2) ** 2
-    largest = min(math.sqrt(tech.MIM_AREA_MAX), math.sqrt(tech.MIM_AREA_CHIP / units))
-    return tech.snap(smallest), tech.snap(math.floor(largest / tech.GRID + 1e-6) * tech.GRID)
+    return capacitor_array.unit_side_range(check_phases(phases), 2 * phases)
 
 
 def cb_array_netlist(unit_side, phases=len(PHASES), name="cb_array"):
     """The C_B of both paths with their bottom plates on VSS, 2·phases units each, and the dummy ring."""
-    nodes = [f"P{path}_C{phase}" for path in (1, 2) for phase in range(1, phases + 1)]
-    netlist = Subckt(name, [*nodes, "VSS"])
-    for node in nodes:
-        for unit in range(1, 2 * phases + 1):
-            netlist.add(cmim.instance_line(f"X{node}_{unit}", node, "VSS", unit_side, unit_side))
-    for dummy in range(1, 4 * (2 * phases + 1) + 1):
-        netlist.add(cmim.instance_line(f"XDUMMY_{dummy}", "VSS", "VSS", unit_side, unit_side))
-    return netlist
+    return capacitor_array.array_netlist(name, unit_side, cb_pairs(check_phases(phases)), 2 * phases)
 
 
 def cb_array(unit_side, phases=len(PHASES), name="cb_array"):
-    """The eight C_B as one array of cap_cmim units with a ring of dummy units tied to VSS.
-
-    The bottom plates share one Metal5 sheet, which is VSS. Each core row holds
-    two TopMetal2 lines, one for each path, and each path's lines leave on its
-    own side, path 1 on the left, to a TopMetal1 vertical that joins the two rows
-    of a capacitor and carries its pin.
-    """
-    if not isinstance(phases, int) or phases < 1:
-        raise ValueError(f"phases = {phases!r}: the array needs a whole number of phases")
-    smallest, largest = cb_array_unit_range()
-    if not smallest - 1e-9 <= unit_side <= largest + 1e-9:
-        raise ValueError(f"unit side {unit_side} um is outside {smallest} to {largest} um, the units that the array draws")
-    unit = cmim.cmim(f"{name}_unit", unit_side, unit_side)
-    gap = cmim.tile_gap(unit_side)
-    pitch = tech.snap(unit_side + gap)
-    count = 2 * phases + 2
-    extent = tech.snap(count * pitch - gap)
-    plate_low, plate_high = cmim.plate_span(unit_side)
-
-    top = gdstk.Cell(name)
-    for column in range(count):
-        for row in range(count):
-            top.add(gdstk.Reference(unit.cell, (column * pitch, row * pitch)))
-
-    # VSS: the Metal5 sheet, and the dummy ring on TopMetal1 with TopVia1 down to the sheet
-    sheet = rect(top, "Metal5", -SHEET_EDGE, -SHEET_EDGE, extent + SHEET_EDGE, extent + SHEET_EDGE)
-    inner_low = plate_high
-    inner_high = tech.snap((count - 1) * pitch + plate_low)
-    outer_low, outer_high = -RING_EDGE, tech.snap(extent + RING_EDGE)
-    rect(top, "TopMetal1", outer_low, outer_low, outer_high, inner_low)
-    rect(top, "TopMetal1", outer_low, inner_high, outer_high, outer_high)
-    rect(top, "TopMetal1", outer_low, inner_low, inner_low, inner_high)
-    rect(top, "TopMetal1", inner_high, inner_low, outer_high, inner_high)
-    via_low = -(RING_VIA_GAP + tech.TV1_SIZE)
-    via_high = tech.snap(extent + RING_VIA_GAP)
-    for centre in contact_row_pitch(0, extent, RING_VIA_PITCH):
-        along0, along1 = centred(centre, tech.TV1_SIZE)
-        for across in (via_low, via_high):
-            rect(top, "TopVia1", along0, across, along1, tech.snap(across + tech.TV1_SIZE))
-            rect(top, "TopVia1", across, along0, tech.snap(across + tech.TV1_SIZE), along1)
-
-    # TopMetal1 verticals in a channel on each side, the middle rows' phase innermost
-    first = tech.snap(RING_EDGE + tech.TM1_SPACE)
-    slot = tech.snap(VERTICAL_WIDTH + tech.TM1_SPACE)
-    verticals = {}
-    for phase in range(1, phases + 1):
-        inner = tech.snap(first + (phases - phase) * slot)
-        verticals[(1, phase)] = (-inner - VERTICAL_WIDTH, -inner)
-        verticals[(2, phase)] = (tech.snap(extent + inner), tech.snap(extent + inner + VERTICAL_WIDTH))
-
-    # two lines a row, path 1's on top in the lower row of a phase and below in the upper row
-    offset = line_offset(plate_high - plate_low, pitch)
-    arrangement = cb_arrangement(phases)
-    ports = {}
-    for phase, rows in cb_rows(phases).items():
-        ends = []
-        for row, sign in zip(rows, (1, -1)):
-            middle = (row + 1) * pitch + unit_side / 2
-            for path, side in ((1, sign), (2, -sign)):
-                line_y0, line_y1 = centred(middle + side * offset, tech.TM2_WIDTH)
-                columns = [column for column in range(2 * phases) if arrangement[(column, row)] == (path, phase)]
-                for column in columns:
-                    x = (column + 1) * pitch
-                    for centre in contact_row(x + plate_low, x + plate_high, tech.TV2_SIZE, tech.TV2_SPACE,
-                                              tech.TM1_ENCLOSE_TV2):
-                        via_x0, via_x1 = centred(centre, tech.TV2_SIZE)
-                        via_y0, via_y1 = centred(middle + side * offset, tech.TV2_SIZE)
-                        rect(top, "TopVia2", via_x0, via_y0, via_x1, via_y1)
-                vertical = verticals[(path, phase)]
-                if path == 1:
-                    rect(top, "TopMetal2", vertical[0], line_y0, tech.snap((max(columns) + 1) * pitch + plate_high), line_y1)
-                else:
-                    rect(top, "TopMetal2", tech.snap((min(columns) + 1) * pitch + plate_low), line_y0, vertical[1], line_y1)
-                via_x0, via_x1 = centred((vertical[0] + vertical[1]) / 2, tech.TV2_SIZE)
-                via_y0, via_y1 = centred((line_y0 + line_y1) / 2, tech.TV2_SIZE)
-                rect(top, "TopVia2", via_x0, via_y0, via_x1, via_y1)
-                ends.append((line_y0, line_y1))
-        # both verticals of a phase span all four lines, so that they are mirror images
-        low = min(end[0] for end in ends)
-        high = max(end[1] for end in ends)
-        for path in (1, 2):
-            x0, x1 = verticals[(path, phase)]
-            box = rect(top, "TopMetal1", x0, low, x1, high)
-            ports[f"P{path}_C{phase}"] = ("TopMetal1", box)
-
-    ports["VSS"] = ("Metal5", (sheet[0], sheet[1], sheet[2], tech.snap(sheet[1] + SHEET_EDGE - tech.M5_ENCLOSE_MIM)))
-    for net, (metal, box) in ports.items():
-        pin(top, net, metal, box)
-    return Cell(layout=top, netlist=cb_array_netlist(unit_side, phases, name), ports=ports)
-
-
-def contact_row_pitch(low, high, pitch):
-    """Centres at `pitch` or a little closer, from low to high, the first and last half a pitch in."""
-    count = max(1, int(math.floor((high - low) / pitch + 1e-9)))
-    step = (high - low) / count
-    return [low + step * (index + 0.5) for index in range(count)]
+    """The eight C_B as one capacitor array with its dummy ring on VSS, path 1's nodes leaving on the left."""
+    return capacitor_array.capacitor_array(name, unit_side, cb_pairs(check_phases(phases)), 2 * phases)
 
 
 # resistor array

@@ -9,6 +9,7 @@ from birch_lattice.npath.hand.filter import DESIGN
 from birch_lattice.npath.hand.gm_cell import (DESIGN_R_B, G_M, corner_r_s, node_capacitance, rppd_length,
                                               rppd_resistance, rppd_span, size_gm_cell)
 from birch_lattice.npath.hand.switch import F_LO, size_switch, switch_node_cap
+from birch_lattice.primitives import capacitor_array
 
 AREA_LIMIT = 80000e-12
 
@@ -76,7 +77,7 @@ class Array:
     def channel(self):
         """Width of the channel of TopMetal1 verticals on each side, ring included."""
         phases = CAPACITORS // 2
-        return (cells.RING_EDGE + phases * (cells.VERTICAL_WIDTH + tech.TM1_SPACE)) * 1e-6
+        return (capacitor_array.RING_EDGE + phases * (capacitor_array.VERTICAL_WIDTH + tech.TM1_SPACE)) * 1e-6
 
     @property
     def width(self):
@@ -84,7 +85,7 @@ class Array:
 
     @property
     def height(self):
-        return self.core + 2 * cells.SHEET_EDGE * 1e-6
+        return self.core + 2 * capacitor_array.SHEET_EDGE * 1e-6
 
     @property
     def dummies(self):
@@ -200,24 +201,24 @@ def array_wiring(array, phase):
     phases = CAPACITORS // 2
     side, gap, pitch = (value * 1e6 for value in (array.unit_side, array.gap, array.pitch))
     plate = side - 2 * cmim.PLATE_INSET
-    offset = cells.line_offset(tech.snap(plate), tech.snap(pitch))
-    slot = cells.VERTICAL_WIDTH + tech.TM1_SPACE
+    offset = capacitor_array.line_offset(tech.snap(plate), tech.snap(pitch))
+    slot = capacitor_array.VERTICAL_WIDTH + tech.TM1_SPACE
 
     def vertical_length(index):
         return (2 * phases + 1 - 2 * index) * pitch + 2 * offset + tech.TM2_WIDTH
 
     length = vertical_length(phase)
-    vertical = line_terms(length, TM1_SUBSTRATE, cells.VERTICAL_WIDTH)
+    vertical = line_terms(length, TM1_SUBSTRATE, capacitor_array.VERTICAL_WIDTH)
     inner = vertical_length(phase + 1) if phase < phases else length
     outer = length if phase > 1 else 0.0
     vertical += (inner + outer) * TM1_SIDEWALL[0] / (tech.TM1_SPACE + TM1_SIDEWALL[1])
 
     # the line of row a crosses phases - 1 plates of the other path, that of row b phases
-    channel = cells.RING_EDGE + tech.TM1_SPACE + (phases - phase) * slot
+    channel = capacitor_array.RING_EDGE + tech.TM1_SPACE + (phases - phase) * slot
     lines = 0.0
     for crossed in (phases - 1, phases):
-        lines += line_terms(channel - cells.RING_EDGE, TM2_SUBSTRATE)
-        lines += line_terms(cells.RING_EDGE + side - cmim.PLATE_INSET + 2 * crossed * plate, TM2_TM1)
+        lines += line_terms(channel - capacitor_array.RING_EDGE, TM2_SUBSTRATE)
+        lines += line_terms(capacitor_array.RING_EDGE + side - cmim.PLATE_INSET + 2 * crossed * plate, TM2_TM1)
         lines += line_terms((2 * crossed + 1) * (gap + 2 * cmim.PLATE_INSET), TM2_M5)
         beside = (2 * crossed + 1) * pitch
         lines += beside * TM2_SIDEWALL[0] / (2 * offset - tech.TM2_WIDTH + TM2_SIDEWALL[1])

@@ -1,0 +1,371 @@
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from fractions import Fraction
+from pathlib import Path
+
+import klayout.db as kdb
+
+from birch_lattice import tech
+
+VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
+LIMIT = tech.GRID  # um, for the groups and for the dummies
+
+# float rounding in the distance only, far below one database unit
+TOLERANCE = 0.01  # database units
+
+DUMMY = "dummy"
+
+
+class Undecided(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    """One MOS finger or MIM unit as read from the GDS."""
+    kind: str
+    x: float
+    y: float
+    area: float
+    group: str
+    nets: tuple
+    twice_area: int
+    moments: tuple
+
+
+# geometry
+
+def inside(polygon):
+    """A point strictly inside a polygon: the vertex mean of one convex piece."""
+    piece = next(iter(kdb.Region(polygon).decompose_convex_to_region().each()))
+    points = list(piece.each_point_hull())
+    return kdb.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
+
+
+def in_rows(region):
+    """Polygons of a region from the bottom up and left to right, so that every run reports the same first fault."""
+    return sorted(region.each(), key=lambda polygon: (polygon.bbox().center().y, polygon.bbox().center().x))
+
+
+def contour_moments(points):
+    """Twice the signed area and six times the first moments of one closed contour, in database units."""
+    area = moment_x = moment_y = 0
+    for here, there in zip(points, points[1:] + points[:1]):
+        cross = here.x * there.y - there.x * here.y
+        area += cross
+        moment_x += (here.x + there.x) * cross
+        moment_y += (here.y + there.y) * cross
+    return area, moment_x, moment_y
+
+
+def polygon_moments(polygon):
+    """Twice the area and six times the first moments of a polygon with its holes, exact integers."""
+    contours = [list(polygon.each_point_hull())]
+    contours += [list(polygon.each_point_hole(hole)) for hole in range(polygon.holes())]
+    total = [0, 0, 0]
+    for index, points in enumerate(contours):
+        area, moment_x, moment_y = contour_moments(points)
+        # a hole is taken away whichever way its points run
+        sign = (1 if area > 0 else -1) * (1 if index == 0 else -1)
+        total = [total[0] + sign * area, total[1] + sign * moment_x, total[2] + sign * moment_y]
+    return tuple(total)
+
+
+def centre(twice_area, moments):
+    """Centroid in database units, as fractions, from summed moments."""
+    return Fraction(moments[0], 3 * twice_area), Fraction(moments[1], 3 * twice_area)
+
+
+# reading
+
+def read_top(path):
+    path = Path(path)
+    if not path.is_file():
+        raise Undecided("no such file")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise Undecided(f"cannot read it as GDS ({error})") from None
+    tops = list(layout.each_top_cell())
+    if len(tops) != 1:
+        raise Undecided(f"{len(tops)} top cells, not one")
+    return layout, layout.cell(tops[0])
+
+
+class Extraction:
+    """Nets of one cell, from Cont up to TopMetal2 and through Vmim, named by the labels on them."""
+
+    def __init__(self, layout, cell):
+        self.layout, self.cell, self.dbu = layout, cell, layout.dbu
+
+        # an rppd body is a resistor, not a wire, so it is left out of the poly that connects
+        poly = self.region("GatPoly")
+        self.poly = poly - self.region("PolyRes")
+        activ = self.region("Activ")
+        self.fingers = activ & self.poly
+        # the gate cuts the diffusion, so that each side is a piece of its own
+        self.diffusion = activ - poly
+        contact = self.region("Cont")
+        self.metals = [self.region(name) for name in tech.METALS]
+        vias = [self.region(name) for name in VIAS]
+        self.mim = self.region("MIM")
+        self.vmim = self.region("Vmim")
+        self.metal5 = self.metals[tech.METALS.index("Metal5")]
+        self.top_metal1 = self.metals[tech.METALS.index("TopMetal1")]
+
+        # connectivity
+        self.netlist = kdb.LayoutToNetlist(cell.name, self.dbu)
+        layers = [self.poly, self.diffusion, contact, *self.metals, *vias, self.mim, self.vmim]
+        for index, shapes in enumerate(layers):
+            self.netlist.register(shapes, f"layer{index}")
+            self.netlist.connect(shapes)
+        links = [(self.poly, contact), (self.diffusion, contact), (contact, self.metals[0]),
+                 (self.mim, self.vmim), (self.vmim, self.top_metal1)]
+        links += list(zip(self.metals, vias)) + list(zip(vias, self.metals[1:]))
+        for below, above in links:
+            self.netlist.connect(below, above)
+        self.netlist.extract_netlist()
+
+        # labels
+        self.names = {}
+        count = 0
+        for name, metal in zip(tech.METALS, self.metals):
+            index = layout.find_layer(*tech.layer(name).text)
+            texts = kdb.Texts() if index is None else kdb.Texts(cell.begin_shapes_rec(index))
+            for text in texts.each():
+                count += 1
+                net = self.netlist.probe_net(metal, kdb.Point(text.x, text.y))
+                if net is not None:
+                    self.names.setdefault(net.cluster_id, set()).add(text.string)
+        if count == 0:
+            raise Undecided("no labels on any metal, so no net has a name")
+
+    def region(self, name):
+        index = self.layout.find_layer(*tech.layer(name).drawing)
+        return kdb.Region() if index is None else kdb.Region(self.cell.begin_shapes_rec(index)).merged()
+
+    def place(self, what, polygon):
+        box = polygon.bbox()
+        return f"the {what} at ({box.center().x * self.dbu:.4f}, {box.center().y * self.dbu:.4f}) um"
+
+    def net_name(self, region, polygon, what):
+        net = self.netlist.probe_net(region, inside(polygon))
+        labels = sorted(self.names.get(net.cluster_id, ())) if net is not None else []
+        if not labels:
+            raise Undecided(f"{what} is on no labelled net")
+        if len(labels) > 1:
+            raise Undecided(f"{what} is on a net that joins the labels {', '.join(labels)}")
+        return labels[0]
+
+    def one_name(self, region, polygons, what):
+        names = sorted({self.net_name(region, polygon, what) for polygon in polygons})
+        if len(names) > 1:
+            raise Undecided(f"{what} touches the nets {', '.join(names)}")
+        return names[0]
+
+    def mos_fingers(self):
+        found = []
+        for finger in in_rows(self.fingers):
+            where = self.place("MOS finger", finger)
+            sides = list(self.diffusion.interacting(kdb.Region(finger)).each())
+            if len(sides) != 2:
+                raise Undecided(f"{where} has {len(sides)} diffusion neighbours, not two")
+            gate = self.net_name(self.poly, finger, f"the gate of {where}")
+            diffusions = sorted(self.net_name(self.diffusion, side, f"a diffusion of {where}") for side in sides)
+            found.append(("mos", finger, (gate, *diffusions)))
+        return found
+
+    def mim_units(self):
+        found = []
+        for unit in in_rows(self.mim):
+            where = self.place("MIM", unit)
+            area = kdb.Region(unit)
+            vias = self.vmim.overlapping(area)
+            if vias.is_empty():
+                raise Undecided(f"{where} has no Vmim over it")
+            if self.top_metal1.overlapping(vias).is_empty():
+                raise Undecided(f"{where} has no TopMetal1 over its Vmim")
+            plates = list(self.metal5.overlapping(area).each())
+            if not plates:
+                raise Undecided(f"{where} has no Metal5 under it")
+            top = self.net_name(self.mim, unit, f"the top plate of {where}")
+            bottom = self.one_name(self.metal5, plates, f"the Metal5 under {where}")
+            found.append(("mim", unit, (top, bottom)))
+        return found
+
+
+def group_names(found):
+    """The group of each device by its nets, or DUMMY where both of its diffusions or plates share a net."""
+    tops = {}
+    for kind, _, nets in found:
+        if kind == "mim" and nets[0] != nets[1]:
+            tops.setdefault(nets[0], set()).add(nets[1])
+    names = []
+    for kind, _, nets in found:
+        if nets[-2] == nets[-1]:
+            names.append(DUMMY)
+        elif kind == "mos":
+            names.append(f"gate {nets[0]}, drain-source {nets[1]} {nets[2]}")
+        elif len(tops[nets[0]]) > 1:
+            # a top net over two bottom nets would otherwise give two groups one name
+            names.append(f"top {nets[0]}, bottom {nets[1]}")
+        else:
+            names.append(f"top {nets[0]}")
+    return names
+
+
+def cell_devices(layout, cell):
+    extraction = Extraction(layout, cell)
+    found = extraction.mos_fingers() + extraction.mim_units()
+    dbu = layout.dbu
+    devices = []
+    for (kind, polygon, nets), group in zip(found, group_names(found)):
+        twice_area, *moments = polygon_moments(polygon)
+        x, y = centre(twice_area, moments)
+        devices.append(Device(kind=kind, x=float(x) * dbu, y=float(y) * dbu, area=twice_area / 2 * dbu * dbu,
+                              group=group, nets=nets, twice_area=twice_area, moments=tuple(moments)))
+    return sorted(devices, key=lambda device: (round(device.y, 4), round(device.x, 4), device.kind))
+
+
+def devices(gds, cell=None):
+    """Every MOS finger and MIM unit of one cell of a GDS file, read from its shapes alone.
+
+    `cell` names the cell; without it the file must hold exactly one top cell.
+    Returns a list of Device, sorted by centroid from the bottom row up and
+    from left to right within a row (y and x rounded to 0.1 nm), each with:
+
+        kind     "mos" for a finger (one piece of GatPoly AND Activ), "mim" for a MIM polygon
+        x, y     area centroid in um
+        area     in um2
+        group    the group name, "gate G, drain-source D S" or "top T", or "dummy"
+        nets     (gate, diffusion, diffusion) with the diffusions sorted, or (top, bottom)
+
+    twice_area and moments are the exact integers (in database units) that the
+    check sums. Raises Undecided with the reason when the file, the cell or the
+    net of any terminal cannot be read.
+    """
+    try:
+        layout, top = read_top(gds)
+    except Undecided as error:
+        raise Undecided(f"{gds}: {error}") from None
+    if cell is not None:
+        top = layout.cell(cell)
+        if top is None:
+            raise Undecided(f"{gds}: no cell {cell}")
+    try:
+        return cell_devices(layout, top)
+    except Undecided as error:
+        raise Undecided(f"{top.name}: {error}") from None
+
+
+# the check
+
+@dataclass
+class Summary:
+    name: str
+    count: int
+    twice_area: int
+    moments: tuple
+
+    def centroid(self):
+        return centre(self.twice_area, self.moments)
+
+
+def summarise(name, members):
+    twice_area = sum(device.twice_area for device in members)
+    moments = tuple(sum(device.moments[axis] for device in members) for axis in (0, 1))
+    return Summary(name, len(members), twice_area, moments)
+
+
+def distance(first, second, dbu):
+    """Euclidean distance of two centroids in nm."""
+    (x0, y0), (x1, y1) = first.centroid(), second.centroid()
+    return math.hypot(float(x1 - x0), float(y1 - y0)) * dbu * 1000
+
+
+def line(summary, dbu, label):
+    x, y = summary.centroid()
+    area = summary.twice_area / 2 * dbu * dbu
+    return (f"{label}, {summary.count} devices, area {area:.10g} um2, "
+            f"centroid ({float(x) * dbu:.4f}, {float(y) * dbu:.4f}) um")
+
+
+def check_cell(layout, cell):
+    """Report lines of one cell and whether it passed; an undecided cell fails."""
+    name, dbu = cell.name, layout.dbu
+    try:
+        found = cell_devices(layout, cell)
+    except Undecided as error:
+        return [f"{name}: undecided: {error}"], False
+
+    groups = {}
+    for device in found:
+        if device.group != DUMMY:
+            groups.setdefault(device.group, []).append(device)
+    summaries = [summarise(group, groups[group]) for group in sorted(groups)]
+    dummies = [device for device in found if device.group == DUMMY]
+    report = [line(summary, dbu, f"{name}: group {summary.name}") for summary in summaries]
+    if dummies:
+        report.append(line(summarise(DUMMY, dummies), dbu, f"{name}: dummies"))
+
+    if len(summaries) < 2:
+        report.append(f"{name}: undecided: {len(summaries)} matched groups, a centroid needs two or more")
+        return report, False
+    if not dummies:
+        report.append(f"{name}: undecided: no dummies")
+        return report, False
+
+    # the farthest pair, the first in name order on a tie
+    largest, pair = -1.0, None
+    for index, first in enumerate(summaries):
+        for second in summaries[index + 1:]:
+            apart = distance(first, second, dbu)
+            if apart > largest:
+                largest, pair = apart, (first.name, second.name)
+    matched = summarise("matched", [device for device in found if device.group != DUMMY])
+    offset = distance(summarise(DUMMY, dummies), matched, dbu)
+
+    limit = LIMIT * 1000
+    allowed = limit + TOLERANCE * dbu * 1000
+    groups_pass, dummies_pass = largest <= allowed, offset <= allowed
+    verdict = "ok" if groups_pass and dummies_pass else "FAIL"
+    report.append(f"{name}: largest distance {largest:.1f} nm between {pair[0]} and {pair[1]}, "
+                  f"dummies {offset:.1f} nm from the matched devices, limit {limit:g} nm: {verdict}")
+    if not groups_pass:
+        report.append(f"{name}: FAIL largest distance {largest:.1f} nm between {pair[0]} and {pair[1]}, "
+                      f"over the {limit:g} nm limit")
+    if not dummies_pass:
+        report.append(f"{name}: FAIL dummies {offset:.1f} nm from the matched devices, over the {limit:g} nm limit")
+    return report, groups_pass and dummies_pass
+
+
+def check(gds):
+    """Report lines of the top cell of one GDS file and whether it passed."""
+    try:
+        layout, cell = read_top(gds)
+    except Undecided as error:
+        return [f"{gds}: undecided: {error}"], False
+    return check_cell(layout, cell)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(
+        description="check that the matched groups of MOS fingers or MIM units in a layout share one centroid, "
+                    "and that their dummies are centred on them")
+    parser.add_argument("files", nargs="+", metavar="GDS")
+    files = parser.parse_args(arguments).files
+
+    passed = True
+    for gds in files:
+        report, cell_passed = check(gds)
+        print("\n".join(report))
+        passed = passed and cell_passed
+    print("centroid check " + ("passed" if passed else "FAILED"))
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,278 @@
+import math
+import numbers
+from collections.abc import Sequence
+
+import gdstk
+
+from birch_lattice import tech
+from birch_lattice.devices import cmim
+from birch_lattice.devices.mos import contact_row
+from birch_lattice.layout import Cell, centred, pin, rect
+from birch_lattice.netlist import NAME, Subckt
+
+# TopVia1 of the dummy ring stand this far outside the MIM, and the ring and the Metal5 sheet end beyond them
+RING_VIA_GAP = 1.2
+RING_VIA_PITCH = 5.0
+RING_EDGE = round(RING_VIA_GAP + tech.TV1_SIZE + tech.TM1_ENCLOSE_TV1, 6)
+SHEET_EDGE = round(RING_EDGE + tech.MN_ENCLOSE_VIA, 6)
+VERTICAL_WIDTH = round(tech.TV2_SIZE + 2 * tech.TM1_ENCLOSE_TV2, 6)
+
+# the dummies are instances XDUMMY_k, which a capacitor of this name would also write
+DUMMY = "DUMMY"
+
+# small arrays for sign-off: the smallest unit, one of an odd number of grid steps, and one taller than wide
+EXAMPLES = {
+    "array_pair": dict(unit_side=7.4, pairs=[("A", "B")], units=4),
+    "array_quad": dict(unit_side=13.005, pairs=[("A1", "B1"), ("A2", "B2")], units=4),
+    "array_tall": dict(unit_side=9.0, pairs=[("A1", "B1"), ("A2", "B2"), ("A3", "B3")], units=2),
+}
+
+
+# arguments
+
+def check_name(name):
+    if not isinstance(name, str) or not NAME.match(name):
+        raise ValueError(f"name = {name!r} is not a SPICE name")
+    return name
+
+
+def check_count(argument, value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+        raise ValueError(f"{argument} = {value!r} is not a whole positive number")
+    return int(value)
+
+
+def check_units(units):
+    units = check_count("units", units)
+    if units % 2:
+        raise ValueError(f"units = {units} is an odd unit count where the arrangement needs pairs, half of each "
+                         f"capacitor in each of its two rows")
+    return units
+
+
+def check_pairs(pairs, bottom):
+    if not isinstance(bottom, str) or not NAME.match(bottom):
+        raise ValueError(f"bottom = {bottom!r} is not a SPICE name")
+    if isinstance(pairs, (str, bytes)) or not isinstance(pairs, Sequence) or not pairs:
+        raise ValueError(f"pairs = {pairs!r} is not a non-empty sequence of (left net, right net)")
+    seen = set()
+    for pair in pairs:
+        if isinstance(pair, (str, bytes)) or not isinstance(pair, Sequence) or len(pair) != 2:
+            raise ValueError(f"pairs = {pairs!r} holds {pair!r}, which is not a (left net, right net) pair")
+        for net in pair:
+            if not isinstance(net, str) or not NAME.match(net):
+                raise ValueError(f"pairs = {pairs!r} holds the net {net!r}, which is not a SPICE name")
+            if net.upper() == bottom.upper():
+                raise ValueError(f"pairs = {pairs!r} holds the net {net}, which is bottom = {bottom!r}")
+            if net.upper() == DUMMY:
+                raise ValueError(f"pairs = {pairs!r} holds the net {net}, whose units would be named as the dummies")
+            if net.upper() in seen:
+                raise ValueError(f"pairs = {pairs!r} repeats the net {net}")
+            seen.add(net.upper())
+    return [tuple(pair) for pair in pairs]
+
+
+def unit_side_range(pair_count, units):
+    """Smallest and largest unit side, in um, that an array of `pair_count` pairs of `units` units draws."""
+    pair_count = check_count("pair_count", pair_count)
+    units = check_units(units)
+    least = tech.TM2_WIDTH / 2 + tech.TM2_SPACE / 2
+    plate = 2 * (least + tech.TV2_SIZE / 2 + tech.TM1_ENCLOSE_TV2)
+    pitch = 2 * least + tech.TM2_WIDTH + tech.TM2_SPACE
+    smallest = tech.snap(max(plate + 2 * cmim.PLATE_INSET, pitch - tech.MIM_SPACE))
+
+    # the units and their dummy ring may hold all the MIM area of a chip, and no more
+    count = (units + 2) * (2 * pair_count + 2)
+    largest = min(math.sqrt(tech.MIM_AREA_MAX), math.sqrt(tech.MIM_AREA_CHIP / count))
+    largest = tech.snap(math.floor(largest / tech.GRID + 1e-6) * tech.GRID)
+    if largest < smallest:
+        raise ValueError(f"units = {units} with pair_count = {pair_count} makes {count} units with the ring, more "
+                         f"than the {tech.MIM_AREA_CHIP:g} um2 of MIM of a chip holds at the smallest side of "
+                         f"{smallest} um")
+    return smallest, largest
+
+
+def check_unit_side(unit_side, pair_count, units):
+    if isinstance(unit_side, bool) or not isinstance(unit_side, numbers.Real) or not math.isfinite(unit_side):
+        raise ValueError(f"unit_side = {unit_side!r} is not a finite number")
+    if unit_side <= 0:
+        raise ValueError(f"unit_side = {unit_side!r} um is not positive")
+    if not tech.on_grid(unit_side):
+        raise ValueError(f"unit_side = {unit_side!r} um is off the {tech.GRID} um grid")
+    smallest, largest = unit_side_range(pair_count, units)
+    if not smallest - 1e-9 <= unit_side <= largest + 1e-9:
+        raise ValueError(f"unit_side = {unit_side!r} um is outside {smallest} to {largest} um, the units that an "
+                         f"array of {pair_count} pairs of {units} units draws")
+    return tech.snap(unit_side)
+
+
+# arrangement
+
+def pair_rows(pair_count):
+    """The two core rows of each pair, counted from 0 at the core's lowest row, which are point images."""
+    return {pair: (pair - 1, 2 * pair_count - pair) for pair in range(1, pair_count + 1)}
+
+
+def arrangement(pairs, units, bottom="VSS"):
+    """Top plate net of every unit by (column, row) of the whole grid, the dummy ring on its outer rows and columns.
+
+    The two capacitors of a pair alternate along each of its rows, the left net
+    first in the lower row and the right net first in the upper row, so that
+    every capacitor has its centroid at the middle of the array.
+    """
+    pairs = check_pairs(pairs, bottom)
+    units = check_units(units)
+    grid = {(column, row): bottom for column in range(units + 2) for row in range(2 * len(pairs) + 2)}
+    for (left, right), (low, high) in zip(pairs, pair_rows(len(pairs)).values()):
+        for column in range(units):
+            first, other = (left, right) if column % 2 == 0 else (right, left)
+            grid[(column + 1, low + 1)] = first
+            grid[(column + 1, high + 1)] = other
+    return grid
+
+
+def line_offset(plate, pitch):
+    """Distance of the two TopMetal2 lines of a row from the row's centre, near a quarter of the plate."""
+    least = tech.TM2_WIDTH / 2 + tech.TM2_SPACE / 2
+    most = min(plate / 2 - tech.TV2_SIZE / 2 - tech.TM1_ENCLOSE_TV2, (pitch - tech.TM2_WIDTH - tech.TM2_SPACE) / 2)
+    if most < least - 1e-9:
+        raise ValueError(f"a plate {plate:g} um high at a {pitch:g} um pitch does not hold two TopMetal2 lines "
+                         f"with their TopVia2")
+    quarter = math.floor(plate / 4 / tech.GRID + 1e-6) * tech.GRID
+    return tech.snap(min(max(quarter, least), math.floor(most / tech.GRID + 1e-6) * tech.GRID))
+
+
+def contact_row_pitch(low, high, pitch):
+    """Centres at `pitch` or a little closer, from low to high, the first and last half a pitch in."""
+    count = max(1, int(math.floor((high - low) / pitch + 1e-9)))
+    step = (high - low) / count
+    return [low + step * (index + 0.5) for index in range(count)]
+
+
+# netlist and layout
+
+def array_netlist(name, unit_side, pairs, units, bottom="VSS"):
+    """The capacitors with their bottom plates on `bottom`, left nets first, and the dummies after them."""
+    name = check_name(name)
+    pairs = check_pairs(pairs, bottom)
+    units = check_units(units)
+    unit_side = check_unit_side(unit_side, len(pairs), units)
+    grid = arrangement(pairs, units, bottom)
+    nets = [left for left, _ in pairs] + [right for _, right in pairs]
+    subckt = Subckt(name, [*nets, bottom])
+    for net in nets:
+        for unit in range(1, sum(owner == net for owner in grid.values()) + 1):
+            subckt.add(cmim.instance_line(f"X{net}_{unit}", net, bottom, unit_side, unit_side))
+    for dummy in range(1, sum(owner == bottom for owner in grid.values()) + 1):
+        subckt.add(cmim.instance_line(f"X{DUMMY}_{dummy}", bottom, bottom, unit_side, unit_side))
+    return subckt
+
+
+def capacitor_array(name, unit_side, pairs, units, bottom="VSS"):
+    """Pairs of capacitors of cap_cmim units in one common-centroid grid, in a ring of dummy units on `bottom`.
+
+    The bottom plates share one Metal5 sheet. Each core row holds two TopMetal2
+    lines, one for each capacitor of its pair, and the left net's lines leave on
+    the left and the right net's on the right, to a TopMetal1 vertical that
+    joins the two rows of a capacitor and carries its pin.
+    """
+    name = check_name(name)
+    pairs = check_pairs(pairs, bottom)
+    units = check_units(units)
+    unit_side = check_unit_side(unit_side, len(pairs), units)
+    grid = arrangement(pairs, units, bottom)
+
+    unit = cmim.cmim(f"{name}_unit", unit_side, unit_side)
+    gap = cmim.tile_gap(unit_side)
+    pitch = tech.snap(unit_side + gap)
+    columns = units + 2
+    rows = 2 * len(pairs) + 2
+    width = tech.snap(columns * pitch - gap)
+    height = tech.snap(rows * pitch - gap)
+    plate_low, plate_high = cmim.plate_span(unit_side)
+
+    top = gdstk.Cell(name)
+    for column in range(columns):
+        for row in range(rows):
+            top.add(gdstk.Reference(unit.cell, (column * pitch, row * pitch)))
+
+    # bottom net: the Metal5 sheet, and the dummy ring on TopMetal1 with TopVia1 down to the sheet
+    sheet = rect(top, "Metal5", -SHEET_EDGE, -SHEET_EDGE, width + SHEET_EDGE, height + SHEET_EDGE)
+    inner_low = plate_high
+    inner_right = tech.snap((columns - 1) * pitch + plate_low)
+    inner_top = tech.snap((rows - 1) * pitch + plate_low)
+    outer_low = -RING_EDGE
+    outer_right, outer_top = tech.snap(width + RING_EDGE), tech.snap(height + RING_EDGE)
+    rect(top, "TopMetal1", outer_low, outer_low, outer_right, inner_low)
+    rect(top, "TopMetal1", outer_low, inner_top, outer_right, outer_top)
+    rect(top, "TopMetal1", outer_low, inner_low, inner_low, inner_top)
+    rect(top, "TopMetal1", inner_right, inner_low, outer_right, inner_top)
+    via_low = -(RING_VIA_GAP + tech.TV1_SIZE)
+    via_right, via_top = tech.snap(width + RING_VIA_GAP), tech.snap(height + RING_VIA_GAP)
+    along_x = contact_row_pitch(0, width, RING_VIA_PITCH)
+    along_y = contact_row_pitch(0, height, RING_VIA_PITCH)
+
+    # the four sides' vias interleave as on a square array, so that a square array keeps its shape order
+    for index in range(max(len(along_x), len(along_y))):
+        for across_y, across_x in ((via_low, via_low), (via_top, via_right)):
+            if index < len(along_x):
+                along0, along1 = centred(along_x[index], tech.TV1_SIZE)
+                rect(top, "TopVia1", along0, across_y, along1, tech.snap(across_y + tech.TV1_SIZE))
+            if index < len(along_y):
+                along0, along1 = centred(along_y[index], tech.TV1_SIZE)
+                rect(top, "TopVia1", across_x, along0, tech.snap(across_x + tech.TV1_SIZE), along1)
+
+    # TopMetal1 verticals in a channel on each side, the middle rows' pair innermost
+    first = tech.snap(RING_EDGE + tech.TM1_SPACE)
+    slot = tech.snap(VERTICAL_WIDTH + tech.TM1_SPACE)
+    verticals = {}
+    for pair, (left, right) in enumerate(pairs, start=1):
+        inner = tech.snap(first + (len(pairs) - pair) * slot)
+        verticals[left] = (-inner - VERTICAL_WIDTH, -inner)
+        verticals[right] = (tech.snap(width + inner), tech.snap(width + inner + VERTICAL_WIDTH))
+
+    # two lines a row, the left net's on top in the lower row of a pair and below in the upper row
+    offset = line_offset(plate_high - plate_low, pitch)
+    ports = {}
+    for (left, right), core_rows in zip(pairs, pair_rows(len(pairs)).values()):
+        ends = []
+        for row, sign in zip((core + 1 for core in core_rows), (1, -1)):
+            middle = row * pitch + unit_side / 2
+            for net, side in ((left, sign), (right, -sign)):
+                line_y0, line_y1 = centred(middle + side * offset, tech.TM2_WIDTH)
+                owned = [column for column in range(1, units + 1) if grid[(column, row)] == net]
+                for column in owned:
+                    x = column * pitch
+                    for centre in contact_row(x + plate_low, x + plate_high, tech.TV2_SIZE, tech.TV2_SPACE,
+                                              tech.TM1_ENCLOSE_TV2):
+                        via_x0, via_x1 = centred(centre, tech.TV2_SIZE)
+                        via_y0, via_y1 = centred(middle + side * offset, tech.TV2_SIZE)
+                        rect(top, "TopVia2", via_x0, via_y0, via_x1, via_y1)
+                vertical = verticals[net]
+                if net == left:
+                    rect(top, "TopMetal2", vertical[0], line_y0, tech.snap(max(owned) * pitch + plate_high), line_y1)
+                else:
+                    rect(top, "TopMetal2", tech.snap(min(owned) * pitch + plate_low), line_y0, vertical[1], line_y1)
+                via_x0, via_x1 = centred((vertical[0] + vertical[1]) / 2, tech.TV2_SIZE)
+                via_y0, via_y1 = centred((line_y0 + line_y1) / 2, tech.TV2_SIZE)
+                rect(top, "TopVia2", via_x0, via_y0, via_x1, via_y1)
+                ends.append((line_y0, line_y1))
+
+        # both verticals of a pair span all four lines, so that they are mirror images
+        low = min(end[0] for end in ends)
+        high = max(end[1] for end in ends)
+        for net in (left, right):
+            x0, x1 = verticals[net]
+            ports[net] = ("TopMetal1", rect(top, "TopMetal1", x0, low, x1, high))
+
+    ports[bottom] = ("Metal5", (sheet[0], sheet[1], sheet[2], tech.snap(sheet[1] + SHEET_EDGE - tech.M5_ENCLOSE_MIM)))
+    for net, (metal, box) in ports.items():
+        pin(top, net, metal, box)
+    return Cell(layout=top, netlist=array_netlist(name, unit_side, pairs, units, bottom), ports=ports)
+
+
+# examples
+
+def example(name):
+    return capacitor_array(name, **EXAMPLES[name])
+

@@ -2,7 +2,7 @@
 
 birch-lattice is a Python library of matched layout primitives for the IHP SG13G2 1.2 V CMOS process (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd), drawn with gdstk on the project's own layer map, and a bandwidth-extended N-path filter built from them. The filter subtracts the outputs of two 4-path switched-capacitor filters whose baseband admittances are shifted in opposite directions by four-phase gm cells, at 1.2 V and f_LO = 1 GHz.
 
-The package runs from the tree with `PYTHONPATH=src` and is never installed. Its Python packages (gdstk, numpy, scipy, klayout, pytest) live in a virtual environment, .venv, which `make` creates with the first `python3` on PATH (or `make PYTHON=...`) and uses for every Python step. A Python whose packages the system manages (PEP 668) therefore works too. Debian's needs python3-venv, which `.ci/run` installs where it is missing.
+The package runs from the tree with `PYTHONPATH=src` and is never installed. Its Python packages (gdstk, numpy, scipy, klayout, matplotlib, pytest) live in a virtual environment, .venv, which `make` creates with the first `python3` on PATH (or `make PYTHON=...`) and uses for every Python step. A Python whose packages the system manages (PEP 668) therefore works too. Debian's needs python3-venv, which `.ci/run` installs where it is missing.
 
 ## Commands
 
@@ -11,8 +11,10 @@ The package runs from the tree with `PYTHONPATH=src` and is never installed. Its
 | `make filter` | makes .venv and installs the Python packages into it, then builds the layouts, netlists and benches into build/ |
 | `make merged` | extracts gm_cell and npath_filter with Magic through `signoff extract` and writes build/merged/CELL.spice, the same netlists with each device's parallel fingers as m copies, which signoff simulates in their place |
 | `make picture` | draws the datasheet's picture of the block, doc/npath_filter_layout.png, from its GDS with KLayout (`birch_lattice.picture`) |
-| `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, `make merged`, the switch, switch_noise, gm and arrays benches at four corners with the table of the hand analysis, `signoff run signoff/npath_filter.toml` (which runs the response and asymmetry benches and plants the faults), and the pending list |
+| `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, the centroid check, `make merged`, the switch, switch_noise, gm and arrays benches at four corners with the table of the hand analysis, `signoff run signoff/primitives.toml` (the examples of the matched primitives and their four faults), `signoff run signoff/npath_filter.toml` (which runs the response and asymmetry benches and plants the filter's faults), and the pending list |
 | `make spread` | runs the gm bench over 40 mismatch samples and writes doc/asymmetry_spread.txt, the asymmetry's spread predicted by hand from it beside the 40 samples of the last `signoff run`, and their histogram, doc/asymmetry_histogram.png (`birch_lattice.npath.spread`); not part of `make check` |
+| `make centroid` | checks that the matched groups of every primitive example and of cb_array share one centroid, read from the GDS (`birch_lattice.checks.centroid`) |
+| `make pictures` | draws the pictures of the primitive examples, doc/primitives/CELL.png, from their GDS with KLayout |
 | `make body` | compares the body net of every rppd, read from the GDS, with the committed netlist (`birch_lattice.checks.rppd_body`), because LVS does not compare that terminal |
 
 `bash .ci/run` installs what the check needs (python3-venv and patch where they are missing) and runs `make check` with an empty HOME.
@@ -51,9 +53,22 @@ The switches are sized for the given f_lo by the hand analysis's rule (R_on·C_R
 
 The lower end of f_lo moves with G_m, R_B and C_B, so a small C_B can be refused through f_lo. The hand analysis (`PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.hand`) holds only at f_lo = 1 GHz, where the specification sets it.
 
+## Matched primitives
+
+Each matched primitive comes from one call, which returns the cell (`layout`, a gdstk cell), its netlist (`netlist`) and its ports (`ports`, the metal and box of each pin). The arguments, the refusals and the example cells are in doc/primitives.rst.
+
+```python
+from birch_lattice.primitives.matched import common_centroid_pair, interdigitated_mirror
+from birch_lattice.primitives.capacitor_array import capacitor_array
+
+pair = common_centroid_pair("pair", "pmos", width=4.0, length=0.13, fingers=24)
+mirror = interdigitated_mirror("mirror", "nmos", width=2.0, length=0.5, units=2, ratio=2)
+array = capacitor_array("array", unit_side=10.0, pairs=[("CA", "CB")], units=4)
+```
+
 ## Sign-off
 
-The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. A block is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on signoff/pending, which lists every row, cell and fault of the specification that is not met or not built yet, with its reason. signoff judges only the rows under its own checks' keys, so it can end in `SIGNOFF PASS` while the project's own rows (unbuilt:, own:) still stand; no release is cut while the list holds any row.
+The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. A block is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on signoff/pending, which lists every row, cell and fault of the specification that is not met or not built yet, with its reason. signoff judges only the rows under its own checks' keys, so it can end in `SIGNOFF PASS` while the project's own rows (unbuilt:, own:) still stand; no release is cut while the list holds any row. `signoff run signoff/primitives.toml` ends in `SIGNOFF OPEN`, because its analog kind fails the spec check of a configuration with no [[spec]] row, and the primitives have none before the pair_offset bench; the row primitives:spec of signoff/pending says so.
 
 ## What is built
 
@@ -77,7 +92,11 @@ The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen
 | filter layout | `birch_lattice.npath.floorplan`: the capacitor array on the centre line above the gm cells, rb_array and the bias, the paths as mirror images about the centre line, switch banks on end beside the array, LO trunks that cross the centre line, an n-well ring round the gm cells and the bias and a substrate ring round the block; clean in DRC and LVS, 70,232 µm² |
 | guard ring | `birch_lattice.primitives.guard_ring`: a closed p+ ring on the substrate or n+ ring in an NWell ring about a box, with a Metal1 pin of its net |
 | wiring | `birch_lattice.primitives.wiring`: via stacks from Metal1 to TopMetal1 and straight lines on the grid |
-| cb_array | the eight C_B, eight cap_cmim units each, in a 10 × 10 grid with a dummy ring; each phase's two capacitors share the array's centre, and the lines leave path 1's nodes on the left and path 2's on the right; clean in DRC and LVS |
+| common_centroid_pair | `birch_lattice.primitives.matched.common_centroid_pair`: two devices as two rows, ABBA over BAAB, with a dummy finger at every row end; two examples, one of them the gm cell's input pair, and that pair in an n-well ring, signed off in signoff/primitives.toml (doc/primitives.rst) |
+| interdigitated_mirror | `birch_lattice.primitives.matched.interdigitated_mirror`: two devices with a shared gate and source in one palindromic row, at any ratio that a palindrome holds, with dummies at both ends; a 1:1 and a 1:2 example are signed off |
+| capacitor_array | `birch_lattice.primitives.capacitor_array`: pairs of cap_cmim capacitors in one common-centroid grid with a ring of dummy units; three examples are signed off, and cb_array is drawn by it |
+| centroid check | `birch_lattice.checks.centroid`: reads each MOS finger and MIM unit and its nets from the GDS with KLayout, and holds every matched group's area-weighted centroid, and the dummies', within 5 nm of the others; four planted faults (tests/faults/pair_moved_unit.patch and the rest) must fail it |
+| cb_array | the eight C_B, eight cap_cmim units each, in a 10 × 10 grid with a dummy ring, drawn by capacitor_array; each phase's two capacitors share the array's centre, and the lines leave path 1's nodes on the left and path 2's on the right; clean in DRC and LVS |
 | rb_array | the eight R_B as four rows of two mirror-image rppd end to end, dummy rows above and below; clean in DRC and LVS |
 | arrays bench | each node's capacitance at f_LO and each R_B on the extracted arrays at four corners, run as a command because the arrays have no supply (doc/figures/arrays_bench.csv) |
 | response bench | the filter with IBIAS on and off, replicas of the extracted gm cell, R_B, a cap_cmim unit and a switch, 38 coherent tones of 2 mV, and the post script `birch_lattice.npath.spectrum`; every row of the bench is met on the extracted block at four corners (doc/npath_filter.rst) |
