@@ -98,7 +98,12 @@ covers each row, or the step that will add it.
        (``-j 4`` under ``taskset -c 4-7``). ``.ci/run`` takes 18 min 24 s
        under ``taskset -c 0,1`` on a clean clone of 41423f2, of which the
        spec check is 384 s and the faults check 574 s, while the other six
-       cores ran the timings above. Every figure is inside its budget.
+       cores ran the timings above. At commit b23ad55, with the matched
+       primitives, ``.ci/run`` takes 19 min 18 s under ``taskset -c 0,1`` on
+       a clean clone. ``signoff run
+       signoff/primitives.toml`` alone takes 41.5 s of wall time and 64 s of
+       CPU there (drc 15 s, lvs and pex 9 s, the four faults 24 s), and
+       ``make centroid`` 3.4 s. Every figure is inside its budget.
        ``.ci/run`` is timed under ``taskset -c 0,1`` in every issue that
        adds runs.
    * - R4

@@ -13,7 +13,11 @@ compares two descriptions. No kit cell or PCell is read.
 Each call is signed off alone. The example cells below pass DRC, LVS and
 extraction in ``signoff run signoff/primitives.toml``, and the centroid check
 (``make centroid``) reads every example and the filter's cb_array back from the
-GDS and holds the centroids of their matched groups together.
+GDS and holds the centroids of their matched groups together. In the CI run of
+commit b23ad55 the run passed drc, lvs and pex on all eight examples and caught
+all four planted faults. It ends in SIGNOFF OPEN, because its spec check has
+no row to judge until the pair_offset bench (the row primitives:spec of
+signoff/pending).
 
 common_centroid_pair
 --------------------
@@ -240,7 +244,8 @@ unlabelled net or on a net with two labels, a cell with fewer than two matched
 groups and a cell without dummies each fail as undecided.
 
 Every example and cb_array pass with both distances at 0.0 nm (``make
-centroid``, in the CI run of the commit that added the primitives).
+centroid`` in the CI run of commit b23ad55, from which the table below is
+taken).
 
 .. list-table::
    :header-rows: 1
@@ -331,7 +336,8 @@ matching and not by a count.
      - 1554.9 nm (array_pair)
      - the corner unit's 23.32 µm from the centre over the 15 dummies left
 
-The measured values are printed by ``make centroid`` in each fault's copy,
+The measured values are printed by ``make centroid`` in each fault's copy
+in the CI run of b23ad55,
 whose log signoff keeps as build/signoff/primitives/faults/FAULT/command.log.
 Both array faults also fail on cb_array, since it is drawn by the same call,
 and pair_moved_unit also turns the arrangement tests of tests/test_primitives.py,
