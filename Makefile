@@ -10,7 +10,7 @@ export OMP_NUM_THREADS := 1
 
 SIM := build/signoff/npath_filter.sim
 
-.PHONY: setup layout filter netlists merged figures picture pictures spread check body centroid pending
+.PHONY: setup layout filter netlists merged figures picture pictures spread check body centroid dummies pending
 
 setup: $(VENV)/installed
 
@@ -79,10 +79,16 @@ body: layout
 centroid: layout
 	$(RUN) -m birch_lattice.checks.centroid $(foreach cell,$(PRIMITIVES) cb_array,build/gds/$(cell).gds)
 
+# LVS drops shorted dummies, so the dummy cap_cmim units of each array are counted against its netlist
+ARRAYS := $(filter array_%,$(PRIMITIVES)) cb_array
+dummies: layout
+	$(RUN) -m birch_lattice.checks.dummies $(foreach cell,$(ARRAYS),build/gds/$(cell).gds netlists/$(cell).spice)
+
 check: filter
 	$(RUN) -m pytest -q
 	$(MAKE) body
 	$(MAKE) centroid
+	$(MAKE) dummies
 	$(MAKE) figures
 	signoff run signoff/primitives.toml; primitives=$$?; \
 	signoff run signoff/npath_filter.toml; filter=$$?; \

@@ -882,3 +882,17 @@ Findings of the asymmetry bench and the faults
        image of the left, about a row centre that always falls on the grid.
      - tests/test_matched.py compares every layer with its mirror image; a
        half-step shift of one dummy head fails two of its cases.
+   * - R41
+     - LVS as signoff runs it drops shorted dummies before it matches. A
+       cap_cmim dummy has both plates on VSS, so array_pair with one dummy
+       unit left out of its layout passed ``signoff run --only lvs``
+       (24 devices and 3 ports match) against its netlist of 16 dummies. The
+       centroid check catches a lost dummy only where the loss moves the
+       dummies' centroid.
+     - ``birch_lattice.checks.dummies`` (``make dummies``) counts the dummy
+       units of every capacitor array and of cb_array, with size and net, in
+       the GDS and in the netlist. The row own:mim_dummies of
+       signoff/pending, whose reason starts with "tool:", names the gap.
+     - The fault array_missing_dummy_pair (two opposite corners left out)
+       passes the centroid check and fails ``make dummies``;
+       tests/test_dummies.py.

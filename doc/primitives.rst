@@ -302,7 +302,8 @@ Planted faults
 
 Each fault is a patch under tests/faults that ``signoff run`` applies to a copy
 of the project before ``make layout``, and ``make centroid`` must then fail with
-the words named. Each patch acts on the layout only, so it is caught by the
+the words named. A fifth, array_missing_dummy_pair, is aimed at the dummy check
+below. Each patch acts on the layout only, so it is caught by the
 matching and not by a count.
 
 .. list-table::
@@ -342,6 +343,25 @@ whose log signoff keeps as build/signoff/primitives/faults/FAULT/command.log.
 Both array faults also fail on cb_array, since it is drawn by the same call,
 and pair_moved_unit also turns the arrangement tests of tests/test_primitives.py,
 which read each row back from the GDS, into failing cases.
+
+Dummy check
+-----------
+
+LVS as signoff runs it drops shorted dummies before it matches, so a dummy
+cap_cmim unit, whose two plates are on one net, is never compared: array_pair
+with one dummy left out of its layout passed ``signoff run --only lvs`` against
+its netlist of 16 dummies. ``birch_lattice.checks.dummies`` (``make dummies``)
+counts the dummy units of each capacitor array and of cb_array in the GDS,
+through the centroid check's reader, and in the committed netlist, and fails
+unless both hold the same number of each size on each net. The MOS dummies need
+no such check, because their gates sit on the body and LVS compares them: the
+mirror_missing_dummy layout fails LVS on the merged width of the dummies.
+
+The planted fault array_missing_dummy_pair leaves out two opposite corners of
+the ring. The dummies' centroid stays where it was and the centroid check
+passes, while ``make dummies`` prints ``array_pair: FAIL 14 dummy units of
+54.76 um2 on VSS in the layout and 16 in the netlist``. The row own:mim_dummies
+of signoff/pending names the gap in LVS and this check.
 
 Random argument draws
 ---------------------

@@ -17,8 +17,8 @@ def fault_id(fault):
 
 def test_every_fault_is_listed():
     assert sorted(fault_id(fault) for fault in FAULTS) == [
-        "array_missing_dummy", "array_moved_unit", "half_cb_phase", "mirror_missing_dummy", "pair_moved_unit",
-        "wide_gm_cell"]
+        "array_missing_dummy", "array_missing_dummy_pair", "array_moved_unit", "half_cb_phase",
+        "mirror_missing_dummy", "pair_moved_unit", "wide_gm_cell"]
     assert {fault_id(fault): fault["fails"] for fault in FAULTS if "fails" in fault} == {
         "wide_gm_cell": "spec:asymmetry", "half_cb_phase": "spec:centre_offset_path2"}
 
@@ -30,6 +30,7 @@ def test_centroid_faults_name_their_failing_words():
         "mirror_missing_dummy": ("make centroid", "mirror_equal: FAIL dummies"),
         "array_moved_unit": ("make centroid", "array_pair: FAIL largest distance"),
         "array_missing_dummy": ("make centroid", "array_pair: FAIL dummies"),
+        "array_missing_dummy_pair": ("make dummies", "array_pair: FAIL 14 dummy units"),
     }
     assert all(fault["name"] == fault_id(fault) for fault in FAULTS if "command" in fault)
 

@@ -11,9 +11,10 @@ The package runs from the tree with `PYTHONPATH=src` and is never installed. Its
 | `make filter` | makes .venv and installs the Python packages into it, then builds the layouts, netlists and benches into build/ |
 | `make merged` | extracts gm_cell and npath_filter with Magic through `signoff extract` and writes build/merged/CELL.spice, the same netlists with each device's parallel fingers as m copies, which signoff simulates in their place |
 | `make picture` | draws the datasheet's picture of the block, doc/npath_filter_layout.png, from its GDS with KLayout (`birch_lattice.picture`) |
-| `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, the centroid check, `make merged`, the switch, switch_noise, gm and arrays benches at four corners with the table of the hand analysis, `signoff run signoff/primitives.toml` (the examples of the matched primitives and their four faults), `signoff run signoff/npath_filter.toml` (which runs the response and asymmetry benches and plants the filter's faults), and the pending list |
+| `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, the centroid and dummy checks, `make merged`, the switch, switch_noise, gm and arrays benches at four corners with the table of the hand analysis, `signoff run signoff/primitives.toml` (the examples of the matched primitives and their five faults), `signoff run signoff/npath_filter.toml` (which runs the response and asymmetry benches and plants the filter's faults), and the pending list |
 | `make spread` | runs the gm bench over 40 mismatch samples and writes doc/asymmetry_spread.txt, the asymmetry's spread predicted by hand from it beside the 40 samples of the last `signoff run`, and their histogram, doc/asymmetry_histogram.png (`birch_lattice.npath.spread`); not part of `make check` |
 | `make centroid` | checks that the matched groups of every primitive example and of cb_array share one centroid, read from the GDS (`birch_lattice.checks.centroid`) |
+| `make dummies` | counts the dummy cap_cmim units of every capacitor array example and of cb_array, with their size and net, in the GDS and in the committed netlist (`birch_lattice.checks.dummies`), because LVS drops shorted dummies before it matches |
 | `make pictures` | draws the pictures of the primitive examples, doc/primitives/CELL.png, from their GDS with KLayout |
 | `make body` | compares the body net of every rppd, read from the GDS, with the committed netlist (`birch_lattice.checks.rppd_body`), because LVS does not compare that terminal |
 
@@ -96,6 +97,7 @@ The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen
 | interdigitated_mirror | `birch_lattice.primitives.matched.interdigitated_mirror`: two devices with a shared gate and source in one palindromic row, at any ratio that a palindrome holds, with dummies at both ends; a 1:1 and a 1:2 example are signed off |
 | capacitor_array | `birch_lattice.primitives.capacitor_array`: pairs of cap_cmim capacitors in one common-centroid grid with a ring of dummy units; three examples are signed off, and cb_array is drawn by it |
 | centroid check | `birch_lattice.checks.centroid`: reads each MOS finger and MIM unit and its nets from the GDS with KLayout, and holds every matched group's area-weighted centroid, and the dummies', within 5 nm of the others; four planted faults (tests/faults/pair_moved_unit.patch and the rest) must fail it |
+| dummy check | `birch_lattice.checks.dummies`: the dummy cap_cmim units of each array in its GDS and in its netlist, which LVS leaves uncompared; the planted fault array_missing_dummy_pair must fail it |
 | cb_array | the eight C_B, eight cap_cmim units each, in a 10 × 10 grid with a dummy ring, drawn by capacitor_array; each phase's two capacitors share the array's centre, and the lines leave path 1's nodes on the left and path 2's on the right; clean in DRC and LVS |
 | rb_array | the eight R_B as four rows of two mirror-image rppd end to end, dummy rows above and below; clean in DRC and LVS |
 | arrays bench | each node's capacitance at f_LO and each R_B on the extracted arrays at four corners, run as a command because the arrays have no supply (doc/figures/arrays_bench.csv) |
