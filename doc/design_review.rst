@@ -103,7 +103,10 @@ covers each row, or the step that will add it.
        a clean clone. ``signoff run
        signoff/primitives.toml`` alone takes 41.5 s of wall time and 64 s of
        CPU there (drc 15 s, lvs and pex 9 s, the four faults 24 s), and
-       ``make centroid`` 3.4 s. Every figure is inside its budget.
+       ``make centroid`` 3.4 s. At commit 3bb619a, with the dummy check and
+       its fault, ``.ci/run`` takes 17 min 1 s under ``taskset -c 0,1`` on a
+       clean clone, of which the primitives' faults check is 38 s. Every
+       figure is inside its budget.
        ``.ci/run`` is timed under ``taskset -c 0,1`` in every issue that
        adds runs.
    * - R4
