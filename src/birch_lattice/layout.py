@@ -7,6 +7,7 @@ import gdstk
 from birch_lattice import tech
 from birch_lattice.tech import layer
 
+
 @dataclass
 class Cell:
     """A drawn cell with the netlist written for it and its ports, each a (metal, box)."""

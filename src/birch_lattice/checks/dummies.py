@@ -5,7 +5,7 @@ from collections import Counter
 from pathlib import Path
 
 from birch_lattice.checks import centroid
-from birch_lattice.checks.rppd_body import INSTANCE, NET, PARAMETER
+from birch_lattice.checks.spice import Undecided, instance_words, read_subckt
 
 MODEL = "cap_cmim"
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
@@ -13,10 +13,6 @@ SCALES = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k
 
 # areas are compared to 0.0001 um2, far below one grid step of a unit side
 DIGITS = 4
-
-
-class Undecided(Exception):
-    pass
 
 
 def metres(text):
@@ -29,46 +25,13 @@ def metres(text):
 
 def read_netlist(path):
     """Subcircuit name and the (net, area in um2) of every cap_cmim whose two plates share a net."""
-    path = Path(path)
-    if not path.is_file():
-        raise Undecided(f"{path}: no such file")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise Undecided(f"{path}: cannot read it ({error})") from None
-
-    name, ended, dummies = None, False, []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and name is None and len(words) > 1 and NET.match(words[1]):
-            name = words[1]
-        elif keyword == ".ends" and name is not None and not ended and words[1:] in ([], [name]):
-            ended = True
-        elif name is None or ended:
-            raise Undecided(f"{path}:{number}: line outside the one .subckt: {line.strip()!r}")
-        else:
-            try:
-                found = read_instance(words)
-            except ValueError as error:
-                raise Undecided(f"{path}:{number}: cannot read {line.strip()!r}, {error}") from None
-            if found and found[0].upper() == found[1].upper():
-                dummies.append((found[0], found[2]))
-    if name is None or not ended:
-        raise Undecided(f"{path}: no .subckt with its .ends")
-    return name, dummies
+    name, capacitors = read_subckt(path, read_instance)
+    return name, [(top, area) for top, bottom, area in capacitors if top.upper() == bottom.upper()]
 
 
 def read_instance(words):
     """(top, bottom, area in um2) of a cap_cmim line, None for another device."""
-    split = next((index for index, word in enumerate(words) if "=" in word), len(words))
-    name, nets, model, parameters = words[0], words[1:split - 1], words[split - 1], words[split:]
-    if split < 3 or not INSTANCE.match(name) or not INSTANCE.match(model) or not all(NET.match(net) for net in nets):
-        raise ValueError("it is not an instance name, nets and a model")
-    if not all(PARAMETER.match(word) for word in parameters):
-        raise ValueError("a parameter is not name=value")
+    _, nets, model, parameters = instance_words(words)
     if model.lower() != MODEL:
         return None
     if len(nets) != 2:

@@ -1,66 +1,26 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
 from birch_lattice import tech
+from birch_lattice.checks.spice import Undecided, instance_words, read_subckt
 
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 MODEL = "rppd"
-INSTANCE = re.compile(r"^[A-Za-z][\w.]*$")
-NET = re.compile(r"^[\w.$#:<>\[\]/-]+$")
-PARAMETER = re.compile(r"^[A-Za-z_]\w*=[^=\s]+$")
-
-
-class Undecided(Exception):
-    pass
 
 
 # netlist
 
 def read_netlist(path):
     """Subcircuit name and the rppd lines (instance, head, head, body) of a one-subcircuit netlist."""
-    if not path.is_file():
-        raise Undecided(f"{path}: no such file")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise Undecided(f"{path}: cannot read it ({error})") from None
-
-    name, ended, lines = None, False, []
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt" and name is None and len(words) > 1 and NET.match(words[1]):
-            name = words[1]
-        elif keyword == ".ends" and name is not None and not ended and words[1:] in ([], [name]):
-            ended = True
-        elif name is None or ended:
-            raise Undecided(f"{path}:{number}: line outside the one .subckt: {line.strip()!r}")
-        else:
-            try:
-                instance = read_instance(words)
-            except ValueError as error:
-                raise Undecided(f"{path}:{number}: cannot read {line.strip()!r}, {error}") from None
-            if instance:
-                lines.append(instance)
-    if name is None or not ended:
-        raise Undecided(f"{path}: no .subckt with its .ends")
-    return name, lines
+    return read_subckt(path, read_instance)
 
 
 def read_instance(words):
     """(instance, head, head, body) of an rppd line, None for another device."""
-    split = next((index for index, word in enumerate(words) if "=" in word), len(words))
-    name, nets, model, parameters = words[0], words[1:split - 1], words[split - 1], words[split:]
-    if split < 3 or not INSTANCE.match(name) or not INSTANCE.match(model) or not all(NET.match(net) for net in nets):
-        raise ValueError("it is not an instance name, nets and a model")
-    if not all(PARAMETER.match(word) for word in parameters):
-        raise ValueError("a parameter is not name=value")
+    name, nets, model, _ = instance_words(words)
     if model.lower() != MODEL:
         return None
     if len(nets) != 3:
