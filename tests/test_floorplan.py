@@ -65,16 +65,16 @@ def test_lo_pins_and_baseband_pins_sit_on_the_centre_line_or_below_the_block(dra
 def test_paths_are_mirror_images(drawn):
     _, _, _, layout, top = drawn
     found = placements(top, layout)
-    first = found["npath_path1_gm_cell"]
-    second = found["npath_path2_gm_cell"]
+    first = found["npath_filter$npath_path1$gm_cell"]
+    second = found["npath_filter$npath_path2$gm_cell"]
     assert len(first) == len(second) == 2
     for one, other in zip(sorted(first, key=lambda t: t.disp.y), sorted(second, key=lambda t: t.disp.y)):
         assert other.disp.x == pytest.approx(-one.disp.x, abs=1e-6)
         assert other.disp.y == pytest.approx(one.disp.y, abs=1e-6)
         assert other.is_mirror() != one.is_mirror() or other.angle != one.angle
     for name in ("switch_bank",):
-        one, = found[f"npath_path1_{name}"]
-        other, = found[f"npath_path2_{name}"]
+        one, = found[f"npath_filter$npath_path1${name}"]
+        other, = found[f"npath_filter$npath_path2${name}"]
         assert other.disp.x == pytest.approx(-one.disp.x, abs=1e-6)
         assert other.disp.y == pytest.approx(one.disp.y, abs=1e-6)
 
@@ -82,7 +82,7 @@ def test_paths_are_mirror_images(drawn):
 def test_arrays_and_bias_sit_on_the_centre_line(drawn):
     views, _, _, layout, top = drawn
     found = placements(top, layout)
-    for name, cell in (("npath_filter_cb_array", views["cb_array"]), ("npath_filter_rb_array", views["rb_array"])):
+    for name, cell in (("npath_filter$cb_array", views["cb_array"]), ("npath_filter$rb_array", views["rb_array"])):
         trans, = found[name]
         (x0, _), (x1, _) = cell.layout.bounding_box()
         assert trans.disp.x + (x0 + x1) / 2 == pytest.approx(0.0, abs=tech.GRID)

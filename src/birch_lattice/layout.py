@@ -8,6 +8,14 @@ from birch_lattice import tech
 from birch_lattice.tech import layer
 
 
+# gdstk stamps the time of writing otherwise, and then two builds of one layout differ
+TIMESTAMP = datetime.datetime(2000, 1, 1)
+
+# a subcell's name joins its parent's name and its part with a character that no SPICE name holds, so that no
+# name that a caller gives can take it
+SEPARATOR = "$"
+
+
 @dataclass
 class Cell:
     """A drawn cell with the netlist written for it and its ports, each a (metal, box)."""
@@ -15,9 +23,26 @@ class Cell:
     netlist: object
     ports: dict = field(default_factory=dict)
 
+    def write(self, gds=None, spice=None, title=None):
+        """The layout with its subcells to `gds`, and the netlist as SPICE to `spice`; either may be left out."""
+        if gds is None and spice is None:
+            raise ValueError("give a GDS path, a SPICE path or both")
+        if gds is not None:
+            write_gds(gds, self.layout)
+        if spice is not None:
+            from birch_lattice import netlist
+            netlist.write(spice, [self.netlist], title or f"{self.layout.name}, written by birch_lattice")
 
-# gdstk stamps the time of writing otherwise, and then two builds of one layout differ
-TIMESTAMP = datetime.datetime(2000, 1, 1)
+
+def part_name(parent, part):
+    """Name of the subcell `part` of the cell `parent`."""
+    return f"{parent}{SEPARATOR}{part}"
+
+
+def renamed(cell, name):
+    """The cell under a subcell's name, which the generators' own name checks would refuse."""
+    cell.name = name
+    return cell
 
 
 def rect(cell, name, x0, y0, x1, y1, purpose=tech.DRAWING):
@@ -57,8 +82,47 @@ def offset(box, dx, dy=0.0):
     return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
 
 
+def contents(cell):
+    """What a cell draws, in a form that compares equal for two cells drawn alike."""
+    polygons = sorted((polygon.layer, polygon.datatype, tuple(map(tuple, polygon.points.round(6).tolist())))
+                      for polygon in cell.polygons)
+    labels = sorted((label.layer, label.texttype, label.text, tuple(round(value, 6) for value in label.origin))
+                    for label in cell.labels)
+    references = sorted((reference.cell.name if isinstance(reference.cell, gdstk.Cell) else str(reference.cell),
+                         tuple(round(value, 6) for value in reference.origin), reference.rotation,
+                         reference.magnification, reference.x_reflection) for reference in cell.references)
+    return polygons, labels, references
+
+
+def hierarchy(top):
+    """The top cell and every cell below it, each object once; gdstk's own list keeps one cell of each name."""
+    found, waiting = {}, [top]
+    while waiting:
+        cell = waiting.pop()
+        if id(cell) in found:
+            continue
+        found[id(cell)] = cell
+        waiting += [reference.cell for reference in cell.references if isinstance(reference.cell, gdstk.Cell)]
+    return list(found.values())
+
+
+def check_names(cells):
+    """Every cell once by name; two cells of one name that draw differently would overwrite each other."""
+    seen = {}
+    unique = []
+    for cell in cells:
+        other = seen.get(cell.name)
+        if other is None:
+            seen[cell.name] = cell
+            unique.append(cell)
+        elif other is not cell and contents(other) != contents(cell):
+            raise ValueError(f"two different cells are named {cell.name}; a GDS file can hold only one of them")
+    return unique
+
+
 def write_gds(path, top):
     library = gdstk.Library("birch_lattice", unit=1e-6, precision=tech.GRID * 1e-6 / 5)
+    check_names(hierarchy(top))
     library.add(top, *top.dependencies(True))
     library.write_gds(path, timestamp=TIMESTAMP)
     return library

@@ -66,6 +66,9 @@ class Subckt:
         body.append(f".ends {self.name}")
         return "\n".join(body) + "\n"
 
+    def __str__(self):
+        return self.text()
+
 
 def write(path, subckts, title):
     names = [subckt.name for subckt in subckts]

@@ -5,7 +5,7 @@ import gdstk
 
 from birch_lattice import netlist, tech
 from birch_lattice.devices import cmim, mos, rppd
-from birch_lattice.layout import pin, write_gds
+from birch_lattice.layout import part_name, pin, renamed, write_gds
 from birch_lattice.netlist import Subckt
 
 PORTS = ["D", "G", "S", "B"]
@@ -54,7 +54,7 @@ def pinned(name, device):
 
 
 def example(name, kind, width, length, fingers, gate, dummies):
-    device = mos.mos(f"{name}_device", kind, width, length, fingers, gate=gate, dummies=dummies)
+    device = mos.mos(part_name(name, "device"), kind, width, length, fingers, gate=gate, dummies=dummies)
     top = pinned(name, device)
 
     subckt = Subckt(name, PORTS)
@@ -66,7 +66,8 @@ def example(name, kind, width, length, fingers, gate, dummies):
 
 
 def rppd_example(name, width, length):
-    device = rppd.rppd(f"{name}_device", width, length)
+    device = rppd.rppd("device", width, length)
+    renamed(device.cell, part_name(name, "device"))
     top = pinned(name, device)
 
     # the resistor's third terminal is the substrate, so a ptap row below it carries VSS
@@ -82,7 +83,9 @@ def rppd_example(name, width, length):
 
 
 def cmim_example(name, width, length):
-    top = pinned(name, cmim.cmim(f"{name}_device", width, length))
+    device = cmim.cmim("device", width, length)
+    renamed(device.cell, part_name(name, "device"))
+    top = pinned(name, device)
     subckt = Subckt(name, CMIM_PORTS)
     subckt.add(cmim.instance_line("XC1", "TOP", "BOTTOM", width, length))
     return top, subckt

@@ -4,7 +4,7 @@ import gdstk
 
 from birch_lattice import tech
 from birch_lattice.devices import mos, rppd
-from birch_lattice.layout import Cell, centred, label, offset, pin, rect
+from birch_lattice.layout import Cell, centred, label, offset, part_name, pin, rect, renamed
 from birch_lattice.netlist import Subckt
 from birch_lattice.npath import process
 from birch_lattice.primitives import capacitor_array
@@ -17,7 +17,7 @@ SWITCH_BANK_PORTS = ["C1", "C2", "C3", "C4", "LO1", "LO2", "LO3", "LO4", "RF", "
 
 def switch_bank(finger_width, length, fingers, name="switch_bank"):
     """Four NMOS switches in a row, drains joined on the RF bus."""
-    device = mos.mos(f"{name}_switch", "nmos", finger_width, length, fingers, gate="top", body=True)
+    device = mos.mos(part_name(name, "switch"), "nmos", finger_width, length, fingers, gate="top", body=True)
     x0, _, x1, _ = device.bbox()
     pitch = tech.snap(x1 - x0 + DEVICE_GAP)
 
@@ -124,9 +124,9 @@ def bridge(cell, name, left, right):
 
 def gm_column(name, roles):
     """Tail, input and sink of one side stacked on shared buses, the sink upside down."""
-    tail = role_device(f"{name}_tail", roles["tail"])
-    device = role_device(f"{name}_input", roles["input"])
-    sink = role_device(f"{name}_sink", roles["sink"])
+    tail = role_device(part_name(name, "tail"), roles["tail"])
+    device = role_device(part_name(name, "input"), roles["input"])
+    sink = role_device(part_name(name, "sink"), roles["sink"])
 
     column = gdstk.Cell(name)
     column.add(gdstk.Reference(tail.cell))
@@ -167,8 +167,9 @@ def gm_column(name, roles):
 def gm_cell(r_s_width, r_s_length, roles=None, name="gm_cell"):
     """Degenerated PMOS pair with split tails and NMOS sinks, two mirror-image columns about the rppd."""
     roles = roles or process.ROLES
-    column, ports = gm_column(f"{name}_column", roles)
-    resistor = rppd.rppd(f"{name}_degeneration", r_s_width, r_s_length)
+    column, ports = gm_column(part_name(name, "column"), roles)
+    resistor = rppd.rppd("degeneration", r_s_width, r_s_length)
+    renamed(resistor.cell, part_name(name, "degeneration"))
     (rx0, ry0), (rx1, ry1) = resistor.cell.bounding_box()
 
     # the gap grows with the resistor, so that its implant keeps clear of the PMOS wells
@@ -241,11 +242,11 @@ def bias(roles=None, name="bias"):
     roles = roles or process.ROLES
     if roles["stack"].finger_width != roles["cascode"].finger_width:
         raise ValueError("the stacked diode and the cascode share one gate line, so their fingers must be equally wide")
-    mirror = role_device(f"{name}_mirror", roles["mirror"])
-    stack = role_device(f"{name}_stack", roles["stack"], body=False)
-    copy = role_device(f"{name}_copy", roles["mirror"])
-    cascode = role_device(f"{name}_cascode", roles["cascode"], body=False)
-    reference = role_device(f"{name}_reference", roles["reference"])
+    mirror = role_device(part_name(name, "mirror"), roles["mirror"])
+    stack = role_device(part_name(name, "stack"), roles["stack"], body=False)
+    copy = role_device(part_name(name, "copy"), roles["mirror"])
+    cascode = role_device(part_name(name, "cascode"), roles["cascode"], body=False)
+    reference = role_device(part_name(name, "reference"), roles["reference"])
 
     top = gdstk.Cell(name)
 
@@ -393,7 +394,8 @@ def rb_array(width, length, name="rb_array"):
     and their outer heads are the capacitor nodes. A substrate tie row lies
     under the lower dummy row.
     """
-    device = rppd.rppd(f"{name}_resistor", width, length)
+    device = rppd.rppd("resistor", width, length)
+    renamed(device.cell, part_name(name, "resistor"))
     _, a_bar = device.ports["A"]
     _, b_bar = device.ports["B"]
     poly = tech.snap(2 * rppd.head_length() + length)

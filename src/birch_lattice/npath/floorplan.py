@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import gdstk
 
 from birch_lattice import tech
-from birch_lattice.layout import centred, label, pin, rect
+from birch_lattice.layout import centred, label, part_name, pin, rect
 from birch_lattice.npath import cells
 from birch_lattice.primitives.guard_ring import guard_ring, ring_outer
 from birch_lattice.primitives.wiring import PAD, WIRE, stripped, via_stack, wire
@@ -247,8 +247,8 @@ def npath_path(parts, plan, sign, name):
     The sign of the shift comes from which gm output meets which bus, as in cells.GM_OUTPUTS.
     """
     top = gdstk.Cell(name)
-    gm = stripped(parts.gm.layout, f"{name}_gm_cell")
-    bank = stripped(parts.bank.layout, f"{name}_switch_bank")
+    gm = stripped(parts.gm.layout, part_name(name, "gm_cell"))
+    bank = stripped(parts.bank.layout, part_name(name, "switch_bank"))
     points, bias_points = gm_points(parts.gm)
     placements = {
         "XGQ": ("q", lambda point: (tech.snap(plan.gm_x + point[0]), tech.snap(plan.gm_q_y + point[1]))),
@@ -383,7 +383,7 @@ def npath_filter(parts, name="npath_filter"):
 
     paths = {}
     for sign, path in ((1, 1), (-1, 2)):
-        cell, path_ports = npath_path(parts, plan, sign, cells.PATH_NAMES[sign])
+        cell, path_ports = npath_path(parts, plan, sign, part_name(name, cells.PATH_NAMES[sign]))
         paths[path] = path_ports
         if path == 1:
             top.add(gdstk.Reference(cell))
@@ -392,9 +392,9 @@ def npath_filter(parts, name="npath_filter"):
     ports["RF1"] = paths[1]["RF"]
     ports["RF2"] = ("Metal2", mirrored_box(paths[2]["RF"][1]))
 
-    capacitors = stripped(parts.capacitors.layout, f"{name}_cb_array")
-    resistors = stripped(parts.resistors.layout, f"{name}_rb_array")
-    bias = stripped(parts.bias.layout, f"{name}_bias")
+    capacitors = stripped(parts.capacitors.layout, part_name(name, "cb_array"))
+    resistors = stripped(parts.resistors.layout, part_name(name, "rb_array"))
+    bias = stripped(parts.bias.layout, part_name(name, "bias"))
     top.add(gdstk.Reference(capacitors, (plan.array_x, plan.array_y)))
     top.add(gdstk.Reference(resistors, (0, plan.rb_y)))
     top.add(gdstk.Reference(bias, (plan.bias_x, plan.bias_y)))
@@ -446,8 +446,8 @@ def npath_filter(parts, name="npath_filter"):
     # rings
     well = guard_ring(f"{name}_nwell_ring", plan.well_inner, "nwell")
     substrate = guard_ring(f"{name}_substrate_ring", plan.substrate_inner, "substrate")
-    top.add(gdstk.Reference(stripped(well.layout, f"{name}_nwell_ring")))
-    top.add(gdstk.Reference(stripped(substrate.layout, f"{name}_substrate_ring")))
+    top.add(gdstk.Reference(stripped(well.layout, part_name(name, "nwell_ring"))))
+    top.add(gdstk.Reference(stripped(substrate.layout, part_name(name, "substrate_ring"))))
     ports["VDD"] = well.ports["VDD"]
     ports["VSS"] = substrate.ports["VSS"]
     _, _, well_high = ring_centre(plan.well_inner, plan.well_line)

@@ -7,7 +7,7 @@ import gdstk
 from birch_lattice import tech
 from birch_lattice.devices import cmim
 from birch_lattice.devices.mos import contact_row
-from birch_lattice.layout import Cell, centred, pin, rect
+from birch_lattice.layout import Cell, centred, part_name, pin, rect, renamed
 from birch_lattice.netlist import NAME, Subckt
 
 # TopVia1 of the dummy ring stand this far outside the MIM, and the ring and the Metal5 sheet end beyond them
@@ -182,7 +182,8 @@ def capacitor_array(name, unit_side, pairs, units, bottom="VSS"):
     unit_side = check_unit_side(unit_side, len(pairs), units)
     grid = arrangement(pairs, units, bottom)
 
-    unit = cmim.cmim(f"{name}_unit", unit_side, unit_side)
+    unit = cmim.cmim("unit", unit_side, unit_side)
+    renamed(unit.cell, part_name(name, "unit"))
     gap = cmim.tile_gap(unit_side)
     pitch = tech.snap(unit_side + gap)
     columns = units + 2

@@ -7,7 +7,7 @@ import gdstk
 from birch_lattice import tech
 from birch_lattice.devices.mos import (BUS, MODELS, check_size, contact_row, diffusion_lengths, instance_line,
                                        strip_geometry, tie_row)
-from birch_lattice.layout import Cell, centred, pin, rect
+from birch_lattice.layout import Cell, centred, part_name, pin, rect
 from birch_lattice.netlist import NAME, Subckt
 from birch_lattice.primitives.guard_ring import guard_ring, margin, least_width
 from birch_lattice.primitives.wiring import stripped
@@ -487,8 +487,8 @@ def ringed_pair(name, kind, width, length, fingers):
     ring = guard_ring(f"{name}_ring", inner, "nwell")
 
     top = gdstk.Cell(name)
-    top.add(gdstk.Reference(stripped(pair.layout, f"{name}_core")))
-    top.add(gdstk.Reference(stripped(ring.layout, f"{name}_guard")))
+    top.add(gdstk.Reference(stripped(pair.layout, part_name(name, "core"))))
+    top.add(gdstk.Reference(stripped(ring.layout, part_name(name, "guard"))))
     band = tech.snap(margin("nwell") + least_width("nwell") / 2)
     _, bar = pair.ports["VDD"]
     rect(top, "Metal1", inner[0] - band, bar[1], bar[0], bar[3])
