@@ -2,7 +2,7 @@
 PYTHON ?= python3
 VENV := .venv
 RUN := $(VENV)/bin/python
-PACKAGES := gdstk numpy scipy klayout matplotlib pytest
+PACKAGES := gdstk numpy scipy klayout matplotlib pytest threadpoolctl
 export PYTHONPATH := src
 # the model's small matrices gain nothing from BLAS threads, which spin against each other when steps run side by side
 export OPENBLAS_NUM_THREADS := 1
@@ -25,7 +25,8 @@ layout: setup
 	$(RUN) -m birch_lattice.primitives.examples --out build
 	$(RUN) -m birch_lattice.npath.block --out build
 
-filter: layout
+# the merged extractions too, so that signoff can run on the tree that this leaves
+filter: layout merged
 
 netlists: layout
 	cp build/netlists/*.spice netlists/
