@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +9,9 @@ import pytest
 
 from birch_lattice import tech
 from birch_lattice.checks import centroid
+from birch_lattice.layout import write_gds
+from birch_lattice.primitives.capacitor_array import capacitor_array
+from birch_lattice.primitives.matched import common_centroid_pair, interdigitated_mirror
 
 SOURCE = Path(__file__).parents[1] / "src"
 
@@ -24,8 +28,8 @@ PAIR_GATES = ["VSS", "GA", "GA", "GB", "GB", "GB", "GB", "GA", "GA", "VSS"]
 PAIR_DIFFUSIONS = ["S", "S", "DA", "S", "DB", "S", "DB", "S", "DA", "S", "S"]
 PAIR_A = [1, 2, 7, 8]
 PAIR_DUMMIES = [0, 9]
-GROUP_A = "gate GA, drain-source DA S"
-GROUP_B = "gate GB, drain-source DB S"
+GROUP_A = "nmos gate GA, drain-source DA S"
+GROUP_B = "nmos gate GB, drain-source DB S"
 
 
 def run_module(*arguments):
@@ -286,7 +290,7 @@ def test_pair_row_devices(tmp_path):
         "dummy", GROUP_A, GROUP_A, GROUP_B, GROUP_B, GROUP_B, GROUP_B, GROUP_A, GROUP_A, "dummy"]
     assert [device.nets for device in found[:4]] == [
         ("VSS", "S", "S"), ("GA", "DA", "S"), ("GA", "DA", "S"), ("GB", "DB", "S")]
-    assert {device.kind for device in found} == {"mos"}
+    assert {device.kind for device in found} == {"nmos"}
     assert [device.x for device in found] == pytest.approx([index + 0.1 for index in range(10)], abs=1e-9)
     assert [device.area for device in found] == pytest.approx([0.2] * 10, abs=1e-9)
 
@@ -308,7 +312,7 @@ def test_mirror_row_groups(tmp_path, capsys):
     gates = ["S", "G", "G", "G", "G", "G", "G", "G", "G", "S"]
     diffusions = ["S", "S", "DA", "S", "DB", "S", "DB", "S", "DA", "S", "S"]
     path = written(tmp_path, mos_row("mirror", gates, diffusions))
-    first, second = "gate G, drain-source DA S", "gate G, drain-source DB S"
+    first, second = "nmos gate G, drain-source DA S", "nmos gate G, drain-source DB S"
     assert [device.group for device in centroid.devices(path)] == [
         "dummy", first, first, second, second, second, second, first, first, "dummy"]
     status, out = check(capsys, path)
@@ -526,7 +530,7 @@ def test_one_matched_group(tmp_path, capsys):
     status, out = check(capsys, written(tmp_path, mos_row("single", gates, diffusions)))
     assert status == 1
     assert out.splitlines() == [
-        "single: group gate G, drain-source D S, 2 devices, area 0.4 um2, centroid (1.6000, 0.5000) um",
+        "single: group nmos gate G, drain-source D S, 2 devices, area 0.4 um2, centroid (1.6000, 0.5000) um",
         "single: dummies, 2 devices, area 0.4 um2, centroid (1.6000, 0.5000) um",
         "single: undecided: 1 matched groups, a centroid needs two or more",
         "centroid check FAILED",
@@ -555,3 +559,386 @@ def test_devices_raises_undecided(tmp_path):
     cell = mim_cell("unlabelled", GRID, **{"2,1": dict(labels=())})
     with pytest.raises(centroid.Undecided, match=r"^unlabelled: the top plate .* no labelled net"):
         centroid.devices(written(tmp_path, cell))
+
+
+# device kinds
+
+def test_nmos_and_pmos_on_the_same_nets_are_two_groups(tmp_path, capsys):
+    gates = ["VSS", "G", "G", "VSS"]
+    diffusions = ["S", "S", "D", "S", "S"]
+    upper = mos_row("upper", gates, diffusions)
+    cell = mos_row("mixed", gates, diffusions)
+    cell.add(gdstk.Reference(upper, (0, 5)))
+    shape(cell, "NWell", -1, 4, 5, 7)
+    shape(cell, "pSD", -0.8, 4.2, 4.8, 6.8)
+    path = written(tmp_path, cell, upper)
+    found = centroid.devices(path)
+    assert [(device.kind, device.group) for device in found if device.group != "dummy"] == [
+        ("nmos", "nmos gate G, drain-source D S"), ("nmos", "nmos gate G, drain-source D S"),
+        ("pmos", "pmos gate G, drain-source D S"), ("pmos", "pmos gate G, drain-source D S")]
+    status, out = check(capsys, path)
+    assert status == 1
+    assert fail_lines(out, "mixed") == [
+        "mixed: FAIL largest distance 5000.0 nm between nmos gate G, drain-source D S and "
+        "pmos gate G, drain-source D S, over the 5 nm limit"]
+
+
+def test_nmos_finger_under_nwell_reads_as_pmos(tmp_path, capsys):
+    # the well decides, so a stray NWell over an NMOS finger splits it from its group
+    cell = pair_row("stray_well")
+    shape(cell, "NWell", 0.9, -0.1, 1.3, 1.1)
+    path = written(tmp_path, cell)
+    found = centroid.devices(path)
+    assert (found[1].kind, found[1].group) == ("pmos", "pmos gate GA, drain-source DA S")
+    assert [device.kind for device in found].count("pmos") == 1
+    status, out = check(capsys, path)
+    assert status == 1
+    assert "stray_well: group pmos gate GA, drain-source DA S, 1 devices, area 0.2 um2, centroid (1.1000, 0.5000) um" \
+        in out.splitlines()
+
+
+def test_psd_without_nwell_stays_nmos(tmp_path):
+    cell = pair_row("implant")
+    shape(cell, "pSD", -1, -0.5, 11, 1.5)
+    assert {device.kind for device in centroid.devices(written(tmp_path, cell))} == {"nmos"}
+
+
+def test_finger_partly_under_nwell(tmp_path, capsys):
+    cell = pair_row("half_well")
+    shape(cell, "NWell", 1.1, -0.1, 1.5, 1.1)
+    status, out = check(capsys, written(tmp_path, cell))
+    assert status == 1
+    assert undecided(out, "half_well") == [
+        "half_well: undecided: the MOS finger at (1.1000, 0.5000) um is partly under NWell"]
+
+
+# cells of a block
+
+def primitives():
+    return [common_centroid_pair("pair", "nmos", 1.0, 0.13, 8),
+            interdigitated_mirror("mirror", "pmos", 2.0, 0.5, 4, 1),
+            capacitor_array("array", 7.4, [("A", "B")], 4)]
+
+
+def block_file(tmp_path, parts, name="block"):
+    """The parts side by side in one top cell, the first of them placed twice."""
+    top = gdstk.Cell(name)
+    x = 0
+    for part in parts + parts[:1]:
+        (x0, y0), (x1, y1) = part.bounding_box()
+        top.add(gdstk.Reference(part, (x - x0, -y0)))
+        x += x1 - x0 + 10
+    path = tmp_path / f"{name}.gds"
+    write_gds(path, top)
+    return path
+
+
+def moved(part, tmp_path, shift):
+    """A copy of the part under its own name, with its leftmost matched finger or unit moved along x by `shift` um."""
+    path = tmp_path / f"{part.name}_alone.gds"
+    write_gds(path, part)
+    target = next(device for device in sorted(centroid.devices(path), key=lambda device: device.x)
+                  if device.group != centroid.DUMMY)
+    copy = part.copy(part.name)
+    poly = tech.layer("GatPoly").number
+    here = [polygon for polygon in copy.polygons if polygon.layer == poly and polygon.contain(target.x, target.y)]
+    if not here:
+        here = [reference for reference in copy.references
+                if gdstk.inside([(target.x, target.y)], reference.get_polygons())[0]]
+    assert len(here) == 1
+    if isinstance(here[0], gdstk.Reference):
+        here[0].origin = (here[0].origin[0] + shift, here[0].origin[1])
+    else:
+        here[0].translate(shift, 0)
+    return copy
+
+
+def test_primitives_pass_alone_and_fail_pooled(tmp_path, capsys):
+    path = block_file(tmp_path, [part.layout for part in primitives()])
+    status, out = check(capsys, path)
+    assert status == 1
+    assert fail_lines(out, "block")
+
+    status = centroid.main(["--each", str(path)])
+    out = capsys.readouterr().out
+    assert status == 0, out
+    assert [line.split(":")[0] for line in out.splitlines() if ": largest distance" in line] == [
+        "array", "mirror", "pair"]
+    assert out.splitlines()[-1] == "centroid check passed"
+
+    status = centroid.main(["--cell", "pair", "--cell", "mirror", "--cell", "array", str(path)])
+    out = capsys.readouterr().out
+    assert status == 0, out
+    for name in ("pair", "mirror", "array"):
+        assert verdict(out, name)[0].endswith(": ok")
+
+
+@pytest.mark.parametrize("index, name, shift, groups, dummies", [
+    # one of 8 fingers or one of 4 units, 0.05 um to the right
+    (0, "pair", 0.05, 6.25, 3.125),
+    (1, "mirror", 0.05, 6.25, 3.125),
+    (2, "array", 0.05, 12.5, 6.25),
+])
+def test_moved_unit_fails_its_own_cell(tmp_path, capsys, index, name, shift, groups, dummies):
+    parts = [part.layout for part in primitives()]
+    parts[index] = moved(parts[index], tmp_path, shift)
+    path = block_file(tmp_path, parts)
+    for arguments in (["--each"], ["--cell", "pair", "--cell", "mirror", "--cell", "array"]):
+        status = centroid.main([*arguments, str(path)])
+        out = capsys.readouterr().out
+        assert status == 1, out
+        line = verdict(out, name)[0]
+        assert f"largest distance {groups:.1f} nm" in line and f"dummies {dummies:.1f} nm" in line
+        assert line.endswith(": FAIL") and fail_lines(out, name)
+        for other in {"pair", "mirror", "array"} - {name}:
+            assert verdict(out, other)[0].endswith(": ok") and not fail_lines(out, other)
+
+
+def test_check_of_a_named_cell(tmp_path):
+    path = block_file(tmp_path, [part.layout for part in primitives()])
+    report, passed = centroid.check(path, cell="mirror")
+    assert passed, report
+    assert report[-1].startswith("mirror: largest distance 0.0 nm between pmos gate G, drain-source DA S and ")
+    report, passed = centroid.check(path, cell="absent")
+    assert not passed
+    assert report == [f"{path}: undecided: no cell absent"]
+
+
+def test_named_cell_beside_another_top_cell(tmp_path, capsys):
+    path = written(tmp_path, pair_row(), mim_cell("grid", GRID))
+    status = centroid.main(["--cell", "grid", str(path)])
+    out = capsys.readouterr().out
+    assert status == 0, out
+    assert verdict(out, "grid")[0].endswith(": ok")
+
+
+def test_named_cell_missing_from_one_file(tmp_path, capsys):
+    first = tmp_path / "first"
+    second = tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    holding = written(first, pair_row())
+    lacking = written(second, mim_cell("grid", GRID))
+    status = centroid.main(["--cell", "pair", str(holding), str(lacking), str(tmp_path / "none.gds")])
+    out = capsys.readouterr().out
+    assert status == 1
+    assert verdict(out, "pair")[0].endswith(": ok")
+    assert f"{lacking}: undecided: no cell pair" in out.splitlines()
+    assert f"{tmp_path / 'none.gds'}: undecided: no such file" in out.splitlines()
+    assert out.splitlines()[-1] == "centroid check FAILED"
+
+
+def test_each_with_devices_in_the_top_cell(tmp_path, capsys):
+    grid = mim_cell("grid", GRID)
+    top = pair_row("own")
+    top.add(gdstk.Reference(grid, (0, 20)))
+    status = centroid.main(["--each", str(written(tmp_path, top, grid))])
+    out = capsys.readouterr().out
+    assert status == 1
+    assert undecided(out, "own") == [
+        "own: undecided: the top cell draws MOS fingers or MIM units outside its placed cells"]
+    assert verdict(out, "grid")[0].endswith(": ok")
+
+
+def test_each_with_no_placed_devices(tmp_path, capsys):
+    filler = gdstk.Cell("filler")
+    shape(filler, "Metal1", 0, 0, 1, 1)
+    top = gdstk.Cell("empty_block")
+    top.add(gdstk.Reference(filler))
+    status = centroid.main(["--each", str(written(tmp_path, top, filler))])
+    out = capsys.readouterr().out
+    assert status == 1
+    assert undecided(out, "empty_block") == [
+        "empty_block: undecided: the top cell places no cell with MOS fingers or MIM units"]
+
+
+def test_each_needs_one_top_cell(tmp_path, capsys):
+    path = written(tmp_path, pair_row(), mim_cell("grid", GRID))
+    status = centroid.main(["--each", str(path)])
+    out = capsys.readouterr().out
+    assert status == 1
+    assert out.splitlines() == [f"{path}: undecided: 2 top cells, not one", "centroid check FAILED"]
+
+
+def test_undecided_placed_cell_fails_each(tmp_path, capsys):
+    bare = mim_cell("bare", GRID)
+    bare.remove(*bare.labels)
+    grid = mim_cell("grid", GRID)
+    top = gdstk.Cell("holder")
+    top.add(gdstk.Reference(bare), gdstk.Reference(grid, (20, 0)))
+    status = centroid.main(["--each", str(written(tmp_path, top, bare, grid))])
+    out = capsys.readouterr().out
+    assert status == 1
+    assert undecided(out, "bare") == ["bare: undecided: no labels on any metal, so no net has a name"]
+    assert verdict(out, "grid")[0].endswith(": ok")
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--each", "--cell", "pair", "x.gds"],
+    ["--bench", "build/gds", "x.gds"],
+    ["--cell", "pair"],
+])
+def test_mode_usage_errors(arguments):
+    with pytest.raises(SystemExit) as stop:
+        centroid.main(arguments)
+    assert stop.value.code == 2
+
+
+# the signoff bench
+
+FIGURE_LINE = re.compile(r"^\s*[A-Za-z_]\w*\s*=")
+
+
+def netlist(tmp_path, *names, text=None):
+    path = tmp_path / "cells.spice"
+    lines = ["* cells of the bench"]
+    for name in names:
+        lines += [f".subckt {name} A B VSS", "C1 A B 1f", ".ends"]
+    path.write_text(text if text is not None else "\n".join(lines) + "\n")
+    return path
+
+
+def folder_of(tmp_path, *cells):
+    folder = tmp_path / "gds"
+    folder.mkdir(exist_ok=True)
+    for cell in cells:
+        written(folder, cell)
+    return folder
+
+
+def bench(capsys, monkeypatch, folder, spice):
+    if spice is None:
+        monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(spice))
+    status = centroid.main(["--bench", str(folder)])
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def figures(out):
+    lines = [line for line in out.splitlines() if FIGURE_LINE.match(line)]
+    assert all(line.startswith("distance_nm = ") for line in lines), lines
+    return [float(line.split("=")[1]) for line in lines]
+
+
+def test_bench_prints_a_figure_for_each_cell(tmp_path, capsys, monkeypatch):
+    folder = folder_of(tmp_path, pair_row(), mim_cell("grid", GRID))
+    status, out, _ = bench(capsys, monkeypatch, folder, netlist(tmp_path, "pair", "grid"))
+    assert status == 0, out
+    assert figures(out) == [0.0, 0.0]
+    assert verdict(out, "pair") and verdict(out, "grid")
+    assert out.splitlines()[-1] == "centroid bench: 2 cells measured"
+
+
+def test_bench_from_the_command_line(tmp_path):
+    folder = folder_of(tmp_path, pair_row(a_shift=10))
+    environment = {**os.environ, "PYTHONPATH": str(SOURCE), "SIGNOFF_NETLIST": str(netlist(tmp_path, "pair"))}
+    result = subprocess.run([sys.executable, "-m", "birch_lattice.checks.centroid", "--bench", str(folder)],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout) == [10.0]
+
+
+def test_bench_figure_by_hand(tmp_path, capsys, monkeypatch):
+    # the first two units of the row above the bottom dummies swapped, A one pitch right and B one pitch left:
+    # A at columns 2, 4, 2, 3 and B at 1, 3, 1, 4, so half of the 3 um pitch apart, and the matched devices stay put
+    tops = [["VSS"] * 6, ["VSS", "B", "A", "B", "A", "VSS"], ["VSS", "B", "A", "A", "B", "VSS"], ["VSS"] * 6]
+    folder = folder_of(tmp_path, mim_cell("swapped", tops))
+    status, out, _ = bench(capsys, monkeypatch, folder, netlist(tmp_path, "swapped"))
+    assert status == 0, out
+    assert figures(out) == [1500.0]
+    assert "dummies 0.0 nm from the matched devices" in verdict(out, "swapped")[0]
+
+
+@pytest.mark.parametrize("shift, passes", [(5, True), (6, False)])
+def test_bench_over_the_limit_still_exits_zero(tmp_path, capsys, monkeypatch, shift, passes):
+    folder = folder_of(tmp_path, pair_row(dummy_shift=shift))
+    status, out, _ = bench(capsys, monkeypatch, folder, netlist(tmp_path, "pair"))
+    assert status == 0, out
+    assert figures(out) == [shift]
+    assert verdict(out, "pair")[0].endswith(": ok" if passes else ": FAIL")
+
+
+@pytest.mark.parametrize("order", [("near", "far"), ("far", "near")])
+def test_bench_keeps_the_netlist_order(tmp_path, capsys, monkeypatch, order):
+    folder = folder_of(tmp_path, pair_row("near", a_shift=4), pair_row("far", dummy_shift=30))
+    status, out, _ = bench(capsys, monkeypatch, folder, netlist(tmp_path, *order))
+    assert status == 0, out
+    expected = {"near": 4.0, "far": 30.0}
+    assert figures(out) == [expected[name] for name in order]
+
+
+@pytest.mark.parametrize("a_shift, dummy_shift, largest, offset", [(12, 2, 12, 4), (2, 12, 2, 11)])
+def test_bench_figure_is_the_larger_distance(tmp_path, capsys, monkeypatch, a_shift, dummy_shift, largest, offset):
+    folder = folder_of(tmp_path, pair_row(a_shift=a_shift, dummy_shift=dummy_shift))
+    status, out, _ = bench(capsys, monkeypatch, folder, netlist(tmp_path, "pair"))
+    assert status == 0, out
+    assert f"largest distance {largest:.1f} nm" in verdict(out, "pair")[0]
+    assert f"dummies {offset:.1f} nm" in verdict(out, "pair")[0]
+    assert figures(out) == [max(largest, offset)]
+
+
+def test_bench_without_netlist_variable(tmp_path, capsys, monkeypatch):
+    status, out, err = bench(capsys, monkeypatch, folder_of(tmp_path, pair_row()), None)
+    assert status == 1
+    assert not figures(out)
+    assert err.splitlines() == ["centroid bench: SIGNOFF_NETLIST is not set"]
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "no such file"),
+    ("* nothing here\nC1 A B 1f\n", "no .subckt line"),
+    (".subckt ../pair A B\n.ends\n", ".subckt ../pair cannot name a GDS file"),
+])
+def test_bench_with_a_bad_netlist(tmp_path, capsys, monkeypatch, text, reason):
+    spice = tmp_path / "cells.spice"
+    if text is not None:
+        spice.write_text(text)
+    status, out, err = bench(capsys, monkeypatch, folder_of(tmp_path, pair_row()), spice)
+    assert status == 1
+    assert not figures(out)
+    assert err.splitlines() == [f"centroid bench: {spice}: {reason}"]
+
+
+def test_bench_with_a_garbled_netlist(tmp_path, capsys, monkeypatch):
+    spice = tmp_path / "cells.spice"
+    spice.write_bytes(b"\xff\xfe.subckt pair\x00\x9c")
+    status, out, err = bench(capsys, monkeypatch, folder_of(tmp_path, pair_row()), spice)
+    assert status == 1
+    assert not figures(out)
+    assert err.startswith(f"centroid bench: {spice}: cannot read it")
+
+
+def test_bench_cell_without_gds(tmp_path, capsys, monkeypatch):
+    folder = folder_of(tmp_path, pair_row())
+    status, out, _ = bench(capsys, monkeypatch, folder, netlist(tmp_path, "absent", "pair"))
+    assert status == 1
+    assert figures(out) == [0.0]
+    assert f"{folder / 'absent.gds'}: undecided: no such file" in out.splitlines()
+    assert out.splitlines()[-1] == "centroid bench: no figure for absent"
+
+
+def test_bench_gds_without_the_cell(tmp_path, capsys, monkeypatch):
+    folder = folder_of(tmp_path, pair_row())
+    (folder / "pair.gds").rename(folder / "other.gds")
+    status, out, _ = bench(capsys, monkeypatch, folder, netlist(tmp_path, "other"))
+    assert status == 1
+    assert f"{folder / 'other.gds'}: undecided: no cell other" in out.splitlines()
+
+
+def test_bench_undecided_cell(tmp_path, capsys, monkeypatch):
+    folder = folder_of(tmp_path, mim_cell("bare_core", [["A", "B"], ["B", "A"]]), pair_row())
+    status, out, _ = bench(capsys, monkeypatch, folder, netlist(tmp_path, "bare_core", "pair"))
+    assert status == 1
+    assert figures(out) == [0.0]
+    assert undecided(out, "bare_core") == ["bare_core: undecided: no dummies"]
+    assert out.splitlines()[-1] == "centroid bench: no figure for bare_core"
+
+
+def test_bench_names_each_cell_once(tmp_path, capsys, monkeypatch):
+    folder = folder_of(tmp_path, pair_row())
+    spice = netlist(tmp_path, text=".SUBCKT pair A B\n.ends\n.subckt pair A B\n.ends\n")
+    status, out, _ = bench(capsys, monkeypatch, folder, spice)
+    assert status == 0, out
+    assert figures(out) == [0.0]

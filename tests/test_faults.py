@@ -20,19 +20,15 @@ def test_every_fault_is_listed():
         "array_missing_dummy", "array_missing_dummy_pair", "array_moved_unit", "half_cb_phase",
         "mirror_missing_dummy", "pair_moved_unit", "wide_gm_cell"]
     assert {fault_id(fault): fault["fails"] for fault in FAULTS if "fails" in fault} == {
-        "wide_gm_cell": "spec:asymmetry", "half_cb_phase": "spec:centre_offset_path2"}
+        "wide_gm_cell": "spec:asymmetry", "half_cb_phase": "spec:centre_offset_path2",
+        "pair_moved_unit": "spec:centroid", "mirror_missing_dummy": "spec:centroid",
+        "array_moved_unit": "spec:centroid", "array_missing_dummy": "spec:centroid"}
 
 
-def test_centroid_faults_name_their_failing_words():
+def test_the_dummy_fault_names_its_failing_words():
     checked = {fault_id(fault): (fault["command"], fault["says"]) for fault in FAULTS if "command" in fault}
-    assert checked == {
-        "pair_moved_unit": ("make centroid", "pair_small: FAIL largest distance"),
-        "mirror_missing_dummy": ("make centroid", "mirror_equal: FAIL dummies"),
-        "array_moved_unit": ("make centroid", "array_pair: FAIL largest distance"),
-        "array_missing_dummy": ("make centroid", "array_pair: FAIL dummies"),
-        "array_missing_dummy_pair": ("make dummies", "array_pair: FAIL 14 dummy units"),
-    }
-    assert all(fault["name"] == fault_id(fault) for fault in FAULTS if "command" in fault)
+    assert checked == {"array_missing_dummy_pair": ("make dummies", "array_pair: FAIL 14 dummy units")}
+    assert all(fault["name"] == fault_id(fault) for fault in FAULTS if "name" in fault)
 
 
 @pytest.mark.parametrize("fault", FAULTS, ids=fault_id)

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from birch_lattice.checks import centroid
+from birch_lattice.devices import examples as device_examples
 from birch_lattice.layout import write_gds
 from birch_lattice.npath import cells
 from birch_lattice.primitives import examples, matched
@@ -110,4 +111,14 @@ def test_every_example_is_built_signed_off_and_checked():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     makefile = (ROOT / "Makefile").read_text()
     listed = re.search(r"^PRIMITIVES := (.*)$", makefile, re.MULTILINE).group(1).split()
-    assert examples.names() == config["library"]["cells"] == listed
+    assert examples.names() == config["library"]["cells"][:len(listed)] == listed
+    bench, = [bench for bench in config["bench"] if bench["name"] == "centroid"]
+    assert bench["cell"] == listed
+
+
+def test_the_generators_examples_are_signed_off_with_the_primitives():
+    primitives = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["library"]["cells"]
+    filter_cells = tomllib.loads((ROOT / "signoff" / "npath_filter.toml").read_text())["library"]["cells"]
+    generators = [*device_examples.EXAMPLES, *device_examples.RPPD_EXAMPLES, *device_examples.CMIM_EXAMPLES]
+    assert generators and primitives[-len(generators):] == generators
+    assert not set(generators) & set(filter_cells)

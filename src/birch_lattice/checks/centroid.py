@@ -1,5 +1,7 @@
 import argparse
 import math
+import os
+import re
 import sys
 from dataclasses import dataclass
 from fractions import Fraction
@@ -16,6 +18,9 @@ LIMIT = tech.GRID  # um, for the groups and for the dummies
 TOLERANCE = 0.01  # database units
 
 DUMMY = "dummy"
+
+FIGURE = "distance_nm"
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 
 
 class Undecided(Exception):
@@ -80,7 +85,7 @@ def centre(twice_area, moments):
 
 # reading
 
-def read_top(path):
+def read_layout(path):
     path = Path(path)
     if not path.is_file():
         raise Undecided("no such file")
@@ -89,10 +94,49 @@ def read_top(path):
         layout.read(str(path))
     except RuntimeError as error:
         raise Undecided(f"cannot read it as GDS ({error})") from None
+    return layout
+
+
+def top_cell(layout):
     tops = list(layout.each_top_cell())
     if len(tops) != 1:
         raise Undecided(f"{len(tops)} top cells, not one")
-    return layout, layout.cell(tops[0])
+    return layout.cell(tops[0])
+
+
+def open_cell(gds, name=None):
+    """The layout and the named cell of a GDS file, or its one top cell."""
+    layout = read_layout(gds)
+    if name is None:
+        return layout, top_cell(layout)
+    cell = layout.cell(name)
+    if cell is None:
+        raise Undecided(f"no cell {name}")
+    return layout, cell
+
+
+def drawn(layout, cell, name, own=False):
+    """Merged drawing shapes of one layer in a cell and below it, or in the cell alone."""
+    index = layout.find_layer(*tech.layer(name).drawing)
+    if index is None:
+        return kdb.Region()
+    shapes = cell.begin_shapes_rec(index)
+    if own:
+        shapes.max_depth = 0
+    return kdb.Region(shapes).merged()
+
+
+def device_shapes(layout, cell, own=False):
+    """MOS fingers and MIM units of a cell, or those drawn by the cell itself when `own` is set."""
+    def poly(alone):
+        return drawn(layout, cell, "GatPoly", alone) - drawn(layout, cell, "PolyRes")
+
+    activ = drawn(layout, cell, "Activ")
+    if not own:
+        return (activ & poly(False)) + drawn(layout, cell, "MIM")
+    # a finger is drawn by the cell when its poly or its Activ is
+    fingers = (drawn(layout, cell, "Activ", True) & poly(False)) + (activ & poly(True))
+    return fingers + drawn(layout, cell, "MIM", True)
 
 
 class Extraction:
@@ -115,6 +159,7 @@ class Extraction:
         self.vmim = self.region("Vmim")
         self.metal5 = self.metals[tech.METALS.index("Metal5")]
         self.top_metal1 = self.metals[tech.METALS.index("TopMetal1")]
+        self.nwell = self.region("NWell")
 
         # connectivity
         self.netlist = kdb.LayoutToNetlist(cell.name, self.dbu)
@@ -144,8 +189,7 @@ class Extraction:
             raise Undecided("no labels on any metal, so no net has a name")
 
     def region(self, name):
-        index = self.layout.find_layer(*tech.layer(name).drawing)
-        return kdb.Region() if index is None else kdb.Region(self.cell.begin_shapes_rec(index)).merged()
+        return drawn(self.layout, self.cell, name)
 
     def place(self, what, polygon):
         box = polygon.bbox()
@@ -166,16 +210,26 @@ class Extraction:
             raise Undecided(f"{what} touches the nets {', '.join(names)}")
         return names[0]
 
+    def polarity(self, finger, where):
+        """PMOS for a finger inside NWell, NMOS for one outside it; the implant is not read."""
+        area = kdb.Region(finger)
+        if (area - self.nwell).is_empty():
+            return "pmos"
+        if (area & self.nwell).is_empty():
+            return "nmos"
+        raise Undecided(f"{where} is partly under NWell")
+
     def mos_fingers(self):
         found = []
         for finger in in_rows(self.fingers):
             where = self.place("MOS finger", finger)
+            kind = self.polarity(finger, where)
             sides = list(self.diffusion.interacting(kdb.Region(finger)).each())
             if len(sides) != 2:
                 raise Undecided(f"{where} has {len(sides)} diffusion neighbours, not two")
             gate = self.net_name(self.poly, finger, f"the gate of {where}")
             diffusions = sorted(self.net_name(self.diffusion, side, f"a diffusion of {where}") for side in sides)
-            found.append(("mos", finger, (gate, *diffusions)))
+            found.append((kind, finger, (gate, *diffusions)))
         return found
 
     def mim_units(self):
@@ -207,8 +261,8 @@ def group_names(found):
     for kind, _, nets in found:
         if nets[-2] == nets[-1]:
             names.append(DUMMY)
-        elif kind == "mos":
-            names.append(f"gate {nets[0]}, drain-source {nets[1]} {nets[2]}")
+        elif kind != "mim":
+            names.append(f"{kind} gate {nets[0]}, drain-source {nets[1]} {nets[2]}")
         elif len(tops[nets[0]]) > 1:
             # a top net over two bottom nets would otherwise give two groups one name
             names.append(f"top {nets[0]}, bottom {nets[1]}")
@@ -237,24 +291,25 @@ def devices(gds, cell=None):
     Returns a list of Device, sorted by centroid from the bottom row up and
     from left to right within a row (y and x rounded to 0.1 nm), each with:
 
-        kind     "mos" for a finger (one piece of GatPoly AND Activ), "mim" for a MIM polygon
+        kind     "nmos" or "pmos" for a finger (one piece of GatPoly AND Activ),
+                 "mim" for a MIM polygon
         x, y     area centroid in um
         area     in um2
-        group    the group name, "gate G, drain-source D S" or "top T", or "dummy"
+        group    the group name, "nmos gate G, drain-source D S", "top T" or "dummy"
         nets     (gate, diffusion, diffusion) with the diffusions sorted, or (top, bottom)
+
+    A finger wholly inside NWell is PMOS and one clear of it NMOS, whatever its
+    implant, so an NMOS finger drawn under NWell by mistake is read as PMOS and
+    forms a group of its own. A finger partly under NWell cannot be decided.
 
     twice_area and moments are the exact integers (in database units) that the
     check sums. Raises Undecided with the reason when the file, the cell or the
     net of any terminal cannot be read.
     """
     try:
-        layout, top = read_top(gds)
+        layout, top = open_cell(gds, cell)
     except Undecided as error:
         raise Undecided(f"{gds}: {error}") from None
-    if cell is not None:
-        top = layout.cell(cell)
-        if top is None:
-            raise Undecided(f"{gds}: no cell {cell}")
     try:
         return cell_devices(layout, top)
     except Undecided as error:
@@ -293,13 +348,13 @@ def line(summary, dbu, label):
             f"centroid ({float(x) * dbu:.4f}, {float(y) * dbu:.4f}) um")
 
 
-def check_cell(layout, cell):
-    """Report lines of one cell and whether it passed; an undecided cell fails."""
+def measure(layout, cell):
+    """Report lines of one cell and its figure, the larger of its two distances in nm, or None if undecided."""
     name, dbu = cell.name, layout.dbu
     try:
         found = cell_devices(layout, cell)
     except Undecided as error:
-        return [f"{name}: undecided: {error}"], False
+        return [f"{name}: undecided: {error}"], None
 
     groups = {}
     for device in found:
@@ -313,10 +368,10 @@ def check_cell(layout, cell):
 
     if len(summaries) < 2:
         report.append(f"{name}: undecided: {len(summaries)} matched groups, a centroid needs two or more")
-        return report, False
+        return report, None
     if not dummies:
         report.append(f"{name}: undecided: no dummies")
-        return report, False
+        return report, None
 
     # the farthest pair, the first in name order on a tie
     largest, pair = -1.0, None
@@ -329,8 +384,7 @@ def check_cell(layout, cell):
     offset = distance(summarise(DUMMY, dummies), matched, dbu)
 
     limit = LIMIT * 1000
-    allowed = limit + TOLERANCE * dbu * 1000
-    groups_pass, dummies_pass = largest <= allowed, offset <= allowed
+    groups_pass, dummies_pass = within(largest, dbu), within(offset, dbu)
     verdict = "ok" if groups_pass and dummies_pass else "FAIL"
     report.append(f"{name}: largest distance {largest:.1f} nm between {pair[0]} and {pair[1]}, "
                   f"dummies {offset:.1f} nm from the matched devices, limit {limit:g} nm: {verdict}")
@@ -339,30 +393,132 @@ def check_cell(layout, cell):
                       f"over the {limit:g} nm limit")
     if not dummies_pass:
         report.append(f"{name}: FAIL dummies {offset:.1f} nm from the matched devices, over the {limit:g} nm limit")
-    return report, groups_pass and dummies_pass
+    return report, max(largest, offset)
 
 
-def check(gds):
-    """Report lines of the top cell of one GDS file and whether it passed."""
+def within(figure, dbu):
+    return figure <= LIMIT * 1000 + TOLERANCE * dbu * 1000
+
+
+def check_cell(layout, cell):
+    """Report lines of one cell and whether it passed; an undecided cell fails."""
+    report, figure = measure(layout, cell)
+    return report, figure is not None and within(figure, layout.dbu)
+
+
+def check(gds, cell=None):
+    """Report lines of the named cell of one GDS file, or of its one top cell, and whether it passed."""
     try:
-        layout, cell = read_top(gds)
+        layout, found = open_cell(gds, cell)
     except Undecided as error:
         return [f"{gds}: undecided: {error}"], False
-    return check_cell(layout, cell)
+    return check_cell(layout, found)
+
+
+def check_each(gds):
+    """Report lines of every cell that the one top cell of a GDS file places and that holds devices, each alone."""
+    try:
+        layout, top = open_cell(gds)
+    except Undecided as error:
+        return [f"{gds}: undecided: {error}"], False
+    placed = [layout.cell(index) for index in top.each_child_cell()]
+    held = sorted((cell for cell in placed if not device_shapes(layout, cell).is_empty()), key=lambda cell: cell.name)
+    report, passed = [], True
+    if not device_shapes(layout, top, own=True).is_empty():
+        report.append(f"{top.name}: undecided: the top cell draws MOS fingers or MIM units outside its placed cells")
+        passed = False
+    if not held:
+        report.append(f"{top.name}: undecided: the top cell places no cell with MOS fingers or MIM units")
+        passed = False
+    for cell in held:
+        lines, cell_passed = check_cell(layout, cell)
+        report += lines
+        passed = passed and cell_passed
+    return report, passed
+
+
+# the signoff bench
+
+def subckt_names(path):
+    """Names of the .subckt lines of a netlist, in its order, each once."""
+    path = Path(path)
+    if not path.is_file():
+        raise Undecided(f"{path}: no such file")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise Undecided(f"{path}: cannot read it ({error})") from None
+    names = [match.group(1) for match in map(SUBCKT.match, text.splitlines()) if match]
+    if not names:
+        raise Undecided(f"{path}: no .subckt line")
+    for name in names:
+        # the name leads every report line, and signoff reads any line that opens with name = as a figure
+        if "/" in name or "=" in name:
+            raise Undecided(f"{path}: .subckt {name} cannot name a GDS file")
+    return list(dict.fromkeys(names))
+
+
+def bench(folder):
+    """Print each named cell's report and figure; exit non-zero when a cell or the netlist cannot be decided."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    try:
+        if not netlist:
+            raise Undecided("SIGNOFF_NETLIST is not set")
+        names = subckt_names(netlist)
+    except Undecided as error:
+        print(f"centroid bench: {error}", file=sys.stderr)
+        return 1
+
+    undecided = []
+    for name in names:
+        gds = Path(folder) / f"{name}.gds"
+        try:
+            layout, cell = open_cell(gds, name)
+        except Undecided as error:
+            report, figure = [f"{gds}: undecided: {error}"], None
+        else:
+            report, figure = measure(layout, cell)
+        print("\n".join(report))
+        if figure is None:
+            undecided.append(name)
+        else:
+            print(f"{FIGURE} = {figure:.2f}")
+    if undecided:
+        print(f"centroid bench: no figure for {', '.join(undecided)}")
+        return 1
+    print(f"centroid bench: {len(names)} cells measured")
+    return 0
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
         description="check that the matched groups of MOS fingers or MIM units in a layout share one centroid, "
                     "and that their dummies are centred on them")
-    parser.add_argument("files", nargs="+", metavar="GDS")
-    files = parser.parse_args(arguments).files
+    parser.add_argument("files", nargs="*", metavar="GDS")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--cell", action="append", metavar="NAME",
+                      help="check this cell of every file with its own hierarchy, in place of the top cell")
+    mode.add_argument("--each", action="store_true",
+                      help="check every cell that the top cell places and that holds devices, each alone")
+    mode.add_argument("--bench", metavar="FOLDER",
+                      help="print distance_nm of FOLDER/NAME.gds for every .subckt NAME of $SIGNOFF_NETLIST")
+    options = parser.parse_args(arguments)
+    if options.bench is not None:
+        if options.files:
+            parser.error("--bench reads its cells from $SIGNOFF_NETLIST, not from GDS arguments")
+        return bench(options.bench)
+    if not options.files:
+        parser.error("give one or more GDS files")
 
     passed = True
-    for gds in files:
-        report, cell_passed = check(gds)
-        print("\n".join(report))
-        passed = passed and cell_passed
+    for gds in options.files:
+        if options.each:
+            results = [check_each(gds)]
+        else:
+            results = [check(gds, cell) for cell in options.cell or [None]]
+        for report, cell_passed in results:
+            print("\n".join(report))
+            passed = passed and cell_passed
     print("centroid check " + ("passed" if passed else "FAILED"))
     return 0 if passed else 1
 
