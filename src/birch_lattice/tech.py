@@ -101,6 +101,13 @@ POLY_ENDCAP = 0.18  # Gat.c
 POLY_SPACE_ACTIV = 0.07  # Gat.d
 POLY_AREA = 0.09  # Gat.e
 
+# sg13_lv_nmos and sg13_lv_pmos, technology parameters of the kit's PCell library SG13_dev
+MOS_MAX_WIDTH = 10.0  # nmos_maxW, pmos_maxW
+MOS_MAX_LENGTH = 10.0  # nmos_maxL, pmos_maxL
+
+# the generators' own bound on the real fingers in one row
+ROW_MAX_FINGERS = 256
+
 # section 5.10, pSD
 PSD_WIDTH = 0.31  # pSD.a
 PSD_SPACE = 0.31  # pSD.b

@@ -1,4 +1,5 @@
 import math
+import numbers
 from dataclasses import dataclass, field
 
 import gdstk
@@ -9,6 +10,8 @@ from birch_lattice.layout import centred, rect
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 GATE_SIDES = ("top", "both")
 BUS = 0.30
+LEAST_WIDTH = round(tech.CONT_SIZE + 2 * tech.ACTIV_ENCLOSE_CONT, 6)
+KIT_LIMITS = "technology parameters of the SG13_dev PCell library"
 
 
 @dataclass
@@ -56,15 +59,95 @@ def tie_row(cell, x0, x1, top, substrate):
     return tie, bar
 
 
+def shown(value):
+    """A value as a message shows it: a number as it prints, anything else as its repr."""
+    if isinstance(value, numbers.Number) and not isinstance(value, bool):
+        return str(value)
+    return repr(value)
+
+
+def decimal(value):
+    """A real number as a float of the decimal that it prints as."""
+    # numpy's float32 holds 10.005 as 10.00500011, which is off the grid, while it prints as 10.005
+    try:
+        return float(str(value))
+    except ValueError:
+        return float(value)
+
+
 def check_size(name, value, minimum):
-    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+    """`value` as a float on the grid, refused unless it is a finite real number of at least `minimum`."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise ValueError(f"{name} must be a number, got {value!r}")
-    if value <= 0:
-        raise ValueError(f"{name} must be positive, got {value}")
-    if not tech.on_grid(value):
-        raise ValueError(f"{name} = {value} um is off the {tech.GRID} um grid")
-    if value < minimum - 1e-9:
-        raise ValueError(f"{name} = {value} um is below the minimum of {minimum} um")
+    size = decimal(value)
+    if not math.isfinite(size):
+        raise ValueError(f"{name} must be a finite number, got {shown(value)}")
+    if size <= 0:
+        raise ValueError(f"{name} must be positive, got {shown(value)}")
+    if not tech.on_grid(size):
+        raise ValueError(f"{name} = {shown(value)} µm is off the {tech.GRID} µm grid")
+    if size < minimum - 1e-9:
+        raise ValueError(f"{name} = {shown(value)} µm is below the minimum of {minimum} µm")
+    return tech.snap(size)
+
+
+def check_gate(kind, width_name, width, length):
+    """Finger width and gate length as floats, each within the kit's range for the device."""
+    model = MODELS[kind]
+    sizes = []
+    for argument, value, least, most, what in ((width_name, width, LEAST_WIDTH, tech.MOS_MAX_WIDTH, "gate width"),
+                                               ("length", length, tech.POLY_WIDTH, tech.MOS_MAX_LENGTH,
+                                                "gate length")):
+        size = check_size(argument, value, least)
+        if size > most + 1e-9:
+            raise ValueError(f"{argument} = {shown(value)} µm is above the kit's largest {model} {what} "
+                             f"({most:g} µm, {KIT_LIMITS})")
+        sizes.append(size)
+    return sizes
+
+
+def nearest(value, counts):
+    """The counts that draw nearest to `value`: itself, or the next below and the next above."""
+    counts = sorted(counts)
+    equal = [count for count in counts if count == value]
+    if equal:
+        return equal
+    below = [count for count in counts if count < value]
+    above = [count for count in counts if count > value]
+    return below[-1:] + above[:1]
+
+
+def nearest_words(value, counts, noun="count", where=""):
+    found = [shown(count) for count in nearest(value, counts)]
+    if not found:
+        return f"no {noun} draws{where}"
+    if len(found) == 1:
+        return f"the nearest {noun} that draws{where} is {found[0]}"
+    return f"the nearest {noun}s that draw{where} are {found[0]} and {found[1]}"
+
+
+def is_number(value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        return False
+    try:
+        return math.isfinite(value)
+    except OverflowError:
+        return True
+
+
+def check_count(argument, value, counts):
+    """`value` as an int, refused unless it is a whole positive number, with the nearest of `counts` named."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
+        hint = f"; {nearest_words(value, counts)}" if is_number(value) else ""
+        raise ValueError(f"{argument} must be a whole positive number, got {shown(value)}{hint}")
+    return int(value)
+
+
+def row_bound(argument, value, real_fingers, counts):
+    """Refusal of a row of more real fingers than the generators draw."""
+    return ValueError(f"{argument} = {shown(value)} puts {real_fingers} real fingers in one row, above the "
+                      f"{tech.ROW_MAX_FINGERS} that a row holds (the generators' own bound); "
+                      f"{nearest_words(value, counts)}")
 
 
 def diffusion_lengths():
@@ -105,15 +188,16 @@ def mos(name, kind, width, length, fingers=1, gate="top", dummies=False, body=Tr
         raise ValueError(f"kind must be one of {sorted(MODELS)}, got {kind!r}")
     if gate not in GATE_SIDES:
         raise ValueError(f"gate must be one of {GATE_SIDES}, got {gate!r}")
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise ValueError(f"fingers must be a whole number of at least 1, got {fingers!r}")
+    counts = range(1, tech.ROW_MAX_FINGERS + 1)
+    count = check_count("fingers", fingers, counts)
+    if count > tech.ROW_MAX_FINGERS:
+        raise row_bound("fingers", fingers, count, counts)
+    fingers = count
     if dummies and gate == "both":
         raise ValueError("dummy fingers need the bottom side free, so gate must be 'top'")
     if dummies and not body:
         raise ValueError("dummy fingers are tied to the body, so body must be True")
-    minimum_width = tech.CONT_SIZE + 2 * tech.ACTIV_ENCLOSE_CONT
-    check_size("width", width, minimum_width)
-    check_size("length", length, tech.POLY_WIDTH)
+    width, length = check_gate(kind, "width", width, length)
 
     cell = gdstk.Cell(name)
     end, inner = diffusion_lengths()
@@ -242,11 +326,15 @@ def instance_line(name, kind, drain, gate, source, body, width, length, fingers=
     """SPICE line of one device, written from the parameters alone."""
     if kind not in MODELS:
         raise ValueError(f"kind must be one of {sorted(MODELS)}, got {kind!r}")
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise ValueError(f"fingers must be a whole number of at least 1, got {fingers!r}")
+    if isinstance(fingers, bool) or not isinstance(fingers, numbers.Integral) or fingers < 1:
+        raise ValueError(f"fingers must be a whole number of at least 1, got {shown(fingers)}")
+    fingers = int(fingers)
+    sizes = []
     for label, value in (("width", width), ("length", length)):
-        if not isinstance(value, (int, float)) or value <= 0:
-            raise ValueError(f"{label} must be positive, got {value!r}")
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not value > 0:
+            raise ValueError(f"{label} must be positive, got {shown(value)}")
+        sizes.append(decimal(value))
+    width, length = sizes
     if not name.upper().startswith("X"):
         raise ValueError(f"device instance {name} must start with X, the kit's devices are subcircuits")
     total = round(width * fingers, 6)

@@ -1,11 +1,13 @@
 import math
 import numbers
 from dataclasses import dataclass, replace
+from fractions import Fraction
 
 import gdstk
 
 from birch_lattice import tech
-from birch_lattice.devices.mos import (BUS, MODELS, check_size, contact_row, diffusion_lengths, instance_line,
+from birch_lattice.devices.mos import (BUS, MODELS, check_count, check_gate, contact_row, diffusion_lengths,
+                                       instance_line, is_number, nearest_words, row_bound, shown,
                                        strip_geometry, tie_row)
 from birch_lattice.layout import Cell, centred, part_name, pin, rect
 from birch_lattice.netlist import NAME, Subckt
@@ -27,8 +29,14 @@ STUB_HALF = round(tech.MN_WIDTH / 2, 6)
 STUB_END = round(tech.VIA_SIZE / 2 + tech.MN_ENDCAP_VIA, 6)
 TIE_HEIGHT = round(tech.CONT_SIZE + 2 * tech.ACTIV_ENCLOSE_CONT, 6)
 
-# the narrowest finger holds one contact across, as a tie row does
-LEAST_WIDTH = TIE_HEIGHT
+# each row holds half of each device's fingers, in units of an even count
+PAIR_FINGERS = range(4, tech.ROW_MAX_FINGERS + 1, 4)
+
+# a mirror unit is two fingers, and the row holds at least one unit of each device
+MIRROR_UNITS = range(1, tech.ROW_MAX_FINGERS // 2)
+
+# a B unit count this close to a whole number is taken as whole, so that a float ratio of 1/3 draws at units = 6
+WHOLE = 1e-9
 
 
 # arguments
@@ -43,49 +51,114 @@ def check_kind(kind):
         raise ValueError(f"kind must be one of {sorted(MODELS)}, got {kind!r}")
 
 
-def check_count(argument, value):
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
-        raise ValueError(f"{argument} must be a whole positive number, got {value!r}")
+def check_fingers(fingers):
+    count = check_count("fingers", fingers, PAIR_FINGERS)
+    if count > tech.ROW_MAX_FINGERS:
+        raise row_bound("fingers", fingers, count, PAIR_FINGERS)
+    if count % 4:
+        reason = ""
+        if count == 2:
+            reason = " (a device of one unit cannot share the other's centroid over two rows)"
+        raise ValueError(f"fingers = {shown(fingers)} per device cannot be split into two-finger units that share "
+                         f"a centroid over two rows{reason}; {nearest_words(count, PAIR_FINGERS)}")
+    return count
 
 
-def check_device(width, length):
-    check_size("width", width, LEAST_WIDTH)
-    check_size("length", length, tech.POLY_WIDTH)
-
-
-def check_pair(name, kind, width, length, fingers):
+def check_pair(name, kind, finger_width, length, fingers):
+    """Finger width, gate length and fingers a device as float, float and int."""
     check_name(name)
     check_kind(kind)
-    check_device(width, length)
-    check_count("fingers", fingers)
-    if fingers % 8:
-        raise ValueError(f"fingers = {fingers} is not a multiple of 8: each device has four units of an even "
-                         f"finger count")
+    finger_width, length = check_gate(kind, "finger_width", finger_width, length)
+    return finger_width, length, check_fingers(fingers)
 
 
-def check_mirror(name, kind, width, length, units, ratio):
+def check_mirror(name, kind, finger_width, length, units, ratio):
+    """Finger width, gate length and the unit counts of A and B."""
     check_name(name)
     check_kind(kind)
-    check_device(width, length)
-    mirror_arrangement(units, ratio)
+    finger_width, length = check_gate(kind, "finger_width", finger_width, length)
+    return finger_width, length, *mirror_counts(units, ratio)
 
 
 # arrangements
 
-def pair_arrangement():
-    """The devices' units along the upper and the lower row of the pair."""
-    return ("ABBA", "BAAB")
+def pair_arrangement(fingers):
+    """The devices' units along the upper and the lower row of the pair, and the fingers of one unit."""
+    fingers = check_fingers(fingers)
+    if fingers % 8:
+        return ("AB", "BA"), fingers // 2
+    return ("ABBA", "BAAB"), fingers // 4
+
+
+def mirror_draws(count_a, count_b):
+    """Whether one palindromic row of two-finger units holds A and B."""
+    if count_a < 1 or count_b < 1 or count_a % 2 and count_b % 2:
+        return False
+    return 2 * (count_a + count_b) <= tech.ROW_MAX_FINGERS
+
+
+def whole(value):
+    if isinstance(value, numbers.Integral):
+        return int(value)
+    try:
+        if math.isfinite(value) and abs(value - round(value)) <= WHOLE:
+            return int(round(value))
+    except OverflowError:
+        pass
+    return None
+
+
+def good_units(units):
+    return isinstance(units, numbers.Integral) and not isinstance(units, bool) and units >= 1
+
+
+def good_ratio(ratio):
+    return is_number(ratio) and ratio > 0
+
+
+def mirror_hint(units, ratio):
+    """The nearest unit counts that draw at `ratio` and the nearest ratios at `units`, where these can be told."""
+    hints = []
+    if good_ratio(ratio) and is_number(units):
+        counts = [count for count in MIRROR_UNITS if mirror_draws(count, whole(count * ratio) or 0)]
+        hints.append(nearest_words(units, counts, "unit count", f" at ratio = {shown(ratio)}"))
+    if good_units(units) and is_number(ratio):
+        ratios = [Fraction(count, int(units)) for count in MIRROR_UNITS if mirror_draws(int(units), count)]
+        hints.append(nearest_words(ratio, ratios, "ratio", f" at units = {shown(units)}"))
+    return "; " + ", and ".join(hints) if hints else ""
+
+
+def mirror_counts(units, ratio):
+    """The unit counts of A and B, refused unless one palindromic row holds them."""
+    if not good_units(units):
+        raise ValueError(f"units must be a whole positive number, got {shown(units)}{mirror_hint(units, ratio)}")
+    if not good_ratio(ratio):
+        raise ValueError(f"ratio must be a positive number, got {shown(ratio)}{mirror_hint(units, ratio)}")
+    count_a = int(units)
+    product = count_a * ratio
+    given = f"units = {shown(units)} and ratio = {shown(ratio)}"
+
+    real_fingers = 2 * (count_a + product)
+    if real_fingers > tech.ROW_MAX_FINGERS:
+        shown_fingers = whole(real_fingers) or shown(real_fingers)
+        raise ValueError(f"{given} put {shown_fingers} real fingers in one row, above the "
+                         f"{tech.ROW_MAX_FINGERS} that a row holds (the generators' own bound)"
+                         f"{mirror_hint(units, ratio)}")
+
+    count_b = whole(product)
+    if count_b is None or count_b < 1:
+        raise ValueError(f"{given} give {float(product):g} units of B, not a whole positive number"
+                         f"{mirror_hint(units, ratio)}")
+    if count_a % 2 and count_b % 2:
+        raise ValueError(f"{given} give {count_a} and {count_b} units, both odd, which no palindromic row can "
+                         f"hold{mirror_hint(units, ratio)}")
+    return count_a, count_b
 
 
 def mirror_arrangement(units, ratio=1):
-    """The devices' units along the mirror's row: a palindrome with B spread among A as evenly as it goes."""
-    check_count("units", units)
-    check_count("ratio", ratio)
-    counts = {"A": units, "B": units * ratio}
+    """The devices' units along the mirror's row: a palindrome with the scarcer device spread as evenly as it goes."""
+    counts = dict(zip("AB", mirror_counts(units, ratio)))
     odd = [letter for letter, count in counts.items() if count % 2]
-    if len(odd) > 1:
-        raise ValueError(f"units = {units} and ratio = {ratio} give {units} and {units * ratio} units, both odd, "
-                         f"which no palindromic row can hold")
 
     # the scarcer letter of the half row goes at the middles of equal stretches, B on a tie
     half = {letter: count // 2 for letter, count in counts.items()}
@@ -99,28 +172,32 @@ def mirror_arrangement(units, ratio=1):
 
 # netlists
 
-def pair_netlist(name, kind, width, length, fingers):
-    check_pair(name, kind, width, length, fingers)
+def pair_netlist(name, kind, finger_width, length, fingers):
+    """The pair's subcircuit, with finger_width and length in µm and `fingers` fingers a device."""
+    finger_width, length, fingers = check_pair(name, kind, finger_width, length, fingers)
+    (upper, _), unit_fingers = pair_arrangement(fingers)
     body = BODY[kind]
     subckt = Subckt(name, [*PAIR_PORTS, body])
     for device in "AB":
-        for index in range(1, 5):
+        for index in range(1, len(upper) + 1):
             subckt.add(instance_line(f"X{device}{index}", kind, f"D{device}", f"G{device}", "S", body,
-                                     width, length, fingers // 4))
+                                     finger_width, length, unit_fingers))
     for index in range(1, 5):
-        subckt.add(instance_line(f"XDUMMY{index}", kind, "S", body, "S", body, width, length))
+        subckt.add(instance_line(f"XDUMMY{index}", kind, "S", body, "S", body, finger_width, length))
     return subckt
 
 
-def mirror_netlist(name, kind, width, length, units, ratio=1):
-    check_mirror(name, kind, width, length, units, ratio)
+def mirror_netlist(name, kind, finger_width, length, units, ratio=1):
+    """The mirror's subcircuit, with finger_width and length in µm."""
+    finger_width, length, count_a, count_b = check_mirror(name, kind, finger_width, length, units, ratio)
     body = BODY[kind]
     subckt = Subckt(name, [*MIRROR_PORTS, body])
-    for device, count in (("A", units), ("B", units * ratio)):
+    for device, count in (("A", count_a), ("B", count_b)):
         for index in range(1, count + 1):
-            subckt.add(instance_line(f"X{device}{index}", kind, f"D{device}", "G", "S", body, width, length, 2))
+            subckt.add(instance_line(f"X{device}{index}", kind, f"D{device}", "G", "S", body, finger_width, length,
+                                     2))
     for index in (1, 2):
-        subckt.add(instance_line(f"XDUMMY{index}", kind, "S", body, "S", body, width, length))
+        subckt.add(instance_line(f"XDUMMY{index}", kind, "S", body, "S", body, finger_width, length))
     return subckt
 
 
@@ -381,16 +458,19 @@ def well(cell, kind, row, low, high):
 
 # the two calls
 
-def common_centroid_pair(name, kind, width, length, fingers):
-    """Devices A and B of `fingers` fingers each as two rows, ABBA over BAAB, with a dummy finger at each row end.
+def common_centroid_pair(name, kind, finger_width, length, fingers):
+    """Devices A and B of `fingers` fingers each, of finger_width by length µm, as two rows with end dummies.
 
-    The lower row is the upper one mirrored about the shared source bus and tie row with A and B exchanged, and
-    each net's Metal3 buses of the two rows are joined by Metal4 verticals beyond both row ends.
+    A multiple of 8 fingers draws ABBA over BAAB in units of fingers/4, and any other multiple of 4 draws AB over
+    BA in units of fingers/2. The lower row is the upper one mirrored about the shared source bus and tie row with A
+    and B exchanged, and each net's Metal3 buses of the two rows are joined by Metal4 verticals beyond both row
+    ends.
     """
-    subckt = pair_netlist(name, kind, width, length, fingers)
+    finger_width, length, fingers = check_pair(name, kind, finger_width, length, fingers)
+    subckt = pair_netlist(name, kind, finger_width, length, fingers)
     body = BODY[kind]
-    upper, lower = pair_arrangement()
-    row = plan_row(kind, width, length, upper, fingers // 4)
+    (upper, lower), unit_fingers = pair_arrangement(fingers)
+    row = plan_row(kind, finger_width, length, upper, unit_fingers)
     straps = pair_straps(row)
     cell = gdstk.Cell(name)
 
@@ -428,7 +508,7 @@ def common_centroid_pair(name, kind, width, length, fingers):
     ports["S"] = ("Metal2", source)
     ports[body] = ("Metal1", tie_bar)
 
-    top = tech.snap(width - row.axis + tech.NW_ENCLOSE_PACTIV)
+    top = tech.snap(finger_width - row.axis + tech.NW_ENCLOSE_PACTIV)
     well(cell, kind, row, -top, top)
 
     for net, (metal, box) in ports.items():
@@ -436,15 +516,17 @@ def common_centroid_pair(name, kind, width, length, fingers):
     return Cell(layout=cell, netlist=subckt, ports={net: ports[net] for net in subckt.ports})
 
 
-def interdigitated_mirror(name, kind, width, length, units, ratio=1):
-    """Devices A and B of `units` and ratio·units units, one row in a palindrome, sharing gate G and source S.
+def interdigitated_mirror(name, kind, finger_width, length, units, ratio=1):
+    """Devices A and B of `units` and ratio·units units, of finger_width by length µm, in one palindromic row.
 
-    Each unit is two fingers about its own drain, units share their S diffusions, and a dummy finger sits at
-    each row end. G is not joined to a drain.
+    A and B share gate G and source S. Each unit is two fingers about its own drain, units share their S
+    diffusions, and a dummy finger sits at each row end. G is not joined to a drain. A ratio below 1 makes B
+    the smaller device, so a 4:1 mirror is units = 4 and ratio = 1/4.
     """
-    subckt = mirror_netlist(name, kind, width, length, units, ratio)
+    finger_width, length, _, _ = check_mirror(name, kind, finger_width, length, units, ratio)
+    subckt = mirror_netlist(name, kind, finger_width, length, units, ratio)
     body = BODY[kind]
-    row = plan_row(kind, width, length, mirror_arrangement(units, ratio), 2)
+    row = plan_row(kind, finger_width, length, mirror_arrangement(units, ratio), 2)
     cell = gdstk.Cell(name)
     nets = {device: (f"D{device}", "G") for device in "AB"}
     draw_row(cell, kind, row, MIRROR_LEVELS, nets, False, mirror_straps(row))
@@ -459,7 +541,7 @@ def interdigitated_mirror(name, kind, width, length, units, ratio=1):
     ports["S"] = ("Metal2", rect(cell, "Metal2", 0, -TIE_HEIGHT / 2, row.activ_length, TIE_HEIGHT / 2))
     ports[body] = ("Metal1", tie_bar)
     well(cell, kind, row, tech.snap(tie[1] - tech.NW_ENCLOSE_NTAP),
-         tech.snap(width - row.axis + tech.NW_ENCLOSE_PACTIV))
+         tech.snap(finger_width - row.axis + tech.NW_ENCLOSE_PACTIV))
 
     for net, (metal, box) in ports.items():
         pin(cell, net, metal, box)
@@ -469,19 +551,20 @@ def interdigitated_mirror(name, kind, width, length, units, ratio=1):
 # examples
 
 EXAMPLES = {
-    "pair_small": dict(call="pair", kind="nmos", width=1.0, length=0.13, fingers=8),
-    "pair_input": dict(call="pair", kind="pmos", width=4.0, length=0.13, fingers=24),
-    "pair_input_ringed": dict(call="ringed", kind="pmos", width=4.0, length=0.13, fingers=24),
-    "mirror_equal": dict(call="mirror", kind="nmos", width=2.0, length=0.5, units=4, ratio=1),
-    "mirror_ratio": dict(call="mirror", kind="pmos", width=5.0, length=0.5, units=2, ratio=2),
+    "pair_small": dict(call="pair", kind="nmos", finger_width=1.0, length=0.13, fingers=8),
+    "pair_input": dict(call="pair", kind="pmos", finger_width=4.0, length=0.13, fingers=24),
+    "pair_input_ringed": dict(call="ringed", kind="pmos", finger_width=4.0, length=0.13, fingers=24),
+    "mirror_equal": dict(call="mirror", kind="nmos", finger_width=2.0, length=0.5, units=4, ratio=1),
+    "mirror_ratio": dict(call="mirror", kind="pmos", finger_width=5.0, length=0.5, units=2, ratio=2),
 }
 
 
-def ringed_pair(name, kind, width, length, fingers):
-    """A pair inside an n-well guard ring, the ring's Metal1 joined to the pair's tie bar at both ends."""
+def ringed_pair(name, kind, finger_width, length, fingers):
+    """A pmos pair of finger_width by length µm inside an n-well guard ring joined to its tie bar at both ends."""
     if kind != "pmos":
         raise ValueError(f"an n-well guard ring holds a pmos pair, got kind {kind!r}")
-    pair = common_centroid_pair(f"{name}_pair", kind, width, length, fingers)
+    finger_width, length, fingers = check_pair(name, kind, finger_width, length, fingers)
+    pair = common_centroid_pair(f"{name}_pair", kind, finger_width, length, fingers)
     (x0, y0), (x1, y1) = pair.layout.bounding_box()
     inner = tuple(tech.snap(value) for value in (x0, y0, x1, y1))
     ring = guard_ring(f"{name}_ring", inner, "nwell")
@@ -494,7 +577,7 @@ def ringed_pair(name, kind, width, length, fingers):
     rect(top, "Metal1", inner[0] - band, bar[1], bar[0], bar[3])
     rect(top, "Metal1", bar[2], bar[1], inner[2] + band, bar[3])
 
-    subckt = pair_netlist(name, kind, width, length, fingers)
+    subckt = pair_netlist(name, kind, finger_width, length, fingers)
     for net, (metal, box) in pair.ports.items():
         pin(top, net, metal, box)
     return Cell(layout=top, netlist=subckt, ports=dict(pair.ports))
