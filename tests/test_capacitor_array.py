@@ -1,16 +1,21 @@
 import math
 
+import numpy as np
 import pytest
 
+from birch_lattice.checks import centroid
 from birch_lattice.devices import cmim
+from birch_lattice.layout import contents, write_gds
 from birch_lattice.npath import cells
 from birch_lattice.primitives import capacitor_array
-from birch_lattice.primitives.capacitor_array import arrangement, array_netlist, unit_side_range
+from birch_lattice.primitives.capacitor_array import (arrangement, array_netlist, couples_per_pair, grid_units,
+                                                      unit_side_range)
 
 PAIR = [("A", "B")]
 QUAD = [("A1", "B1"), ("A2", "B2")]
 SHAPES = [(PAIR, 2), (PAIR, 4), (QUAD, 4), ([("A1", "B1"), ("A2", "B2"), ("A3", "B3")], 2),
-          (cells.cb_pairs(4), 8), (QUAD, 10)]
+          (cells.cb_pairs(4), 8), (QUAD, 10), (PAIR, 6), (PAIR, 8), (PAIR, 12), (QUAD, 16),
+          ([("A1", "B1"), ("A2", "B2"), ("A3", "B3")], 36)]
 
 
 def draw(unit_side=7.4, pairs=QUAD, units=4, bottom="VSS", name="array_case"):
@@ -19,6 +24,39 @@ def draw(unit_side=7.4, pairs=QUAD, units=4, bottom="VSS", name="array_case"):
 
 def instances(subckt):
     return [line.split()[:3] for line in subckt.lines]
+
+
+def many(count):
+    return [(f"A{pair}", f"B{pair}") for pair in range(1, count + 1)]
+
+
+def grid_shape(pairs, units):
+    """Columns and rows of the whole grid with its ring."""
+    couples = couples_per_pair(len(pairs), units)
+    return units // couples + 2, 2 * len(pairs) * couples + 2
+
+
+def gds_rows(tmp_path, cell):
+    """Each row of units from the bottom up as top nets read back from the GDS, D for a dummy."""
+    path = tmp_path / f"{cell.layout.name}.gds"
+    write_gds(path, cell.layout)
+    lines = {}
+    for device in centroid.devices(path):
+        owner = "D" if device.group == centroid.DUMMY else device.nets[0]
+        lines.setdefault(round(device.y, 3), []).append((device.x, owner))
+    return [[owner for _, owner in sorted(lines[y])] for y in sorted(lines)]
+
+
+def gds_centroids(tmp_path, cell):
+    """Mean unit position of every top net and of the dummies, in um, read back from the GDS."""
+    path = tmp_path / f"{cell.layout.name}.gds"
+    write_gds(path, cell.layout)
+    places = {}
+    for device in centroid.devices(path):
+        owner = "D" if device.group == centroid.DUMMY else device.nets[0]
+        places.setdefault(owner, []).append((device.x, device.y))
+    return {owner: (round(sum(x for x, _ in found) / len(found), 6), round(sum(y for _, y in found) / len(found), 6))
+            for owner, found in places.items()}
 
 
 # unit side range
@@ -31,7 +69,6 @@ def test_range_of_a_small_array_ends_at_one_device():
 def test_range_of_the_cb_array_ends_at_the_chip_area():
     # 100 units of 41.805 um hold 174,765 um2, under the 174,800 um2 of a chip
     assert unit_side_range(4, 8) == (7.4, 41.805)
-    assert cells.cb_array_unit_range() == (7.4, 41.805)
 
 
 def test_smallest_side_follows_the_plate_where_the_plate_binds(monkeypatch):
@@ -40,13 +77,69 @@ def test_smallest_side_follows_the_plate_where_the_plate_binds(monkeypatch):
     assert unit_side_range(1, 4)[0] == 7.7
 
 
-def test_last_unit_count_that_the_chip_area_allows():
-    # one pair of 796 units and the ring: 3,192 units of 7.4 um hold 174,794 um2
-    assert unit_side_range(1, 796) == (7.4, 7.4)
-    with pytest.raises(ValueError, match="units = 798 with pair_count = 1 makes 3200 units"):
-        unit_side_range(1, 798)
-    with pytest.raises(ValueError, match="units = 798"):
-        draw(pairs=PAIR, units=798)
+# count bounds
+
+def test_most_units_of_one_pair():
+    # 1,480 units in 40 rows of 74, and 42 rows of 76 with the ring: 3,192 units of 7.4 um hold 174,794 um2
+    assert grid_units(1, 1480) == 76 * 42 == 3192
+    assert unit_side_range(1, 1480) == (7.4, 7.4)
+    assert len(draw(7.4, PAIR, 1480).netlist.lines) == 3192
+
+    # 1,482 units take 38 rows of 78, the squarest that 741 allows
+    assert grid_units(1, 1482) == 3200
+    message = (r"units = 1482 with 1 pair makes 3,200 units with the ring, more than the 3,192 units that the "
+               r"174,800 um2 of MIM of a chip holds at the smallest side of 7.4 um \(MIM.gR, SG13G2 Layout Rules, "
+               r"section 6.11\); the most units that fit with 1 pair is 1480, and every even count up to 800 fits")
+    with pytest.raises(ValueError, match=message):
+        draw(7.4, PAIR, 1482)
+    with pytest.raises(ValueError, match=message):
+        unit_side_range(1, 1482)
+
+
+def test_every_count_up_to_800_fits_one_pair():
+    # 802 units are 2 x 401 and have no squarer core than 2 rows of 802
+    assert all(grid_units(1, units) <= 3192 for units in range(2, 802, 2))
+    assert unit_side_range(1, 800) == (7.4, 9.95)
+    assert couples_per_pair(1, 802) == 1 and grid_units(1, 802) == 804 * 4
+    with pytest.raises(ValueError, match="units = 802 with 1 pair makes 3,216 units with the ring, more than"):
+        arrangement(PAIR, 802)
+    with pytest.raises(ValueError, match="the most units that fit with 1 pair is 1480"):
+        array_netlist("array_case", 7.4, PAIR, 802)
+
+
+def test_most_units_of_two_pairs():
+    assert unit_side_range(2, 740) == (7.4, 7.4)
+    assert len(array_netlist("array_case", 7.4, QUAD, 740).lines) == 3192
+    with pytest.raises(ValueError, match="units = 742 with 2 pairs makes 3,240 units with the ring, more than the "
+                                         "3,192 units .* the most units that fit with 2 pairs is 740, and every "
+                                         "even count up to 536 fits"):
+        draw(7.4, QUAD, 742)
+
+
+def test_a_core_past_the_chip_is_refused_before_its_arrangement():
+    with pytest.raises(ValueError, match="units = 1000000000000 with 1 pair makes 2,000,000,000,000 units in the "
+                                         "core, more than the 3,192 units"):
+        draw(7.4, PAIR, 10 ** 12)
+
+
+def test_most_pairs():
+    # 398 pairs of 2 units in a grid of 4 x 798
+    assert unit_side_range(398, 2) == (7.4, 7.4)
+    assert len(draw(7.4, many(398), 2).netlist.lines) == 3192
+    message = (r"pairs holds 399 pairs, more than the 398 pairs of 2 units that the 174,800 um2 of MIM of a chip "
+               r"holds at the smallest side of 7.4 um \(MIM.gR, SG13G2 Layout Rules, section 6.11\)")
+    with pytest.raises(ValueError, match=message):
+        draw(7.4, many(399), 2)
+    with pytest.raises(ValueError, match=message):
+        arrangement(many(399), 2)
+    with pytest.raises(ValueError, match=r"pair_count = 399 is more than the 398 pairs of 2 units .* \(MIM.gR"):
+        unit_side_range(399, 2)
+
+
+def test_more_units_leave_room_for_fewer_pairs():
+    with pytest.raises(ValueError, match="units = 4 with 398 pairs makes 4,788 units with the ring, .* the most "
+                                         "units that fit with 398 pairs is 2$"):
+        draw(7.4, many(398), 4)
 
 
 # refusals
@@ -60,8 +153,10 @@ def test_last_unit_count_that_the_chip_area_allows():
     (0, "unit_side = 0 um is not positive"),
     (-7.4, r"unit_side = -7.4 um is not positive"),
     (7.402, r"unit_side = 7.402 um is off the 0.005 um grid"),
-    (7.395, r"unit_side = 7.395 um is outside 7.4 to 75.0 um"),
-    (75.005, r"unit_side = 75.005 um is outside 7.4 to 75.0 um"),
+    (7.395, r"unit_side = 7.395 um is outside 7.4 to 75 um, below the 7.4 um of the smallest unit that holds two "
+            r"TopMetal2 lines a row with their TopVia2 \(TM2.a, TM2.b, TV2.a, TV2.c and MIM.b"),
+    (75.005, r"unit_side = 75.005 um is outside 7.4 to 75 um, above the 75 um of one cap_cmim of at most 5,625 um2 "
+             r"\(MIM.g, SG13G2 Layout Rules, section 6.11\)"),
 ])
 def test_bad_unit_sides_are_refused(side, message):
     with pytest.raises(ValueError, match=message):
@@ -70,8 +165,16 @@ def test_bad_unit_sides_are_refused(side, message):
         array_netlist("array_case", side, PAIR, 4)
 
 
+@pytest.mark.parametrize("pairs, units, largest", [(PAIR, 4, 75.0), (cells.cb_pairs(4), 8, 41.805)])
+def test_unit_side_ends_are_accepted(pairs, units, largest):
+    assert draw(7.4, pairs, units).netlist.text() == array_netlist("array_case", 7.4, pairs, units).text()
+    assert draw(largest, pairs, units).netlist.text() == array_netlist("array_case", largest, pairs, units).text()
+
+
 def test_unit_side_past_the_chip_area_is_refused():
-    with pytest.raises(ValueError, match=r"unit_side = 41.81 um is outside 7.4 to 41.805 um"):
+    message = (r"unit_side = 41.81 um is outside 7.4 to 41.805 um, above the 41.805 um at which the 100 units with "
+               r"the ring stay within the 174,800 um2 of MIM of a chip \(MIM.gR, SG13G2 Layout Rules, section 6.11\)")
+    with pytest.raises(ValueError, match=message):
         draw(41.81, cells.cb_pairs(4), 8)
     with pytest.raises(ValueError, match="outside"):
         cells.cb_array(41.81)
@@ -155,7 +258,8 @@ def test_every_capacitor_has_the_units_asked(pairs, units):
     for net in nets:
         assert sum(line[1:] == [net, "VSS"] for line in instances(subckt)) == units
     dummies = [line for line in instances(subckt) if line[0].startswith("XDUMMY_")]
-    assert len(dummies) == (units + 2) * (2 * len(pairs) + 2) - len(nets) * units
+    columns, rows = grid_shape(pairs, units)
+    assert len(dummies) == columns * rows - len(nets) * units
     assert all(line[1:] == ["VSS", "VSS"] for line in dummies)
     assert all(line.endswith("cap_cmim w=10u l=10u") for line in subckt.lines)
 
@@ -168,33 +272,99 @@ def test_cb_array_is_the_capacitor_array_of_its_pairs():
     assert drawn.netlist.text() == array_netlist("cb_array", 13.005, cells.cb_pairs(4), 8).text()
 
 
+# squarest core
+
+@pytest.mark.parametrize("pairs, units, couples", [
+    (PAIR, 4, 1),    # 2 x 4 ties with 4 x 2
+    (QUAD, 4, 1),    # 4 x 4
+    (PAIR, 8, 2),    # 4 x 4, not 2 x 8
+    (PAIR, 12, 2),   # 4 x 6 ties with 6 x 4
+    (PAIR, 32, 4),   # 8 x 8, between 4 x 16 and 16 x 4
+    (QUAD, 8, 1),    # 4 x 8 ties with 8 x 4
+    (QUAD, 16, 2),   # 8 x 8
+    (cells.cb_pairs(4), 8, 1),
+    (cells.cb_pairs(4), 32, 2),   # 16 x 16
+])
+def test_core_is_the_squarest_whose_rows_keep_the_centroid(pairs, units, couples):
+    assert couples_per_pair(len(pairs), units) == couples
+
+
+@pytest.mark.parametrize("pairs, units, couples", [
+    (PAIR, 6, 1),    # 4 x 3 is squarer than 2 x 6, but a row of 3 splits a pair unevenly
+    (PAIR, 18, 3),   # 6 x 6, where 4 x 9 is skipped
+    ([("A1", "B1"), ("A2", "B2"), ("A3", "B3")], 2, 1),
+])
+def test_a_core_whose_rows_hold_an_odd_count_is_skipped(pairs, units, couples):
+    assert couples_per_pair(len(pairs), units) == couples
+    assert (grid_shape(pairs, units)[0] - 2) % 2 == 0
+
+
+def test_one_pair_of_eight_is_a_square_core(tmp_path):
+    grid = arrangement(PAIR, 8)
+    assert grid_shape(PAIR, 8) == (6, 6)
+    core = [["A", "B", "A", "B"], ["A", "B", "A", "B"], ["B", "A", "B", "A"], ["B", "A", "B", "A"]]
+    assert [[grid[(column, row)] for column in range(1, 5)] for row in range(1, 5)] == core
+    ringed = [["D"] * 6] + [["D", *row, "D"] for row in core] + [["D"] * 6]
+    drawn = draw(7.4, PAIR, 8, name="square_pair")
+    assert gds_rows(tmp_path, drawn) == ringed
+
+    # each capacitor and the ring about the middle of the grid of 6 x 6 units
+    pitch = 7.4 + cmim.tile_gap(7.4)
+    middle = round(2.5 * pitch + 7.4 / 2, 6)
+    assert gds_centroids(tmp_path, drawn) == {"A": (middle, middle), "B": (middle, middle), "D": (middle, middle)}
+
+
+def test_one_pair_of_four_stays_two_rows(tmp_path):
+    assert grid_shape(PAIR, 4) == (6, 4)
+    drawn = draw(7.4, PAIR, 4, name="flat_pair")
+    assert gds_rows(tmp_path, drawn) == [["D"] * 6, ["D", "A", "B", "A", "B", "D"], ["D", "B", "A", "B", "A", "D"],
+                                         ["D"] * 6]
+
+
+def test_two_pairs_of_sixteen_nest_their_couples(tmp_path):
+    assert capacitor_array.pair_rows(2, 2) == {1: [(0, 7), (1, 6)], 2: [(2, 5), (3, 4)]}
+    lower = [["A1", "B1"] * 4] * 2 + [["A2", "B2"] * 4] * 2
+    upper = [["B2", "A2"] * 4] * 2 + [["B1", "A1"] * 4] * 2
+    ringed = [["D"] * 10] + [["D", *row, "D"] for row in lower + upper] + [["D"] * 10]
+    drawn = draw(7.4, QUAD, 16, name="square_quad")
+    assert gds_rows(tmp_path, drawn) == ringed
+    assert len(set(gds_centroids(tmp_path, drawn).values())) == 1
+
+    # the outer pair's verticals span the inner pair's
+    outer, inner = drawn.ports["A1"][1], drawn.ports["A2"][1]
+    assert outer[2] < inner[0] and outer[1] < inner[1] and inner[3] < outer[3]
+
+
 # arrangement
 
 @pytest.mark.parametrize("pairs, units", SHAPES)
 def test_ring_is_all_dummies(pairs, units):
     grid = arrangement(pairs, units)
-    rows = 2 * len(pairs) + 2
-    assert sorted(grid) == [(column, row) for column in range(units + 2) for row in range(rows)]
-    ring = [place for place in grid if place[0] in (0, units + 1) or place[1] in (0, rows - 1)]
-    assert len(ring) == 2 * (units + rows)
+    columns, rows = grid_shape(pairs, units)
+    assert sorted(grid) == [(column, row) for column in range(columns) for row in range(rows)]
+    ring = [place for place in grid if place[0] in (0, columns - 1) or place[1] in (0, rows - 1)]
+    assert len(ring) == 2 * (columns + rows) - 4
     assert {grid[place] for place in ring} == {"VSS"}
 
 
 @pytest.mark.parametrize("pairs, units", SHAPES)
 def test_rows_alternate_and_the_point_image_row_starts_with_the_other(pairs, units):
     grid = arrangement(pairs, units)
-    last = 2 * len(pairs)
+    columns, rows = grid_shape(pairs, units)
+    couples = couples_per_pair(len(pairs), units)
     for pair, (left, right) in enumerate(pairs, start=1):
-        lower = [grid[(column, pair)] for column in range(1, units + 1)]
-        upper = [grid[(column, last + 1 - pair)] for column in range(1, units + 1)]
-        assert lower == [left, right] * (units // 2)
-        assert upper == [right, left] * (units // 2)
+        for lowest in range((pair - 1) * couples + 1, pair * couples + 1):
+            lower = [grid[(column, lowest)] for column in range(1, columns - 1)]
+            upper = [grid[(column, rows - 1 - lowest)] for column in range(1, columns - 1)]
+            assert lower == [left, right] * ((columns - 2) // 2)
+            assert upper == [right, left] * ((columns - 2) // 2)
 
 
 @pytest.mark.parametrize("pairs, units", SHAPES)
 def test_every_capacitor_shares_the_array_centre(pairs, units):
     grid = arrangement(pairs, units)
-    centre = ((units + 1) / 2, (2 * len(pairs) + 1) / 2)
+    columns, rows = grid_shape(pairs, units)
+    centre = ((columns - 1) / 2, (rows - 1) / 2)
     for net in (net for pair in pairs for net in pair):
         places = [place for place, owner in grid.items() if owner == net]
         assert len(places) == units
@@ -202,18 +372,19 @@ def test_every_capacitor_shares_the_array_centre(pairs, units):
 
 
 def test_middle_rows_belong_to_the_last_pair():
-    assert capacitor_array.pair_rows(3) == {1: (0, 5), 2: (1, 4), 3: (2, 3)}
+    assert capacitor_array.pair_rows(3) == {1: [(0, 5)], 2: [(1, 4)], 3: [(2, 3)]}
 
 
 # drawing
 
-@pytest.mark.parametrize("pairs, units, side", [(PAIR, 4, 7.4), (PAIR, 2, 75.0), (QUAD, 6, 13.005)])
+@pytest.mark.parametrize("pairs, units, side", [(PAIR, 4, 7.4), (PAIR, 2, 75.0), (QUAD, 6, 13.005), (PAIR, 8, 9.0),
+                                               (QUAD, 16, 7.4)])
 def test_ports_are_the_netlist_ports_on_their_sides(pairs, units, side):
     drawn = draw(side, pairs, units)
     assert sorted(drawn.ports) == sorted(drawn.netlist.ports)
     assert drawn.ports["VSS"][0] == "Metal5"
     gap = cmim.tile_gap(side)
-    width = (units + 2) * (side + gap) - gap
+    width = grid_shape(pairs, units)[0] * (side + gap) - gap
     inner = []
     for left, right in pairs:
         left_metal, left_box = drawn.ports[left]
@@ -239,6 +410,59 @@ def test_examples_are_small_in_mim():
     for name, options in capacitor_array.EXAMPLES.items():
         drawn = capacitor_array.example(name)
         assert drawn.layout.name == name
-        count = (options["units"] + 2) * (2 * len(options["pairs"]) + 2)
-        area += count * options["unit_side"] ** 2
+        area += grid_units(len(options["pairs"]), options["units"]) * options["unit_side"] ** 2
     assert area < 0.1 * 174800
+
+
+# numpy numbers
+
+@pytest.mark.parametrize("integer", [np.int64, np.int32])
+@pytest.mark.parametrize("real", [np.float64, np.float32, np.int64, np.int32])
+def test_numpy_scalars_draw_as_python_numbers(integer, real):
+    side = 10 if real in (np.int64, np.int32) else 7.4
+    drawn = draw(real(side), QUAD, integer(8))
+    plain = draw(side, QUAD, 8)
+    assert drawn.netlist.text() == plain.netlist.text()
+    assert "np." not in drawn.netlist.text() and "numpy" not in drawn.netlist.text()
+    assert contents(drawn.layout) == contents(plain.layout)
+    assert unit_side_range(integer(2), integer(8)) == unit_side_range(2, 8)
+    assert all(type(value) is float for value in unit_side_range(integer(2), integer(8)))
+    assert arrangement(QUAD, integer(8)) == arrangement(QUAD, 8)
+
+
+@pytest.mark.parametrize("side, message", [
+    (np.float64(7.402), r"unit_side = 7.402 um is off the 0.005 um grid"),
+    (np.float32(7.395), r"unit_side = 7.395 um is outside 7.4 to 75 um, below"),
+    (np.float32(75.005), r"unit_side = 75.005 um is outside 7.4 to 75 um, above"),
+    (np.int64(76), r"unit_side = 76 um is outside 7.4 to 75 um, above"),
+    (np.int32(-7), r"unit_side = -7 um is not positive"),
+    (np.float64(math.nan), r"unit_side = nan is not a finite number"),
+    (np.float32(math.inf), r"unit_side = inf is not a finite number"),
+])
+def test_numpy_unit_sides_are_refused_as_passed(side, message):
+    with pytest.raises(ValueError, match=message) as refusal:
+        draw(side, PAIR, 4)
+    assert "np." not in str(refusal.value)
+
+
+@pytest.mark.parametrize("units, message", [
+    (np.int64(3), "units = 3 is an odd unit count"),
+    (np.int32(0), "units = 0 is not a whole positive number"),
+    (np.float64(4.0), "units = 4.0 is not a whole positive number"),
+    (np.int64(1482), "units = 1482 with 1 pair makes 3,200 units"),
+])
+def test_numpy_unit_counts_are_refused_as_passed(units, message):
+    with pytest.raises(ValueError, match=message) as refusal:
+        draw(7.4, PAIR, units)
+    assert "np." not in str(refusal.value)
+
+
+@pytest.mark.parametrize("count, message", [
+    (np.int64(0), "pair_count = 0 is not a whole positive number"),
+    (np.int32(399), "pair_count = 399 is more than the 398 pairs"),
+    (np.float32(2.0), "pair_count = 2.0 is not a whole positive number"),
+])
+def test_numpy_pair_counts_are_refused_as_passed(count, message):
+    with pytest.raises(ValueError, match=message) as refusal:
+        unit_side_range(count, 4)
+    assert "np." not in str(refusal.value)

@@ -1,8 +1,10 @@
 import math
 import numbers
 from collections.abc import Sequence
+from fractions import Fraction
 
 import gdstk
+import numpy
 
 from birch_lattice import tech
 from birch_lattice.devices import cmim
@@ -20,6 +22,11 @@ VERTICAL_WIDTH = round(tech.TV2_SIZE + 2 * tech.TM1_ENCLOSE_TV2, 6)
 # the dummies are instances XDUMMY_k, which a capacitor of this name would also write
 DUMMY = "DUMMY"
 
+# sources of the size bounds, in "SG13G2 Layout Rules"
+DEVICE_RULE = "MIM.g, SG13G2 Layout Rules, section 6.11"
+CHIP_RULE = "MIM.gR, SG13G2 Layout Rules, section 6.11"
+LINE_RULES = "TM2.a, TM2.b, TV2.a, TV2.c and MIM.b, SG13G2 Layout Rules, sections 5.24, 5.25 and 6.11"
+
 # small arrays for sign-off: the smallest unit, one of an odd number of grid steps, and one taller than wide
 EXAMPLES = {
     "array_pair": dict(unit_side=7.4, pairs=[("A", "B")], units=4),
@@ -30,6 +37,15 @@ EXAMPLES = {
 
 # arguments
 
+def shown(value):
+    """A number as str gives it, so that numpy's own type names stay out of a message; anything else as its repr."""
+    return str(value) if isinstance(value, numbers.Number) else repr(value)
+
+
+def plural(count, noun):
+    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+
+
 def check_name(name):
     if not isinstance(name, str) or not NAME.match(name):
         raise ValueError(f"name = {name!r} is not a SPICE name")
@@ -38,15 +54,15 @@ def check_name(name):
 
 def check_count(argument, value):
     if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 1:
-        raise ValueError(f"{argument} = {value!r} is not a whole positive number")
+        raise ValueError(f"{argument} = {shown(value)} is not a whole positive number")
     return int(value)
 
 
 def check_units(units):
     units = check_count("units", units)
     if units % 2:
-        raise ValueError(f"units = {units} is an odd unit count where the arrangement needs pairs, half of each "
-                         f"capacitor in each of its two rows")
+        raise ValueError(f"units = {units} is an odd unit count where the arrangement needs pairs, since every "
+                         f"unit has its point image in the other row of its couple")
     return units
 
 
@@ -55,6 +71,10 @@ def check_pairs(pairs, bottom):
         raise ValueError(f"bottom = {bottom!r} is not a SPICE name")
     if isinstance(pairs, (str, bytes)) or not isinstance(pairs, Sequence) or not pairs:
         raise ValueError(f"pairs = {pairs!r} is not a non-empty sequence of (left net, right net)")
+    most = most_pairs()
+    if len(pairs) > most:
+        raise ValueError(f"pairs holds {len(pairs)} pairs, more than the {most} pairs of 2 units that "
+                         f"{chip_mim()}")
     seen = set()
     for pair in pairs:
         if isinstance(pair, (str, bytes)) or not isinstance(pair, Sequence) or len(pair) != 2:
@@ -72,62 +92,154 @@ def check_pairs(pairs, bottom):
     return [tuple(pair) for pair in pairs]
 
 
-def unit_side_range(pair_count, units):
-    """Smallest and largest unit side, in um, that an array of `pair_count` pairs of `units` units draws."""
-    pair_count = check_count("pair_count", pair_count)
-    units = check_units(units)
+# sizes
+
+def smallest_unit_side():
+    """Least unit side, in um, whose rows hold two TopMetal2 lines with their TopVia2 on the plate."""
     least = tech.TM2_WIDTH / 2 + tech.TM2_SPACE / 2
     plate = 2 * (least + tech.TV2_SIZE / 2 + tech.TM1_ENCLOSE_TV2)
     pitch = 2 * least + tech.TM2_WIDTH + tech.TM2_SPACE
-    smallest = tech.snap(max(plate + 2 * cmim.PLATE_INSET, pitch - tech.MIM_SPACE))
+    return tech.snap(max(plate + 2 * cmim.PLATE_INSET, pitch - tech.MIM_SPACE))
+
+
+def chip_units():
+    """Most units of the smallest side that the MIM of one chip holds."""
+    return math.floor(tech.MIM_AREA_CHIP / smallest_unit_side() ** 2 + 1e-9)
+
+
+def chip_mim():
+    return (f"the {tech.MIM_AREA_CHIP:,g} um2 of MIM of a chip holds at the smallest side of {smallest_unit_side()} "
+            f"um ({CHIP_RULE})")
+
+
+def most_pairs():
+    # two units a capacitor, the fewest, draw a grid of 4 columns and 2 pairs + 2 rows
+    return (chip_units() // 4 - 2) // 2
+
+
+def couples_per_pair(pair_count, units):
+    """Couples of point-image core rows that each pair takes, for the squarest core, the fewer on a tie.
+
+    A pair with k couples spreads each capacitor over 2k rows of units/k
+    columns. Both capacitors keep their centroid at the centre only where
+    units/k is even, so that every row holds as many units of one as of the
+    other.
+    """
+    shapes = []
+    for couples in range(1, units // 2 + 1):
+        if units // 2 % couples == 0:
+            rows, columns = 2 * pair_count * couples, units // couples
+            shapes.append((Fraction(max(rows, columns), min(rows, columns)), couples))
+    return min(shapes)[1]
+
+
+def grid_units(pair_count, units):
+    """Units of the whole grid, the dummy ring included."""
+    couples = couples_per_pair(pair_count, units)
+    return (units // couples + 2) * (2 * pair_count * couples + 2)
+
+
+def check_fit(pair_count, units):
+    """Refuse counts whose grid at the smallest unit side holds more MIM than a chip may."""
+    most = chip_units()
+    core = 2 * pair_count * units
+    if core <= most and grid_units(pair_count, units) <= most:
+        return
+    made = f"{grid_units(pair_count, units):,} units with the ring" if core <= most else f"{core:,} units in the core"
+
+    # the count does not grow steadily with units, because a squarer core needs fewer dummies
+    largest = max(even for even in range(2, most // pair_count + 1, 2) if grid_units(pair_count, even) <= most)
+    steady = next(even for even in range(2, most + 2, 2) if grid_units(pair_count, even) > most) - 2
+    with_pairs = plural(pair_count, "pair")
+    gaps = f", and every even count up to {steady} fits" if steady < largest else ""
+    raise ValueError(f"units = {units} with {with_pairs} makes {made}, more than the {most:,} units that "
+                     f"{chip_mim()}; the most units that fit with {with_pairs} is {largest}{gaps}")
+
+
+def check_counts(pairs, units, bottom):
+    """The pairs, the units and the couples of each pair, once every count is known to fit a chip."""
+    pairs = check_pairs(pairs, bottom)
+    units = check_units(units)
+    check_fit(len(pairs), units)
+    return pairs, units, couples_per_pair(len(pairs), units)
+
+
+def unit_side_range(pair_count, units):
+    """Smallest and largest unit side, in um, that an array of `pair_count` pairs of `units` units draws."""
+    pair_count = check_count("pair_count", pair_count)
+    if pair_count > most_pairs():
+        raise ValueError(f"pair_count = {pair_count} is more than the {most_pairs()} pairs of 2 units that "
+                         f"{chip_mim()}")
+    units = check_units(units)
+    check_fit(pair_count, units)
+    smallest = smallest_unit_side()
 
     # the units and their dummy ring may hold all the MIM area of a chip, and no more
-    count = (units + 2) * (2 * pair_count + 2)
-    largest = min(math.sqrt(tech.MIM_AREA_MAX), math.sqrt(tech.MIM_AREA_CHIP / count))
+    largest = min(math.sqrt(tech.MIM_AREA_MAX), math.sqrt(tech.MIM_AREA_CHIP / grid_units(pair_count, units)))
     largest = tech.snap(math.floor(largest / tech.GRID + 1e-6) * tech.GRID)
-    if largest < smallest:
-        raise ValueError(f"units = {units} with pair_count = {pair_count} makes {count} units with the ring, more "
-                         f"than the {tech.MIM_AREA_CHIP:g} um2 of MIM of a chip holds at the smallest side of "
-                         f"{smallest} um")
     return smallest, largest
 
 
 def check_unit_side(unit_side, pair_count, units):
+    passed = shown(unit_side)
     if isinstance(unit_side, bool) or not isinstance(unit_side, numbers.Real) or not math.isfinite(unit_side):
-        raise ValueError(f"unit_side = {unit_side!r} is not a finite number")
+        raise ValueError(f"unit_side = {passed} is not a finite number")
+
+    # a float32 is read as the shortest decimal that it stands for, because 7.4 as a float32 lies off the grid
+    if isinstance(unit_side, numpy.floating):
+        unit_side = float(passed)
     if unit_side <= 0:
-        raise ValueError(f"unit_side = {unit_side!r} um is not positive")
+        raise ValueError(f"unit_side = {passed} um is not positive")
     if not tech.on_grid(unit_side):
-        raise ValueError(f"unit_side = {unit_side!r} um is off the {tech.GRID} um grid")
+        raise ValueError(f"unit_side = {passed} um is off the {tech.GRID} um grid")
+
     smallest, largest = unit_side_range(pair_count, units)
-    if not smallest - 1e-9 <= unit_side <= largest + 1e-9:
-        raise ValueError(f"unit_side = {unit_side!r} um is outside {smallest} to {largest} um, the units that an "
-                         f"array of {pair_count} pairs of {units} units draws")
+    if unit_side < smallest - 1e-9:
+        raise ValueError(f"unit_side = {passed} um is outside {smallest:g} to {largest:g} um, below the {smallest:g} "
+                         f"um of the smallest unit that holds two TopMetal2 lines a row with their TopVia2 "
+                         f"({LINE_RULES})")
+    if unit_side > largest + 1e-9:
+        if largest == tech.snap(math.sqrt(tech.MIM_AREA_MAX)):
+            bound = f"of one cap_cmim of at most {tech.MIM_AREA_MAX:,g} um2 ({DEVICE_RULE})"
+        else:
+            count = grid_units(pair_count, units)
+            bound = (f"at which the {count:,} units with the ring stay within the {tech.MIM_AREA_CHIP:,g} um2 of MIM "
+                     f"of a chip ({CHIP_RULE})")
+        raise ValueError(f"unit_side = {passed} um is outside {smallest:g} to {largest:g} um, above the {largest:g} um "
+                         f"{bound}")
     return tech.snap(unit_side)
 
 
 # arrangement
 
-def pair_rows(pair_count):
-    """The two core rows of each pair, counted from 0 at the core's lowest row, which are point images."""
-    return {pair: (pair - 1, 2 * pair_count - pair) for pair in range(1, pair_count + 1)}
+def pair_rows(pair_count, couples=1):
+    """Each pair's couples of core rows that are point images, counted from 0 at the core's lowest row.
+
+    Pair 1 takes the outermost couples and the last pair the middle ones.
+    """
+    rows = 2 * pair_count * couples
+    return {pair: [(low, rows - 1 - low) for low in range((pair - 1) * couples, pair * couples)]
+            for pair in range(1, pair_count + 1)}
 
 
 def arrangement(pairs, units, bottom="VSS"):
     """Top plate net of every unit by (column, row) of the whole grid, the dummy ring on its outer rows and columns.
 
-    The two capacitors of a pair alternate along each of its rows, the left net
-    first in the lower row and the right net first in the upper row, so that
-    every capacitor has its centroid at the middle of the array.
+    Each pair takes the couples of point-image rows that couples_per_pair
+    gives, pair 1 the outermost. The two capacitors of a pair alternate along
+    each of its rows, the left net first in the lower row of a couple and the
+    right net first in the upper row, so that every capacitor has its centroid
+    at the middle of the array.
     """
-    pairs = check_pairs(pairs, bottom)
-    units = check_units(units)
-    grid = {(column, row): bottom for column in range(units + 2) for row in range(2 * len(pairs) + 2)}
-    for (left, right), (low, high) in zip(pairs, pair_rows(len(pairs)).values()):
-        for column in range(units):
-            first, other = (left, right) if column % 2 == 0 else (right, left)
-            grid[(column + 1, low + 1)] = first
-            grid[(column + 1, high + 1)] = other
+    pairs, units, couples = check_counts(pairs, units, bottom)
+    columns = units // couples
+    grid = {(column, row): bottom for column in range(columns + 2) for row in range(2 * len(pairs) * couples + 2)}
+    for (left, right), pair_couples in zip(pairs, pair_rows(len(pairs), couples).values()):
+        for low, high in pair_couples:
+            for column in range(columns):
+                first, other = (left, right) if column % 2 == 0 else (right, left)
+                grid[(column + 1, low + 1)] = first
+                grid[(column + 1, high + 1)] = other
     return grid
 
 
@@ -154,8 +266,7 @@ def contact_row_pitch(low, high, pitch):
 def array_netlist(name, unit_side, pairs, units, bottom="VSS"):
     """The capacitors with their bottom plates on `bottom`, left nets first, and the dummies after them."""
     name = check_name(name)
-    pairs = check_pairs(pairs, bottom)
-    units = check_units(units)
+    pairs, units, _ = check_counts(pairs, units, bottom)
     unit_side = check_unit_side(unit_side, len(pairs), units)
     grid = arrangement(pairs, units, bottom)
     nets = [left for left, _ in pairs] + [right for _, right in pairs]
@@ -174,11 +285,10 @@ def capacitor_array(name, unit_side, pairs, units, bottom="VSS"):
     The bottom plates share one Metal5 sheet. Each core row holds two TopMetal2
     lines, one for each capacitor of its pair, and the left net's lines leave on
     the left and the right net's on the right, to a TopMetal1 vertical that
-    joins the two rows of a capacitor and carries its pin.
+    joins the rows of a capacitor and carries its pin.
     """
     name = check_name(name)
-    pairs = check_pairs(pairs, bottom)
-    units = check_units(units)
+    pairs, units, couples = check_counts(pairs, units, bottom)
     unit_side = check_unit_side(unit_side, len(pairs), units)
     grid = arrangement(pairs, units, bottom)
 
@@ -186,8 +296,8 @@ def capacitor_array(name, unit_side, pairs, units, bottom="VSS"):
     renamed(unit.cell, part_name(name, "unit"))
     gap = cmim.tile_gap(unit_side)
     pitch = tech.snap(unit_side + gap)
-    columns = units + 2
-    rows = 2 * len(pairs) + 2
+    columns = units // couples + 2
+    rows = 2 * len(pairs) * couples + 2
     width = tech.snap(columns * pitch - gap)
     height = tech.snap(rows * pitch - gap)
     plate_low, plate_high = cmim.plate_span(unit_side)
@@ -232,16 +342,16 @@ def capacitor_array(name, unit_side, pairs, units, bottom="VSS"):
         verticals[left] = (-inner - VERTICAL_WIDTH, -inner)
         verticals[right] = (tech.snap(width + inner), tech.snap(width + inner + VERTICAL_WIDTH))
 
-    # two lines a row, the left net's on top in the lower row of a pair and below in the upper row
+    # two lines a row, the left net's on top in the lower row of a couple and below in the upper row
     offset = line_offset(plate_high - plate_low, pitch)
     ports = {}
-    for (left, right), core_rows in zip(pairs, pair_rows(len(pairs)).values()):
+    for (left, right), pair_couples in zip(pairs, pair_rows(len(pairs), couples).values()):
         ends = []
-        for row, sign in zip((core + 1 for core in core_rows), (1, -1)):
+        for row, sign in ((core + 1, sign) for couple in pair_couples for core, sign in zip(couple, (1, -1))):
             middle = row * pitch + unit_side / 2
             for net, side in ((left, sign), (right, -sign)):
                 line_y0, line_y1 = centred(middle + side * offset, tech.TM2_WIDTH)
-                owned = [column for column in range(1, units + 1) if grid[(column, row)] == net]
+                owned = [column for column in range(1, columns - 1) if grid[(column, row)] == net]
                 for column in owned:
                     x = column * pitch
                     for centre in contact_row(x + plate_low, x + plate_high, tech.TV2_SIZE, tech.TV2_SPACE,
@@ -259,7 +369,7 @@ def capacitor_array(name, unit_side, pairs, units, bottom="VSS"):
                 rect(top, "TopVia2", via_x0, via_y0, via_x1, via_y1)
                 ends.append((line_y0, line_y1))
 
-        # both verticals of a pair span all four lines, so that they are mirror images
+        # both verticals of a pair span all of its lines, so that they are mirror images
         low = min(end[0] for end in ends)
         high = max(end[1] for end in ends)
         for net in (left, right):
