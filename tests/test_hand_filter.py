@@ -120,7 +120,7 @@ def test_array_units_hold_the_drawn_capacitance():
 
 
 def test_array_unit_limits():
-    largest = hand.arrays.UNITS * hand.arrays.cmim_capacitance(41.805e-6, 41.805e-6)
+    largest = hand.arrays.UNITS * hand.arrays.cmim_capacitance(29.56e-6, 29.56e-6)
     hand.arrays.size_array(largest * 0.999)
     with pytest.raises(ValueError, match="outside"):
         hand.arrays.size_array(largest * 1.002)

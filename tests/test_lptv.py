@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 import pytest
+from threadpoolctl import threadpool_info, threadpool_limits
 
 from birch_lattice.npath import lptv, response
 
@@ -174,3 +175,25 @@ def test_g_out_may_read_below_zero_while_the_node_conductance_stays_positive(g_o
     else:
         with pytest.raises(ValueError, match="1/r_b \\+ g_out must be positive"):
             lptv.Path(r_b=R_B, c_b=C_B, g_out=g_out)
+
+
+# threads
+
+def blas_threads():
+    return [library["num_threads"] for library in threadpool_info() if library["user_api"] == "blas"]
+
+
+def test_model_holds_blas_to_one_thread(monkeypatch):
+    seen = []
+    exponential = lptv.expm
+
+    def counted(matrix):
+        seen.append(blas_threads())
+        return exponential(matrix)
+
+    monkeypatch.setattr(lptv, "expm", counted)
+    with threadpool_limits(limits=4, user_api="blas"):
+        assert blas_threads() and set(blas_threads()) == {4}
+        lptv.filter_response(path(1), path(-1), BENCH)
+        assert set(blas_threads()) == {4}
+    assert seen and all(threads and set(threads) == {1} for threads in seen)

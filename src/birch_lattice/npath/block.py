@@ -1,17 +1,27 @@
 import argparse
+import functools
 import math
+from decimal import ROUND_CEILING, ROUND_FLOOR, Decimal
 from pathlib import Path
 
 from birch_lattice import netlist, tech
 from birch_lattice.layout import write_gds
 from birch_lattice.npath import benches, cells, floorplan, hand, process
-from birch_lattice.npath.hand.common import engineering, positive
+from birch_lattice.npath.hand.common import apart, engineering, inward, positive, significant
+
+DESIGN_POINT = {"f_lo": hand.switch.F_LO, "gm": hand.filter.DESIGN.g_m, "c_b": hand.filter.DESIGN.c_b,
+                "r_b": hand.filter.DESIGN.r_b}
 
 
 def within(name, value, low, high, unit, source):
-    if not low <= value <= high:
-        raise ValueError(f"{name} = {engineering(value, unit)} is outside {engineering(low, unit)} to "
-                         f"{engineering(high, unit)}, {source}")
+    if low <= value <= high:
+        return
+    lower, upper = inward(low, high, unit)
+    if value < low:
+        shown, lower = apart(value, low, unit)
+    else:
+        shown, upper = apart(value, high, unit)
+    raise ValueError(f"{name} = {shown} is outside {lower} to {upper}, {source}")
 
 
 def check_ranges(f_lo, gm, c_b, r_b):
@@ -22,14 +32,14 @@ def check_ranges(f_lo, gm, c_b, r_b):
            "the range of the gm cell from the longest to the shortest degeneration rppd")
     highest = hand.switch.highest_f_lo()
     if f_lo > highest:
-        raise ValueError(f"f_lo = {engineering(f_lo, 'Hz')} is above {engineering(highest, 'Hz')}, where the widest "
-                         f"switch whose bank fits in C_RF = {engineering(hand.switch.C_RF, 'F')} still meets "
+        shown, limit = apart(f_lo, highest, "Hz")
+        raise ValueError(f"f_lo = {shown} is above {limit}, where the widest switch whose bank fits in "
+                         f"C_RF = {engineering(hand.switch.C_RF, 'F')} still meets "
                          f"R_on·C_RF <= {100 * (1 - hand.switch.TAU_HEADROOM):g} % of "
                          f"{hand.switch.TAU_FRACTION:g} of the quarter period at {hand.switch.DESIGN_CORNER}")
     within("c_b", c_b, *hand.arrays.c_b_span(gm, r_b, f_lo), "F",
            f"the range of a node drawn as {hand.arrays.UNITS} cap_cmim units from the smallest to the largest unit "
-           f"that the array draws, "
-           f"with the node's fixed capacitance")
+           f"that the array draws, with the node's fixed capacitance, which a larger gm, r_b or f_lo raises")
 
 
 def check_reach(f_lo, gm, c_b, r_b):
@@ -37,15 +47,18 @@ def check_reach(f_lo, gm, c_b, r_b):
     design = hand.filter.Design(gm, r_b, c_b)
     lowest = hand.filter.lowest_f_lo(design)
     if f_lo < lowest:
-        raise ValueError(f"f_lo = {engineering(f_lo, 'Hz')} is below {engineering(lowest, 'Hz')}, the reach of the "
-                         f"response of gm = {engineering(gm, 'S')}, r_b = {engineering(r_b, 'Ω')} and "
-                         f"c_b = {engineering(c_b, 'F')} on either side of f_lo "
-                         f"({hand.filter.RESPONSE_REACH}·(Δf + path bandwidth)), so its lower side would fold over 0 Hz")
+        shown, limit = apart(f_lo, lowest, "Hz")
+        raise ValueError(f"f_lo = {shown} is below {limit}, the reach of the response of gm = {engineering(gm, 'S')}, "
+                         f"r_b = {engineering(r_b, 'Ω')} and c_b = {engineering(c_b, 'F')} on either side of f_lo "
+                         f"({hand.filter.RESPONSE_REACH}·(Δf + path bandwidth)), so its lower side would fold over "
+                         f"0 Hz. A smaller gm or a larger r_b or c_b lowers this limit.")
     lowest = hand.corners.lowest_tone_f_lo(design)
     if f_lo <= lowest:
-        raise ValueError(f"f_lo = {engineering(f_lo, 'Hz')} is not above {engineering(lowest, 'Hz')}, twice the highest "
-                         f"tone of the response bench for this design, so the lowest response bins would meet the "
-                         f"baseband tones")
+        shown, limit = apart(f_lo, lowest, "Hz")
+        raise ValueError(f"f_lo = {shown} is not above {limit}, twice the highest baseband tone of the response and "
+                         f"asymmetry benches for gm = {engineering(gm, 'S')}, r_b = {engineering(r_b, 'Ω')} and "
+                         f"c_b = {engineering(c_b, 'F')}, so the lowest response bins would meet the baseband tones. "
+                         f"A smaller gm or a larger r_b or c_b lowers this limit.")
 
 
 def check_arguments(f_lo, gm, c_b, r_b):
@@ -54,6 +67,78 @@ def check_arguments(f_lo, gm, c_b, r_b):
     check_ranges(*values)
     check_reach(*values)
     return values
+
+
+# ranges at the design point
+
+def accepts(**changes):
+    values = dict(DESIGN_POINT, **changes)
+    try:
+        check_arguments(values["f_lo"], values["gm"], values["c_b"], values["r_b"])
+    except ValueError:
+        return False
+    return True
+
+
+def grid_index(value, digits, rounding):
+    """Place of a value on the ladder of numbers of `digits` significant digits, rounded onto it."""
+    rounded = significant(value, digits, rounding)
+    decade = rounded.adjusted()
+    return decade * 9 * 10 ** (digits - 1) + int(rounded.scaleb(digits - 1 - decade)) - 10 ** (digits - 1)
+
+
+def grid_value(index, digits):
+    decade, step = divmod(index, 9 * 10 ** (digits - 1))
+    return float(Decimal(step + 10 ** (digits - 1)).scaleb(decade - digits + 1))
+
+
+def range_end(name, outside, digits):
+    """The value of `digits` significant digits nearest `outside` that check_arguments takes for `name`.
+
+    The others stay at the design point. Acceptance must hold from the design
+    value out to the end and fail from there to `outside`.
+    """
+    inside = DESIGN_POINT[name]
+    step = 1 if outside > inside else -1
+    taken = grid_index(inside, digits, ROUND_FLOOR if step > 0 else ROUND_CEILING)
+    refused = grid_index(outside, digits, ROUND_CEILING if step > 0 else ROUND_FLOOR)
+
+    def takes(index):
+        return accepts(**{name: grid_value(index, digits)})
+
+    if not takes(taken) or takes(refused):
+        raise ValueError(f"{name} is not taken at the design point or is taken at {outside:g}")
+
+    # try first the step inside the outer value, where an end set by the argument's own span lies
+    if takes(refused - step):
+        return grid_value(refused - step, digits)
+    refused -= step
+    while abs(refused - taken) > 1:
+        middle = (taken + refused) // 2
+        if takes(middle):
+            taken = middle
+        else:
+            refused = middle
+    return grid_value(taken, digits)
+
+
+@functools.lru_cache(maxsize=None)
+def accepted_ranges(digits=3):
+    """Least and greatest value of `digits` significant digits that check_arguments takes for each argument.
+
+    The other three arguments stay at the design point. Each end costs up to
+    a dozen checks of about a second each, where it is set by the response.
+    """
+    design = hand.filter.Design(DESIGN_POINT["gm"], DESIGN_POINT["r_b"], DESIGN_POINT["c_b"])
+    spans = {
+        "f_lo": (hand.filter.lowest_f_lo(design), hand.switch.highest_f_lo()),
+        "gm": hand.gm_cell.g_m_span(),
+        "c_b": hand.arrays.c_b_span(DESIGN_POINT["gm"], DESIGN_POINT["r_b"], DESIGN_POINT["f_lo"]),
+        "r_b": hand.arrays.r_b_span(),
+    }
+    outer = 1 + 10.0 ** -(digits + 3)
+    return {name: (range_end(name, low / outer, digits), range_end(name, high * outer, digits))
+            for name, (low, high) in spans.items()}
 
 
 def build(f_lo, gm, c_b, r_b, out="build"):

@@ -354,7 +354,18 @@ def cb_arrangement(phases):
 
 def cb_array_unit_range(phases=len(PHASES)):
     """Smallest and largest unit side that the array draws, in um."""
-    return capacitor_array.unit_side_range(check_phases(phases), 2 * phases)
+    smallest, largest = capacitor_array.unit_side_range(check_phases(phases), 2 * phases)
+
+    # Hold the array, dummies included, to half of a chip's MIM. The filter's sign-off checks cb_array alone and
+    # inside npath_filter in one DRC run, whose MIM.gR sums both, and half a chip is also what a filter can take
+    # from the rest of a chip.
+    units = (2 * phases + 2) ** 2
+    share = math.sqrt(tech.MIM_AREA_CHIP / 2 / units)
+    largest = min(largest, tech.snap(math.floor(share / tech.GRID + 1e-6) * tech.GRID))
+    if largest < smallest:
+        raise ValueError(f"phases = {phases} makes {units} units with the ring, more than half of the "
+                         f"{tech.MIM_AREA_CHIP:,g} um2 of MIM of a chip holds at the smallest side of {smallest:g} um")
+    return smallest, largest
 
 
 def cb_array_netlist(unit_side, phases=len(PHASES), name="cb_array"):
@@ -364,7 +375,13 @@ def cb_array_netlist(unit_side, phases=len(PHASES), name="cb_array"):
 
 def cb_array(unit_side, phases=len(PHASES), name="cb_array"):
     """The eight C_B as one capacitor array with its dummy ring on VSS, path 1's nodes leaving on the left."""
-    return capacitor_array.capacitor_array(name, unit_side, cb_pairs(check_phases(phases)), 2 * phases)
+    smallest, largest = cb_array_unit_range(phases)
+    side = capacitor_array.check_unit_side(unit_side, phases, 2 * phases)
+    if side > largest + 1e-9:
+        raise ValueError(f"unit_side = {side:g} um is outside {smallest:g} to {largest:g} um, above the {largest:g} "
+                         f"um at which the {(2 * phases + 2) ** 2} units with the ring stay within half of the "
+                         f"{tech.MIM_AREA_CHIP:,g} um2 of MIM of a chip")
+    return capacitor_array.capacitor_array(name, unit_side, cb_pairs(phases), 2 * phases)
 
 
 # resistor array

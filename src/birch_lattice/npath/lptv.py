@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.linalg import expm
+from threadpoolctl import threadpool_limits
 
 PHASES = 4
 NODES = PHASES + 1
@@ -148,29 +149,32 @@ def response(path, offsets, sequence=None):
     if sequence.shape != (PHASES,) or not np.all(np.isfinite(sequence)):
         raise ValueError(f"sequence must hold {PHASES} finite amplitudes, got {sequence!r}")
 
-    omega = 2 * np.pi * offsets
-    lo = 2 * np.pi * path.f_lo
-    size = NODES + 2
-    count = len(offsets)
+    # Hold BLAS to one thread. On 7 by 7 matrices a pool of threads gains nothing, and on a loaded machine it
+    # contends with the other work for every core.
+    with threadpool_limits(limits=1, user_api="blas"):
+        omega = 2 * np.pi * offsets
+        lo = 2 * np.pi * path.f_lo
+        size = NODES + 2
+        count = len(offsets)
 
-    # augmented state [w, e, q]
-    propagator = np.broadcast_to(np.eye(size, dtype=complex), (count, size, size)).copy()
-    for closed, length in segments(path):
-        matrix, drive = system(path, closed)
-        block = np.zeros((count, size, size), dtype=complex)
-        block[:, :NODES, :NODES] = matrix
-        block[:, range(NODES), range(NODES)] -= 1j * (omega[:, None] + lo)
-        block[:, :NODES, NODES] = drive * np.append(sequence, 0.0)
-        block[:, NODES, NODES] = -1j * lo
-        block[:, NODES + 1, RF] = 1.0
-        propagator = expm(block * length) @ propagator
+        # augmented state [w, e, q]
+        propagator = np.broadcast_to(np.eye(size, dtype=complex), (count, size, size)).copy()
+        for closed, length in segments(path):
+            matrix, drive = system(path, closed)
+            block = np.zeros((count, size, size), dtype=complex)
+            block[:, :NODES, :NODES] = matrix
+            block[:, range(NODES), range(NODES)] -= 1j * (omega[:, None] + lo)
+            block[:, :NODES, NODES] = drive * np.append(sequence, 0.0)
+            block[:, NODES, NODES] = -1j * lo
+            block[:, NODES + 1, RF] = 1.0
+            propagator = expm(block * length) @ propagator
 
-    # periodic steady state: w(T) = w(0), e(T) = e(0) = 1
-    monodromy = propagator[:, :NODES, :NODES]
-    forced = propagator[:, :NODES, NODES]
-    start = np.linalg.solve(np.eye(NODES) - monodromy, forced[..., None])[..., 0]
-    integral = np.einsum("fn,fn->f", propagator[:, NODES + 1, :NODES], start) + propagator[:, NODES + 1, NODES]
-    return integral * path.f_lo
+        # periodic steady state: w(T) = w(0), e(T) = e(0) = 1
+        monodromy = propagator[:, :NODES, :NODES]
+        forced = propagator[:, :NODES, NODES]
+        start = np.linalg.solve(np.eye(NODES) - monodromy, forced[..., None])[..., 0]
+        integral = np.einsum("fn,fn->f", propagator[:, NODES + 1, :NODES], start) + propagator[:, NODES + 1, NODES]
+        return integral * path.f_lo
 
 
 def filter_response(path_1, path_2, offsets):
