@@ -11,23 +11,24 @@ written from the call's arguments through a separate code path, so that LVS
 compares two descriptions. No kit cell or PCell is read.
 
 Each call is signed off alone. The example cells below pass DRC, LVS and
-extraction in ``signoff run signoff/primitives.toml``, and the centroid check
-(``make centroid``) reads every example and the filter's cb_array back from the
-GDS and holds the centroids of their matched groups together. In the CI run of
-commit b23ad55 the run passed drc, lvs and pex on all eight examples and caught
-all four planted faults. It ends in SIGNOFF OPEN, because its spec check has
-no row to judge until the pair_offset bench (the row primitives:spec of
-signoff/pending).
+extraction in ``signoff run signoff/primitives.toml``, whose centroid bench
+reads every example back from the GDS and prints the largest distance between
+the centroids of its matched groups, which the specification's row centroid
+holds to 5 nm. The row pair_offset has no bench yet, so the run ends in
+SIGNOFF OPEN with primitives:spec:pair_offset on the pending list.
 
 common_centroid_pair
 --------------------
 
-``birch_lattice.primitives.matched.common_centroid_pair(name, kind, width,
-length, fingers)`` draws two devices A and B of ``fingers`` fingers each as two
-rows, ABBA in the upper row over BAAB in the lower. Each letter is a unit of
-fingers/4 fingers. The units of a row share one Activ and their source
-diffusions, and a dummy finger sits at each end of each row, with its gate on
-the body and both diffusions on S.
+``birch_lattice.primitives.matched.common_centroid_pair(name, kind,
+finger_width, length, fingers)`` draws two devices A and B of ``fingers``
+fingers each as two rows. Where ``fingers`` is a multiple of 8 the rows are
+ABBA over BAAB, each letter a unit of fingers/4 fingers. Where it is 4 more
+than a multiple of 8 they are AB over BA, each letter a unit of fingers/2
+fingers. Every unit holds an even finger count, so that it begins and ends on
+a source. The units of a row share one Activ and their source diffusions, and
+a dummy finger sits at each end of each row, with its gate on the body and
+both diffusions on S.
 
 The lower row is the upper one mirrored about the shared source bus and tie
 row, with A and B exchanged. Every unit has its own gate strap. Drains and
@@ -46,18 +47,24 @@ and each net's two buses are joined by Metal4 verticals beyond both row ends.
    * - kind
      - ``"nmos"`` (sg13_lv_nmos) or ``"pmos"`` (sg13_lv_pmos)
      - any other value
-   * - width
-     - finger width, µm
-     - not a finite number, off the 5 nm grid, under 0.30 µm
+   * - finger_width
+     - width of one finger, µm
+     - not a real number, off the 5 nm grid, under 0.30 µm or over 10 µm
    * - length
      - gate length, µm
-     - not a finite number, off the 5 nm grid, under 0.13 µm
+     - not a real number, off the 5 nm grid, under 0.13 µm or over 10 µm
    * - fingers
      - fingers of each device
-     - not a whole positive number, or not a multiple of 8
+     - not a whole positive number, not a multiple of 4, 2 or more than 256
 
-A count that is not a multiple of 8 is refused because each device needs four
-units, and a unit needs an even finger count to begin and end on a source.
+Sizes and counts may be numpy numbers, and every refusal shows the value as it
+was passed. The largest finger width and gate length are the kit's 10 µm for
+sg13_lv_nmos and sg13_lv_pmos (the technology parameters of the SG13_dev PCell
+library). A row holds at most 256 real fingers, the generators' own bound, and
+every size is checked before anything is drawn. A count that no arrangement
+holds is refused with the nearest counts that draw. Two fingers a device would
+make one unit of each device, and two units cannot share a centroid over two
+rows.
 
 .. list-table::
    :header-rows: 1
@@ -73,27 +80,30 @@ units, and a unit needs an even finger count to begin and end on a source.
    * - VSS or VDD
      - the body, VSS for nmos and VDD for pmos (Metal1 tie bar)
 
-The netlist holds one line a unit (XA1 to XA4, XB1 to XB4, ng = fingers/4)
-and one a dummy (XDUMMY1 to XDUMMY4).
+The netlist holds one line a unit (XA1 to XA4 and XB1 to XB4 with
+ng = fingers/4, or XA1, XA2, XB1 and XB2 with ng = fingers/2) and one a dummy
+(XDUMMY1 to XDUMMY4).
 
 interdigitated_mirror
 ---------------------
 
-``birch_lattice.primitives.matched.interdigitated_mirror(name, kind, width,
-length, units, ratio=1)`` draws two devices that share gate G and source S in
-one row. A has ``units`` units and B has ratio·units units. Each unit is two
-fingers about its own drain, and neighbouring units share their source. The
-units form a palindrome, A B A B … B A B A for 1:1, with the scarcer device
-spread as evenly as it goes, so both devices share the row's centre at any
-ratio. A dummy finger sits at each end of the row. G is not joined to a drain
-inside the cell.
+``birch_lattice.primitives.matched.interdigitated_mirror(name, kind,
+finger_width, length, units, ratio=1)`` draws two devices that share gate G and
+source S in one row. A has ``units`` units and B has ratio·units units, so a
+ratio below 1 makes B the smaller device. Each unit is two fingers about its
+own drain, and neighbouring units share their source. The units form a
+palindrome, A B A B … B A B A for 1:1, with the scarcer device spread as evenly
+as it goes, so both devices share the row's centre at any ratio. A dummy finger
+sits at each end of the row. G is not joined to a drain inside the cell.
 
-The arguments name, kind, width and length are those of the pair, with the
-same refusals. ``units`` and ``ratio`` must be whole positive numbers, and a
-palindrome holds at most one device with an odd unit count, so the call refuses
-the others (units = 1 and ratio = 1, for example). The ports are DA, DB, G, S
-and the body, and the netlist holds one line a unit (ng = 2) and XDUMMY1 and
-XDUMMY2.
+The arguments name, kind, finger_width and length are those of the pair, with
+the same refusals. ``units`` must be a whole positive number and ratio·units
+must be one too, within 1e-9, so a ratio may be given as a whole number, a
+fraction (``fractions.Fraction(1, 4)``) or a float (0.25). A palindrome holds at
+most one device with an odd unit count, and the row at most 256 real fingers,
+so the call refuses the others (units = 1 and ratio = 1, for example) with the
+nearest unit counts and ratios that draw. The ports are DA, DB, G, S and the
+body, and the netlist holds one line a unit (ng = 2) and XDUMMY1 and XDUMMY2.
 
 capacitor_array
 ---------------
@@ -101,10 +111,15 @@ capacitor_array
 ``birch_lattice.primitives.capacitor_array.capacitor_array(name, unit_side,
 pairs, units, bottom="VSS")`` draws pairs of capacitors, each of ``units``
 square cap_cmim units of side ``unit_side``, in one grid with a ring of dummy
-units. Pair p of P takes core rows p and 2P + 1 − p, which are point images of
-each other. The two capacitors of a pair alternate along both rows, the left
-one first in the lower row and the right one first in the upper row, so every
-capacitor has its centroid at the centre of the array.
+units. Each pair takes k couples of core rows, pair 1 the outermost, and the two
+rows of a couple are point images of each other. The two capacitors of a pair
+alternate along both rows of a couple, the left one first in the lower row and
+the right one first in the upper row, so every capacitor has its centroid at
+the centre of the array. A couple keeps that only with an even number of
+columns, so k is chosen among the counts for which units/k is even, to make the
+core (2·pairs·k rows of units/k columns) as square as it goes, the smaller k on
+a tie. Two capacitors of 8 units thus make a 4 × 4 core, and cb_array's four
+pairs of 8 units an 8 × 8 core with k = 1.
 
 All bottom plates share one Metal5 sheet on ``bottom``, and the dummies' top
 plates are tied to it through a TopMetal1 ring. Each core row holds two
@@ -129,9 +144,9 @@ vertical that carries its pin, with the middle rows' pair innermost.
      - empty, not pairs of SPICE names, a repeated net, a net named as
        ``bottom`` or as the dummies
    * - units
-     - units of each capacitor, and the core's columns
-     - not a whole positive number, or odd, since each of the two rows holds
-       half the units of each capacitor
+     - units of each capacitor
+     - not a whole positive number, or odd, since each couple of rows holds
+       half of its units in each row, or more than the chip's MIM holds
    * - bottom
      - the bottom plates' and the dummies' net
      - anything but a SPICE name
@@ -140,12 +155,68 @@ The smallest unit side, 7.4 µm, holds the two TopMetal2 lines of a row with
 their TopVia2. The largest is the lesser of the 75 µm of one cap_cmim
 (MIM.g) and the side at which the whole array with its ring reaches the
 174,800 µm² of MIM that a chip may hold (MIM.gR). ``unit_side_range(pair_count,
-units)`` returns the range.
+units)`` returns the range. The counts are bounded by the same budget: a grid
+whose units with the ring would pass 174,800 µm² at the smallest side is
+refused before anything is drawn, with the most units that fit (1,480 for one
+pair, since a squarer core needs fewer dummies, and every even count up to 800).
+Sizes and counts may be numpy numbers, and every refusal shows the value as it
+was passed.
 
 The filter's cb_array is this call with pairs (P1_Ck, P2_Ck) for k = 1 to 4 and
-eight units each. Its GDS and netlist are the same, byte for byte, as before
-the call existed, so its DRC, LVS and node capacitances stand as they were
-signed off with the filter.
+eight units each. Its netlist is the same, byte for byte, as before the call
+existed, and its GDS differs only in the name of its unit subcell
+(``cb_array$unit``), so its DRC, LVS and node capacitances stand as they were
+signed off with the filter. The filter takes units only up to half a chip's
+MIM, because its configuration checks cb_array alone and inside npath_filter
+in one DRC run, whose MIM.gR sums both.
+
+Sizes that a designer asks for
+------------------------------
+
+Three requests show how the arguments map onto a drawn cell. Sizes are in µm,
+and the width of a MOS primitive is the width of one finger.
+
+.. code-block:: python
+
+   from fractions import Fraction
+
+   from birch_lattice.primitives.capacitor_array import capacitor_array
+   from birch_lattice.primitives.matched import common_centroid_pair, interdigitated_mirror
+
+   # a PMOS pair of W = 10 µm a device in 4 fingers
+   pair = common_centroid_pair("pair", "pmos", finger_width=2.5, length=0.13, fingers=4)
+
+   # a 4:1 NMOS mirror, A four units and B one
+   mirror = interdigitated_mirror("mirror", "nmos", finger_width=2.0, length=0.5, units=4,
+                                  ratio=Fraction(1, 4))
+
+   # two capacitors of 8 units
+   array = capacitor_array("array", unit_side=10.0, pairs=[("CA", "CB")], units=8)
+
+   pair.write("pair.gds", "pair.spice")
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Drawn as
+     - Size (µm)
+   * - pair
+     - AB over BA, units of 2 fingers of 2.5 µm (XA1, XA2, XB1, XB2 at
+       w = 5 µm, ng = 2) and 4 dummy fingers
+     - 6.73 × 11.65
+   * - mirror
+     - A A B A A with a dummy finger at each end, units of 2 fingers
+     - 10.92 × 5.00
+   * - array
+     - a 4 × 4 core, two couples of rows, in a ring of 20 dummies
+     - 74.16 × 67.09
+
+A pair of 2 or 6 fingers is refused with the nearest counts that draw (4, and
+4 and 8), a finger width of 12 µm with the kit's 10 µm, and a mirror of
+units = 3 at ratio 1/4 with the nearest unit count (4) and ratio (2/3) that
+draw. ``write`` writes the GDS with its subcells and the netlist under a title
+line, and ``print(pair.netlist)`` prints the subcircuit as SPICE.
 
 Examples
 --------
@@ -237,11 +308,32 @@ whose two plates, are on one net is a dummy. The others are grouped by their
 nets: gate and diffusions for a finger, top plate for a MIM unit. Each group's
 centroid is the area-weighted mean of its devices' centroids.
 
+A finger wholly inside NWell is read as PMOS and one outside it as NMOS, and a
+group holds one kind, so NMOS and PMOS fingers on the same nets form two
+groups. The implant is not read, and a finger partly under NWell is
+undecided.
+
 A cell passes when every two groups' centroids lie within 5 nm (one grid step)
 of each other, and the dummies' centroid within 5 nm of that of all matched
 devices. A missing or unreadable GDS, a cell with no labels, a terminal on an
 unlabelled net or on a net with two labels, a cell with fewer than two matched
 groups and a cell without dummies each fail as undecided.
+
+By default the check reads the top cell of each file and pools its groups.
+Primitives placed side by side in a block of their own would then be judged
+as one cell, so ``--cell NAME`` (repeatable) checks a named cell of the file
+with its own hierarchy and labels, and ``--each`` checks every cell that the
+top cell places and that holds fingers or MIM units, each alone. ``--each``
+fails as undecided where the top cell draws devices of its own or places none.
+
+``--bench FOLDER`` is the centroid bench of ``signoff/primitives.toml``. It
+reads the cell names from the ``.subckt`` lines of ``$SIGNOFF_NETLIST``,
+checks FOLDER/CELL.gds for exactly those cells, and prints ``distance_nm``
+once for each, the larger of the groups' largest distance and the dummies'
+offset. A cell over the limit prints its figure and leaves the verdict to the
+row, while an undecided cell, a missing GDS or a netlist without a
+``.subckt`` line ends the bench with a non-zero exit, so that no example drops
+out unjudged. signoff runs it once, with all eight examples in one netlist.
 
 Every example and cb_array pass with both distances at 0.0 nm (``make
 centroid`` in the CI run of commit b23ad55, from which the table below is
@@ -301,48 +393,42 @@ Planted faults
 --------------
 
 Each fault is a patch under tests/faults that ``signoff run`` applies to a copy
-of the project before ``make layout``, and ``make centroid`` must then fail with
-the words named. A fifth, array_missing_dummy_pair, is aimed at the dummy check
-below. Each patch acts on the layout only, so it is caught by the
-matching and not by a count.
+of the project before ``make layout``, and the centroid row must then fail on
+the example named, through the figure that the centroid bench prints. A fifth,
+array_missing_dummy_pair, is aimed at the dummy check below. Each patch acts on
+the layout only, so it is caught by the matching and not by a count.
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
      - Patch
-     - Expected words
      - Measured
      - By hand
    * - pair_moved_unit
      - the pair's upper row drawn BABA
-     - pair_small: FAIL largest distance
-     - 510 nm (pair_small), 1530 nm (pair_input)
+     - 510 nm (pair_small), 1530 nm (pair_input and pair_input_ringed)
      - a quarter of a unit pitch each way: 1.02/2 and 3.06/2 µm
    * - mirror_missing_dummy
      - the mirror's right dummy finger removed
-     - mirror_equal: FAIL dummies
-     - 7480 nm (mirror_equal)
+     - 7480 nm (mirror_equal), 5720 nm (mirror_ratio)
      - half of 17 finger pitches of 0.88 µm
    * - array_moved_unit
      - the first unit of the first left capacitor moved into the ring beside
        it, and its place tied to the ring as a dummy
-     - array_pair: FAIL largest distance
-     - 2000 nm, dummies 1500 nm (array_pair)
-     - a 8.0 µm pitch over 4 units, and over 16 dummies plus the matched
-       devices' shift of 1.0 µm
+     - 2000 nm (array_pair), 3401.25 nm (array_quad), 4800 nm (array_tall)
+     - a 8.0 µm pitch over 4 units (array_pair)
    * - array_missing_dummy
      - the ring's lower left unit left out
-     - array_pair: FAIL dummies
-     - 1554.9 nm (array_pair)
+     - 1554.92 nm (array_pair), 1923.98 nm (array_tall)
      - the corner unit's 23.32 µm from the centre over the 15 dummies left
+       (array_pair)
 
-The measured values are printed by ``make centroid`` in each fault's copy
-in the CI run of b23ad55,
-whose log signoff keeps as build/signoff/primitives/faults/FAULT/command.log.
-Both array faults also fail on cb_array, since it is drawn by the same call,
-and pair_moved_unit also turns the arrangement tests of tests/test_primitives.py,
-which read each row back from the GDS, into failing cases.
+FIGURES_RUN
+Both array faults also fail on cb_array in ``make centroid``, since it is
+drawn by the same call, and pair_moved_unit also turns the arrangement tests of
+tests/test_primitives.py, which read each row back from the GDS, into failing
+cases.
 
 Dummy check
 -----------

@@ -69,8 +69,8 @@ def capacitors():
 
 def test_unit_range_and_phases_are_checked():
     smallest, largest = cells.cb_array_unit_range()
-    # 100 units of 41.805 um hold 174,765 um2 of MIM, under the 174,800 um2 of a chip
-    assert (smallest, largest) == (7.4, 41.805)
+    # 100 units of 29.56 um hold 87,379 um2 of MIM, under half the 174,800 um2 of a chip
+    assert (smallest, largest) == (7.4, 29.56)
     for side in (smallest - 0.005, largest + 0.005):
         with pytest.raises(ValueError, match="outside"):
             cells.cb_array(side)
@@ -91,7 +91,7 @@ def test_line_offset_by_hand():
         capacitor_array.line_offset(6.36, 7.99)
 
 
-@pytest.mark.parametrize("side", [7.4, 13.005, UNIT, 41.805])
+@pytest.mark.parametrize("side", [7.4, 13.005, UNIT, 29.56])
 def test_array_on_grid_with_every_unit_in_place(tmp_path, side):
     layout, top = read_cell(tmp_path, cells.cb_array(side, name="cb_case"))
     points, off = off_grid_points(layout, top)

@@ -156,7 +156,7 @@ def plan_for(tmp_path, f_lo, g_m, c_b, r_b):
 
 
 @pytest.mark.parametrize("f_lo, g_m, c_b, r_b", [(1.6048e9, 1.518e-3, 4.754e-12, 147.7),
-                                                  (1.8e9, 2.5e-3, 12e-12, 50.0),
+                                                  (1.895e9, 2.5e-3, 11e-12, 50.0),
                                                   (1.8e9, 2.5e-3, 3.34e-12, 260.0)])
 def test_short_r_b_keeps_buses_and_ties_clear(tmp_path, f_lo, g_m, c_b, r_b):
     # draw 7 of seed 16, the first case, shorted its buses to the baseband lines

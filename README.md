@@ -2,16 +2,18 @@
 
 birch-lattice is a Python library of matched layout primitives for the IHP SG13G2 1.2 V CMOS process (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd), drawn with gdstk on the project's own layer map, and a bandwidth-extended N-path filter built from them. The filter subtracts the outputs of two 4-path switched-capacitor filters whose baseband admittances are shifted in opposite directions by four-phase gm cells, at 1.2 V and f_LO = 1 GHz.
 
-The package runs from the tree with `PYTHONPATH=src` and is never installed. Its Python packages (gdstk, numpy, scipy, klayout, matplotlib, pytest) live in a virtual environment, .venv, which `make` creates with the first `python3` on PATH (or `make PYTHON=...`) and uses for every Python step. A Python whose packages the system manages (PEP 668) therefore works too. Debian's needs python3-venv, which `.ci/run` installs where it is missing.
+The package runs from the tree with `PYTHONPATH=src` and is never installed. Its Python packages (gdstk, numpy, scipy, klayout, matplotlib, pytest, threadpoolctl) live in a virtual environment, .venv, which `make` creates with the first `python3` on PATH (or `make PYTHON=...`) and uses for every Python step. A Python whose packages the system manages (PEP 668) therefore works too. Debian's needs python3-venv, which `.ci/run` installs where it is missing.
 
 ## Commands
 
 | command | does |
 | --- | --- |
-| `make filter` | makes .venv and installs the Python packages into it, then builds the layouts, netlists and benches into build/ |
+| `make setup` | makes .venv and installs the Python packages into it |
+| `make filter` | `make setup`, then builds the layouts, netlists and benches into build/ and runs `make merged`, so that `signoff run` can be started on either configuration from the tree that it leaves |
+| `make layout` | the layouts, netlists and benches alone, without the extraction (the faults' build) |
 | `make merged` | extracts gm_cell and npath_filter with Magic through `signoff extract` and writes build/merged/CELL.spice, the same netlists with each device's parallel fingers as m copies, which signoff simulates in their place |
 | `make picture` | draws the datasheet's picture of the block, doc/npath_filter_layout.png, from its GDS with KLayout (`birch_lattice.picture`) |
-| `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, the centroid and dummy checks, `make merged`, the switch, switch_noise, gm and arrays benches at four corners with the table of the hand analysis, `signoff run signoff/primitives.toml` (the examples of the matched primitives and their five faults), `signoff run signoff/npath_filter.toml` (which runs the response and asymmetry benches and plants the filter's faults), and the pending list |
+| `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, the centroid and dummy checks, the switch, switch_noise, gm and arrays benches at four corners with the table of the hand analysis, `signoff run signoff/primitives.toml` (the examples of the matched primitives and of the device generators, the centroid bench and the five faults), `signoff run signoff/npath_filter.toml` (which runs the response and asymmetry benches and plants the filter's faults), and the pending list |
 | `make spread` | runs the gm bench over 40 mismatch samples and writes doc/asymmetry_spread.txt, the asymmetry's spread predicted by hand from it beside the 40 samples of the last `signoff run`, and their histogram, doc/asymmetry_histogram.png (`birch_lattice.npath.spread`); not part of `make check` |
 | `make centroid` | checks that the matched groups of every primitive example and of cb_array share one centroid, read from the GDS (`birch_lattice.checks.centroid`) |
 | `make dummies` | counts the dummy cap_cmim units of every capacitor array example and of cb_array, with their size and net, in the GDS and in the committed netlist (`birch_lattice.checks.dummies`), because LVS drops shorted dummies before it matches |
@@ -43,46 +45,57 @@ PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.block --f-lo 1e9 --gm 2.5
 | the switch, switch_noise, gm, arrays and response benches | build/npath_filter/benches/BENCH.sp |
 | the response bench's timing and tones, which its post script reads, and the arrays bench's drawn sizes, which its command reads | build/npath_filter/benches/response.json and arrays.json |
 
-The switches are sized for the given f_lo by the hand analysis's rule (R_on·C_RF within 75 % of a tenth of the quarter period at ss_cold), the gm cell's degeneration for the given G_m, R_B for the given R_B and the cap_cmim units for the given C_B less the fixed capacitance of a node. The whole block is laid out around them (`birch_lattice.npath.floorplan`). build() refuses, with the argument, its value and the range in the message, every value that is not a finite positive real number and every value that no generator can draw:
+The switches are sized for the given f_lo by the hand analysis's rule (R_on·C_RF within 75 % of a tenth of the quarter period at ss_cold), the gm cell's degeneration for the given G_m, R_B for the given R_B and the cap_cmim units for the given C_B less the fixed capacitance of a node. The whole block is laid out around them (`birch_lattice.npath.floorplan`). The LPTV model behind the argument check holds BLAS to one thread itself (threadpoolctl), so neither route needs OPENBLAS_NUM_THREADS.
+
+build() refuses every value that is not a finite positive real number and every value that no generator can draw. The message gives the argument, its value and the limit, with as many digits as it takes to tell the value from the limit. The table gives the range that build() takes for each argument with the other three at the design point. Each end is rounded inward at the digits shown, so the printed end is taken and a value one step beyond it in the last digit is refused. `block.accepted_ranges()` computes these ranges by bisection on the argument check, in about 40 s.
 
 | argument | range at the design point | set by |
 | --- | --- | --- |
-| f_lo | 760 MHz to 1.90 GHz | above, the widest switch whose bank fits in C_RF = 45 fF; below, twice the highest tone of the response bench (38 tones on 10 MHz), so that no response bin meets a baseband tone, and the response reaching 3·(Δf + path bandwidth) on either side of f_lo (630 MHz), which must stay above 0 Hz |
-| gm | 178 µS to 3.95 mS | the degeneration rppd, 2 µm wide, from 100 µm down to 0.5 µm long |
-| c_b | 1.03 pF to 21.6 pF | eight cap_cmim units a node from 7.4 µm square, the least that holds two TopMetal2 lines a row, to 41.805 µm, where the array's 100 units reach the 174,800 µm² of MIM that a chip may hold, with the node's fixed capacitance |
-| r_b | 50 Ω to 6.51 kΩ | the R_B rppd, 4 µm wide, from 0.5 µm to 100 µm long |
+| f_lo | 761 MHz to 1.89 GHz | Below, twice the highest baseband tone of the response and asymmetry benches (38 tones on 10 MHz), so that no response bin meets a tone. 760 MHz itself is refused. Above, the widest switch whose bank fits in C_RF = 45 fF (1.8996 GHz). |
+| gm | 179 µS to 3.25 mS | Below, the degeneration rppd, 2 µm wide, at its longest of 100 µm (178.04 µS). Above, the tone limit, which is 1 GHz at 3.26 mS. |
+| c_b | 3.77 pF to 11.0 pF | Below, the tone limit, which is 1 GHz at 3.76 pF. Above, eight cap_cmim units a node of 29.56 µm square with the node's fixed capacitance (11.01 pF). |
+| r_b | 307 Ω to 6.50 kΩ | Below, the reach of the response, 3·(Δf + path bandwidth) on either side of f_lo, which must stay above 0 Hz and is 1 GHz at 306 Ω. Above, the R_B rppd, 4 µm wide, at its longest of 100 µm (6.508 kΩ). |
 
-The lower end of f_lo moves with G_m, R_B and C_B, so a small C_B can be refused through f_lo. The hand analysis (`PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.hand`) holds only at f_lo = 1 GHz, where the specification sets it.
+The tone limit and the reach of the response rise with G_m and fall with R_B and C_B, so a value of gm, r_b or c_b can be refused through f_lo. The message then names these arguments and the way in which each moves the limit. Both ends of c_b rise a little with gm, r_b and f_lo, which add to the fixed capacitance of a node.
+
+The array's unit runs from 7.4 µm, the least that holds two TopMetal2 lines a row, to 29.56 µm, where its 100 units, dummies included, hold half of the 174,800 µm² of MIM that a chip may hold (MIM.gR). The filter's sign-off checks cb_array alone and inside npath_filter in one DRC run, whose MIM.gR sums both, and half a chip is also what a filter can take from the rest of a chip.
+
+The hand analysis (`PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.hand`) holds only at f_lo = 1 GHz, where the specification sets it.
 
 ## Matched primitives
 
-Each matched primitive comes from one call, which returns the cell (`layout`, a gdstk cell), its netlist (`netlist`) and its ports (`ports`, the metal and box of each pin). The arguments, the refusals and the example cells are in doc/primitives.rst.
+Each matched primitive comes from one call, which returns the cell (`layout`, a gdstk cell), its netlist (`netlist`, which prints as SPICE) and its ports (`ports`, the metal and box of each pin). Sizes are in µm, and the width of a MOS primitive is the width of one finger. The arguments, the refusals and the example cells are in doc/primitives.rst.
 
 ```python
 from birch_lattice.primitives.matched import common_centroid_pair, interdigitated_mirror
 from birch_lattice.primitives.capacitor_array import capacitor_array
 
-pair = common_centroid_pair("pair", "pmos", width=4.0, length=0.13, fingers=24)
-mirror = interdigitated_mirror("mirror", "nmos", width=2.0, length=0.5, units=2, ratio=2)
+pair = common_centroid_pair("pair", "pmos", finger_width=4.0, length=0.13, fingers=24)
+mirror = interdigitated_mirror("mirror", "nmos", finger_width=2.0, length=0.5, units=2, ratio=2)
 array = capacitor_array("array", unit_side=10.0, pairs=[("CA", "CB")], units=4)
+
+array.write("build/array.gds", "build/array.spice")
+print(array.netlist)
 ```
+
+`write` writes the GDS with every subcell (the array's cap_cmim unit is one) and the netlist under a title line; either path may be left out. A subcell is named after its cell with `$` and its part (`array$unit`), a character that no cell name given to a call may hold, so two calls never share a subcell. A GDS file that would hold two different cells of one name is refused when it is written, with the name in the message. To check the matched groups of primitives placed in a block of your own, give the centroid check the cell names (`PYTHONPATH=src .venv/bin/python -m birch_lattice.checks.centroid block.gds --cell pair --cell array`), or let it check each cell that the top cell places (`--each`).
 
 ## Sign-off
 
-The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. A block is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on signoff/pending, which lists every row, cell and fault of the specification that is not met or not built yet, with its reason. signoff judges only the rows under its own checks' keys, so it can end in `SIGNOFF PASS` while the project's own rows (unbuilt:, own:) still stand; no release is cut while the list holds any row. `signoff run signoff/primitives.toml` ends in `SIGNOFF OPEN`, because its analog kind fails the spec check of a configuration with no [[spec]] row, and the primitives have none before the pair_offset bench; the row primitives:spec of signoff/pending says so.
+The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. A block is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on signoff/pending, which lists every row, cell and fault of the specification that is not met or not built yet, with its reason. signoff judges only the rows under its own checks' keys, so it can end in `SIGNOFF PASS` while the project's own rows (unbuilt:, own:) still stand; no release is cut while the list holds any row. The primitives' specification has two rows. The centroid row is judged by the centroid bench, a command that runs the centroid check on each example's GDS and prints its largest distance, and the four centroid faults must fail it. The pair_offset row has no bench yet, so `signoff run signoff/primitives.toml` ends in `SIGNOFF OPEN` with primitives:spec:pair_offset on the pending list.
 
 ## What is built
 
 | part | state |
 | --- | --- |
 | layer map and rule values | `birch_lattice.tech`, cited by section of "SG13G2 Layout Rules" |
-| MOS generator | `birch_lattice.devices.mos`: fingers on shared diffusion, gate contacts on one or both sides, dummy fingers, body ties; one example cell of each option, and three at gate lengths of an odd number of grid steps (`birch_lattice.devices.examples`), are signed off with the switch bank |
+| MOS generator | `birch_lattice.devices.mos`: fingers on shared diffusion, gate contacts on one or both sides, dummy fingers, body ties; one example cell of each option, and three at gate lengths of an odd number of grid steps (`birch_lattice.devices.examples`), are signed off with the primitives |
 | netlist writer | `birch_lattice.netlist` |
-| cap_cmim generator | `birch_lattice.devices.cmim`: MIM with a Metal5 bottom plate, a TopMetal1 top plate inside it and Vmim, sides from 1.14 µm and areas of 1.3 to 5625 µm²; four example cells are signed off with the other examples |
+| cap_cmim generator | `birch_lattice.devices.cmim`: MIM with a Metal5 bottom plate, a TopMetal1 top plate inside it and Vmim, sides from 1.14 µm and areas of 1.3 to 5625 µm²; four example cells are signed off with the primitives |
 | switch_bank | four sg13_lv_nmos switches on one RF node, sized by `birch_lattice.npath.hand`, clean in DRC and LVS |
 | switch bench | R_on of each switch and the RF capacitance of the bank, after extraction at four corners (doc/figures/switch_bench.csv) |
 | switch_noise bench | noise at RF of one conducting switch, after extraction at four corners (doc/figures/switch_noise.csv) |
-| rppd generator | `birch_lattice.devices.rppd`: a straight resistor with one contact column at each head, width and length 0.5 to 100 µm; four example cells on a ptap row are signed off with the MOS examples |
+| rppd generator | `birch_lattice.devices.rppd`: a straight resistor with one contact column at each head, width and length 0.5 to 100 µm; four example cells on a ptap row are signed off with the primitives |
 | gm_cell | PMOS-input pair with split tails, an rppd between the sources and NMOS sinks, drawn as two mirror-image columns about the resistor; clean in DRC and LVS |
 | bias | IBIAS into a cascoded NMOS diode for VBN, and a copy of it into a PMOS diode for VBP; the cascode holds the copy's drain near the sinks' V_DS, so tails and sinks carry the same current |
 | gm bench | G_m, tail current, common-mode drift through R_B, least V_DS − V_DSsat of every device, and the capacitance and output conductance that one cell adds to a baseband node, on the extracted gm_cell and bias at four corners (doc/figures/gm_bench.csv) |
