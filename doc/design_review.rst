@@ -626,6 +626,7 @@ the design.
      - The array draws units of 7.4 to 41.805 µm, so that its 100 units stay
        under the chip's MIM area, and ``build()`` takes C_B up to 21.6 pF.
        Random draws of the arrays are run a large one to a configuration.
+       R51 later halved the array's MIM.
      - test_unit_range_and_phases_are_checked; the draws below.
    * - R25
      - signoff refuses a bench deck that never uses the corner's {vdd}, and a
@@ -866,15 +867,14 @@ Findings of the asymmetry bench and the faults
    * - R39
      - signoff's analog kind ends the spec check of a configuration without a
        [[spec]] row in an error ("the configuration has no [[spec]] row"),
-       and the specification gives the matched primitives no figure before
+       and the specification gave the matched primitives no figure before
        the pair_offset bench, so ``signoff run signoff/primitives.toml``
-       cannot pass.
-     - None in the design. The row primitives:spec of signoff/pending,
-       whose reason starts with "tool:", holds the run at SIGNOFF OPEN, and
-       the centroid check stands in for the primitives' matching. The row
-       goes when the pair_offset bench brings its [[spec]] row.
-     - ``signoff run signoff/primitives.toml`` in CI: drc, lvs, pex and
-       faults pass, spec open.
+       could not pass.
+     - The row primitives:spec of signoff/pending, whose reason started with
+       "tool:", held the run at SIGNOFF OPEN. That row was wrong, because a
+       configuration without its rows is incomplete rather than a fault of
+       the command, and R42 replaces it with the specification's two rows.
+     - Superseded by R42 and R43.
    * - R40
      - ``layout.centred`` places a span of an odd number of grid steps half
        a step low. Drawn the same way on both halves of a row, the gate

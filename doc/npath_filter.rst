@@ -335,8 +335,12 @@ from the bench's node capacitance and finds 547.8 fF per unit against the
 546.8 fF of 1.5 fF/µm² and 40 aF/µm, so a unit counted twice would fail it.
 
 The recommended rule MIM.gR (at most 174,800 µm² of MIM on a chip) is checked
-by the kit's deck on any layout it is given, so the array draws units of 7.4 to
-41.805 µm and ``build()`` takes C_B of 1.03 to 21.6 pF at the design point.
+by the kit's deck on the whole of one run, and the filter's configuration
+checks cb_array alone and inside npath_filter in one run. The array therefore
+draws units of 7.4 to 29.56 µm, whose 100 units hold at most half of a chip's
+MIM, and ``build()`` takes C_B of 3.77 to 11.0 pF with the other arguments at
+the design point (the README, section "Building the filter", gives what sets
+each end).
 
 
 Layout of the filter

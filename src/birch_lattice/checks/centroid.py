@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from birch_lattice import tech
+from birch_lattice.checks import spice
 
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 LIMIT = tech.GRID  # um, for the groups and for the dummies
@@ -442,12 +443,10 @@ def check_each(gds):
 def subckt_names(path):
     """Names of the .subckt lines of a netlist, in its order, each once."""
     path = Path(path)
-    if not path.is_file():
-        raise Undecided(f"{path}: no such file")
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise Undecided(f"{path}: cannot read it ({error})") from None
+        text = spice.read_text(path)
+    except spice.Undecided as error:
+        raise Undecided(str(error)) from None
     names = [match.group(1) for match in map(SUBCKT.match, text.splitlines()) if match]
     if not names:
         raise Undecided(f"{path}: no .subckt line")

@@ -10,18 +10,23 @@ class Undecided(Exception):
     pass
 
 
+def read_text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise Undecided(f"{path}: no such file")
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise Undecided(f"{path}: cannot read it ({error})") from None
+
+
 def read_subckt(path, read):
     """Subcircuit name and what `read` returns for each instance line of a one-subcircuit netlist, Nones left out.
 
     `read` takes the line's words and raises ValueError for a line that it cannot read.
     """
     path = Path(path)
-    if not path.is_file():
-        raise Undecided(f"{path}: no such file")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise Undecided(f"{path}: cannot read it ({error})") from None
+    text = read_text(path)
 
     name, ended, found = None, False, []
     for number, line in enumerate(text.splitlines(), 1):
