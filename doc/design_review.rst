@@ -899,3 +899,180 @@ Findings of the asymmetry bench and the faults
      - The fault array_missing_dummy_pair (two opposite corners left out)
        passes the centroid check and fails ``make dummies``;
        tests/test_dummies.py.
+
+Repairs after trying the library
+--------------------------------
+
+The library was tried as a new user would try it, by random draws and by
+reading the pending list. Each row below is one case that failed, with its
+repair and the test or run that covers it. R42 and R43 answer S2 and S3 of the
+later reviews of the plan ("Design review of the plan", section "Findings at
+later reviews of the plan").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Row
+     - Failing case
+     - Repair
+     - Covered by
+   * - R42
+     - S2. The primitives' configuration had no [[spec]] row and carried a
+       'tool:' row (primitives:spec) that called this a fault of signoff
+       (R39). The analog kind asks every configuration for the rows of its
+       specification, and a configuration with none is incomplete, so the
+       row was no fault of the command.
+     - The locked limits of the primitives hold two rows, centroid (at most
+       5 nm) and pair_offset, copied into signoff/primitives.limits.toml with
+       their pending rows. primitives:spec is dropped, and
+       primitives:spec:pair_offset stays open until its bench exists.
+     - ``signoff lock`` passes, and ``signoff run signoff/primitives.toml``
+       ends with only primitives:spec:pair_offset open (``.ci/run`` on a clean
+       clone of commit 39f40a7).
+   * - R43
+     - S3. A centroid bench without ``cell`` is refused, and one that never
+       reads $SIGNOFF_NETLIST is voided, so the four centroid faults moved
+       onto the row would have ended in an error rather than a catch.
+     - The bench is a command with ``cell`` set to the eight examples and
+       ``no_corners``. It reads the cell names from the ``.subckt`` lines of
+       $SIGNOFF_NETLIST, prints ``distance_nm`` for each, and exits non-zero
+       on an undecided cell, a missing GDS or a netlist without a cell. The
+       four faults name ``fails = "spec:centroid"``.
+     - The centroid row is met at 0 nm on every example, and each fault is
+       caught by its figure, 1530 to 7480 nm (the same run); test_bench_* of
+       tests/test_centroid.py.
+   * - R44
+     - Cell names collided and wrote a broken GDS with no error.
+       capacitor_array("cap", 10.0, [("A", "B")], 4) made a subcell cap_unit,
+       so an array named cap_unit placed beside it took that name and cap
+       then held the whole second array. Two arrays both named cap with
+       different sizes wrote one cap. gdstk's own list of a cell's
+       dependencies keeps one cell of each name, so the clash never showed.
+     - Every subcell is named after its cell with ``$`` and its part
+       (``cap$unit``, ``npath_filter$cb_array``), a character that no SPICE
+       name holds, and the generators' own name checks still refuse it from
+       a caller. ``write_gds`` walks the hierarchy by object and refuses two
+       cells of one name that draw differently, naming the cell. Netlists
+       are unchanged, and every GDS differs only in its subcells' names.
+     - tests/test_layout.py, both cases above and a clash one level down.
+   * - R45
+     - Sizes had no upper bound. common_centroid_pair("p", "nmos", 1.0, 1e6,
+       8) did not return in 10 minutes, a length of 1e4 drew 765,000 shapes
+       (215 MB), fingers = 8000 drew a 4 mm row, and a length of 500, meant
+       in nm, drew a clean 500 µm gate.
+     - The MOS generator and the matched MOS calls refuse a finger width or
+       gate length over the kit's 10 µm (technology parameters of the
+       SG13_dev PCell library) and a row of more than 256 real fingers (the
+       generators' own bound), before drawing. capacitor_array refuses a
+       count whose grid with the ring passes the chip's MIM at the smallest
+       unit, naming the most that fit. The rppd and cap_cmim generators
+       already held the kit's ranges.
+     - test_largest_sizes_are_drawn, test_most_pair_fingers,
+       test_mirror_row_bound, test_refusals_come_before_drawing,
+       test_most_fingers (tests/test_mos.py), test_most_units_of_one_pair and
+       test_most_pairs; each bound is drawn and one step past it refused.
+       Eight cells at the bounds pass DRC and LVS.
+   * - R46
+     - A designer asked for a PMOS pair of W = 10 µm in 4 fingers and was
+       told "fingers = 4 is not a multiple of 8", with no hint that the width
+       is per finger or which count would draw. Two capacitors of 8 units came
+       out as an 8 × 2 core, and a 4:1 mirror needed A and B swapped.
+     - The pair draws every multiple of 4, AB over BA where fingers is 4 more
+       than a multiple of 8, and refuses other counts with the nearest that
+       draw. The width argument is named ``finger_width``, and every refusal
+       gives the unit. capacitor_array gives each pair the couples of rows
+       that make the squarest core. The mirror takes ratios below 1
+       (``Fraction(1, 4)``, 0.25). The three requests are shown in
+       "Matched primitives", section "Sizes that a designer asks for".
+     - test_fingers_four_past_eights, test_fingers_that_no_arrangement_holds,
+       test_ratio_either_way_round, test_one_pair_of_eight_is_a_square_core;
+       random draws through DRC, LVS and the centroid check (seeds 27 and
+       2027) with 4 mod 8 counts, ratios of 1/4 to 4 and squarer cores.
+   * - R47
+     - Neither the README nor "Matched primitives" said how to write a
+       primitive out. ``print(pair.netlist)`` printed an object address, and a
+       plain gdstk write of an array missed its unit subcell.
+     - The returned cell has ``write(gds, spice)``, which writes the GDS with
+       every subcell and the netlist under a title line, and a netlist prints
+       as SPICE. The README shows both.
+     - test_a_primitive_writes_both_views and test_one_view_alone.
+   * - R48
+     - The centroid check pooled every group of the top cell, so three
+       primitives that pass alone failed together in one top cell ("largest
+       distance 107742.8 nm"). NMOS and PMOS fingers on the same nets shared a
+       group.
+     - ``--cell NAME`` checks a named cell with its own hierarchy and
+       labels, and ``--each`` every placed cell alone. A finger wholly inside
+       NWell is PMOS and one outside it NMOS, and a group holds one kind.
+     - test_primitives_pass_alone_and_fail_pooled,
+       test_moved_unit_fails_its_own_cell (a unit moved 0.05 µm fails its own
+       cell only), test_nmos_and_pmos_on_the_same_nets_are_two_groups.
+   * - R49
+     - fingers = np.int64(8) printed "got np.int64(2)", a value never passed,
+       and a width of np.int64(1) or np.float32(1.0) was refused as "not a
+       number", though capacitor_array and ``build()`` took numpy numbers.
+     - Every size and count is turned into a Python number before any check,
+       and each message shows the value as passed. A float32 size is read as
+       the decimal that it prints, since 7.4 in float32 lies off the grid.
+     - test_numpy_sizes, test_numpy_fingers, test_numpy_units_and_ratio,
+       test_numpy_numbers (tests/test_mos.py) and
+       test_numpy_scalars_draw_as_python_numbers.
+   * - R50
+     - ``build()`` printed a value and its limit alike: f_lo = 1.9e9 gave
+       "f_lo = 1.9 GHz is above 1.9 GHz" and gm = 3.95e-3 "3.95 mS is outside
+       178 µS to 3.95 mS", and the same held at 178 µS, 1.03 pF, 21.6 pF,
+       6.51 kΩ and 760 MHz. The README gave ranges "at the design point"
+       that were each generator's span, while r_b = 50 Ω was refused through
+       f_lo ("f_lo = 1 GHz is below 4.33 GHz") and 400 Ω was the least
+       taken; c_b = 2 pF and gm = 3.9 mS were refused the same way.
+     - A refusal prints the value and the limit with as many digits as it
+       takes for them to differ. ``block.accepted_ranges()`` finds each
+       argument's range with the other three at the design point, and the
+       README prints its ends rounded inward. A limit that several arguments
+       move names them and the way in which each moves it.
+     - test_reported_ends_print_the_value_apart_from_the_end,
+       test_readme_ranges_are_taken_at_their_printed_ends,
+       test_readme_ranges_are_the_computed_ranges and
+       test_joint_limit_names_the_argument_that_moves_it
+       (tests/test_build.py).
+   * - R51
+     - signoff/npath_filter.toml checks npath_filter and cb_array in one DRC
+       run, and the kit deck's MIM.gR sums the MIM of every cell of a run. A
+       filter built at c_b = 12 pF failed MIM.gR at 191,024 µm²
+       (2 × 95,512 µm²), and at 21.5 pF at 347,861 µm², though each cell
+       passes alone.
+     - The filter's array takes units only up to 29.56 µm, where its 100
+       units hold half of a chip's MIM, and ``build()`` takes C_B up to
+       11.0 pF. The generators' example cells (mos_*, rppd_*, cmim_*) moved
+       to signoff/primitives.toml, so that the filter's run holds no other
+       MIM.
+     - test_largest_c_b_draws_half_a_chip_of_mim; a scratch clone of commit 39f40a7 built at the largest
+       C_B taken at the design point (11.011 pF, units of 29.56 µm) passes
+       ``signoff run signoff/npath_filter.toml --only drc,lvs`` (6 of 6
+       each), with 87,379.36 µm² of MIM in npath_filter and in cb_array,
+       174,758.72 µm² in the run.
+   * - R52
+     - With OPENBLAS_NUM_THREADS unset on a loaded machine, the argument
+       check of ``build()`` at the design point did not return in 120 s
+       (1.2 s with the variable at 1), and ``pytest -q tests -k "lptv or hand
+       or figure"`` did not finish in 900 s. The Makefile set the variable,
+       but neither the README's Python and shell routes nor a plain pytest
+       did.
+     - The LPTV model holds BLAS to one thread itself, with threadpoolctl,
+       once for each call of its response. The package sets no environment
+       variable.
+     - test_model_holds_blas_to_one_thread, which saw 4 threads before the
+       repair. RUN_BLAS
+   * - R53
+     - After ``make filter``, ``signoff run signoff/npath_filter.toml --only
+       drc,lvs,pex`` reported an error in pex for npath_filter, because
+       build/merged/npath_filter.spice was written only by ``make merged``.
+     - ``make filter`` runs ``make merged`` too, and the README's table of
+       commands gives ``make setup``, ``make filter`` and ``make layout``
+       apart.
+     - In a clean clone of commit 39f40a7, ``make filter`` and
+       then ``signoff run signoff/npath_filter.toml --only drc,lvs,pex``
+       (drc, lvs and pex pass on 6 cells) and ``signoff run
+       signoff/primitives.toml`` (SIGNOFF OPEN, with only pair_offset open)
+       run without an error.

@@ -336,8 +336,9 @@ row, while an undecided cell, a missing GDS or a netlist without a
 out unjudged. signoff runs it once, with all eight examples in one netlist.
 
 Every example and cb_array pass with both distances at 0.0 nm (``make
-centroid`` in the CI run of commit b23ad55, from which the table below is
-taken).
+centroid`` in ``.ci/run`` on a clean clone of commit 39f40a7, from which the
+table below is taken). pair_input, pair_input_ringed and mirror_ratio read as
+PMOS, the other MOS examples as NMOS.
 
 .. list-table::
    :header-rows: 1
@@ -424,7 +425,11 @@ the layout only, so it is caught by the matching and not by a count.
      - the corner unit's 23.32 µm from the centre over the 15 dummies left
        (array_pair)
 
-FIGURES_RUN
+The measured values are the figures that the centroid bench printed in each
+fault's copy in ``signoff run signoff/primitives.toml --only spec,faults`` on a
+scratch copy of commit 110f3f7 with the bench. The largest of each fault
+(1530, 7480, 4800 and 2531.63 nm) is the one that ``.ci/run`` reports on a clean
+clone of commit 39f40a7, where the clean examples read 0 nm.
 Both array faults also fail on cb_array in ``make centroid``, since it is
 drawn by the same call, and pair_moved_unit also turns the arrangement tests of
 tests/test_primitives.py, which read each row back from the GDS, into failing
@@ -483,7 +488,53 @@ drc,lvs`` and the centroid check. None failed.
        both ends drawn, five bottom nets
      - DRC, LVS and centroid pass on all 26
 
-The capacitor draws were split over six configurations, because the kit's deck
+After the repairs of R45, R46 and R49 (doc/design_review.rst), each call was
+drawn again in a scratch copy of commit 110f3f7 with the changed call, and
+every cell was run through ``signoff run … --only drc,lvs`` and the centroid
+check. None failed, so no draw became a test case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Seed
+     - Draws
+     - Range drawn
+     - Result
+   * - common_centroid_pair
+     - 27
+     - 20
+     - both kinds, finger width 0.3 to 10 µm, length 0.13 to 10 µm, fingers
+       a multiple of 4 from 4 to 64 (12, 20, 36 and 52 among them), rows
+       under 250 µm
+     - DRC, LVS and centroid pass on all 20
+   * - interdigitated_mirror
+     - 27
+     - 20
+     - the same sizes, units 1 to 8, ratios 1/4, 1/3, 1/2, 1, 2, 3 and 4
+       where they draw
+     - DRC, LVS and centroid pass on all 20
+   * - both MOS calls at the bounds
+     - none
+     - 8
+     - a 10 × 10 µm pair of 4 fingers, pairs of 256 and 252 fingers, a
+       ringed pair of 12, a 10 × 10 µm mirror at 1/4, mirrors of 64 units at
+       1 and of 126 units at 1/63
+     - DRC, LVS and centroid pass on all 8
+   * - capacitor_array
+     - 2027
+     - 16
+     - 1 to 3 pairs, units 2 to 12 even, unit side 7.4 to 20 µm (seven with
+       two couples a pair)
+     - DRC, LVS, centroid and dummy check pass on all 16
+   * - capacitor_array, squarer cores and the bound
+     - none
+     - 6
+     - 1 pair of 8, 2 of 8, 2 of 16, 1 of 32 and 3 of 36 units, and one pair
+       of 1,480 units of 7.4 µm (174,794 µm² of MIM) in a run of its own
+     - DRC and LVS pass on all 6
+
+The first capacitor draws were split over six configurations, because the kit's deck
 sums MIM.gR over one run. Two of them, at the largest side of their counts,
 reach 174,788 and 174,793 µm² of MIM and pass alone. An earlier draw of ten of
 each MOS call (seed 7) and ten hand-picked edge cases (the least width and

@@ -1,12 +1,13 @@
 import math
 
 import klayout.db as kdb
+import numpy
 import pytest
 from gds_reading import read_back, region
 from grid_points import off_grid_points
 
 from birch_lattice import tech
-from birch_lattice.primitives.guard_ring import guard_ring, least_width, ring_outer
+from birch_lattice.primitives.guard_ring import KINDS, guard_ring, least_width, ring_outer
 
 INNER = (-1.5, 0.0, 2.035, 4.205)
 RINGS = [
@@ -165,3 +166,33 @@ def test_bad_kind_and_names():
             guard_ring("ring", INNER, "nwell", net=net)
     with pytest.raises(ValueError, match="name.*ring one"):
         guard_ring("ring one", INNER, "nwell")
+
+
+# bounds
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_largest_side_is_drawn_and_one_step_more_refused(kind):
+    side = tech.RING_MAX_SIDE
+    ring = guard_ring("ring", (0.0, 0.0, side, 10.0), kind)
+    (x0, _), (x1, _) = ring.layout.bounding_box()
+    assert x1 - x0 > side
+    with pytest.raises(ValueError, match="over the 2000 µm side"):
+        guard_ring("ring", (0.0, 0.0, side + tech.GRID, 10.0), kind)
+    with pytest.raises(ValueError, match="over the 2000 µm side"):
+        guard_ring("ring", (0.0, 0.0, 10.0, 1e6), kind)
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_widest_band_is_drawn_and_one_step_more_refused(kind):
+    guard_ring("ring", (0.0, 0.0, 10.0, 10.0), kind, width=tech.RING_MAX_WIDTH)
+    with pytest.raises(ValueError, match=r"width = 10.005 µm is over the 10 µm"):
+        guard_ring("ring", (0.0, 0.0, 10.0, 10.0), kind, width=tech.RING_MAX_WIDTH + tech.GRID)
+
+
+def test_numpy_edges_and_width_are_numbers():
+    plain = guard_ring("ring", (0.0, 0.0, 10.0, 12.0), "substrate", width=0.6)
+    drawn = guard_ring("ring", tuple(numpy.float32(value) for value in (0.0, 0.0, 10.0, 12.0)), "substrate",
+                       width=numpy.float64(0.6))
+    assert drawn.layout.bounding_box() == plain.layout.bounding_box()
+    with pytest.raises(ValueError, match=r"edge at 10.001 µm, off the"):
+        guard_ring("ring", (numpy.int64(0), 0.0, numpy.float32(10.001), 12.0), "substrate")

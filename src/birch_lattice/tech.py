@@ -108,6 +108,10 @@ MOS_MAX_LENGTH = 10.0  # nmos_maxL, pmos_maxL
 # the generators' own bound on the real fingers in one row
 ROW_MAX_FINGERS = 256
 
+# the guard ring's own bounds: its contact rows take about 22,000 cuts at the largest side
+RING_MAX_SIDE = 2000.0
+RING_MAX_WIDTH = 10.0
+
 # section 5.10, pSD
 PSD_WIDTH = 0.31  # pSD.a
 PSD_SPACE = 0.31  # pSD.b

@@ -1,9 +1,10 @@
 import math
+import numbers
 
 import gdstk
 
 from birch_lattice import tech
-from birch_lattice.devices.mos import check_size, contact_row
+from birch_lattice.devices.mos import check_size, contact_row, decimal, shown
 from birch_lattice.layout import Cell, centred, pin, rect
 from birch_lattice.netlist import NAME, Subckt
 
@@ -27,6 +28,10 @@ def check_kind(kind):
         raise ValueError(f"kind must be one of {KINDS}, got {kind!r}")
 
 
+def shown_box(values):
+    return "(" + ", ".join(shown(value) for value in values) + ")"
+
+
 def check_inner(inner, kind):
     try:
         values = tuple(inner)
@@ -34,19 +39,24 @@ def check_inner(inner, kind):
         raise ValueError(f"inner must be a box (x0, y0, x1, y1), got {inner!r}") from None
     if len(values) != 4:
         raise ValueError(f"inner must be a box (x0, y0, x1, y1), got {inner!r}")
+    edges = []
     for value in values:
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"inner = {inner!r} has an edge that is not a finite number: {value!r}")
-        if not tech.on_grid(value):
-            raise ValueError(f"inner = {inner!r} has an edge at {value} um, off the {tech.GRID} um grid")
-    x0, y0, x1, y1 = (tech.snap(value) for value in values)
+        if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(decimal(value)):
+            raise ValueError(f"inner = {shown_box(values)} has an edge that is not a finite number: {shown(value)}")
+        if not tech.on_grid(decimal(value)):
+            raise ValueError(f"inner = {shown_box(values)} has an edge at {shown(value)} µm, off the {tech.GRID} µm grid")
+        edges.append(tech.snap(decimal(value)))
+    x0, y0, x1, y1 = edges
     if x1 <= x0 or y1 <= y0:
-        raise ValueError(f"inner = {inner!r} is an empty box")
+        raise ValueError(f"inner = {shown_box(values)} is an empty box")
+    if max(x1 - x0, y1 - y0) > tech.RING_MAX_SIDE + 1e-9:
+        raise ValueError(f"inner = {shown_box(values)} is {x1 - x0:g} × {y1 - y0:g} µm, over the "
+                         f"{tech.RING_MAX_SIDE:g} µm side that the guard ring draws (the generator's own bound)")
 
     # the hole of the ring is a space of its own implant or well, which the deck checks when nothing fills it
     hole = tech.PSD_SPACE if kind == "substrate" else tech.NW_SPACE
     if min(x1 - x0, y1 - y0) < hole - 1e-9:
-        raise ValueError(f"inner = {inner!r} is narrower than the {hole} um space across the ring's hole")
+        raise ValueError(f"inner = {shown_box(values)} is narrower than the {hole} µm space across the ring's hole")
     return x0, y0, x1, y1
 
 
@@ -65,8 +75,11 @@ def checked(inner, kind, width):
     least = least_width(kind)
     if width is None:
         width = least
-    check_size("width", width, least)
-    return box, tech.snap(width)
+    size = check_size("width", width, least)
+    if size > tech.RING_MAX_WIDTH + 1e-9:
+        raise ValueError(f"width = {shown(width)} µm is over the {tech.RING_MAX_WIDTH:g} µm Activ band that the "
+                         f"guard ring draws (the generator's own bound)")
+    return box, size
 
 
 def ring_outer(inner, kind, width=None):
