@@ -966,12 +966,14 @@ later reviews of the plan").
        SG13_dev PCell library) and a row of more than 256 real fingers (the
        generators' own bound), before drawing. capacitor_array refuses a
        count whose grid with the ring passes the chip's MIM at the smallest
-       unit, naming the most that fit. The rppd and cap_cmim generators
-       already held the kit's ranges.
+       unit, naming the most that fit. The guard ring refuses a box over
+       2000 µm a side and a band over 10 µm, its own bounds. The rppd and
+       cap_cmim generators already held the kit's ranges.
      - test_largest_sizes_are_drawn, test_most_pair_fingers,
        test_mirror_row_bound, test_refusals_come_before_drawing,
-       test_most_fingers (tests/test_mos.py), test_most_units_of_one_pair and
-       test_most_pairs; each bound is drawn and one step past it refused.
+       test_most_fingers (tests/test_mos.py), test_most_units_of_one_pair,
+       test_most_pairs and the two bound tests of tests/test_guard_ring.py;
+       each bound is drawn and one step past it refused.
        Eight cells at the bounds pass DRC and LVS.
    * - R46
      - A designer asked for a PMOS pair of W = 10 µm in 4 fingers and was

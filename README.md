@@ -104,7 +104,7 @@ The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen
 | response figures | `birch_lattice.npath.response`: bandwidth, path centre, rejection, rejection gain, ripple and asymmetry of a sampled response, shared by the model, the hand analysis and the benches |
 | filter schematic | `birch_lattice.npath.cells`: npath_path1 and npath_path2 (the switch bank and two gm cells, the sign of the shift set by which gm output drives which node), and npath_filter with both arrays and the bias |
 | filter layout | `birch_lattice.npath.floorplan`: the capacitor array on the centre line above the gm cells, rb_array and the bias, the paths as mirror images about the centre line, switch banks on end beside the array, LO trunks that cross the centre line, an n-well ring round the gm cells and the bias and a substrate ring round the block; clean in DRC and LVS, 70,232 µm² |
-| guard ring | `birch_lattice.primitives.guard_ring`: a closed p+ ring on the substrate or n+ ring in an NWell ring about a box, with a Metal1 pin of its net |
+| guard ring | `birch_lattice.primitives.guard_ring`: a closed p+ ring on the substrate or n+ ring in an NWell ring about a box of up to 2000 µm a side, with a Metal1 pin of its net |
 | wiring | `birch_lattice.primitives.wiring`: via stacks from Metal1 to TopMetal1 and straight lines on the grid |
 | common_centroid_pair | `birch_lattice.primitives.matched.common_centroid_pair`: two devices as two rows, ABBA over BAAB, with a dummy finger at every row end; two examples, one of them the gm cell's input pair, and that pair in an n-well ring, signed off in signoff/primitives.toml (doc/primitives.rst) |
 | interdigitated_mirror | `birch_lattice.primitives.matched.interdigitated_mirror`: two devices with a shared gate and source in one palindromic row, at any ratio that a palindrome holds, with dummies at both ends; a 1:1 and a 1:2 example are signed off |
