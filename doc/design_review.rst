@@ -105,8 +105,13 @@ covers each row, or the step that will add it.
        CPU there (drc 15 s, lvs and pex 9 s, the four faults 24 s), and
        ``make centroid`` 3.4 s. At commit 3bb619a, with the dummy check and
        its fault, ``.ci/run`` takes 17 min 1 s under ``taskset -c 0,1`` on a
-       clean clone, of which the primitives' faults check is 38 s. Every
-       figure is inside its budget.
+       clean clone, of which the primitives' faults check is 38 s. At
+       commit 39f40a7, with the centroid bench and the generators' examples
+       checked with the primitives, ``.ci/run`` takes 16 min 8 s under
+       ``taskset -c 0,1`` on a clean clone with an empty HOME, of which the
+       primitives' spec check is 11 s and their faults 29 s, and the
+       filter's spec check 308 s and its faults 428 s. Every figure is
+       inside its budget.
        ``.ci/run`` is timed under ``taskset -c 0,1`` in every issue that
        adds runs.
    * - R4
@@ -1065,7 +1070,12 @@ later reviews of the plan").
        once for each call of its response. The package sets no environment
        variable.
      - test_model_holds_blas_to_one_thread, which saw 4 threads before the
-       repair. RUN_BLAS
+       repair. Beside eight busy processes on this machine's eight cores,
+       ``build()`` at the design point took 2.9 s with the variable at 1 and
+       2.7 s without it at commit 1f61d60, and the pytest selection 34.9 s
+       and 36.8 s. At commit ff99b76, before the repair, both stopped
+       unfinished at a 150 s bound without the variable (2.7 s and 37.0 s
+       with it).
    * - R53
      - After ``make filter``, ``signoff run signoff/npath_filter.toml --only
        drc,lvs,pex`` reported an error in pex for npath_filter, because
