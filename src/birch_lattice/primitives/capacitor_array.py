@@ -4,11 +4,10 @@ from collections.abc import Sequence
 from fractions import Fraction
 
 import gdstk
-import numpy
 
 from birch_lattice import tech
 from birch_lattice.devices import cmim
-from birch_lattice.devices.mos import contact_row
+from birch_lattice.devices.mos import contact_row, decimal, shown
 from birch_lattice.layout import Cell, centred, part_name, pin, rect, renamed
 from birch_lattice.netlist import NAME, Subckt
 
@@ -36,11 +35,6 @@ EXAMPLES = {
 
 
 # arguments
-
-def shown(value):
-    """A number as str gives it, so that numpy's own type names stay out of a message; anything else as its repr."""
-    return str(value) if isinstance(value, numbers.Number) else repr(value)
-
 
 def plural(count, noun):
     return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
@@ -71,10 +65,7 @@ def check_pairs(pairs, bottom):
         raise ValueError(f"bottom = {bottom!r} is not a SPICE name")
     if isinstance(pairs, (str, bytes)) or not isinstance(pairs, Sequence) or not pairs:
         raise ValueError(f"pairs = {pairs!r} is not a non-empty sequence of (left net, right net)")
-    most = most_pairs()
-    if len(pairs) > most:
-        raise ValueError(f"pairs holds {len(pairs)} pairs, more than the {most} pairs of 2 units that "
-                         f"{chip_mim()}")
+    check_pair_count(len(pairs), f"pairs holds {len(pairs)} pairs,")
     seen = set()
     for pair in pairs:
         if isinstance(pair, (str, bytes)) or not isinstance(pair, Sequence) or len(pair) != 2:
@@ -115,6 +106,12 @@ def chip_mim():
 def most_pairs():
     # two units a capacitor, the fewest, draw a grid of 4 columns and 2 pairs + 2 rows
     return (chip_units() // 4 - 2) // 2
+
+
+def check_pair_count(count, given):
+    most = most_pairs()
+    if count > most:
+        raise ValueError(f"{given} more than the {most} pairs of 2 units that {chip_mim()}")
 
 
 def couples_per_pair(pair_count, units):
@@ -167,9 +164,7 @@ def check_counts(pairs, units, bottom):
 def unit_side_range(pair_count, units):
     """Smallest and largest unit side, in um, that an array of `pair_count` pairs of `units` units draws."""
     pair_count = check_count("pair_count", pair_count)
-    if pair_count > most_pairs():
-        raise ValueError(f"pair_count = {pair_count} is more than the {most_pairs()} pairs of 2 units that "
-                         f"{chip_mim()}")
+    check_pair_count(pair_count, f"pair_count = {pair_count} is")
     units = check_units(units)
     check_fit(pair_count, units)
     smallest = smallest_unit_side()
@@ -185,9 +180,7 @@ def check_unit_side(unit_side, pair_count, units):
     if isinstance(unit_side, bool) or not isinstance(unit_side, numbers.Real) or not math.isfinite(unit_side):
         raise ValueError(f"unit_side = {passed} is not a finite number")
 
-    # a float32 is read as the shortest decimal that it stands for, because 7.4 as a float32 lies off the grid
-    if isinstance(unit_side, numpy.floating):
-        unit_side = float(passed)
+    unit_side = decimal(unit_side)
     if unit_side <= 0:
         raise ValueError(f"unit_side = {passed} um is not positive")
     if not tech.on_grid(unit_side):
