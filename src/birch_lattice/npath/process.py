@@ -37,6 +37,7 @@ from birch_lattice.devices import mos
 
 PDK = "ihp-sg13g2"
 DEFAULT_PDK_ROOT = "/opt/pdk"
+ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
 
 V_CM = 0.24
 LENGTH = 0.13e-6
@@ -105,8 +106,11 @@ def nmos(name):
 
 # ngspice runs
 
-def run_ngspice(deck, folder, names):
-    """Run `deck` in `folder` with the kit's .spiceinit and return the printed values of `names`."""
+def run_ngspice_output(deck, folder):
+    """Run `deck` in `folder` with the kit's .spiceinit and return what ngspice printed.
+
+    A non-zero exit or an error line fails the run, because ngspice goes on after many errors and still prints.
+    """
     executable = shutil.which("ngspice")
     if executable is None:
         raise RuntimeError("ngspice is not on PATH")
@@ -122,13 +126,23 @@ def run_ngspice(deck, folder, names):
     env = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=PDK)
     result = subprocess.run([executable, "-b", "deck.cir"], cwd=folder, env=env,
                             capture_output=True, text=True)
+    (folder / "run.out").write_text(result.stdout + result.stderr)
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if ERROR.match(line)]
+    if result.returncode != 0 or errors:
+        tail = "\n".join((errors or (result.stdout + result.stderr).strip().splitlines())[-15:])
+        raise RuntimeError(f"ngspice failed in {folder} (exit {result.returncode}):\n{tail}")
+    return result.stdout
 
+
+def run_ngspice(deck, folder, names):
+    """Run `deck` in `folder` with the kit's .spiceinit and return the printed values of `names`."""
+    output = run_ngspice_output(deck, folder)
     values = {}
-    for match in re.finditer(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE):
+    for match in re.finditer(r"^(\w+) = (\S+)$", output, re.MULTILINE):
         values[match.group(1).lower()] = float(match.group(2))
     missing = [name for name in names if name not in values]
     if missing:
-        tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-15:])
+        tail = "\n".join(output.strip().splitlines()[-15:])
         raise RuntimeError(f"ngspice gave no value for {', '.join(missing)} in {folder}:\n{tail}")
     return {name: values[name] for name in names}
 
