@@ -85,6 +85,13 @@ ARRAYS := $(filter array_%,$(PRIMITIVES)) cb_array
 dummies: layout
 	$(RUN) -m birch_lattice.checks.dummies $(foreach cell,$(ARRAYS),build/gds/$(cell).gds netlists/$(cell).spice)
 
+# the mirror and array examples over the pair_offset bench's 40 seeds, schematic and extraction side by side
+CHARACTERISED := $(filter mirror_% array_%,$(PRIMITIVES))
+.PHONY: characterise
+characterise: layout
+	signoff extract signoff/primitives.toml $(CHARACTERISED)
+	$(RUN) -m birch_lattice.primitives.characterise build/extracted netlists --out build/characterise
+
 check: filter
 	$(RUN) -m pytest -q
 	$(MAKE) body

@@ -18,11 +18,12 @@ def fault_id(fault):
 def test_every_fault_is_listed():
     assert sorted(fault_id(fault) for fault in FAULTS) == [
         "array_missing_dummy", "array_missing_dummy_pair", "array_moved_unit", "half_cb_phase",
-        "mirror_missing_dummy", "pair_moved_unit", "wide_gm_cell"]
+        "mirror_missing_dummy", "pair_moved_unit", "pair_source_strap", "wide_gm_cell"]
     assert {fault_id(fault): fault["fails"] for fault in FAULTS if "fails" in fault} == {
         "wide_gm_cell": "spec:asymmetry", "half_cb_phase": "spec:centre_offset_path2",
         "pair_moved_unit": "spec:centroid", "mirror_missing_dummy": "spec:centroid",
-        "array_moved_unit": "spec:centroid", "array_missing_dummy": "spec:centroid"}
+        "array_moved_unit": "spec:centroid", "array_missing_dummy": "spec:centroid",
+        "pair_source_strap": "spec:pair_offset"}
 
 
 def test_the_dummy_fault_names_its_failing_words():

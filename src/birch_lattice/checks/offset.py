@@ -360,15 +360,13 @@ def read_run(text, probes=0):
     return numbers
 
 
-def simulate(text, folder, probes=0):
+def simulate(folder, title, header, netlist, cell, bias, probes=()):
+    """One run in its own folder: the offset at equal drain currents, and the headroom of each probed finger."""
     folder = Path(folder)
+    text = deck(title, Path(header).resolve(), Path(netlist).resolve(), cell, bias, probes)
     try:
-        output = process.run_ngspice_output(text, folder)
-    except RuntimeError as error:
-        raise Undecided(f"{folder}: {error}") from None
-    try:
-        return read_run(output, probes)
-    except Undecided as error:
+        return read_run(process.run_ngspice_output(text, folder), len(probes))
+    except (RuntimeError, Undecided) as error:
         raise Undecided(f"{folder}: {error}") from None
 
 
@@ -378,8 +376,8 @@ def spread(values):
     values = list(values)
     if len(values) < 2 or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
         raise Undecided(f"a spread needs two or more finite numbers, not {values!r}")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    mean = math.fsum(values) / len(values)
+    sigma = math.sqrt(math.fsum((value - mean) ** 2 for value in values) / (len(values) - 1))
     return Spread(mean, sigma)
 
 
@@ -396,8 +394,9 @@ def compare(schematic, extracted, seeds=SEEDS):
     differences = [extracted[seed] - schematic[seed] for seed in seeds]
     result = Comparison(spread(schematic[seed] for seed in seeds), spread(extracted[seed] for seed in seeds),
                         spread(differences))
-    if not result.schematic.bound > 0:
-        raise Undecided("the schematic's offsets do not spread, so mismatch did not act")
+    if not result.schematic.sigma > RESOLUTION:
+        raise Undecided(f"the schematic's offsets spread by {result.schematic.sigma * 1e6:.3g} uV, under the "
+                        f"resolution, so mismatch did not act")
     return result
 
 
@@ -431,28 +430,26 @@ def measure(cell, committed_path, header_text, netlist_path, folder, seeds=SEEDS
     for seed in seeds:
         (folder / f"seed_{seed}.spice").write_text(mismatch_header(header_text, seed))
 
-    runs = {("schematic", 0): ("paired.spice", "nominal.spice", probes),
-            ("extracted", 0): (str(Path(netlist_path).resolve()), "nominal.spice", ())}
+    extracted = Path(netlist_path).resolve()
+    runs = {("schematic", 0): (folder / "paired.spice", folder / "nominal.spice", probes),
+            ("extracted", 0): (extracted, folder / "nominal.spice", ())}
     for seed in seeds:
-        runs[("schematic", seed)] = ("paired.spice", f"seed_{seed}.spice", ())
-        runs[("extracted", seed)] = (str(Path(netlist_path).resolve()), f"seed_{seed}.spice", ())
-        runs[("short", seed)] = ("short.spice", f"seed_{seed}.spice", ())
+        runs[("schematic", seed)] = (folder / "paired.spice", folder / f"seed_{seed}.spice", ())
+        runs[("extracted", seed)] = (extracted, folder / f"seed_{seed}.spice", ())
+        runs[("short", seed)] = (folder / "short.spice", folder / f"seed_{seed}.spice", ())
 
     def one(key):
         netlist, header, probed = runs[key]
-        run = folder / f"{key[0]}_{key[1]}"
-        run.mkdir(exist_ok=True)
         title = f"pair offset of {cell.name}, {key[0]}, seed {key[1] or 'none'}"
-        text = deck(title, (folder / header).resolve(), (folder / netlist).resolve(), cell, bias, probed)
-        return key, simulate(text, run, len(probed))
+        return key, simulate(folder / f"{key[0]}_{key[1]}", title, header, netlist, cell, bias, probed)
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = dict(pool.map(one, list(runs)))
     return results, probes
 
 
-def report(name, results, probes):
-    """The lines that the bench prints for one cell, and the comparison."""
+def report(name, results, probes, hand=None):
+    """The lines that the bench prints for one cell, and the comparison; `hand` is the hand sigma in V."""
     nominal = results[("schematic", 0)]
     headroom = min(nominal[f"headroom_{index}"] for index in range(1, len(probes) + 1))
     if headroom < HEADROOM_MIN:
@@ -481,12 +478,17 @@ def report(name, results, probes):
         f"{name}: added mean {uv(result.added.mean)}, sigma {uv(result.added.sigma)}, "
         f"|mean| + 3 sigma {uv(result.added.bound)}; without mismatch the extraction adds {uv(systematic)}",
         f"{name}: pairing, largest difference with short wires {uv(pairing)}",
-        f"{FIGURE} = {result.added_pct:.6g}",
     ]
+    if hand is not None:
+        lines.append(f"{name}: hand sigma {uv(hand)}, schematic over hand {result.schematic.sigma / hand:.3g}")
+    lines.append(f"{FIGURE} = {result.added_pct:.6g}")
     return lines, result
 
 
 def bench(committed_folder, out=None):
+    # the hand module reads this one's biases
+    from birch_lattice.primitives import mismatch
+
     netlist = os.environ.get("SIGNOFF_NETLIST")
     header = os.environ.get("SIGNOFF_HEADER")
     work = out or os.environ.get("SIGNOFF_DIR")
@@ -499,7 +501,8 @@ def bench(committed_folder, out=None):
         for name, cell in cells.items():
             results, probes = measure(cell, Path(committed_folder) / f"{name}.spice", header_text, netlist,
                                       Path(work) / "pair_offset" / name)
-            lines, _ = report(name, results, probes)
+            hand = mismatch.pair_offset_sigma(name) if name in mismatch.PAIRS else None
+            lines, _ = report(name, results, probes, hand)
             print("\n".join(lines), flush=True)
     except (Undecided, spice.Undecided) as error:
         print(f"offset: undecided, {error}", file=sys.stderr)

@@ -17,18 +17,11 @@ from birch_lattice.npath.hand import corners
 from birch_lattice.npath.hand.arrays import R_B_WIDTH, UNITS, drawn_c_b, size_array, size_r_b
 from birch_lattice.npath.hand.filter import DESIGN
 from birch_lattice.npath.hand.switch import C_RF, F_LO, size_switch
+from birch_lattice.primitives.mismatch import CMIM_AREA, MOS_KIT, RPPD_SHEET
 
 CORNER = "tt"
 MIN_SAMPLES = 10
 SAMPLE = re.compile(r"^tt_sample_(\d+)$")
-
-# kit mismatch per instance: V_T and mobility per sqrt(um2), width and length absolute
-MOS_KIT = {
-    "nmos": {"vt": 3.9e-3, "mobility": 0.005, "width": 4e-9, "length": 2e-9},
-    "pmos": {"vt": 2.2e-3, "mobility": 0.0033, "width": 4e-9, "length": 2e-9},
-}
-RPPD_SHEET = 0.015
-CMIM_AREA = 0.01
 
 # relative step of each part in the model's sensitivities
 STEP = 1e-3
