@@ -110,8 +110,13 @@ covers each row, or the step that will add it.
        checked with the primitives, ``.ci/run`` takes 16 min 8 s under
        ``taskset -c 0,1`` on a clean clone with an empty HOME, of which the
        primitives' spec check is 11 s and their faults 29 s, and the
-       filter's spec check 308 s and its faults 428 s. Every figure is
-       inside its budget.
+       filter's spec check 308 s and its faults 428 s. At commit 5bc7c7d
+       one run of the pair_offset bench for all three pairs (366 ngspice
+       runs on two workers) takes 107.4 s of CPU and 54.0 s of wall time on
+       two pinned cores (median of three, 105.9 to 107.9 s of CPU), and
+       ``signoff run signoff/primitives.toml`` 2 min 18 s of wall time on a
+       clean clone, of which the spec check is 69 s and the six faults 68 s.
+       Every figure is inside its budget.
        ``.ci/run`` is timed under ``taskset -c 0,1`` in every issue that
        adds runs.
    * - R4
@@ -160,7 +165,7 @@ covers each row, or the step that will add it.
        extraction, with a test that shows equal draws. If the pairing cannot
        be shown, the check is listed as unmet.
      - The pairing test and the offset comparison in CI with a case just past
-       its bound (step 5).
+       its bound (step 5). Built as R54 and R55.
    * - R7
      - gm_current counted the replica gm cell. A 2.8 mA network reads 3.5 mA
        because the replica shares VDD.
@@ -1088,3 +1093,101 @@ later reviews of the plan").
        (drc, lvs and pex pass on 6 cells) and ``signoff run
        signoff/primitives.toml`` (SIGNOFF OPEN, with only pair_offset open)
        run without an error.
+
+Findings of the pair offset bench
+---------------------------------
+
+Writing the pair_offset bench and running it on the three pair examples
+turned up the rows below. R54 to R56 answer R6 of the first review and S4 and
+S5 of the later reviews of the plan ("Design review of the plan", section
+"Findings at later reviews of the plan"). The bench and its figures are
+described in "Matched primitives", section "Offset after extraction".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Row
+     - Failing case
+     - Repair
+     - Covered by
+   * - R54
+     - R6 and S5. The first paired schematic (one instance a finger in the
+       extraction's order) still disagreed with the extraction by up to
+       15.7 mV on pair_small with every wire resistor at 1 mΩ. The kit's
+       model draws its mismatch inside ``.if`` branches, and an instance
+       with ``as`` given takes a later part of the seed's stream than one
+       without. The extraction gives ``as`` on most devices and 0 on some
+       dummies. The kit also draws W and L with absolute sigmas for each
+       instance, so the committed instances of several fingers draw another
+       spread than the extraction's fingers.
+     - Each paired finger gives ``as``, ``ad``, ``ps`` and ``pd`` where its
+       extracted device gives ``as``, at the values that the kit computes
+       for one finger. The sizes come from the committed netlist alone, and
+       the committed multi-finger instances are never run. Before it prints
+       a figure, the bench runs every seed on the extraction with its wire
+       resistors at 1 mΩ and refuses the cell unless all 40 offsets agree
+       with the schematic's within 1 µV.
+     - The bench in ``signoff run signoff/primitives.toml`` (largest
+       difference 0.0061 µV, clean clone of commit 5bc7c7d).
+       ``test_pairing_shown_on_short_wires_and_missed_without_it`` on a
+       made-up shuffled "rc" netlist, where the committed order and the
+       pairing without the ``as`` branches both miss by 4.2 to 9.6 mV, and
+       ``test_report_refuses_unpaired_seeds_and_low_headroom`` with a seed
+       1.1 µV off.
+   * - R55
+     - S4. A figure taken as the growth of |mean| + 3σ passes an added
+       offset opposite to the seeds' mean.
+     - The figure is |mean| + 3σ of the paired differences, in percent of
+       the schematic's |mean| + 3σ, with σ the sample deviation over exactly
+       seeds 1 to 40.
+     - ``test_either_sign_of_added_offset_gives_one_figure`` (an offset of
+       0.6 times the mean each way gives one figure, while the growth of
+       |mean| + 3σ falls for the opposite one),
+       ``test_added_offset_just_past_one_percent_and_just_under`` (1.01 and
+       0.99 %), ``test_bad_samples_fail`` and
+       ``test_sample_count_other_than_forty_fails``.
+   * - R56
+     - The offset must not be read as ΔI/g_m, which misses g_m times the
+       source wiring.
+     - A secant search in the ngspice control loop for equal drain currents,
+       stopping on a step under 10 nV, or on identical currents at two
+       points under 100 nV apart.
+     - ``test_search_finds_a_known_offset`` (a 2 mV source in A's gate is
+       found within 0.1 µV) and
+       ``test_search_against_source_resistance_by_hand`` (10 Ω in A's source
+       at 50 µA reads 590.8 µV against I_D·R = 500 µV and 1 + η of 1.1 to
+       1.3).
+   * - R57
+     - ngspice goes on after an error in a control script, prints what it
+       can and exits 0, and ``process.run_ngspice`` read the printed values
+       without looking. In the first search loop a vector filled in another
+       plot did not exist, and ngspice printed ``Error: RHS ... invalid``
+       three times and still exited 0.
+     - ``process.run_ngspice_output`` fails a run on a non-zero exit or any
+       line that starts with "Error", and ``run_ngspice`` and both benches
+       of the primitives use it. The full pytest run passed unchanged with
+       it.
+     - ``test_an_error_line_fails_the_run`` (a deck that prints ``x = 2``
+       after an error line).
+   * - R58
+     - A planted fault must make the extraction worse than the schematic
+       without breaking DRC, LVS or the centroid.
+     - The pair_source_strap fault joins the source strips of one A unit to
+       the bus through single Via2 cuts and a Metal3 strap, about 0.3 Ω more
+       for A. By hand I_D·ΔR·(1 + η) gives 121.4 µV for pair_input and
+       15.9 µV for pair_small, against 126.9 and 16.8 µV measured.
+     - The fault in ``signoff run signoff/primitives.toml``, caught at
+       4.49886 % (clean clone of commit 5bc7c7d). The hand and measured
+       figures are in "Matched primitives", section "Offset after
+       extraction".
+   * - R59
+     - ``make characterise`` found the extracted capacitor arrays
+       unbalanced. Without mismatch array_pair reads C_B/C_A 0.861 % above
+       its schematic, array_tall C_B3/C_A3 0.635 % and array_quad C_B2/C_A2
+       0.360 %, four to nine times the ratios' mismatch σ, because one
+       group's wiring to VSS and the substrate is larger (9.0 and 3.6 fF on
+       B against 7.5 and 2.0 fF on A in array_pair).
+     - Not repaired. The row own:array_wiring of signoff/pending lists it
+       until capacitor_array balances its routing.
+     - ``make characterise`` on a clean clone of commit 5bc7c7d.

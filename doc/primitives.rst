@@ -11,11 +11,13 @@ written from the call's arguments through a separate code path, so that LVS
 compares two descriptions. No kit cell or PCell is read.
 
 Each call is signed off alone. The example cells below pass DRC, LVS and
-extraction in ``signoff run signoff/primitives.toml``, whose centroid bench
+extraction in ``signoff run signoff/primitives.toml``. Its centroid bench
 reads every example back from the GDS and prints the largest distance between
 the centroids of its matched groups, which the specification's row centroid
-holds to 5 nm. The row pair_offset has no bench yet, so the run ends in
-SIGNOFF OPEN with primitives:spec:pair_offset on the pending list.
+holds to 5 nm. Its pair_offset bench runs each pair example over 40 paired
+mismatch seeds, on the extraction and on the schematic, and prints the offset
+that extraction adds, which the row pair_offset holds to 1 % of the
+schematic's own spread.
 
 common_centroid_pair
 --------------------
@@ -453,6 +455,288 @@ the ring. The dummies' centroid stays where it was and the centroid check
 passes, while ``make dummies`` prints ``array_pair: FAIL 14 dummy units of
 54.76 um2 on VSS in the layout and 16 in the netlist``. The row own:mim_dummies
 of signoff/pending names the gap in LVS and this check.
+
+Offset after extraction
+-----------------------
+
+The pair_offset bench (``birch_lattice.checks.offset --bench netlists``) runs
+each pair example alone. Both drains are held at a fixed voltage, the joined
+sources are fed by an ideal current source, and the gates sit at one common
+mode. The input offset is the differential gate voltage V(GA) − V(GB) at which
+the two drain currents are equal. It is found by a secant search in an ngspice
+control loop that moves both gates by half the step each way, and that stops
+when a step is under 10 nV. Two points under 100 nV apart that give identical
+currents also end the search, because the operating point (reltol 1e-7) can
+resolve no more. ΔI/g_m is not used, since it reads the extraction low by about
+g_m times the source wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Tail current
+     - Gates and drains
+     - Body
+     - Smallest V_DS − V_DSsat
+   * - pair_small
+     - 100 µA (50 µA a side)
+     - 0.6 V
+     - VSS at 0 V
+     - 376.0 mV
+   * - pair_input, pair_input_ringed
+     - 700 µA (the gm cell's 350 µA a side)
+     - 0.24 V (the gm cell's common mode)
+     - VDD at 1.2 V
+     - 389.1 mV
+
+The bench refuses a cell whose fingers sit less than 50 mV from saturation
+in the run without mismatch.
+
+For each seed from 1 to 40 the bench runs three netlists at tt with the kit's
+mismatch sections loaded as signoff loads them for a sample (mos_tt_mismatch
+and the other _mismatch sections, ``.option seed=N``). They are the "rc"
+extraction from ``$SIGNOFF_NETLIST``, the same extraction with every wire
+resistor set to 1 mΩ, and a schematic written from the committed netlist. The
+figure is taken over the paired differences d_i, extracted minus schematic:
+
+  added_offset_pct = 100 · (|mean(d)| + 3σ(d)) / (|mean(s)| + 3σ(s))
+
+where s are the schematic's offsets and σ is the sample standard deviation
+over the 40 seeds. An added offset of either sign gives the same figure.
+
+Pairing
+~~~~~~~
+
+The kit draws the mismatch of each instance in the order in which the netlist
+expands, and Magic writes one device a finger, so the schematic must be
+written alike for seed i to give each device the same draws. The bench lists
+the committed netlist's fingers one instance a finger (w/ng each, ng = 1) in
+the extraction's order of devices. Each extracted device is matched to a
+committed finger by its terminals (drain and source either way round, gate,
+body) with the piece suffix of the "rc" nets taken off. The sizes come from the
+committed netlist alone. Two further facts of the kit's model shape the
+schematic:
+
+- The model draws inside ``.if`` branches, and a device with ``as`` given takes
+  a later part of the seed's stream than one without. A paired finger gives
+  ``as``, ``ad``, ``ps`` and ``pd`` exactly where its extracted device gives
+  ``as``, at the values that the kit computes itself for one finger
+  (z1 = 0.34 µm), so that the schematic stays electrically the committed one.
+- W and L are drawn with absolute sigmas (4 nm and 2 nm) for each instance,
+  whatever its finger count. The committed netlist's instances of six fingers
+  would therefore draw a different spread from the extraction's fingers, and
+  the bench never runs them.
+
+The bench shows the pairing on every seed before it prints the figure. With
+the wire resistors at 1 mΩ the extraction's offsets must agree with the
+schematic's within 1 µV, or the cell is refused. The largest difference was
+0.0029 µV (pair_small), 0.0058 µV (pair_input) and 0.0061 µV
+(pair_input_ringed). Without the pairing, the same test netlist differs by
+4.2 to 9.6 mV on seeds 1 to 3, and without the ``as`` branches by 4.4 to
+7.6 mV (``test_pairing_shown_on_short_wires_and_missed_without_it``, on a
+made-up "rc" netlist of pair_small with its devices shuffled).
+
+Results
+~~~~~~~
+
+From ``signoff run signoff/primitives.toml`` on a clean clone of commit
+5bc7c7d (SIGNOFF PASS). Offsets are in µV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Schematic mean, σ, |mean| + 3σ
+     - Extracted mean, σ, |mean| + 3σ
+     - Added mean, σ, |mean| + 3σ
+     - Added without mismatch
+     - added_offset_pct
+   * - pair_small
+     - 49.13, 5762, 17330
+     - 49.26, 5762, 17340
+     - 0.133, 6.24, 18.8
+     - 0.381
+     - 0.109
+   * - pair_input
+     - −12.96, 1103, 3322
+     - −22.52, 1102, 3328
+     - −9.56, 3.26, 19.4
+     - −9.52
+     - 0.582
+   * - pair_input_ringed
+     - −12.96, 1103, 3322
+     - −22.52, 1102, 3328
+     - −9.56, 3.26, 19.4
+     - −9.52
+     - 0.582
+
+The added offset of pair_input is nearly all systematic (−9.5 µV without
+mismatch, 0.29 % of the schematic's |mean| + 3σ), and the ring adds nothing to
+it.
+
+Hand figures
+~~~~~~~~~~~~
+
+``birch_lattice.primitives.mismatch`` predicts σ of each pair's offset from the
+kit's four draws, finger by finger, at each finger's bias. The V_T term is
+A_VT/√(WL) and the mobility term A_μ/√(WL) divided by g_m/I_D. The W and L
+terms take the kit's own slopes of I_D on the drawn W and L at that bias,
+because V_T moves with L at 0.13 µm and the NMOS slope is even negative there.
+The operating points are stored in the module and are made again by
+``python -m birch_lattice.primitives.mismatch points``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - g_m/I_D (1/V)
+     - Hand σ (µV)
+     - Schematic σ, 40 seeds (µV)
+     - Schematic over hand
+   * - pair_small
+     - 14.27
+     - 5555
+     - 5762
+     - 1.04
+   * - pair_input, pair_input_ringed
+     - 14.71
+     - 1030
+     - 1103
+     - 1.07
+
+The bench prints the hand σ and the ratio beside its figure, and
+``test_pairs_come_within_half_again_of_forty_seeds`` holds the ratio within a
+factor of 1.5. With 1/L in place of the kit's L slope, pair_input would read
+0.85 of the 40 seeds.
+
+Planted fault
+~~~~~~~~~~~~~
+
+The fault pair_source_strap (tests/faults/pair_source_strap.patch) lifts the
+Metal2 source stubs of the first A unit in the pair's upper row off the source
+bus and joins each to the bus through one Via2 at either end of a 0.2 µm
+Metal3 strap. The strips that B shares are left alone. The layout still passes
+DRC, LVS, the rebuilt netlists and the centroid row, so only pair_offset can
+catch it. The kit's Magic technology gives 9 Ω a Via2 cut and 88 mΩ/□ for
+Metal3, so each lifted strip gains about 19.7 Ω (pair_input) or 18.3 Ω
+(pair_small). A strip that carries n of A's N fingers adds ΔR·n²/N² to A's
+source, so A gains 0.308 Ω in pair_input and 0.285 Ω in pair_small. The offset
+at equal currents is then I_D·ΔR·(1 + η), with η = g_mb/g_m.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - I_D
+     - η
+     - Hand (µV)
+     - Measured, fault minus clean, without mismatch (µV)
+     - added_offset_pct under the fault
+   * - pair_small
+     - 50 µA
+     - 0.116
+     - 15.9
+     - 16.8
+     - 0.228
+   * - pair_input, pair_input_ringed
+     - 350 µA
+     - 0.127
+     - 121.4
+     - −126.9
+     - 4.50
+
+The sign follows the device type, since a PMOS pair with more resistance in
+A's source needs a lower V(GA) for equal currents. ``signoff run`` catches the
+fault at 4.49886 % (clean clone of commit 5bc7c7d). The hand figures and the
+measured ones under the fault were taken in a scratch copy of commit 4336cd8
+with ``signoff sim signoff/primitives.toml pair_offset``.
+
+Mismatch of the mirrors and arrays
+----------------------------------
+
+``make characterise`` extracts the mirror and array examples with ``signoff
+extract`` and runs ``birch_lattice.primitives.characterise`` over the same 40
+seeds on the extraction and on the schematic. Each mirror's A side is
+diode-connected and fed at the current density of the gm cell's bias mirror
+(1.75 µA/µm, so 28 µA into mirror_equal and 35 µA into mirror_ratio), and DB
+is held at the diode's voltage without mismatch. Each array's groups are
+driven one at a time by 1 V at 1 MHz with every other port at 0 V, and the
+capacitance is read from the current. The mirror schematics are paired as
+above, and the arrays' are the committed netlists, whose units the extraction
+lists in another order, so the array columns are not paired seed by seed.
+The figures are not rows of the specification.
+
+The table is build/characterise/table.rst of ``make characterise`` on a clean
+clone of commit 5bc7c7d (410 runs, 34 s). σ is relative to the same netlist's
+ratio without mismatch, and the shift is the extraction's ratio without
+mismatch over the schematic's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ratio
+     - Schematic σ
+     - Extracted σ
+     - Hand σ
+     - Extracted shift
+   * - mirror_equal
+     - I_B/I_A
+     - 3.17 %
+     - 3.17 %
+     - 3.52 %
+     - +0.000 %
+   * - mirror_ratio
+     - I_B/I_A
+     - 0.999 %
+     - 0.999 %
+     - 1.02 %
+     - +0.000 %
+   * - array_pair
+     - C_B/C_A
+     - 0.097 %
+     - 0.0931 %
+     - 0.0956 %
+     - +0.861 %
+   * - array_quad
+     - C_B1/C_A1
+     - 0.0552 %
+     - 0.0464 %
+     - 0.0544 %
+     - −0.010 %
+   * - array_quad
+     - C_B2/C_A2
+     - 0.0587 %
+     - 0.0443 %
+     - 0.0544 %
+     - +0.360 %
+   * - array_tall
+     - C_B1/C_A1
+     - 0.112 %
+     - 0.0857 %
+     - 0.111 %
+     - −0.011 %
+   * - array_tall
+     - C_B2/C_A2
+     - 0.104 %
+     - 0.0934 %
+     - 0.111 %
+     - −0.027 %
+   * - array_tall
+     - C_B3/C_A3
+     - 0.119 %
+     - 0.0983 %
+     - 0.111 %
+     - +0.635 %
+
+The mirrors are extracted with capacitance only and measured at DC, so both
+columns agree. The extracted arrays spread less because their wiring adds
+capacitance that does not vary. Three array ratios sit 0.36 to 0.86 % off
+without mismatch, four to nine times their mismatch σ, because the wiring of
+one group of the pair to VSS and the substrate is larger than the other's
+(array_pair: 9.0 fF and 3.6 fF on B against 7.5 fF and 2.0 fF on A). The
+capacitor array's routing is not balanced yet, and own:array_wiring of
+signoff/pending lists it.
 
 Random argument draws
 ---------------------

@@ -6,21 +6,11 @@ from pathlib import Path
 import pytest
 
 from birch_lattice.checks import offset
+from birch_lattice.primitives import characterise
 
 ROOT = Path(__file__).resolve().parents[1]
+CORNER_HEADER = characterise.corner_header()
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-SIGNOFF_HEADER = f"""* tt
-.lib {MODELS}/cornerMOSlv.lib mos_tt
-.lib {MODELS}/cornerMOShv.lib mos_tt
-.lib {MODELS}/cornerRES.lib res_typ
-.lib {MODELS}/cornerCAP.lib cap_typ
-.lib {MODELS}/cornerHBT.lib hbt_typ
-.lib {MODELS}/cornerDIO.lib dio_tt
-.include {MODELS}/sg13g2_bondpad.lib
-.option seed=1
-.temp 27
-.param vdd=1.2
-"""
 
 # schematic offsets of 40 seeds, mean 0.5 mV and sigma about 1 mV
 SCHEMATIC = {seed: 0.5e-3 + 1e-3 * math.sin(2.1 * seed) for seed in offset.SEEDS}
@@ -141,13 +131,13 @@ def test_cells_read_and_garbled_netlists_fail(tmp_path):
 
 
 def test_mismatch_header():
-    text = offset.mismatch_header(SIGNOFF_HEADER, 7)
+    text = offset.mismatch_header(CORNER_HEADER, 7)
     assert f"{MODELS}/cornerMOSlv.lib mos_tt_mismatch" in text
     assert f"{MODELS}/cornerCAP.lib cap_typ_mismatch" in text
     assert f"{MODELS}/cornerDIO.lib dio_tt\n" in text
     assert text.count(".option seed") == 1 and ".option seed=7" in text
     with pytest.raises(offset.Undecided):
-        offset.mismatch_header(SIGNOFF_HEADER.replace("cornerMOSlv.lib", "cornerMOS.lib"), 7)
+        offset.mismatch_header(CORNER_HEADER.replace("cornerMOSlv.lib", "cornerMOS.lib"), 7)
 
 
 # pairing
@@ -212,7 +202,7 @@ def offsets(folder, cell, netlist_text, seeds, header=None):
     found = {}
     for seed in seeds:
         head = folder / f"seed_{seed}.spice"
-        head.write_text(header or offset.mismatch_header(SIGNOFF_HEADER, seed))
+        head.write_text(header or offset.mismatch_header(CORNER_HEADER, seed))
         found[seed] = offset.simulate(folder / f"run_{seed}", "pairing", head, netlist, cell,
                                       offset.BIASES["pair_small"])["offset_v"]
     return found
@@ -245,7 +235,7 @@ def test_search_finds_a_known_offset(tmp_path):
     lines = [line.replace(" GA ", " GA_INNER ") for line in cell.lines]
     text = "\n".join([f".subckt pair_small {' '.join(cell.ports)}", "VKNOWN GA GA_INNER 2m", *lines,
                       ".ends pair_small", ""])
-    found = offsets(tmp_path, cell, text, (0,), header=SIGNOFF_HEADER)[0]
+    found = offsets(tmp_path, cell, text, (0,), header=CORNER_HEADER)[0]
     assert found == pytest.approx(2e-3, abs=offset.RESOLUTION / 10)
 
 
@@ -255,7 +245,7 @@ def test_search_against_source_resistance_by_hand(tmp_path):
     lines = [line.replace(" S VSS", " S_A VSS", 1) if line.startswith("XA") else line for line in cell.lines]
     text = "\n".join([f".subckt pair_small {' '.join(cell.ports)}", "RSOURCE S S_A 10", *lines,
                       ".ends pair_small", ""])
-    found = offsets(tmp_path, cell, text, (0,), header=SIGNOFF_HEADER)[0]
+    found = offsets(tmp_path, cell, text, (0,), header=CORNER_HEADER)[0]
 
     # 50 uA a side; g_mb/g_m of an nmos at V_SB near 0.15 V is 0.15 to 0.25 in this kit
     hand_low, hand_high = 50e-6 * 10 * 1.1, 50e-6 * 10 * 1.3
@@ -300,3 +290,14 @@ def test_headroom_is_the_least_finger():
     results[("schematic", 0)] = {"offset_v": 0.0, "headroom_1": 0.04, "headroom_2": 0.3}
     with pytest.raises(offset.Undecided):
         offset.report("pair_small", results, probes)
+
+
+def test_an_error_line_fails_the_run(tmp_path):
+    """ngspice goes on after a bad expression, prints the rest and exits 0."""
+    clean = "* clean\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = 2\nprint x\n.endc\n.end\n"
+    assert "x = 2" in offset.process.run_ngspice_output(clean, tmp_path / "clean")
+    broken = clean.replace("let x = 2", "let x = 2 / nothing\nlet x = 2")
+    with pytest.raises(RuntimeError, match="Error"):
+        offset.process.run_ngspice_output(broken, tmp_path / "broken")
+    with pytest.raises(RuntimeError):
+        offset.process.run_ngspice(broken, tmp_path / "named", ["x"])

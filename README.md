@@ -13,11 +13,12 @@ The package runs from the tree with `PYTHONPATH=src` and is never installed. Its
 | `make layout` | the layouts, netlists and benches alone, without the extraction (the faults' build) |
 | `make merged` | extracts gm_cell and npath_filter with Magic through `signoff extract` and writes build/merged/CELL.spice, the same netlists with each device's parallel fingers as m copies, which signoff simulates in their place |
 | `make picture` | draws the datasheet's picture of the block, doc/npath_filter_layout.png, from its GDS with KLayout (`birch_lattice.picture`) |
-| `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, the centroid and dummy checks, the switch, switch_noise, gm and arrays benches at four corners with the table of the hand analysis, `signoff run signoff/primitives.toml` (the examples of the matched primitives and of the device generators, the centroid bench and the five faults), `signoff run signoff/npath_filter.toml` (which runs the response and asymmetry benches and plants the filter's faults), and the pending list |
+| `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, the centroid and dummy checks, the switch, switch_noise, gm and arrays benches at four corners with the table of the hand analysis, `signoff run signoff/primitives.toml` (the examples of the matched primitives and of the device generators, the centroid and pair_offset benches and the six faults), `signoff run signoff/npath_filter.toml` (which runs the response and asymmetry benches and plants the filter's faults), and the pending list |
 | `make spread` | runs the gm bench over 40 mismatch samples and writes doc/asymmetry_spread.txt, the asymmetry's spread predicted by hand from it beside the 40 samples of the last `signoff run`, and their histogram, doc/asymmetry_histogram.png (`birch_lattice.npath.spread`); not part of `make check` |
 | `make centroid` | checks that the matched groups of every primitive example and of cb_array share one centroid, read from the GDS (`birch_lattice.checks.centroid`) |
 | `make dummies` | counts the dummy cap_cmim units of every capacitor array example and of cb_array, with their size and net, in the GDS and in the committed netlist (`birch_lattice.checks.dummies`), because LVS drops shorted dummies before it matches |
 | `make pictures` | draws the pictures of the primitive examples, doc/primitives/CELL.png, from their GDS with KLayout |
+| `make characterise` | extracts the mirror and array examples with `signoff extract` and runs them over the pair_offset bench's 40 mismatch seeds, extraction and schematic side by side with the hand figure, into build/characterise/table.rst (`birch_lattice.primitives.characterise`); not part of `make check` |
 | `make body` | compares the body net of every rppd, read from the GDS, with the committed netlist (`birch_lattice.checks.rppd_body`), because LVS does not compare that terminal |
 
 `bash .ci/run` installs what the check needs (python3-venv and patch where they are missing) and runs `make check` with an empty HOME.
@@ -82,7 +83,7 @@ print(array.netlist)
 
 ## Sign-off
 
-The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. A block is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on signoff/pending, which lists every row, cell and fault of the specification that is not met or not built yet, with its reason. signoff judges only the rows under its own checks' keys, so it can end in `SIGNOFF PASS` while the project's own rows (unbuilt:, own:) still stand; no release is cut while the list holds any row. The primitives' specification has two rows. The centroid row is judged by the centroid bench, a command that runs the centroid check on each example's GDS and prints its largest distance, and the four centroid faults must fail it. The pair_offset row has no bench yet, so `signoff run signoff/primitives.toml` ends in `SIGNOFF OPEN` with primitives:spec:pair_offset on the pending list.
+The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. A block is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on signoff/pending, which lists every row, cell and fault of the specification that is not met or not built yet, with its reason. signoff judges only the rows under its own checks' keys, so it can end in `SIGNOFF PASS` while the project's own rows (unbuilt:, own:) still stand; no release is cut while the list holds any row. The primitives' specification has two rows. The centroid row is judged by the centroid bench, a command that runs the centroid check on each example's GDS and prints its largest distance, and the four centroid faults must fail it. The pair_offset row is judged by the pair_offset bench (`birch_lattice.checks.offset`), which runs each pair example over 40 mismatch seeds on its "rc" extraction and on a schematic paired with it seed by seed, and prints the offset that extraction adds. The pair_source_strap fault must fail it.
 
 ## What is built
 
