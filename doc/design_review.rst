@@ -116,7 +116,13 @@ covers each row, or the step that will add it.
        two pinned cores (median of three, 105.9 to 107.9 s of CPU), and
        ``signoff run signoff/primitives.toml`` 2 min 18 s of wall time on a
        clean clone, of which the spec check is 69 s and the six faults 68 s.
-       Every figure is inside its budget.
+       ``.ci/run`` then takes 17 min 15 s under ``taskset -c 0,1`` on a clean
+       clone of 4038de7 with an empty HOME, of which the primitives' spec
+       check is 63 s and their faults 80 s, and the filter's spec check
+       258 s and its faults 454 s. That run failed only in the lock check,
+       on the pending row own:array_wiring, which the locked list does not
+       allow and which is now miss:array_wiring (R59). Every figure is
+       inside its budget.
        ``.ci/run`` is timed under ``taskset -c 0,1`` in every issue that
        adds runs.
    * - R4
@@ -1188,6 +1194,11 @@ described in "Matched primitives", section "Offset after extraction".
        0.360 %, four to nine times the ratios' mismatch σ, because one
        group's wiring to VSS and the substrate is larger (9.0 and 3.6 fF on
        B against 7.5 and 2.0 fF on A in array_pair).
-     - Not repaired. The row own:array_wiring of signoff/pending lists it
-       until capacitor_array balances its routing.
-     - ``make characterise`` on a clean clone of commit 5bc7c7d.
+     - Not repaired. The right net's TopMetal2 lines run along both edges of
+       the pair's rows. Lines that span the whole core with the left net on
+       top in every row bring every shift to 0.000 % in a scratch copy, but
+       they change the hand analysis of the array wiring and the filter's C_B
+       unit, so the case is listed as miss:array_wiring in signoff/pending.
+     - ``make characterise`` on a clean clone of commit 5bc7c7d, and
+       ``test_both_nets_of_a_pair_lie_alike_in_the_wiring``, an expected
+       failure on the three array examples that passes with the lines above.

@@ -604,9 +604,11 @@ The operating points are stored in the module and are made again by
      - 1103
      - 1.07
 
-The bench prints the hand σ and the ratio beside its figure, and
-``test_pairs_come_within_half_again_of_forty_seeds`` holds the ratio within a
-factor of 1.5. With 1/L in place of the kit's L slope, pair_input would read
+The bench prints the hand σ and the ratio beside its figure, and refuses a
+cell whose ratio lies outside a factor of 1.5, so that a factor of two
+between them fails the bench.
+``test_pairs_come_within_half_again_of_forty_seeds`` holds the stored hand
+figures to the same factor. With 1/L in place of the kit's L slope, pair_input would read
 0.85 of the 40 seeds.
 
 Planted fault
@@ -734,9 +736,16 @@ columns agree. The extracted arrays spread less because their wiring adds
 capacitance that does not vary. Three array ratios sit 0.36 to 0.86 % off
 without mismatch, four to nine times their mismatch σ, because the wiring of
 one group of the pair to VSS and the substrate is larger than the other's
-(array_pair: 9.0 fF and 3.6 fF on B against 7.5 fF and 2.0 fF on A). The
-capacitor array's routing is not balanced yet, and own:array_wiring of
-signoff/pending lists it.
+(array_pair: 9.0 fF and 3.6 fF on B against 7.5 fF and 2.0 fF on A). In each
+row the left net's TopMetal2 line lies on top in the lower row of a couple and
+below in the upper one, so the right net's lines run along both edges of the
+pair's rows. ``test_both_nets_of_a_pair_lie_alike_in_the_wiring`` compares
+the lengths of the two nets' lines and their distances from the edges, and
+fails on every example. It stays in as the listed miss miss:array_wiring of
+signoff/pending. In a scratch copy, lines that span the whole core with the
+left net on top in every row brought every shift to 0.000 % and passed that
+test. The repair changes the hand analysis of the array wiring, and with it
+the unit of the filter's C_B, so it is left to a change of its own.
 
 Random argument draws
 ---------------------

@@ -466,3 +466,35 @@ def test_numpy_pair_counts_are_refused_as_passed(count, message):
     with pytest.raises(ValueError, match=message) as refusal:
         unit_side_range(count, 4)
     assert "np." not in str(refusal.value)
+
+
+def line_places(cell):
+    """For each net, its TopMetal2 lines as (length, distance to the nearer edge of the lines' span), in um."""
+    metal = capacitor_array.tech.layer("TopMetal2")
+    lines = [polygon.bounding_box() for polygon in cell.layout.polygons
+             if (polygon.layer, polygon.datatype) == metal.drawing]
+    low, high = min(box[0][1] for box in lines), max(box[1][1] for box in lines)
+    places = {}
+    for (x0, y0), (x1, y1) in lines:
+        owners = [net for net, (layer, box) in cell.ports.items() if layer == "TopMetal1"
+                  and box[0] <= x1 and x0 <= box[2] and box[1] <= y0 and y1 <= box[3]]
+        assert len(owners) == 1
+        places.setdefault(owners[0], []).append((round(x1 - x0, 3), round(min(y0 - low, high - y1), 3)))
+    return {net: sorted(found) for net, found in places.items()}
+
+
+# A pair's two nets must lie alike in the wiring, or the extraction shifts their ratio: array_pair reads C_B/C_A
+# 0.861 % high without mismatch (make characterise), because B's lines run along both edges of the core.
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss:array_wiring of signoff/pending, the routing is not balanced yet")
+@pytest.mark.parametrize("name", sorted(capacitor_array.EXAMPLES))
+def test_both_nets_of_a_pair_lie_alike_in_the_wiring(name):
+    places = line_places(capacitor_array.example(name))
+    for left, right in capacitor_array.EXAMPLES[name]["pairs"]:
+        assert places[left] == places[right]
+
+
+def test_line_places_read_an_unbalanced_array():
+    places = line_places(capacitor_array.example("array_pair"))
+    assert [distance for _, distance in places["B"]] == [0.0, 0.0]
+    assert all(distance > 0 for _, distance in places["A"])

@@ -301,3 +301,19 @@ def test_an_error_line_fails_the_run(tmp_path):
         offset.process.run_ngspice_output(broken, tmp_path / "broken")
     with pytest.raises(RuntimeError):
         offset.process.run_ngspice(broken, tmp_path / "named", ["x"])
+
+
+def test_report_holds_the_hand_sigma_within_half_again():
+    probes = [("XA1_1", "DA")]
+    results = {("schematic", 0): {"offset_v": 0.0, "headroom_1": 0.3}, ("extracted", 0): {"offset_v": 0.0}}
+    for seed, value in SCHEMATIC.items():
+        for kind in ("schematic", "extracted", "short"):
+            results[(kind, seed)] = {"offset_v": value}
+    sigma = offset.spread(SCHEMATIC.values()).sigma
+    for hand, fails in ((sigma / 1.51, True), (sigma / 1.49, False), (sigma * 1.51, True), (sigma * 1.49, False)):
+        if fails:
+            with pytest.raises(offset.Undecided):
+                offset.report("pair_small", results, probes, hand)
+        else:
+            lines, _ = offset.report("pair_small", results, probes, hand)
+            assert "hand sigma" in lines[-2]

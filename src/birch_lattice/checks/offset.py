@@ -20,6 +20,7 @@ ITERATIONS = 30
 RESOLUTION = 1e-6  # V, that the pairing must show on every seed
 PAIRING_OHMS = 1e-3
 HEADROOM_MIN = 0.05  # V
+HAND_FACTOR = 1.5
 
 # The kit's model draws its mismatch inside .if branches, and one with as given takes a later part of the seed's
 # stream than one without. A paired finger gives as exactly where its extracted device does, at the value that the
@@ -381,16 +382,21 @@ def spread(values):
     return Spread(mean, sigma)
 
 
+def check_samples(name, samples, seeds=SEEDS):
+    """One finite number for exactly each of `seeds`."""
+    if sorted(samples) != sorted(seeds):
+        missing = sorted(set(seeds) - set(samples))
+        extra = sorted(set(samples) - set(seeds))
+        raise Undecided(f"the {name} samples are seeds {sorted(samples)}; missing {missing}, extra {extra}")
+    for seed, value in samples.items():
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise Undecided(f"the {name} sample of seed {seed} is {value!r}, not a number")
+
+
 def compare(schematic, extracted, seeds=SEEDS):
     """Paired differences, extracted minus schematic, over exactly `seeds`."""
-    for name, samples in (("schematic", schematic), ("extracted", extracted)):
-        if sorted(samples) != sorted(seeds):
-            missing = sorted(set(seeds) - set(samples))
-            extra = sorted(set(samples) - set(seeds))
-            raise Undecided(f"the {name} samples are seeds {sorted(samples)}; missing {missing}, extra {extra}")
-        for seed, value in samples.items():
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-                raise Undecided(f"the {name} sample of seed {seed} is {value!r}, not a number")
+    check_samples("schematic", schematic, seeds)
+    check_samples("extracted", extracted, seeds)
     differences = [extracted[seed] - schematic[seed] for seed in seeds]
     result = Comparison(spread(schematic[seed] for seed in seeds), spread(extracted[seed] for seed in seeds),
                         spread(differences))
@@ -480,7 +486,11 @@ def report(name, results, probes, hand=None):
         f"{name}: pairing, largest difference with short wires {uv(pairing)}",
     ]
     if hand is not None:
-        lines.append(f"{name}: hand sigma {uv(hand)}, schematic over hand {result.schematic.sigma / hand:.3g}")
+        ratio = result.schematic.sigma / hand
+        if not 1 / HAND_FACTOR < ratio < HAND_FACTOR:
+            raise Undecided(f"{name}: the schematic's sigma is {ratio:.3g} times the hand figure, outside a factor "
+                            f"of {HAND_FACTOR:g}, so the bench or the hand analysis is wrong")
+        lines.append(f"{name}: hand sigma {uv(hand)}, schematic over hand {ratio:.3g}")
     lines.append(f"{FIGURE} = {result.added_pct:.6g}")
     return lines, result
 

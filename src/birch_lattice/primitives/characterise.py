@@ -162,13 +162,7 @@ def relative_spread(samples, nominal, seeds=SEEDS):
     if isinstance(nominal, bool) or not isinstance(nominal, (int, float)) or not math.isfinite(nominal) \
             or not nominal > 0:
         raise Undecided(f"the value without mismatch is {nominal!r}, not a positive number")
-    if sorted(samples) != sorted(seeds):
-        missing = sorted(set(seeds) - set(samples))
-        extra = sorted(set(samples) - set(seeds))
-        raise Undecided(f"{len(samples)} samples where {len(seeds)} seeds belong; missing {missing}, extra {extra}")
-    for seed, value in samples.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise Undecided(f"the sample of seed {seed} is {value!r}, not a number")
+    offset.check_samples("ratio", samples, seeds)
     return offset.spread(samples[seed] / nominal - 1 for seed in seeds)
 
 

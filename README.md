@@ -83,7 +83,7 @@ print(array.netlist)
 
 ## Sign-off
 
-The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. A block is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on signoff/pending, which lists every row, cell and fault of the specification that is not met or not built yet, with its reason. signoff judges only the rows under its own checks' keys, so it can end in `SIGNOFF PASS` while the project's own rows (unbuilt:, own:) still stand; no release is cut while the list holds any row. The primitives' specification has two rows. The centroid row is judged by the centroid bench, a command that runs the centroid check on each example's GDS and prints its largest distance, and the four centroid faults must fail it. The pair_offset row is judged by the pair_offset bench (`birch_lattice.checks.offset`), which runs each pair example over 40 mismatch seeds on its "rc" extraction and on a schematic paired with it seed by seed, and prints the offset that extraction adds. The pair_source_strap fault must fail it.
+The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. A block is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on signoff/pending, which lists every row, cell and fault of the specification that is not met or not built yet, with its reason. signoff judges only the rows under its own checks' keys, so it can end in `SIGNOFF PASS` while the project's own rows (unbuilt:, miss:, own:) still stand; no release is cut while the list holds any row. The primitives' specification has two rows. The centroid row is judged by the centroid bench, a command that runs the centroid check on each example's GDS and prints its largest distance, and the four centroid faults must fail it. The pair_offset row is judged by the pair_offset bench (`birch_lattice.checks.offset`), which runs each pair example over 40 mismatch seeds on its "rc" extraction and on a schematic paired with it seed by seed, and prints the offset that extraction adds. The pair_source_strap fault must fail it.
 
 ## What is built
 
