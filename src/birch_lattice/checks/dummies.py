@@ -1,26 +1,16 @@
 import argparse
-import re
 import sys
 from collections import Counter
 from pathlib import Path
 
 from birch_lattice.checks import centroid
 from birch_lattice.checks.spice import Undecided, instance_words, read_subckt
+from birch_lattice.checks.spice import value as metres
 
 MODEL = "cap_cmim"
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
-SCALES = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # areas are compared to 0.0001 um2, far below one grid step of a unit side
 DIGITS = 4
-
-
-def metres(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise ValueError(f"{text!r} is not a number")
-    suffix = match.group(2).lower() if match.group(2) else None
-    return float(match.group(1)) * SCALES[suffix]
 
 
 def read_netlist(path):

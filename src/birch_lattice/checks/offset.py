@@ -115,14 +115,6 @@ class Comparison:
 
 # netlists
 
-def si_value(text):
-    match = re.fullmatch(rf"({NUMBER})([a-zA-Z]*)", text)
-    scale = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    if match is None or match.group(2).lower() not in scale:
-        raise ValueError(f"{text!r} is not a number")
-    return float(match.group(1)) * scale[match.group(2).lower()]
-
-
 def read_cells(path):
     """Every subcircuit of a netlist file, by name."""
     text = spice.read_text(path)
@@ -173,7 +165,7 @@ def committed_fingers(cell, where):
     for line in cell.lines:
         name, nets, model, values = device(line.split(), where)
         try:
-            width, length = si_value(values["w"]), si_value(values["l"])
+            width, length = spice.value(values["w"]), spice.value(values["l"])
             count = int(values.get("ng", "1"))
         except (KeyError, ValueError) as error:
             raise Undecided(f"{where}: {name} has no readable w, l and ng ({error})") from None
@@ -195,7 +187,7 @@ def extracted_groups(cell, where):
         if outside:
             raise Undecided(f"{where}: {name} is on {', '.join(outside)}, which is no piece of a port")
         try:
-            given = si_value(values.get("as", "0")) > GIVEN
+            given = spice.value(values.get("as", "0")) > GIVEN
         except ValueError as error:
             raise Undecided(f"{where}: {name} has as={values['as']}, {error}") from None
         groups.append((group_of(nets, model), given))

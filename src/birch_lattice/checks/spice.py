@@ -4,6 +4,8 @@ from pathlib import Path
 INSTANCE = re.compile(r"^[A-Za-z][\w.]*$")
 NET = re.compile(r"^[\w.$#:<>\[\]/-]+$")
 PARAMETER = re.compile(r"^[A-Za-z_]\w*=[^=\s]+$")
+VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
+SCALES = {None: 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class Undecided(Exception):
@@ -61,3 +63,12 @@ def instance_words(words):
     if not all(PARAMETER.match(word) for word in parameters):
         raise ValueError("a parameter is not name=value")
     return name, nets, model, parameters
+
+
+def value(text):
+    """A SPICE number with its scale suffix, in SI units."""
+    match = VALUE.match(text)
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SCALES[suffix]
