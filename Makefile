@@ -10,7 +10,7 @@ export OMP_NUM_THREADS := 1
 
 SIM := build/signoff/npath_filter.sim
 
-.PHONY: setup layout filter netlists merged figures picture pictures spread check body centroid dummies pending
+.PHONY: setup layout filter netlists merged figures picture pictures spread check body centroid dummies rings lo_lengths pending
 
 setup: $(VENV)/installed
 
@@ -54,8 +54,11 @@ figures: merged
 picture: layout
 	$(RUN) -m birch_lattice.picture build/gds/npath_filter.gds doc/npath_filter_layout.png --width 1400
 
-# the pictures of the primitives' examples in doc/primitives.rst
-PRIMITIVES := pair_small pair_input pair_input_ringed mirror_equal mirror_ratio array_pair array_quad array_tall
+# the primitives' examples: matched groups, guard rings and equal routes; their pictures are in doc/primitives.rst
+MATCHED := pair_small pair_input pair_input_ringed mirror_equal mirror_ratio array_pair array_quad array_tall
+RINGS := ring_substrate_small ring_substrate_large ring_nwell_small ring_nwell_large
+ROUTES := route_four
+PRIMITIVES := $(MATCHED) $(RINGS) $(ROUTES)
 pictures: layout
 	$(foreach cell,$(PRIMITIVES),$(RUN) -m birch_lattice.picture build/gds/$(cell).gds doc/primitives/$(cell).png --width 900 &&) true
 
@@ -68,9 +71,7 @@ spread: merged
 	  $(RUN) -m birch_lattice.npath.spread $(GM_SAMPLES)/spec/gm $(SIGNOFF_RUN)/spec/asymmetry \
 	    $(SIGNOFF_RUN)/spec/values.csv --histogram doc/asymmetry_histogram.png; } > doc/asymmetry_spread.txt
 
-# the body check reads netlists of one subcircuit; the filter's rppd are those of gm_cell and rb_array
-HIERARCHICAL := npath_filter
-DRAWN := $(filter-out $(HIERARCHICAL),$(notdir $(basename $(wildcard netlists/*.spice))))
+DRAWN := $(notdir $(basename $(wildcard netlists/*.spice)))
 
 # LVS leaves the body of an rppd uncompared, so each cell's bodies are read from its GDS
 body: layout
@@ -78,7 +79,16 @@ body: layout
 
 # the matched groups of every primitive example and of the filter's capacitor array share one centroid
 centroid: layout
-	$(RUN) -m birch_lattice.checks.centroid $(foreach cell,$(PRIMITIVES) cb_array,build/gds/$(cell).gds)
+	$(RUN) -m birch_lattice.checks.centroid $(foreach cell,$(MATCHED) cb_array,build/gds/$(cell).gds)
+
+# extraction carries no substrate, so each guard ring's tap band and its Metal1 are read from the GDS
+RINGED := npath_filter pair_input_ringed $(RINGS)
+rings: layout
+	$(RUN) -m birch_lattice.checks.rings $(foreach cell,$(RINGED),build/gds/$(cell).gds)
+
+# every LO route from its pin to each switch gate within 1 % of their mean, each measured on its own
+lo_lengths: layout
+	$(RUN) -m birch_lattice.checks.lo_lengths build/gds/npath_filter.gds $(foreach cell,$(ROUTES),build/gds/$(cell).gds)
 
 # LVS drops shorted dummies, so the dummy cap_cmim units of each array are counted against its netlist
 ARRAYS := $(filter array_%,$(PRIMITIVES)) cb_array
@@ -97,6 +107,8 @@ check: filter
 	$(MAKE) body
 	$(MAKE) centroid
 	$(MAKE) dummies
+	$(MAKE) rings
+	$(MAKE) lo_lengths
 	$(MAKE) figures
 	signoff run signoff/primitives.toml; primitives=$$?; \
 	signoff run signoff/npath_filter.toml; filter=$$?; \

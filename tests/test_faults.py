@@ -17,8 +17,8 @@ def fault_id(fault):
 
 def test_every_fault_is_listed():
     assert sorted(fault_id(fault) for fault in FAULTS) == [
-        "array_missing_dummy", "array_missing_dummy_pair", "array_moved_unit", "half_cb_phase",
-        "mirror_missing_dummy", "pair_moved_unit", "pair_source_strap", "wide_gm_cell"]
+        "array_missing_dummy", "array_missing_dummy_pair", "array_moved_unit", "half_cb_phase", "long_lo_route",
+        "mirror_missing_dummy", "open_ring", "pair_moved_unit", "pair_source_strap", "wide_gm_cell"]
     assert {fault_id(fault): fault["fails"] for fault in FAULTS if "fails" in fault} == {
         "wide_gm_cell": "spec:asymmetry", "half_cb_phase": "spec:centre_offset_path2",
         "pair_moved_unit": "spec:centroid", "mirror_missing_dummy": "spec:centroid",
@@ -26,9 +26,11 @@ def test_every_fault_is_listed():
         "pair_source_strap": "spec:pair_offset"}
 
 
-def test_the_dummy_fault_names_its_failing_words():
+def test_the_layout_check_faults_name_their_failing_words():
     checked = {fault_id(fault): (fault["command"], fault["says"]) for fault in FAULTS if "command" in fault}
-    assert checked == {"array_missing_dummy_pair": ("make dummies", "array_pair: FAIL 14 dummy units")}
+    assert checked == {"array_missing_dummy_pair": ("make dummies", "array_pair: FAIL 14 dummy units"),
+                       "open_ring": ("make rings", "npath_filter VSS substrate ring FAIL: diffusion open"),
+                       "long_lo_route": ("make lo_lengths", "npath_filter LO2 FAIL gate")}
     assert all(fault["name"] == fault_id(fault) for fault in FAULTS if "name" in fault)
 
 

@@ -196,3 +196,56 @@ def test_numpy_edges_and_width_are_numbers():
     assert drawn.layout.bounding_box() == plain.layout.bounding_box()
     with pytest.raises(ValueError, match=r"edge at 10.001 µm, off the"):
         guard_ring("ring", (numpy.int64(0), 0.0, numpy.float32(10.001), 12.0), "substrate")
+
+
+# about a cell
+
+def test_ring_about_a_cell_keeps_the_least_clearance():
+    from birch_lattice.devices import mos
+    from birch_lattice.primitives.guard_ring import least_clearance
+    device = mos.mos("core", "pmos", 1.0, 0.13, 2)
+    (x0, y0), (x1, y1) = device.cell.bounding_box()
+    for kind in KINDS:
+        ring = guard_ring("ring", device.cell, kind)
+        clearance = least_clearance(kind)
+        assert ring_outer(device.cell, kind) == ring_outer((x0, y0, x1, y1), kind, clearance=clearance)
+        wider = ring_outer(device.cell, kind, clearance=clearance + 1.0)
+        assert wider[0] == pytest.approx(ring_outer(device.cell, kind)[0] - 1.0)
+        with pytest.raises(ValueError, match=f"clearance = {round(clearance - tech.GRID, 6)} µm is below"):
+            guard_ring("ring", device.cell, kind, clearance=round(clearance - tech.GRID, 6))
+        (rx0, _), _ = ring.layout.bounding_box()
+        assert rx0 < x0 - clearance
+
+
+def test_clearance_about_a_box_and_its_refusals():
+    grown = ring_outer((0.0, 0.0, 2.0, 2.0), "substrate", clearance=0.5)
+    assert grown == ring_outer((-0.5, -0.5, 2.5, 2.5), "substrate")
+    for value, message in ((-0.005, "negative"), (0.0025, "grid"), (math.nan, "grid"), ("1", "grid")):
+        with pytest.raises(ValueError, match=f"clearance.*{message}"):
+            guard_ring("ring", (0.0, 0.0, 2.0, 2.0), "substrate", clearance=value)
+
+
+def test_empty_cell_is_refused():
+    import gdstk
+    with pytest.raises(ValueError, match="empty"):
+        guard_ring("ring", gdstk.Cell("nothing"), "nwell")
+
+
+# examples
+
+@pytest.mark.parametrize("name", ["ring_substrate_small", "ring_substrate_large", "ring_nwell_small",
+                                  "ring_nwell_large"])
+def test_examples_tie_the_ring_to_the_body(tmp_path, name):
+    from birch_lattice.primitives import guard_ring as module
+    cell = module.example(name)
+    layout, top = read_back(tmp_path / f"{name}.gds", cell.layout)
+    names = {child.name for child in layout.each_cell()}
+    assert {f"{name}$core", f"{name}$guard"} <= names
+    metal = region(layout, top, "Metal1").merged()
+    ring = next(child for child in layout.each_cell() if child.name == f"{name}$guard")
+    ring_metal = kdb.Region(ring.begin_shapes_rec(layout.find_layer(*tech.layer("Metal1").drawing)))
+    tie = kdb.Box(*(round(value / layout.dbu) for value in cell.ports["B"][1]))
+    joined = metal.interacting(kdb.Region(tie))
+    assert joined.count() == 1
+    assert not (joined & ring_metal).is_empty()
+    assert cell.netlist.ports == ["D", "G", "S", "B"]

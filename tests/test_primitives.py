@@ -110,10 +110,13 @@ def test_cb_array_grid(gds):
 def test_every_example_is_built_signed_off_and_checked():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     makefile = (ROOT / "Makefile").read_text()
-    listed = re.search(r"^PRIMITIVES := (.*)$", makefile, re.MULTILINE).group(1).split()
-    assert examples.names() == config["library"]["cells"][:len(listed)] == listed
+    def listed(name):
+        return re.search(rf"^{name} := (.*)$", makefile, re.MULTILINE).group(1).split()
+    everything = listed("MATCHED") + listed("RINGS") + listed("ROUTES")
+    assert listed("PRIMITIVES") == ["$(MATCHED)", "$(RINGS)", "$(ROUTES)"]
+    assert examples.names() == config["library"]["cells"][:len(everything)] == everything
     bench, = [bench for bench in config["bench"] if bench["name"] == "centroid"]
-    assert bench["cell"] == listed
+    assert bench["cell"] == listed("MATCHED")
 
 
 def test_the_generators_examples_are_signed_off_with_the_primitives():

@@ -1,14 +1,16 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 import gdstk
+import klayout.db as kdb
 import pytest
 
 from birch_lattice import tech
 from birch_lattice.checks import rppd_body
-from birch_lattice.devices import examples, mos, rppd
+from birch_lattice.devices import examples, rppd, tap
 from birch_lattice.layout import pin, rect, write_gds
 
 CASES = Path(__file__).parent / "cases" / "rppd_body"
@@ -53,7 +55,7 @@ def written(tmp_path, top):
 # drawn cases
 
 def tie_bar(top, left, right, top_edge, substrate, net):
-    _, bar = mos.tie_row(top, tech.snap(left), tech.snap(right), tech.snap(top_edge), substrate=substrate)
+    _, bar = tap.row(top, "ptap" if substrate else "ntap", tech.snap(left), tech.snap(right), tech.snap(top_edge))
     pin(top, net, "Metal1", bar)
 
 
@@ -271,3 +273,217 @@ def test_repeated_pair_on_two_body_nets(tmp_path, capsys):
     status, out = check(capsys, written(tmp_path, pair_cell()), CASES / "rppd_pair_body_a.spice")
     assert status != 0
     assert "cannot be paired" in out
+
+
+# the assembled filter
+
+GM_LINES = [f"XP{path}.{cell}.XR1 XP{path}.{cell}.SP XP{path}.{cell}.SN" for path in (1, 2) for cell in ("XGI", "XGQ")]
+GM_GROUP = "in npath_path1/gm_cell with w=2u l=2.43u"
+
+
+def filter_netlist(built, tmp_path, *changes):
+    """A copy of the filter's netlist with each text replaced exactly once."""
+    text = real(built, "npath_filter")[1].read_text()
+    for old, new in changes:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path = tmp_path / "npath_filter.spice"
+    path.write_text(text)
+    return path
+
+
+def filter_lines(built, subckt):
+    """Instance lines of one .subckt of the filter's netlist."""
+    text = real(built, "npath_filter")[1].read_text()
+    return re.search(rf"^\.subckt {subckt} .*?\n(.*?)^\.ends {subckt}$", text, re.MULTILINE | re.DOTALL).group(1)
+
+
+def vdd_well_over_rppd(gds, out):
+    """A copy of the filter with an NWell over path 1's first gm cell rppd, run across to the PMOS wells beside it."""
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.cell("npath_filter")
+    shapes = top.begin_shapes_rec(layout.find_layer(tech.layer("PolyRes").number, tech.DRAWING))
+    while not shapes.at_end():
+        cells = [layout.cell(element.inst().cell_index).name for element in shapes.path()]
+        if cells[-1].endswith("$degeneration") and "npath_filter$npath_path1" in cells:
+            break
+        shapes.next()
+    body = shapes.shape().bbox().transformed(shapes.trans())
+
+    # the strip must stop short of the tail and input diffusion, which would otherwise read as ntap
+    nwell = layout.find_layer(tech.layer("NWell").number, tech.DRAWING)
+    row = kdb.Region(kdb.Box(body.left - 20000, body.bottom, body.right + 20000, body.top))
+    beside = [polygon.bbox() for polygon in kdb.Region(top.begin_shapes_rec(nwell)).merged().interacting(row).each()]
+    left = max(box.right for box in beside if box.right <= body.left)
+    right = min(box.left for box in beside if box.left >= body.right)
+    top.shapes(nwell).insert(kdb.Box(left - 100, body.bottom - 200, right + 100, body.top + 200))
+    layout.update()
+    layout.write(str(out))
+    return f"the rppd at ({body.center().x * layout.dbu:g}, {body.center().y * layout.dbu:g})"
+
+
+def test_filter_passes(built, capsys):
+    status, out = check(capsys, *real(built, "npath_filter"))
+    assert status == 0, out
+    lines = out.splitlines()
+    for line in GM_LINES:
+        assert f"npath_filter {line} netlist VSS layout VSS ok" in lines
+    assert "npath_filter XRB.XR1_1 P1_C1 BB_IP netlist VSS layout VSS ok" in lines
+    assert "npath_filter XRB.XRDUMMY_4 VSS VSS netlist VSS layout VSS ok" in lines
+    assert len(lines) == 17 and lines[-1] == "rppd body check passed"
+
+
+def test_filter_beside_the_cells(built, capsys):
+    files = [path for name in ("gm_cell", "npath_filter", "rppd_minimum") for path in real(built, name)]
+    status, out = check(capsys, *files)
+    assert status == 0, out
+    lines = out.splitlines()
+    assert lines[0] == "gm_cell XR1 SP SN netlist VSS layout VSS ok"
+    assert lines[-2:] == ["rppd_minimum XR1 A B netlist VSS layout VSS ok", "rppd body check passed"]
+
+
+def test_filter_gm_body_on_vdd_is_wrong(built, tmp_path, capsys):
+    planted = filter_netlist(built, tmp_path, (" SP SN VSS rppd ", " SP SN VDD rppd "))
+    status, out = check(capsys, real(built, "npath_filter")[0], planted)
+    assert status != 0
+    lines = out.splitlines()
+    for line in GM_LINES:
+        assert f"npath_filter {line} netlist VDD layout VSS wrong" in lines
+    assert "npath_filter XRB.XR1_1 P1_C1 BB_IP netlist VSS layout VSS ok" in lines
+    assert lines[-1] == "rppd body check FAILED"
+
+
+def test_filter_rb_body_on_local_vdd_is_wrong(built, tmp_path, capsys):
+    planted = filter_netlist(built, tmp_path, ("XR1_1 P1_C1 BB_IP VSS ", "XR1_1 P1_C1 BB_IP VDD "))
+    status, out = check(capsys, real(built, "npath_filter")[0], planted)
+    assert status != 0
+    lines = out.splitlines()
+    # rb_array has no VDD port, so the netlist puts this body on a net of its own
+    assert "npath_filter XRB.XR1_1 P1_C1 BB_IP netlist XRB.VDD layout VSS wrong" in lines
+    assert "npath_filter XRB.XR2_1 P2_C1 BB_IP netlist VSS layout VSS ok" in lines
+
+
+def test_filter_rppd_in_vdd_well_is_wrong(built, tmp_path, capsys):
+    gds, spice = real(built, "npath_filter")
+    planted = tmp_path / "npath_filter.gds"
+    where = vdd_well_over_rppd(gds, planted)
+    status, out = check(capsys, planted, spice)
+    assert status != 0
+    lines = out.splitlines()
+    assert (f"npath_filter - ? ? netlist - layout VDD wrong: {where} {GM_GROUP} has its body on VDD, and no netlist "
+            f"line of its group does") in lines
+    for line in GM_LINES[:2]:
+        assert (f"npath_filter {line} netlist VSS layout ? undecided: 2 rppd in the layout and 2 in the netlist "
+                f"{GM_GROUP} cannot be paired") in lines
+    for line in GM_LINES[2:]:
+        assert f"npath_filter {line} netlist VSS layout VSS ok" in lines
+
+
+def test_filter_body_port_differs_between_gm_cells(built, tmp_path, capsys):
+    # the two gm cells of path 1 give their rppd different bodies, which the placement cannot tell apart
+    path1 = filter_lines(built, "npath_path1")
+    path2 = filter_lines(built, "npath_path2")
+    ports = ".subckt gm_cell INP INN OUTP OUTN VBP VBN VDD VSS"
+    changes = [(f"{ports}\n", f"{ports} BODY\n"), ("XR1 SP SN VSS rppd", "XR1 SP SN BODY rppd")]
+    for lines, bodies in ((path1, {"XGI": "VSS", "XGQ": "VDD"}), (path2, {"XGI": "VSS", "XGQ": "VSS"})):
+        changed = "".join(re.sub(r"^(XG[IQ]) (.*) gm_cell$", lambda match: f"{match[1]} {match[2]} "
+                                 f"{bodies[match[1]]} gm_cell", line) + "\n" for line in lines.splitlines())
+        changes.append((lines, changed))
+    planted = filter_netlist(built, tmp_path, *changes)
+    status, out = check(capsys, real(built, "npath_filter")[0], planted)
+    assert status != 0
+    lines = out.splitlines()
+    for line, body in zip(GM_LINES[:2], ("VSS", "VDD")):
+        assert (f"npath_filter {line} netlist {body} layout ? undecided: 2 rppd in the layout and 2 in the netlist "
+                f"{GM_GROUP} cannot be paired") in lines
+    for line in GM_LINES[2:]:
+        assert f"npath_filter {line} netlist VSS layout VSS ok" in lines
+
+
+def test_filter_size_one_grid_step_off(built, tmp_path, capsys):
+    planted = filter_netlist(built, tmp_path, (" SP SN VSS rppd w=2u ", " SP SN VSS rppd w=2.005u "))
+    status, out = check(capsys, real(built, "npath_filter")[0], planted)
+    assert status != 0
+    assert out.count("has no netlist line") == 4
+    assert "undecided: no rppd in npath_path1/gm_cell with w=2.005u l=2.43u in " in out
+    assert not any(line.startswith("npath_filter XP") and line.endswith(" ok") for line in out.splitlines())
+
+
+def test_filter_head_label_missing(built, tmp_path, capsys):
+    gds, spice = real(built, "npath_filter")
+    library = gdstk.read_gds(gds)
+    top = next(cell for cell in library.cells if cell.name == "npath_filter")
+    top.remove(*[label for label in top.labels if label.text == "P1_C1"])
+    planted = tmp_path / "npath_filter.gds"
+    library.write_gds(planted)
+    status, out = check(capsys, planted, spice)
+    assert status != 0
+    lines = out.splitlines()
+    assert any(line.startswith("npath_filter XRB.XR1_1 P1_C1 BB_IP netlist VSS layout - undecided: no rppd between "
+                               "P1_C1 and BB_IP") for line in lines)
+    assert ("npath_filter - ? ? netlist - layout VSS undecided: the rppd at (-6.265, 13.59) in rb_array with "
+            "w=4u l=10.67u has no netlist line") in lines
+
+
+def add_gm_call(built):
+    line = next(line for line in filter_lines(built, "npath_path1").splitlines() if line.startswith("XGI "))
+    return line, f"{line}\nXGX{line[3:]}"
+
+
+def drop_gm_call(built):
+    line = next(line for line in filter_lines(built, "npath_path1").splitlines() if line.startswith("XGQ "))
+    return f"{line}\n", ""
+
+
+@pytest.mark.parametrize("change, message", [
+    (add_gm_call, f"2 rppd in the layout and 3 in the netlist {GM_GROUP} cannot be paired"),
+    (drop_gm_call, f"2 rppd in the layout and 1 in the netlist {GM_GROUP} cannot be paired"),
+    (lambda built: ("XRDUMMY_4 VSS VSS VSS rppd w=4u l=10.67u b=0\n", ""),
+     "4 rppd in the layout and 3 in the netlist between VSS and VSS cannot be paired"),
+    (lambda built: ("XRDUMMY_4 VSS VSS VSS rppd w=4u l=10.67u b=0\n", "XRDUMMY_4 VSS VSS VSS rppd w=4u l=10.67u "
+                    "b=0\nXRDUMMY_5 VSS VSS VSS rppd w=4u l=10.67u b=0\n"),
+     "4 rppd in the layout and 5 in the netlist between VSS and VSS cannot be paired"),
+])
+def test_filter_unequal_groups(built, tmp_path, capsys, change, message):
+    planted = filter_netlist(built, tmp_path, change(built))
+    status, out = check(capsys, real(built, "npath_filter")[0], planted)
+    assert status != 0
+    assert message in out
+    assert out.splitlines()[-1] == "rppd body check FAILED"
+
+
+@pytest.mark.parametrize("changes, message", [
+    ([(".subckt gm_cell", ".subckt gm_spare"), (".ends gm_cell", ".ends gm_spare")],
+     "XGI calls gm_cell, which is neither a .subckt of the netlist nor a "
+                                                "device of the kit"),
+    ([("XR1 SP SN VSS rppd", "XLOOP C1 C2 C3 C4 LO1 LO2 LO3 LO4 RF VBP VBN VDD VSS npath_path1\nXR1 SP SN VSS rppd")],
+     "the subcircuits call themselves: gm_cell > npath_path1 > gm_cell"),
+    ([("XM1 RF LO1 C1 VSS", "XSELF C1 C2 C3 C4 LO1 LO2 LO3 LO4 RF VSS switch_bank\nXM1 RF LO1 C1 VSS")],
+     "the subcircuits call themselves: switch_bank > switch_bank"),
+    ([("XBIAS IBIAS VBP VBN VDD VSS bias", "XBIAS IBIAS VBP VBN VDD bias")],
+     "XBIAS gives 4 nets to bias, which has 5 ports"),
+    ([("XBIAS IBIAS VBP VBN VDD VSS bias", "XBIAS IBIAS VBP VBN VDD VSS VSS bias")],
+     "XBIAS gives 6 nets to bias, which has 5 ports"),
+    ([(".ends npath_filter", ".ends npath_filter\n.subckt spare A\n.ends spare")],
+     "2 .subckt are called by no other (npath_filter, spare), so the top is not known"),
+    ([(".ends npath_filter", "")], ".subckt npath_filter has no .ends"),
+    ([(".ends bias", ".ends bias\n.subckt bias A\n.ends bias")], "a second .subckt bias"),
+    ([(".ends bias", "")], "a .subckt inside .subckt bias"),
+    ([("XR1 SP SN VSS rppd w=2u l=2.43u b=0", "XR1 SP SN VSS rppd w=2u l= b=0")], "cannot read 'XR1 SP SN VSS"),
+    ([("XR1 SP SN VSS rppd w=2u l=2.43u b=0", "XR1 SP SN VSS rppd w=2u b=0")], "an rppd needs w and l"),
+    ([("XR1 SP SN VSS rppd", "XR1 SP SN rppd")], "an rppd takes three nets, not 2"),
+    ([(".subckt bias IBIAS", "XSTRAY A B C bias\n.subckt bias IBIAS")], "line outside every .subckt"),
+])
+def test_filter_netlist_undecided(built, tmp_path, capsys, changes, message):
+    planted = filter_netlist(built, tmp_path, *changes)
+    status, out = check(capsys, real(built, "npath_filter")[0], planted)
+    assert status != 0
+    assert message in out
+    assert " ok" not in out
+
+
+def test_filter_netlist_against_another_cell(built, capsys):
+    status, out = check(capsys, real(built, "gm_cell")[0], real(built, "npath_filter")[1])
+    assert status != 0
+    assert "no cell npath_filter, the top .subckt of the netlist" in out

@@ -1,5 +1,6 @@
 import datetime
 import math
+import numbers
 from dataclasses import dataclass, field
 
 import gdstk
@@ -126,3 +127,35 @@ def write_gds(path, top):
     library.add(top, *top.dependencies(True))
     library.write_gds(path, timestamp=TIMESTAMP)
     return library
+
+
+def shown(value):
+    """A value as a message shows it: a number as it prints, anything else as its repr."""
+    if isinstance(value, numbers.Number) and not isinstance(value, bool):
+        return str(value)
+    return repr(value)
+
+
+def decimal(value):
+    """A real number as a float of the decimal that it prints as."""
+    # numpy's float32 holds 10.005 as 10.00500011, which is off the grid, while it prints as 10.005
+    try:
+        return float(str(value))
+    except ValueError:
+        return float(value)
+
+
+def check_size(name, value, minimum):
+    """`value` as a float on the grid, refused unless it is a finite real number of at least `minimum`."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{name} must be a number, got {value!r}")
+    size = decimal(value)
+    if not math.isfinite(size):
+        raise ValueError(f"{name} must be a finite number, got {shown(value)}")
+    if size <= 0:
+        raise ValueError(f"{name} must be positive, got {shown(value)}")
+    if not tech.on_grid(size):
+        raise ValueError(f"{name} = {shown(value)} µm is off the {tech.GRID} µm grid")
+    if size < minimum - 1e-9:
+        raise ValueError(f"{name} = {shown(value)} µm is below the minimum of {minimum} µm")
+    return tech.snap(size)

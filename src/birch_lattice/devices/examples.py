@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 
 from birch_lattice import netlist, tech
-from birch_lattice.devices import cmim, mos, rppd
+from birch_lattice.devices import cmim, mos, rppd, tap
 from birch_lattice.layout import part_name, pin, renamed, write_gds
 from birch_lattice.netlist import Subckt
 
@@ -74,7 +74,7 @@ def rppd_example(name, width, length):
     marker = max(tech.PSD_ENCLOSE_RPPD, tech.EXTBLOCK_ENCLOSE_RPPD)
     tie_top = -rppd.tie_clearance()
     x0, _, x1, _ = device.bbox()
-    _, bar = mos.tie_row(top, x0 + marker, x1 - marker, tie_top, substrate=True)
+    _, bar = tap.row(top, "ptap", x0 + marker, x1 - marker, tie_top)
     pin(top, "VSS", "Metal1", bar)
 
     subckt = Subckt(name, RPPD_PORTS)

@@ -5,7 +5,8 @@ from dataclasses import dataclass, field
 import gdstk
 
 from birch_lattice import tech
-from birch_lattice.layout import centred, rect
+from birch_lattice.devices.tap import BODY, contact_row, row
+from birch_lattice.layout import centred, check_size, decimal, rect, shown
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 GATE_SIDES = ("top", "both")
@@ -27,68 +28,6 @@ class Device:
     def bbox(self):
         (x0, y0), (x1, y1) = self.cell.bounding_box()
         return x0, y0, x1, y1
-
-
-def contact_row(low, high, size, space, enclosure):
-    """Centres of the most cuts of one size that fit between low and high."""
-    span = high - low - 2 * enclosure
-    count = int(math.floor((span + space) / (size + space) + 1e-9))
-    if count < 1:
-        return []
-    used = count * size + (count - 1) * space
-    start, _ = centred((low + high) / 2, used)
-    return [round(start + size / 2 + index * (size + space), 6) for index in range(count)]
-
-
-def tie_row(cell, x0, x1, top, substrate):
-    """A body tie row from x0 to x1 with its top Activ edge at `top`, and its Metal1 bar.
-
-    A substrate tie (ptap) gets its own pSD; a well tie (ntap) is n+ without it.
-    """
-    height = tech.CONT_SIZE + 2 * tech.ACTIV_ENCLOSE_CONT
-    tie = rect(cell, "Activ", x0, top - height, x1, top)
-    cont_low = tie[1] + tech.ACTIV_ENCLOSE_CONT
-    centres = contact_row(x0, x1, tech.CONT_SIZE, tech.CONT_SPACE, tech.ACTIV_ENCLOSE_CONT)
-    for centre in centres:
-        rect(cell, "Cont", centre - tech.CONT_SIZE / 2, cont_low, centre + tech.CONT_SIZE / 2, cont_low + tech.CONT_SIZE)
-    bar = rect(cell, "Metal1", centres[0] - tech.CONT_SIZE / 2 - tech.M1_ENDCAP_CONT, cont_low,
-               centres[-1] + tech.CONT_SIZE / 2 + tech.M1_ENDCAP_CONT, cont_low + tech.CONT_SIZE)
-    if substrate:
-        enclose = tech.PSD_ENCLOSE_PACTIV_PWELL
-        rect(cell, "pSD", tie[0] - enclose, tie[1] - enclose, tie[2] + enclose, tie[3] + enclose)
-    return tie, bar
-
-
-def shown(value):
-    """A value as a message shows it: a number as it prints, anything else as its repr."""
-    if isinstance(value, numbers.Number) and not isinstance(value, bool):
-        return str(value)
-    return repr(value)
-
-
-def decimal(value):
-    """A real number as a float of the decimal that it prints as."""
-    # numpy's float32 holds 10.005 as 10.00500011, which is off the grid, while it prints as 10.005
-    try:
-        return float(str(value))
-    except ValueError:
-        return float(value)
-
-
-def check_size(name, value, minimum):
-    """`value` as a float on the grid, refused unless it is a finite real number of at least `minimum`."""
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{name} must be a number, got {value!r}")
-    size = decimal(value)
-    if not math.isfinite(size):
-        raise ValueError(f"{name} must be a finite number, got {shown(value)}")
-    if size <= 0:
-        raise ValueError(f"{name} must be positive, got {shown(value)}")
-    if not tech.on_grid(size):
-        raise ValueError(f"{name} = {shown(value)} µm is off the {tech.GRID} µm grid")
-    if size < minimum - 1e-9:
-        raise ValueError(f"{name} = {shown(value)} µm is below the minimum of {minimum} µm")
-    return tech.snap(size)
 
 
 def check_gate(kind, width_name, width, length):
@@ -306,7 +245,7 @@ def mos(name, kind, width, length, fingers=1, gate="top", dummies=False, body=Tr
             bar_bottom = bottom_low + tech.POLY_ENCLOSE_CONT
             tie_top = min(tie_top, bar_bottom - tech.M1_SPACE - tech.ACTIV_ENCLOSE_CONT)
         tie_top = math.floor(tie_top / tech.GRID + 1e-6) * tech.GRID
-        tie, tie_bar = tie_row(cell, 0, activ_length, tie_top, substrate=kind == "nmos")
+        tie, tie_bar = row(cell, BODY[kind], 0, activ_length, tie_top)
         # the endcaps of the head contact lie along the channel, so the top edge can stay flush
         for cont_x0, head_low in dummy_heads:
             rect(cell, "Metal1", cont_x0 - tech.M1_ENDCAP_CONT, tie_bar[1],

@@ -1,8 +1,9 @@
 import gdstk
 
 from birch_lattice import tech
-from birch_lattice.devices.mos import Device, check_size, contact_row
-from birch_lattice.layout import rect
+from birch_lattice.devices.mos import Device
+from birch_lattice.devices.tap import contact_row
+from birch_lattice.layout import check_size, rect
 from birch_lattice.netlist import NAME
 
 MODEL = "rppd"

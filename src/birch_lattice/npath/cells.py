@@ -3,7 +3,7 @@ import math
 import gdstk
 
 from birch_lattice import tech
-from birch_lattice.devices import mos, rppd
+from birch_lattice.devices import mos, rppd, tap
 from birch_lattice.layout import Cell, centred, label, offset, part_name, pin, rect, renamed
 from birch_lattice.netlist import Subckt
 from birch_lattice.npath import process
@@ -459,7 +459,7 @@ def rb_array(width, length, name="rb_array"):
     # substrate tie for the bodies, joined to the lower dummy bar at both ends and in the middle
     marker = max(tech.PSD_ENCLOSE_RPPD, tech.EXTBLOCK_ENCLOSE_RPPD)
     tie_top = -rppd.tie_clearance()
-    _, tie = mos.tie_row(top, left_x - marker, tech.snap(right_axis + marker), tie_top, substrate=True)
+    _, tie = tap.row(top, "ptap", left_x - marker, tech.snap(right_axis + marker), tie_top)
     for middle in (lower[0] + RB_STRAP / 2, 0.0, lower[2] - RB_STRAP / 2):
         strap_x0, strap_x1 = centred(middle, RB_STRAP)
         rect(top, "Metal1", strap_x0, tie[1], strap_x1, lower[3])

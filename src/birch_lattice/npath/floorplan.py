@@ -7,6 +7,7 @@ from birch_lattice import tech
 from birch_lattice.layout import centred, label, part_name, pin, rect
 from birch_lattice.npath import cells
 from birch_lattice.primitives.guard_ring import guard_ring, ring_outer
+from birch_lattice.primitives.route_equal import route_equal
 from birch_lattice.primitives.wiring import PAD, WIRE, stripped, via_stack, wire
 
 # spaces between the parts of the block, in um
@@ -92,6 +93,7 @@ class Plan:
     access_x: float = 0.0
     lo_x: list = field(default_factory=list)
     trunks: list = field(default_factory=list)
+    lo_routes: object = None
     pin_y: float = 0.0
     substrate_inner: tuple = ()
     substrate_line: float = 0.0
@@ -207,16 +209,16 @@ def plan_block(parts):
     _, rf = parts.bank.ports["RF"]
     plan.access_x = bank_point(plan, (0.0, tech.snap(rf[3] + tech.MN_SPACE + PAD / 2 + 0.2)))[0]
 
-    # LO lines and trunks, LO1 outermost on the highest trunk: a route that runs one line pitch further out
-    # climbs one gate pitch more, so its trunk sits lower by twice the line pitch less the gate pitch
+    # LO trunks, LO1 on the highest: route_equal puts a route that climbs one gate pitch less one line pitch
+    # further out, so trunks a pitch of twice the line pitch less the gate pitch apart space the lines evenly
     gate_pitch = tech.snap(plan.gates[1][1] - plan.gates[0][1])
     line_pitch = grid_up((gate_pitch + WIRE + LINE_SPACE) / 2)
     trunk_pitch = tech.snap(2 * line_pitch - gate_pitch)
-    innermost = tech.snap(plan.access_x - LO_CLEARANCE)
-    plan.lo_x = [tech.snap(innermost - (3 - index) * line_pitch) for index in range(4)]
     first_trunk = tech.snap(well_outer[1] - 1.5)
     plan.trunks = [tech.snap(first_trunk - index * trunk_pitch) for index in range(4)]
     plan.pin_y = tech.snap(plan.trunks[-1] - 1.5)
+    plan.lo_routes = lo_routes(plan)
+    plan.lo_x = [plan.lo_routes.columns[(f"LO{phase}", 1)] for phase in range(1, 5)]
 
     # substrate ring about everything
     left = min(plan.lo_x[0] - WIRE / 2, plan.array_x + array_box[0])
@@ -226,6 +228,15 @@ def plan_block(parts):
     # pads on the ring's Metal1 reach its outer edge and no further
     plan.substrate_line = tech.snap(ring_outer(plan.substrate_inner, "substrate")[2] - plan.substrate_inner[2] - PAD / 2)
     return plan
+
+
+def lo_routes(plan, name="lo_routes"):
+    """Each LO pin on the centre line to the gate access of its switch in both paths, all eight of one length."""
+    nets = {}
+    for phase, (trunk, (_, gate_y)) in enumerate(zip(plan.trunks, plan.gates), start=1):
+        sinks = [(plan.access_x, gate_y, "Metal1"), (tech.snap(-plan.access_x), gate_y, "Metal1")]
+        nets[f"LO{phase}"] = ((0.0, trunk), sinks)
+    return route_equal(name, nets, ("Metal3", "Metal4"), WIRE, LO_CLEARANCE)
 
 
 def bank_point(plan, point):
@@ -329,17 +340,10 @@ def npath_path(parts, plan, sign, name):
         wire(top, "Metal3", (x, y), (columns[node], y))
         via_stack(top, columns[node], y, "Metal3", "Metal4")
 
-    # LO gates out past the RF bus, across to the LO lines and down to the trunks
-    for phase in range(1, 5):
-        gate_x, gate_y = plan.gates[phase - 1]
+    # LO gates out past the RF bus on Metal1, where the block's LO routes land
+    for gate_x, gate_y in plan.gates:
         y0, y1 = centred(gate_y, 0.3)
         rect(top, "Metal1", tech.snap(plan.access_x - PAD / 2), y0, tech.snap(gate_x + 0.08), y1)
-        via_stack(top, plan.access_x, gate_y, "Metal1", "Metal3")
-        line_x = plan.lo_x[phase - 1]
-        wire(top, "Metal3", (plan.access_x, gate_y), (line_x, gate_y))
-        via_stack(top, line_x, gate_y, "Metal3", "Metal4")
-        wire(top, "Metal4", (line_x, gate_y), (line_x, plan.trunks[phase - 1]))
-        via_stack(top, line_x, plan.trunks[phase - 1], "Metal3", "Metal4")
 
     # supplies: VDD rails to the n-well ring, VSS rails and the bank's tie to the substrate ring
     well_x, _, _ = ring_centre(plan.well_inner, plan.well_line)
@@ -438,10 +442,9 @@ def npath_filter(parts, name="npath_filter"):
         wire(top, "Metal4", (x, y), (x, plan.pin_y))
         ports[source] = ("Metal4", pin_pad(x, plan.pin_y))
 
-    # LO trunks, each crossing the centre line once
-    for phase, (x, y) in enumerate(zip(plan.lo_x, plan.trunks), start=1):
-        box = wire(top, "Metal3", (x, y), (-x, y))
-        ports[f"LO{phase}"] = ("Metal3", (-PAD / 2, box[1], PAD / 2, box[3]))
+    # LO routes, each trunk crossing the centre line once
+    top.add(gdstk.Reference(stripped(plan.lo_routes.layout, part_name(name, "lo_routes"))))
+    ports.update(plan.lo_routes.ports)
 
     # rings
     well = guard_ring(f"{name}_nwell_ring", plan.well_inner, "nwell")

@@ -7,8 +7,8 @@ import gdstk
 
 from birch_lattice import tech
 from birch_lattice.devices import cmim
-from birch_lattice.devices.mos import contact_row, decimal, shown
-from birch_lattice.layout import Cell, centred, part_name, pin, rect, renamed
+from birch_lattice.devices.tap import contact_row
+from birch_lattice.layout import Cell, centred, decimal, part_name, pin, rect, renamed, shown
 from birch_lattice.netlist import NAME, Subckt
 
 # TopVia1 of the dummy ring stand this far outside the MIM, and the ring and the Metal5 sheet end beyond them

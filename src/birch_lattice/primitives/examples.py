@@ -3,9 +3,9 @@ from pathlib import Path
 
 from birch_lattice import netlist
 from birch_lattice.layout import write_gds
-from birch_lattice.primitives import capacitor_array, matched
+from birch_lattice.primitives import capacitor_array, guard_ring, matched, route_equal
 
-MODULES = (matched, capacitor_array)
+MODULES = (matched, capacitor_array, guard_ring, route_equal)
 
 
 def names():

@@ -4,12 +4,14 @@ import numbers
 import gdstk
 
 from birch_lattice import tech
-from birch_lattice.devices.mos import check_size, contact_row, decimal, shown
-from birch_lattice.layout import Cell, centred, pin, rect
+from birch_lattice.devices import mos, tap
+from birch_lattice.layout import Cell, centred, check_size, decimal, part_name, pin, rect, shown
 from birch_lattice.netlist import NAME, Subckt
+from birch_lattice.primitives.wiring import stripped
 
 KINDS = ("substrate", "nwell")
 NETS = {"substrate": "VSS", "nwell": "VDD"}
+TAPS = {"substrate": "ptap", "nwell": "ntap"}
 
 
 def least_width(kind):
@@ -32,7 +34,42 @@ def shown_box(values):
     return "(" + ", ".join(shown(value) for value in values) + ")"
 
 
-def check_inner(inner, kind):
+def cell_box(cell):
+    """Bounding box of a drawn cell, out to the grid."""
+    layout = cell.layout if isinstance(cell, Cell) else cell
+    bounds = layout.bounding_box()
+    if bounds is None:
+        raise ValueError(f"cell {layout.name} is empty, so no ring can be drawn about it")
+    (x0, y0), (x1, y1) = bounds
+    step = tech.GRID
+    return (tech.snap(math.floor(x0 / step + 1e-6) * step), tech.snap(math.floor(y0 / step + 1e-6) * step),
+            tech.snap(math.ceil(x1 / step - 1e-6) * step), tech.snap(math.ceil(y1 / step - 1e-6) * step))
+
+
+def least_clearance(kind):
+    """Space from a cell's bounding box to a ring drawn about it that keeps every rule whatever the cell holds.
+
+    The ring's own pSD or NWell starts at the hole, so its space to the same layer in the cell governs.
+    """
+    check_kind(kind)
+    return tech.PSD_SPACE if kind == "substrate" else tech.NW_SPACE
+
+
+def check_inner(inner, kind, clearance=None):
+    least = 0.0
+    if isinstance(inner, (Cell, gdstk.Cell)):
+        inner = cell_box(inner)
+        least = least_clearance(kind)
+    if clearance is None:
+        clearance = least
+    if isinstance(clearance, bool) or not isinstance(clearance, numbers.Real) or not math.isfinite(clearance) \
+            or not tech.on_grid(decimal(clearance)):
+        raise ValueError(f"clearance must be a number of µm on the {tech.GRID} µm grid, got {shown(clearance)}")
+    if decimal(clearance) < 0:
+        raise ValueError(f"clearance must not be negative, got {shown(clearance)}")
+    if decimal(clearance) < least - 1e-9:
+        raise ValueError(f"clearance = {shown(clearance)} µm is below the {least} µm that a {kind} ring keeps "
+                         f"from a cell's bounding box")
     try:
         values = tuple(inner)
     except TypeError:
@@ -46,7 +83,7 @@ def check_inner(inner, kind):
         if not tech.on_grid(decimal(value)):
             raise ValueError(f"inner = {shown_box(values)} has an edge at {shown(value)} µm, off the {tech.GRID} µm grid")
         edges.append(tech.snap(decimal(value)))
-    x0, y0, x1, y1 = edges
+    x0, y0, x1, y1 = grown(edges, decimal(clearance))
     if x1 <= x0 or y1 <= y0:
         raise ValueError(f"inner = {shown_box(values)} is an empty box")
     if max(x1 - x0, y1 - y0) > tech.RING_MAX_SIDE + 1e-9:
@@ -69,9 +106,9 @@ def grown(box, amount):
     return tuple(tech.snap(value) for value in (box[0] - amount, box[1] - amount, box[2] + amount, box[3] + amount))
 
 
-def checked(inner, kind, width):
+def checked(inner, kind, width, clearance=None):
     check_kind(kind)
-    box = check_inner(inner, kind)
+    box = check_inner(inner, kind, clearance)
     least = least_width(kind)
     if width is None:
         width = least
@@ -82,9 +119,9 @@ def checked(inner, kind, width):
     return box, size
 
 
-def ring_outer(inner, kind, width=None):
+def ring_outer(inner, kind, width=None, clearance=None):
     """Outer box of the ring that guard_ring would draw about `inner`, for floorplanning."""
-    box, width = checked(inner, kind, width)
+    box, width = checked(inner, kind, width, clearance)
     return grown(box, 2 * margin(kind) + width)
 
 
@@ -97,12 +134,14 @@ def band(cell, name, inside, outside):
     return bottom
 
 
-def guard_ring(name, inner, kind, net=None, width=None):
-    """A closed ptap ("substrate") or ntap ("nwell") ring about the box `inner`, with a Metal1 pin of `net`.
+def guard_ring(name, inner, kind, net=None, width=None, clearance=None):
+    """A closed ptap ("substrate") or ntap ("nwell") ring about `inner`, with a Metal1 pin of `net`.
 
-    `width` is the Activ width, the least that holds one contact row by default.
+    `inner` is a box (x0, y0, x1, y1) or a cell, whose bounding box is taken, and the ring's hole is that box
+    grown by `clearance` µm: by default none about a box, whose contents are the caller's to keep clear, and
+    least_clearance about a cell. `width` is the Activ width, the least that holds one contact row by default.
     """
-    box, width = checked(inner, kind, width)
+    box, width = checked(inner, kind, width, clearance)
     if net is None:
         net = NETS[kind]
     for argument, value in (("name", name), ("net", net)):
@@ -120,29 +159,67 @@ def guard_ring(name, inner, kind, net=None, width=None):
     else:
         band(cell, "NWell", box, outer)
 
-    band(cell, "Activ", activ_inside, activ_outside)
-
-    # one contact row along the middle of the band, half a step nearer the outer edge where the grid forces it
+    # four tap rows, the bottom and top ones across the corners, so that the Activ and Metal1 bands close
     cont_outside, _ = centred(width / 2, tech.CONT_SIZE)
-    cont_box = grown(activ_outside, -cont_outside)
+    x0, y0, x1, y1 = grown(activ_outside, -cont_outside)
     size = tech.CONT_SIZE
-    x0, y0, x1, y1 = cont_box
-    for x in contact_row(x0, x1, size, tech.CONT_SPACE, 0):
-        for y in (y0, y1 - size):
-            rect(cell, "Cont", x - size / 2, y, x + size / 2, y + size)
-
-    # the bottom and top rows own the corners, so the side rows keep clear of them by Cnt.b
-    side_low = y0 + size + tech.CONT_SPACE
-    side_high = y1 - size - tech.CONT_SPACE
-    for y in contact_row(side_low, side_high, size, tech.CONT_SPACE, 0):
-        for x in (x0, x1 - size):
-            rect(cell, "Cont", x, y - size / 2, x + size, y + size / 2)
+    side_low, side_high = y0 + size + tech.CONT_SPACE, y1 - size - tech.CONT_SPACE
+    ai, ao = activ_inside, activ_outside
 
     # Metal1 overlaps every contact by the M1.c1 endcap on all four sides, since the deck refuses a contact
     # whose two adjacent sides fall short of it, as a flush ring would leave at its corners
-    metal_outside = grown(cont_box, tech.M1_ENDCAP_CONT)
-    metal_inside = grown(cont_box, -(size + tech.M1_ENDCAP_CONT))
-    bottom = band(cell, "Metal1", metal_inside, metal_outside)
+    mo = grown((x0, y0, x1, y1), tech.M1_ENDCAP_CONT)
+    mi = grown((x0, y0, x1, y1), -(size + tech.M1_ENDCAP_CONT))
+    rows = [((ao[0], ao[1], ao[2], ai[1]), (x0, y0, x1, y0 + size), (mo[0], mo[1], mo[2], mi[1])),
+            ((ao[0], ai[3], ao[2], ao[3]), (x0, y1 - size, x1, y1), (mo[0], mi[3], mo[2], mo[3])),
+            ((ao[0], ai[1], ai[0], ai[3]), (x0, side_low, x0 + size, side_high), (mo[0], mi[1], mi[0], mi[3])),
+            ((ai[2], ai[1], ao[2], ai[3]), (x1 - size, side_low, x1, side_high), (mi[2], mi[1], mo[2], mi[3]))]
+    bottom = None
+    for activ, cuts, metal in rows:
+        _, bar = tap.tap(cell, TAPS[kind], activ, cuts, metal)
+        bottom = bottom or bar
     pin(cell, net, "Metal1", bottom)
 
     return Cell(layout=cell, netlist=Subckt(name, [net]), ports={net: ("Metal1", bottom)})
+
+
+# examples
+
+PORTS = ["D", "G", "S", "B"]
+DEVICES = {"substrate": "nmos", "nwell": "pmos"}
+BRIDGE = 0.3
+
+# a ring of each kind about a small MOS device and about a larger one with a wider band further out
+EXAMPLES = {
+    "ring_substrate_small": dict(kind="substrate", width=None, clearance=None, finger_width=1.0, length=0.13,
+                                 fingers=2),
+    "ring_substrate_large": dict(kind="substrate", width=1.0, clearance=2.0, finger_width=4.0, length=0.5,
+                                 fingers=6),
+    "ring_nwell_small": dict(kind="nwell", width=None, clearance=None, finger_width=1.0, length=0.13, fingers=2),
+    "ring_nwell_large": dict(kind="nwell", width=1.2, clearance=1.5, finger_width=5.0, length=0.3, fingers=4),
+}
+
+
+def ringed_device(name, kind, width, clearance, finger_width, length, fingers):
+    """A MOS device inside a guard ring of `kind`, the ring tied to the device's body tie by a Metal1 bridge."""
+    device_kind = DEVICES[kind]
+    device = mos.mos(part_name(name, "core"), device_kind, finger_width, length, fingers, gate="top")
+    ring = guard_ring(f"{name}_guard", device.cell, kind, net="B", width=width, clearance=clearance)
+
+    top = gdstk.Cell(name)
+    top.add(gdstk.Reference(device.cell))
+    top.add(gdstk.Reference(stripped(ring.layout, part_name(name, "guard"))))
+    _, tie = device.ports["B"]
+    _, band = ring.ports["B"]
+    x0, x1 = centred(tech.snap((tie[0] + tie[2]) / 2), BRIDGE)
+    rect(top, "Metal1", x0, band[1], x1, tie[3])
+    for net, (metal, box) in device.ports.items():
+        pin(top, net, metal, box)
+
+    subckt = Subckt(name, PORTS)
+    subckt.add(mos.instance_line("XM1", device_kind, "D", "G", "S", "B", finger_width, length, fingers))
+    return Cell(layout=top, netlist=subckt, ports=dict(device.ports))
+
+
+def example(name):
+    return ringed_device(name, **EXAMPLES[name])

@@ -8,7 +8,8 @@ import gdstk
 from birch_lattice import tech
 from birch_lattice.devices.mos import (BUS, MODELS, check_count, check_gate, contact_row, diffusion_lengths,
                                        instance_line, is_number, nearest_words, row_bound, shown,
-                                       strip_geometry, tie_row)
+                                       strip_geometry)
+from birch_lattice.devices import tap
 from birch_lattice.layout import Cell, centred, part_name, pin, rect
 from birch_lattice.netlist import NAME, Subckt
 from birch_lattice.primitives.guard_ring import guard_ring, margin, least_width
@@ -503,7 +504,7 @@ def common_centroid_pair(name, kind, finger_width, length, fingers):
             rect(cell, "Metal4", x - STUB_HALF, min(centres) - STUB_END, x + STUB_HALF, max(centres) + STUB_END)
 
     # shared source bus and tie row
-    _, tie_bar = tie_row(cell, 0, row.activ_length, TIE_HEIGHT / 2, substrate=kind == "nmos")
+    _, tie_bar = tap.row(cell, tap.BODY[kind], 0, row.activ_length, TIE_HEIGHT / 2)
     source = rect(cell, "Metal2", 0, -TIE_HEIGHT / 2, row.activ_length, TIE_HEIGHT / 2)
     ports["S"] = ("Metal2", source)
     ports[body] = ("Metal1", tie_bar)
@@ -537,7 +538,7 @@ def interdigitated_mirror(name, kind, finger_width, length, units, ratio=1):
         low, high = row.bus(level)
         ports[net] = ("Metal3", frame.rect("Metal3", 0, low, row.activ_length, high))
 
-    tie, tie_bar = tie_row(cell, 0, row.activ_length, TIE_HEIGHT / 2, substrate=kind == "nmos")
+    tie, tie_bar = tap.row(cell, tap.BODY[kind], 0, row.activ_length, TIE_HEIGHT / 2)
     ports["S"] = ("Metal2", rect(cell, "Metal2", 0, -TIE_HEIGHT / 2, row.activ_length, TIE_HEIGHT / 2))
     ports[body] = ("Metal1", tie_bar)
     well(cell, kind, row, tech.snap(tie[1] - tech.NW_ENCLOSE_NTAP),

@@ -1,0 +1,4 @@
+* ring_nwell_small, written by birch_lattice.primitives.examples
+.subckt ring_nwell_small D G S B
+XM1 D G S B sg13_lv_pmos w=2u l=0.13u ng=2
+.ends ring_nwell_small
