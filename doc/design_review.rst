@@ -1202,3 +1202,98 @@ described in "Matched primitives", section "Offset after extraction".
      - ``make characterise`` on a clean clone of commit 5bc7c7d, and
        ``test_both_nets_of_a_pair_lie_alike_in_the_wiring``, an expected
        failure on the three array examples that passes with the lines above.
+
+Findings of the rings and LO routes
+-----------------------------------
+
+Building the guard ring, the taps and route_equal as calls of their own, and
+the ring and LO length checks that read them from the GDS, turned up the rows
+below. R60 and R61 answer R11 above and S6 of the later reviews of the plan
+("Design review of the plan", section "Findings at later reviews of the
+plan"). The calls and checks are described in "Matched primitives".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - Row
+     - Failing case
+     - Repair
+     - Covered by
+   * - R60
+     - R11. A sum of centre-line length over each LO net passes unequal
+       routes and fails equal ones, since each net splits to two switches.
+     - ``checks.lo_lengths`` measures the shortest centre-line path from the
+       pin to each gate on its own, and holds every route of a cell within
+       1 % of their mean.
+     - ``test_two_routes_with_the_sum_of_two_equal_ones_still_fail`` (95 and
+       105 µm fail, 100 and 100 pass), the cases a grid step either side of
+       1 %, and ``make lo_lengths`` (eight routes of 169.010 µm, clean clone
+       of commit 2ec14c9).
+   * - R61
+     - S6. Judged by its merged Metal1, pair_input_ringed has two holes when
+       clean and one with a 10 nm gap beside a bridge, so an open ring
+       passes.
+     - ``checks.rings`` judges the tap band and the Metal1 clipped to that
+       band, each needing a hole that holds the guarded cells; further holes
+       are allowed.
+     - ``test_metal1_is_judged_within_the_band_so_a_gap_beside_a_bridge_fails``
+       (drawn rings) and
+       ``test_a_metal1_gap_beside_the_ringed_pair_bridge_fails`` (the real
+       pair_input_ringed, ``Metal1 open``).
+   * - R62
+     - With each guarded cell placed by its whole bounding box, the clean
+       filter failed (``npath_filter VSS substrate ring FAIL: diffusion
+       closed, Metal1 closed, 4 of 6 guarded cells inside``): each path ties
+       its VSS rails to the substrate ring with vias on the band, so its box
+       reaches the ring's outer edge.
+     - A guarded cell is placed by the box of its device layers (Activ,
+       GatPoly, Cont, pSD, NWell, SalBlock, PolyRes, EXTBlock, MIM). A cell
+       without any is undecided.
+     - ``test_wiring_of_a_guarded_cell_may_cross_the_ring``,
+       ``test_a_cell_one_grid_step_past_the_hole_fails`` and
+       ``test_guard_patterns_that_judge_nothing_fail``.
+   * - R63
+     - A ring drawn about a cell with its hole at the cell's bounding box
+       would break DRC where the cell holds Activ, pSD or NWell at its edge.
+       By the rules' arithmetic a substrate ring would put its Activ 0.06 µm
+       from an NMOS body tie, under Act.b (0.21 µm).
+     - About a cell the ring keeps at least its own pSD space (0.31 µm) or
+       NWell space (0.62 µm), which clears every layer that the cell can
+       hold at its edge, and a smaller clearance is refused. About a box
+       the contents stay the caller's, as pair_input_ringed merges its
+       wells that way.
+     - ``test_ring_about_a_cell_keeps_the_least_clearance`` (one grid step
+       under refused) and the random draws of ringed devices at the least
+       clearance in "Matched primitives", section "Random argument draws".
+   * - R64
+     - Equal lengths alone do not make equal routes: two columns or lines of
+       one net that touch give the check a shorter path, and two nets that
+       touch are shorted. A sink level with its pin would run its route
+       back along itself.
+     - route_equal measures every pair of routes on each metal, pads
+       included, and refuses sinks closer than the wide-line space, naming
+       both. Two routes of one net may share only their line from the pin.
+     - ``test_crossing_columns_are_refused_with_both_sinks_named``,
+       ``test_nets_one_space_apart_pass_and_one_step_nearer_fail`` and
+       ``test_sink_level_with_its_pin_is_refused``.
+   * - R65
+     - A route whose two halves of detour cannot split on the 5 nm grid
+       cannot be as long as the others.
+     - It is drawn one grid step short, and its length is reported as drawn.
+     - ``test_odd_spare_is_one_step_short`` and
+       ``test_reported_lengths_are_the_checks``, which holds route_equal's
+       lengths to the check's within a grid step on three sets of switches.
+   * - R66
+     - The rppd body check read netlists of one subcircuit with labelled
+       heads, so it left the assembled filter out; its gm-cell rppd sit on
+       unlabelled nets inside the hierarchy.
+     - The check flattens a netlist of several subcircuits to the top's nets.
+       An rppd whose heads are both top nets is paired by them, any other by
+       its place in the hierarchy (cell names ``parent$subckt``) and its w
+       and l. A group pairs only when each side's bodies share one net. It
+       cannot tell XGI from XGQ within one path, whose rppd are alike.
+     - ``test_filter_passes`` (16 rppd of the filter ok in ``make body``),
+       ``test_filter_gm_body_on_vdd_is_wrong``,
+       ``test_filter_rppd_in_vdd_well_is_wrong`` and
+       ``test_filter_netlist_undecided``.

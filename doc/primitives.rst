@@ -3,7 +3,8 @@ Matched primitives
 
 The library draws three matched primitives for IHP SG13G2, each from one call:
 a common-centroid differential pair, an interdigitated current mirror and an
-array of cap_cmim capacitors. Each call returns a ``birch_lattice.layout.Cell``
+array of cap_cmim capacitors. Two further calls place them in a block: a guard
+ring about a cell and routes of equal length from a set of pins. Each call returns a ``birch_lattice.layout.Cell``
 with the gdstk cell (``layout``), its schematic netlist (``netlist``) and the
 metal and box of each pin (``ports``). The devices are drawn from the project's
 own MOS and cap_cmim generators on the project's layer map, and the netlist is
@@ -12,12 +13,14 @@ compares two descriptions. No kit cell or PCell is read.
 
 Each call is signed off alone. The example cells below pass DRC, LVS and
 extraction in ``signoff run signoff/primitives.toml``. Its centroid bench
-reads every example back from the GDS and prints the largest distance between
+reads every matched example back from the GDS and prints the largest distance between
 the centroids of its matched groups, which the specification's row centroid
 holds to 5 nm. Its pair_offset bench runs each pair example over 40 paired
 mismatch seeds, on the extraction and on the schematic, and prints the offset
 that extraction adds, which the row pair_offset holds to 1 % of the
-schematic's own spread.
+schematic's own spread. The rings of the ring examples and the routes of the
+route example are judged by the project's ring and LO length checks, which
+read the GDS alone.
 
 common_centroid_pair
 --------------------
@@ -220,6 +223,141 @@ units = 3 at ratio 1/4 with the nearest unit count (4) and ratio (2/3) that
 draw. ``write`` writes the GDS with its subcells and the netlist under a title
 line, and ``print(pair.netlist)`` prints the subcircuit as SPICE.
 
+guard_ring
+----------
+
+``birch_lattice.primitives.guard_ring.guard_ring(name, inner, kind, net=None,
+width=None, clearance=None)`` draws a closed tap ring about a box or a cell. A
+substrate ring is ptap in its own band of pSD, and an n-well ring is ntap in a
+band of NWell. The band's Activ holds one row of contacts along its middle,
+and Metal1 covers every contact with the M1.c1 endcap on all four sides. Each
+side is one tap row of ``birch_lattice.devices.tap``, the bottom and top rows
+running across the corners, so the Activ and Metal1 bands close. The port is
+the bottom side's Metal1, on ``net`` (VSS for a substrate ring and VDD for an
+n-well ring unless given), and the netlist is a subcircuit of that one port
+with no device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Argument
+     - Meaning
+     - Refused
+   * - name
+     - cell and subcircuit name
+     - anything but a SPICE name
+   * - inner
+     - the box (x0, y0, x1, y1) that the ring's hole holds, or a cell, whose
+       bounding box is taken out to the grid
+     - not four finite numbers on the 5 nm grid, an empty box or cell, a side
+       over 2000 µm, or a side under the pSD or NWell space (0.31 or 0.62 µm)
+       that the deck checks across an empty hole
+   * - kind
+     - ``substrate`` or ``nwell``
+     - anything else
+   * - net
+     - the ring's net
+     - anything but a SPICE name
+   * - width
+     - width of the Activ band, µm; by default the least that holds one
+       contact row (0.3 µm)
+     - below that, over 10 µm, or off the grid
+   * - clearance
+     - space added about ``inner`` on every side, µm
+     - negative or off the grid; about a cell, anything under the ring's own
+       pSD space (0.31 µm) or NWell space (0.62 µm)
+
+The ring's pSD or NWell starts at the edge of its hole. About a box the
+contents are the caller's to keep clear, so no clearance is added, and
+pair_input_ringed uses that to merge the ring's NWell with its pair's. About a
+cell the ring keeps at least the space of its own pSD or NWell from the cell's
+bounding box, which clears every layer that the cell can hold there.
+``ring_outer(inner, kind, width, clearance)`` returns the outer box without
+drawing, for floorplans. The filter's n-well and substrate rings and the ring of
+pair_input_ringed are drawn by this call.
+
+Taps
+----
+
+``birch_lattice.devices.tap`` draws ptap and ntap rows. ``tap_row(name, kind,
+length, net=None)`` is a cell of its own: an Activ row ``length`` µm long and
+0.3 µm high with the most 0.16 µm contacts that fit at 0.18 µm spacing and
+0.07 µm from its ends, a Metal1 bar over them, pSD about a ptap and NWell
+0.24 µm about an ntap. A bar too short for M1.d grows about its contacts. The
+port is the bar, on VSS for a ptap and VDD for an ntap unless ``net`` is given.
+The length is refused below 0.3 µm, over 2000 µm or off the grid, and the kind
+unless it is ``ptap`` or ``ntap``.
+
+The drawing itself is ``tap(cell, kind, activ, cuts, metal=None)``, which places
+one row of contacts along the longer side of the box ``cuts`` and a Metal1 bar
+over them. The MOS generator's body tie, the body ties of the matched
+primitives, rb_array and the rppd examples (``row``), and the four sides of
+every guard ring use it. Their layouts are the same, shape for shape, as before
+the taps had a module of their own (every example and filter GDS compared
+layer by layer after the change).
+
+route_equal
+-----------
+
+``birch_lattice.primitives.route_equal.route_equal(name, nets, layers=("Metal3",
+"Metal4"), width=0.4, clearance=1.5)`` draws routes of one length from each
+net's pin to each of its sinks. ``nets`` maps a net to its pin (x, y) and a list
+of sinks, each (x, y) on the first layer or (x, y, metal) to end in a via stack
+down to that metal. Every route leaves its pin along x on the first layer,
+runs to a column at least ``clearance`` beyond its sink on the far side from
+the pin, climbs along y on the second layer to the sink's level and comes back
+along x to the sink. A sink straight above or below its pin takes its column
+on the −x side.
+
+A route of horizontal offset dx and vertical offset dy is dx + dy + 2c long,
+where c is the distance of its column beyond the sink. The longest route at
+c = ``clearance`` sets the length L, and every other route takes
+c = (L − dx − dy)/2, so sinks nearer the pin go further out. Where L − dx − dy is
+an odd number of grid steps the route is one step (5 nm) short. The call
+returns a ``Routes`` cell with ``lengths`` and ``columns`` for each (net, sink
+number) and a pin on the first layer at each net's pin.
+
+Before it returns, the call measures the space between every two routes on
+each metal, pads included, as the larger of the two axis gaps. Routes of two
+nets, and two routes of one net apart from their shared line along the pin's
+level, must keep the wide-line space (0.24 µm on Metal2 to Metal5, 0.22 µm on
+Metal1), and so must a route's line at its pin's level and its line at its
+sink's level. Sinks that break it are refused with both named (``LO sink 2 at
+(8.1, 5.33) and LO sink 3 at (4.6, 9.33) cannot be reached with equal
+lengths``), because their columns or lines would touch and shorten a route.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Argument
+     - Meaning
+     - Refused
+   * - name
+     - cell and subcircuit name
+     - anything but a SPICE name
+   * - nets
+     - net → (pin, [sinks])
+     - empty, a net that is not a SPICE name, a net without sinks, a point
+       that is not two finite numbers on the grid within 2000 µm of the
+       origin, a sink metal above the first layer
+   * - layers
+     - the metal along x, the metal along y
+     - other than two neighbouring metals of Metal1 to Metal5
+   * - width
+     - line width, µm
+     - under the metals' least width (0.2 µm from Metal2), over 10 µm, or off
+       the grid
+   * - clearance
+     - least distance of a column beyond its sink, µm
+     - negative or off the grid
+
+The filter's LO routes are drawn by this call (``floorplan.lo_routes``). Each
+phase's pin sits on the centre line at its trunk, and its two sinks are the
+Metal1 gate leads of the phase's switch in both paths, 1.27 µm from the gate
+bar. The floorplan sets the trunks a pitch of twice the line pitch less the
+gate pitch apart, so the four columns that the call chooses fall one line pitch
+apart (1.69 µm). All eight routes are 167.74 µm long to their sinks.
+
 Examples
 --------
 
@@ -263,6 +401,30 @@ Examples
      - capacitor_array
      - 9.0 µm units, three pairs, 2 units each
      - 63.12 × 80.29
+   * - ring_substrate_small
+     - guard_ring
+     - substrate ring of the least width about an NMOS of 2 × 1.0 × 0.13 µm,
+       at the least clearance, tied to the body B
+     - 2.72 × 4.02
+   * - ring_substrate_large
+     - guard_ring
+     - substrate ring 1.0 µm wide, 2.0 µm clear of an NMOS of 6 × 4.0 ×
+       0.5 µm
+     - 11.76 × 11.80
+   * - ring_nwell_small
+     - guard_ring
+     - n-well ring of the least width about a PMOS of 2 × 1.0 × 0.13 µm, at
+       the least clearance
+     - 4.74 × 5.66
+   * - ring_nwell_large
+     - guard_ring
+     - n-well ring 1.2 µm wide, 1.5 µm clear of a PMOS of 4 × 5.0 × 0.3 µm
+     - 10.00 × 13.22
+   * - route_four
+     - route_equal
+     - one LO pin to the gates of four NMOS switches at unequal distances,
+       on Metal3 and Metal4
+     - 27.80 × 18.19
 
 The pictures are drawn from the GDS by ``make pictures``
 (``birch_lattice.picture``, KLayout's Python module).
@@ -298,6 +460,28 @@ The pictures are drawn from the GDS by ``make pictures``
 .. figure:: primitives/array_tall.png
 
    array_tall: six capacitors of two units.
+
+.. figure:: primitives/ring_nwell_small.png
+
+   ring_nwell_small: a PMOS in an n-well ring of ntap rows, tied to its body
+   by a Metal1 bridge.
+
+.. figure:: primitives/ring_substrate_small.png
+
+   ring_substrate_small: an NMOS in a substrate ring of ptap rows.
+
+.. figure:: primitives/ring_substrate_large.png
+
+   ring_substrate_large: a wider band further out.
+
+.. figure:: primitives/ring_nwell_large.png
+
+   ring_nwell_large: a wider n-well ring about a larger PMOS.
+
+.. figure:: primitives/route_four.png
+
+   route_four: four routes of 38.23 µm from the LO pin at the lower right to
+   gate heads beside four switches.
 
 Centroid check
 --------------
@@ -455,6 +639,139 @@ the ring. The dummies' centroid stays where it was and the centroid check
 passes, while ``make dummies`` prints ``array_pair: FAIL 14 dummy units of
 54.76 um2 on VSS in the layout and 16 in the netlist``. The row own:mim_dummies
 of signoff/pending names the gap in LVS and this check.
+
+Ring check
+----------
+
+``birch_lattice.checks.rings`` (``make rings``) reads the GDS through KLayout's
+Python module. Tap diffusion is Activ in pSD outside NWell (ptap) and Activ in
+NWell outside pSD (ntap), both less GatPoly. The taps, Cont, the metals and the
+vias are connected, without a global substrate net, so a substrate ring must
+reach its label by metal. A table in the module gives for each cell its rings
+as net, kind and the cells that each guards (patterns of cell names). For each
+ring the check takes, among the tap polygons of that kind on that net, the one
+whose box holds most guarded cells. The ring passes when that band is one
+polygon with a hole, when Metal1 clipped to the band has a hole too, and when
+one hole of each holds every placement of the guarded cells.
+
+Metal1 is judged only within the band, so that a bridge into the ring does not
+close it. pair_input_ringed joins its ring's Metal1 to the pair's tie bar at
+both ends, and its merged Metal1 has two holes when clean and still one with a
+10 nm gap beside a bridge. Further holes are allowed. A guarded cell is placed
+by the box of its device layers (Activ, GatPoly, Cont, pSD, NWell, SalBlock,
+PolyRes, EXTBlock and MIM), because wiring may leave it across the ring: each
+filter path ties its VSS rails to the substrate ring with vias on its band.
+
+A missing or unreadable GDS, a top cell missing from the table, a tap band on
+no labelled net or on two, a guard pattern that matches no placement and a
+guarded cell without device layers each fail as undecided. The check prints a
+line for each ring and ends with ``ring check passed`` or ``ring check
+FAILED``. ``make rings`` on a clean clone of commit 2ec14c9 printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Net
+     - Kind
+     - Diffusion
+     - Metal1
+     - Guarded cells inside
+   * - npath_filter
+     - VSS
+     - substrate
+     - closed
+     - closed
+     - 6 of 6
+   * - npath_filter
+     - VDD
+     - nwell
+     - closed
+     - closed
+     - 5 of 5
+   * - pair_input_ringed
+     - VDD
+     - nwell
+     - closed
+     - closed
+     - 1 of 1
+   * - ring_substrate_small, ring_substrate_large
+     - B
+     - substrate
+     - closed
+     - closed
+     - 1 of 1
+   * - ring_nwell_small, ring_nwell_large
+     - B
+     - nwell
+     - closed
+     - closed
+     - 1 of 1
+
+Extraction carries no substrate, and an open ring is still joined round its
+other sides, so DRC and LVS pass it. The planted fault open_ring
+(tests/faults/open_ring.patch, a fault of signoff/npath_filter.toml) cuts a
+0.5 µm gap across the left side of the filter's substrate ring. In a scratch
+copy of commit 2ec14c9 with the patch, ``signoff run signoff/npath_filter.toml
+--only drc,lvs`` found no DRC violation and matched all 153 devices and 13
+ports, while ``make rings`` printed ``npath_filter VSS substrate ring FAIL: diffusion open, Metal1
+open, 0 of 6 guarded cells inside``.
+
+LO length check
+---------------
+
+``birch_lattice.checks.lo_lengths`` (``make lo_lengths``) traces each LO net of
+a cell from its pin label over the drawn metals and vias down to the Cont cuts
+that land on GatPoly. Each GatPoly polygon that crosses Activ and that the net
+reaches is one gate, and the route ends at the centroid of the net's cuts on
+it. Every rectangle of the net is reduced to the centre line along its long
+axis. A via cut, the overlap of two rectangles on one metal, the pin label and
+a gate end each join the centre lines that hold them at one point, with the
+point's offset from a centre line added where it lies off it. The length of a
+route is the shortest path from the pin to its gate over these lines, measured
+for each gate on its own, never as a sum over the net. Via heights are not
+counted. Every route of a cell must lie within 1 % of the mean of the cell's
+routes.
+
+A shape of the net that is not a rectangle, a missing or repeated pin label, a
+net that reaches another LO pin, a cut on GatPoly that crosses no Activ and a
+net that reaches more or fewer gates than the module's table lists each fail.
+``make lo_lengths`` on a clean clone of commit 2ec14c9 read every route of the
+filter at 169.010 µm and every route of route_four at 38.230 µm, so both
+spread by 0.000 %. By hand the LO1 route of path 1 is 126.11 µm along its trunk
+to the column, 35.06 µm up to the gate level, 6.57 µm back to the gate lead and
+1.27 µm along the lead to the middle of the gate bar, 169.01 µm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Gate of path 1 (µm)
+     - Gate of path 2 (µm)
+     - Length, both paths (µm)
+   * - LO1
+     - (−118.27, 30.78)
+     - (118.27, 30.78)
+     - 169.010
+   * - LO2
+     - (−118.27, 33.16)
+     - (118.27, 33.16)
+     - 169.010
+   * - LO3
+     - (−118.27, 35.54)
+     - (118.27, 35.54)
+     - 169.010
+   * - LO4
+     - (−118.27, 37.92)
+     - (118.27, 37.92)
+     - 169.010
+
+The planted fault long_lo_route (tests/faults/long_lo_route.patch) takes path
+1's LO2 trunk off Metal3 between x = −40 and −35 µm into a Metal4 loop 4.225 µm
+deep, 8.45 µm or 5 % more. It passes DRC and LVS too (the same run on its
+own copy), and ``make lo_lengths`` prints ``npath_filter LO2 FAIL gate at
+(-118.270, 33.160): 177.460 um, +4.348 % from the mean``, while the other seven
+read −0.621 %.
 
 Offset after extraction
 -----------------------

@@ -13,13 +13,15 @@ The package runs from the tree with `PYTHONPATH=src` and is never installed. Its
 | `make layout` | the layouts, netlists and benches alone, without the extraction (the faults' build) |
 | `make merged` | extracts gm_cell and npath_filter with Magic through `signoff extract` and writes build/merged/CELL.spice, the same netlists with each device's parallel fingers as m copies, which signoff simulates in their place |
 | `make picture` | draws the datasheet's picture of the block, doc/npath_filter_layout.png, from its GDS with KLayout (`birch_lattice.picture`) |
-| `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, the centroid and dummy checks, the switch, switch_noise, gm and arrays benches at four corners with the table of the hand analysis, `signoff run signoff/primitives.toml` (the examples of the matched primitives and of the device generators, the centroid and pair_offset benches and the six faults), `signoff run signoff/npath_filter.toml` (which runs the response and asymmetry benches and plants the filter's faults), and the pending list |
+| `make check` | everything that CI runs: `make filter`, pytest, the rppd body check, the centroid, dummy, ring and LO length checks, the switch, switch_noise, gm and arrays benches at four corners with the table of the hand analysis, `signoff run signoff/primitives.toml` (the examples of the matched primitives and of the device generators, the centroid and pair_offset benches and the six faults), `signoff run signoff/npath_filter.toml` (which runs the response and asymmetry benches and plants the filter's four faults), and the pending list |
 | `make spread` | runs the gm bench over 40 mismatch samples and writes doc/asymmetry_spread.txt, the asymmetry's spread predicted by hand from it beside the 40 samples of the last `signoff run`, and their histogram, doc/asymmetry_histogram.png (`birch_lattice.npath.spread`); not part of `make check` |
 | `make centroid` | checks that the matched groups of every primitive example and of cb_array share one centroid, read from the GDS (`birch_lattice.checks.centroid`) |
 | `make dummies` | counts the dummy cap_cmim units of every capacitor array example and of cb_array, with their size and net, in the GDS and in the committed netlist (`birch_lattice.checks.dummies`), because LVS drops shorted dummies before it matches |
 | `make pictures` | draws the pictures of the primitive examples, doc/primitives/CELL.png, from their GDS with KLayout |
 | `make characterise` | extracts the mirror and array examples with `signoff extract` and runs them over the pair_offset bench's 40 mismatch seeds, extraction and schematic side by side with the hand figure, into build/characterise/table.rst (`birch_lattice.primitives.characterise`); not part of `make check` |
-| `make body` | compares the body net of every rppd, read from the GDS, with the committed netlist (`birch_lattice.checks.rppd_body`), because LVS does not compare that terminal |
+| `make body` | compares the body net of every rppd, read from the GDS, with the committed netlist (`birch_lattice.checks.rppd_body`), because LVS does not compare that terminal; the filter's netlist is read through its hierarchy |
+| `make rings` | checks that every guard ring of npath_filter, pair_input_ringed and the ring examples is closed in its tap diffusion and in its Metal1 within that band, and holds the cells that it guards, read from the GDS (`birch_lattice.checks.rings`) |
+| `make lo_lengths` | measures each LO route of npath_filter and route_four from its pin to each switch gate on its own, and holds every route within 1 % of the mean (`birch_lattice.checks.lo_lengths`) |
 
 `bash .ci/run` installs what the check needs (python3-venv and patch where they are missing) and runs `make check` with an empty HOME.
 
@@ -77,13 +79,20 @@ array = capacitor_array("array", unit_side=10.0, pairs=[("CA", "CB")], units=4)
 
 array.write("build/array.gds", "build/array.spice")
 print(array.netlist)
+
+from birch_lattice.primitives.guard_ring import guard_ring
+from birch_lattice.primitives.route_equal import route_equal
+
+ring = guard_ring("ring", pair.layout, "nwell")
+routes = route_equal("lo", {"LO": ((0.0, 0.0), [(-10.0, 5.0, "Metal1"), (10.0, 5.0, "Metal1")])})
+print(routes.lengths)
 ```
 
 `write` writes the GDS with every subcell (the array's cap_cmim unit is one) and the netlist under a title line; either path may be left out. A subcell is named after its cell with `$` and its part (`array$unit`), a character that no cell name given to a call may hold, so two calls never share a subcell. A GDS file that would hold two different cells of one name is refused when it is written, with the name in the message. To check the matched groups of primitives placed in a block of your own, give the centroid check the cell names (`PYTHONPATH=src .venv/bin/python -m birch_lattice.checks.centroid block.gds --cell pair --cell array`), or let it check each cell that the top cell places (`--each`).
 
 ## Sign-off
 
-The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. A block is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on signoff/pending, which lists every row, cell and fault of the specification that is not met or not built yet, with its reason. signoff judges only the rows under its own checks' keys, so it can end in `SIGNOFF PASS` while the project's own rows (unbuilt:, miss:, own:) still stand; no release is cut while the list holds any row. The primitives' specification has two rows. The centroid row is judged by the centroid bench, a command that runs the centroid check on each example's GDS and prints its largest distance, and the four centroid faults must fail it. The pair_offset row is judged by the pair_offset bench (`birch_lattice.checks.offset`), which runs each pair example over 40 mismatch seeds on its "rc" extraction and on a schematic paired with it seed by seed, and prints the offset that extraction adds. The pair_source_strap fault must fail it.
+The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. A block is signed off only when the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on signoff/pending, which lists every row, cell and fault of the specification that is not met or not built yet, with its reason. signoff judges only the rows under its own checks' keys, so it can end in `SIGNOFF PASS` while the project's own rows (unbuilt:, miss:, own:) still stand; no release is cut while the list holds any row. The primitives' specification has two rows. The centroid row is judged by the centroid bench, a command that runs the centroid check on each example's GDS and prints its largest distance, and the four centroid faults must fail it. The pair_offset row is judged by the pair_offset bench (`birch_lattice.checks.offset`), which runs each pair example over 40 mismatch seeds on its "rc" extraction and on a schematic paired with it seed by seed, and prints the offset that extraction adds. The pair_source_strap fault must fail it. The filter's guard rings and LO routes have no row of the specification: extraction carries no substrate and an open ring still passes DRC and LVS, so the faults open_ring and long_lo_route of signoff/npath_filter.toml are judged by the commands `make rings` and `make lo_lengths`, which must print the failing line that each fault names.
 
 ## What is built
 
@@ -104,20 +113,24 @@ The project needs the `signoff` command, with ngspice, KLayout, Magic and Netgen
 | LPTV model | `birch_lattice.npath.lptv`: one path as five nodes, solved exactly over each quarter period for the periodic steady state of a complex tone |
 | response figures | `birch_lattice.npath.response`: bandwidth, path centre, rejection, rejection gain, ripple and asymmetry of a sampled response, shared by the model, the hand analysis and the benches |
 | filter schematic | `birch_lattice.npath.cells`: npath_path1 and npath_path2 (the switch bank and two gm cells, the sign of the shift set by which gm output drives which node), and npath_filter with both arrays and the bias |
-| filter layout | `birch_lattice.npath.floorplan`: the capacitor array on the centre line above the gm cells, rb_array and the bias, the paths as mirror images about the centre line, switch banks on end beside the array, LO trunks that cross the centre line, an n-well ring round the gm cells and the bias and a substrate ring round the block; clean in DRC and LVS, 70,232 µm² |
-| guard ring | `birch_lattice.primitives.guard_ring`: a closed p+ ring on the substrate or n+ ring in an NWell ring about a box of up to 2000 µm a side, with a Metal1 pin of its net |
+| filter layout | `birch_lattice.npath.floorplan`: the capacitor array on the centre line above the gm cells, rb_array and the bias, the paths as mirror images about the centre line, switch banks on end beside the array, LO routes of equal length from pins on the centre line, drawn by route_equal, an n-well ring round the gm cells and the bias and a substrate ring round the block; clean in DRC and LVS, 70,232 µm² |
+| guard ring | `birch_lattice.primitives.guard_ring`: a closed p+ ring on the substrate or n+ ring in an NWell ring about a box of up to 2000 µm a side or about a cell, with a Metal1 pin of its net; the filter's rings and the ring of pair_input_ringed are drawn by it, and four examples about MOS devices are signed off (doc/primitives.rst) |
+| taps | `birch_lattice.devices.tap`: ptap and ntap rows, a cell of their own (`tap_row`) and the drawing that the MOS body ties and the guard rings use |
+| route_equal | `birch_lattice.primitives.route_equal`: routes of one length from each net's pin to each of its sinks on two neighbouring metals, refusing sinks whose routes would touch; the filter's LO routes are drawn by it, and route_four, one pin to four switch gates, is signed off |
 | wiring | `birch_lattice.primitives.wiring`: via stacks from Metal1 to TopMetal1 and straight lines on the grid |
 | common_centroid_pair | `birch_lattice.primitives.matched.common_centroid_pair`: two devices as two rows, ABBA over BAAB, with a dummy finger at every row end; two examples, one of them the gm cell's input pair, and that pair in an n-well ring, signed off in signoff/primitives.toml (doc/primitives.rst) |
 | interdigitated_mirror | `birch_lattice.primitives.matched.interdigitated_mirror`: two devices with a shared gate and source in one palindromic row, at any ratio that a palindrome holds, with dummies at both ends; a 1:1 and a 1:2 example are signed off |
 | capacitor_array | `birch_lattice.primitives.capacitor_array`: pairs of cap_cmim capacitors in one common-centroid grid with a ring of dummy units; three examples are signed off, and cb_array is drawn by it |
 | centroid check | `birch_lattice.checks.centroid`: reads each MOS finger and MIM unit and its nets from the GDS with KLayout, and holds every matched group's area-weighted centroid, and the dummies', within 5 nm of the others; four planted faults (tests/faults/pair_moved_unit.patch and the rest) must fail it |
 | dummy check | `birch_lattice.checks.dummies`: the dummy cap_cmim units of each array in its GDS and in its netlist, which LVS leaves uncompared; the planted fault array_missing_dummy_pair must fail it |
+| ring check | `birch_lattice.checks.rings`: finds each guard ring by its tap diffusion and net in the GDS, and holds its band and its Metal1 within the band closed about the cells that it guards; the planted fault open_ring must fail it |
+| LO length check | `birch_lattice.checks.lo_lengths`: traces each LO net over metal and vias to each switch gate and measures every pin-to-gate centre line on its own; the planted fault long_lo_route must fail it |
 | cb_array | the eight C_B, eight cap_cmim units each, in a 10 × 10 grid with a dummy ring, drawn by capacitor_array; each phase's two capacitors share the array's centre, and the lines leave path 1's nodes on the left and path 2's on the right; clean in DRC and LVS |
 | rb_array | the eight R_B as four rows of two mirror-image rppd end to end, dummy rows above and below; clean in DRC and LVS |
 | arrays bench | each node's capacitance at f_LO and each R_B on the extracted arrays at four corners, run as a command because the arrays have no supply (doc/figures/arrays_bench.csv) |
 | response bench | the filter with IBIAS on and off, replicas of the extracted gm cell, R_B, a cap_cmim unit and a switch, 38 coherent tones of 2 mV, and the post script `birch_lattice.npath.spectrum`; every row of the bench is met on the extracted block at four corners (doc/npath_filter.rst) |
 | asymmetry bench | the filter once with IBIAS on, 15 coherent tones of 2 mV on a 20 MHz grid and the post script `birch_lattice.npath.asymmetry`, which finds each path's centre with the response bench's estimator; the asymmetry row over 40 mismatch samples at tt is met on the extracted block (doc/npath_filter.rst) |
-| faults | tests/faults/wide_gm_cell.patch and tests/faults/half_cb_phase.patch, planted by `signoff run` in a copy of the project, whose netlists and extraction are rebuilt with `make netlists merged`; each must fail the row that signoff/npath_filter.toml names |
+| faults | tests/faults/wide_gm_cell.patch and tests/faults/half_cb_phase.patch, planted by `signoff run` in a copy of the project, whose netlists and extraction are rebuilt with `make netlists merged`, each failing the row that signoff/npath_filter.toml names; open_ring and long_lo_route, rebuilt with `make layout`, must fail `make rings` and `make lo_lengths` |
 | merged extraction | `birch_lattice.extraction`: writes the parallel fingers of each device of an extracted netlist as m copies of one finger, which gives the same figures to six digits in the gm bench and cut one response run at tt from 24 min to under a minute |
 
 `PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.hand` prints the hand analysis's table of chosen values, each with its equation and margin. The gm cell's part rests on the operating point of every device in the cell, read once from the kit by `PYTHONPATH=src .venv/bin/python -m birch_lattice.npath.process gm` and kept in `birch_lattice.npath.process`. `make figures` runs the switch, switch_noise, gm and arrays benches through `signoff sim` and writes their tables, with the hand analysis's table, to build/figures, which `signoff run` compares with the committed copies in doc/figures.
