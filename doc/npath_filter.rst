@@ -377,12 +377,15 @@ the bias on Metal3 lines across the block. IBIAS and the four baseband inputs
 come down on Metal4 to pins under the LO trunks.
 
 Each LO phase is one Metal3 trunk that crosses the centre line, where its pin
-is, and turns up at each end into a Metal4 line to its switch. The outer LO
-lines take the higher trunks, in steps of 1.69 µm out and 1.00 µm up against a
-gate pitch of 2.38 µm, so every route from the centre line to its gate is
-167.74 µm long at the design point, and the mirror makes the two switches of a
-phase equal. The LO length check, which will measure these routes from the
-GDS, is listed on signoff/pending.
+is, and turns up at each end into a Metal4 line to its switch. The routes are
+drawn by ``birch_lattice.primitives.route_equal``, which places the Metal4
+lines so that all eight are of one length. The outer LO lines take the higher
+trunks, in steps of 1.69 µm out and 1.00 µm up against a gate pitch of
+2.38 µm, so every route from the centre line to its gate lead is 167.74 µm long
+at the design point. The LO length check (``make lo_lengths``) measures each
+route from its pin to the middle of its gate bar in the GDS, 169.010 µm for all
+eight on a clean clone of commit 2ec14c9, and holds them within 1 % of their
+mean.
 
 .. list-table::
    :header-rows: 1
@@ -418,8 +421,11 @@ The block's VDD pin is on the n-well ring and its VSS pin on the substrate
 ring. The gm cells' VDD rails join the n-well ring, and their VSS rails, the
 bias, rb_array, the switch banks and the array's Metal5 sheet join the
 substrate ring. Extraction carries no substrate coupling, so the rings do not
-change any figure below; the ring check that will confirm they are closed is
-listed on signoff/pending.
+change any figure below. The ring check (``make rings``) reads each ring from
+the GDS and finds both closed about the cells that they guard (clean clone of
+commit 2ec14c9). The planted faults open_ring and long_lo_route must fail the
+two checks, as described in "Matched primitives", sections "Ring check" and
+"LO length check".
 
 The cells inside npath_filter are copies of the signed-off cells without their
 labels and pins, so that the extraction sees only the block's own names.

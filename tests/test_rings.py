@@ -301,7 +301,7 @@ def test_a_ring_net_with_two_labels_is_undecided(tmp_path):
     guard.add(gdstk.Label("GND", (1.2, 2.0), layer=tech.layer("Metal1").number, texttype=tech.TEXT))
     report, passed = rings.check(written(tmp_path, top((core(), (0, 0)), (guard, (0, 0)))), table())
     assert report[0].startswith("block VSS substrate ring FAIL: undecided, the ptap from")
-    assert report[0].endswith("is on one net with the labels GND, VSS")
+    assert report[0].endswith("is on a net that joins the labels GND, VSS")
     assert not passed
 
 

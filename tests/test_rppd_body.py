@@ -251,8 +251,8 @@ def test_extra_netlist_line(built, capsys):
 
 @pytest.mark.parametrize("draw, message", [
     (unlabelled_head, "a head of the rppd at (0.68, 0.25) is on no labelled net"),
-    (head_on_two_nets, "joins the labelled nets A, C"),
-    (second_substrate_tie, "the substrate under the rppd at (0.68, 0.25) joins the labelled nets GND, VSS"),
+    (head_on_two_nets, "is on a net that joins the labels A, C"),
+    (second_substrate_tie, "the substrate under the rppd at (0.68, 0.25) is on a net that joins the labels GND, VSS"),
     (partly_in_well, "lies partly in an NWell"),
     (joined_heads, "touches 1 separate GatPoly heads"),
 ])

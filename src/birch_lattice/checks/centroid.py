@@ -11,6 +11,8 @@ import klayout.db as kdb
 
 from birch_lattice import tech
 from birch_lattice.checks import spice
+from birch_lattice.checks.spice import Undecided
+from birch_lattice.checks.nets import inside, label, read_layout, top_cell
 
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 LIMIT = tech.GRID  # um, for the groups and for the dummies
@@ -22,10 +24,6 @@ DUMMY = "dummy"
 
 FIGURE = "distance_nm"
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
-
-
-class Undecided(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -42,13 +40,6 @@ class Device:
 
 
 # geometry
-
-def inside(polygon):
-    """A point strictly inside a polygon: the vertex mean of one convex piece."""
-    piece = next(iter(kdb.Region(polygon).decompose_convex_to_region().each()))
-    points = list(piece.each_point_hull())
-    return kdb.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
-
 
 def in_rows(region):
     """Polygons of a region from the bottom up and left to right, so that every run reports the same first fault."""
@@ -85,25 +76,6 @@ def centre(twice_area, moments):
 
 
 # reading
-
-def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise Undecided("no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Undecided(f"cannot read it as GDS ({error})") from None
-    return layout
-
-
-def top_cell(layout):
-    tops = list(layout.each_top_cell())
-    if len(tops) != 1:
-        raise Undecided(f"{len(tops)} top cells, not one")
-    return layout.cell(tops[0])
-
 
 def open_cell(gds, name=None):
     """The layout and the named cell of a GDS file, or its one top cell."""
@@ -197,13 +169,7 @@ class Extraction:
         return f"the {what} at ({box.center().x * self.dbu:.4f}, {box.center().y * self.dbu:.4f}) um"
 
     def net_name(self, region, polygon, what):
-        net = self.netlist.probe_net(region, inside(polygon))
-        labels = sorted(self.names.get(net.cluster_id, ())) if net is not None else []
-        if not labels:
-            raise Undecided(f"{what} is on no labelled net")
-        if len(labels) > 1:
-            raise Undecided(f"{what} is on a net that joins the labels {', '.join(labels)}")
-        return labels[0]
+        return label(self.names, self.netlist.probe_net(region, inside(polygon)), what)
 
     def one_name(self, region, polygons, what):
         names = sorted({self.net_name(region, polygon, what) for polygon in polygons})
@@ -443,10 +409,7 @@ def check_each(gds):
 def subckt_names(path):
     """Names of the .subckt lines of a netlist, in its order, each once."""
     path = Path(path)
-    try:
-        text = spice.read_text(path)
-    except spice.Undecided as error:
-        raise Undecided(str(error)) from None
+    text = spice.read_text(path)
     names = [match.group(1) for match in map(SUBCKT.match, text.splitlines()) if match]
     if not names:
         raise Undecided(f"{path}: no .subckt line")

@@ -3,12 +3,13 @@ import heapq
 import sys
 from dataclasses import dataclass
 from fractions import Fraction
-from pathlib import Path
 
 import klayout.db as kdb
 import numpy as np
 
 from birch_lattice import tech
+from birch_lattice.checks.nets import read_layout, top_cell
+from birch_lattice.checks.spice import Undecided
 
 # gates that each LO pin must reach, by cell
 LO_NETS = {
@@ -20,10 +21,6 @@ LIMIT = Fraction(1, 100)
 
 # a cut joins the metal of its own index to the one above
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
-
-
-class Unreadable(Exception):
-    pass
 
 
 @dataclass(frozen=True)
@@ -44,25 +41,6 @@ class Route:
 
 
 # reading
-
-def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise Unreadable("no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Unreadable(f"cannot read it as GDS ({error})") from None
-    return layout
-
-
-def top_cell(layout):
-    tops = list(layout.each_top_cell())
-    if len(tops) != 1:
-        raise Unreadable(f"{len(tops)} top cells, not one")
-    return layout.cell(tops[0])
-
 
 def spans(boxes, box):
     """Overlap of each row of `boxes` with `box` along x and along y, negative where they are apart."""
@@ -171,9 +149,9 @@ def trace(drawing, pin):
                            (boxes[:, 1] <= pin.y) & (boxes[:, 3] >= pin.y))
     for polygon in drawing.others[pin.layer]:
         if polygon.inside(point):
-            raise Unreadable(f"the pin label sits on a {pin.layer} shape that is not a rectangle")
+            raise Undecided(f"the pin label sits on a {pin.layer} shape that is not a rectangle")
     if len(start) == 0:
-        raise Unreadable(f"the pin label at {drawing.place(pin.x, pin.y)} is on no {pin.layer} shape")
+        raise Undecided(f"the pin label at {drawing.place(pin.x, pin.y)} is on no {pin.layer} shape")
 
     found = {name: set() for name in drawing.boxes}
     found[pin.layer].update(int(index) for index in start)
@@ -191,7 +169,7 @@ def trace(drawing, pin):
             for polygon in drawing.others[other]:
                 if meets(polygon, box, test):
                     centre = polygon.bbox().center()
-                    raise Unreadable(f"the net reaches a {other} shape at {drawing.place(centre.x, centre.y)} "
+                    raise Undecided(f"the net reaches a {other} shape at {drawing.place(centre.x, centre.y)} "
                                      f"that is not a rectangle")
     return found
 
@@ -210,10 +188,10 @@ def gate_ends(drawing, found):
         gates = [int(gate) for gate in np.flatnonzero(overlapping(drawing.poly_boxes, box))
                  if meets(drawing.poly[gate], box, overlapping)]
         if not gates:
-            raise Unreadable(f"{drawing.cut(box)} lands on no GatPoly")
+            raise Undecided(f"{drawing.cut(box)} lands on no GatPoly")
         for gate in gates:
             if (kdb.Region(drawing.poly[gate]) & drawing.activ).is_empty():
-                raise Unreadable(f"{drawing.cut(box)} lands on GatPoly that crosses no Activ, "
+                raise Undecided(f"{drawing.cut(box)} lands on GatPoly that crosses no Activ, "
                                  f"so it is not a gate")
             cuts.setdefault(gate, []).append(index)
 
@@ -338,7 +316,7 @@ def route_lengths(drawing, found, pin, ends):
     lengths = {}
     for gate, (point, _) in ends.items():
         if ("gate", gate) not in distance:
-            raise Unreadable(f"no path from the pin to the gate at {drawing.place(point[0] / 2, point[1] / 2)}")
+            raise Undecided(f"no path from the pin to the gate at {drawing.place(point[0] / 2, point[1] / 2)}")
         lengths[gate] = distance[("gate", gate)] / 2
     return lengths
 
@@ -350,21 +328,21 @@ def plural(count, noun):
 
 
 def net_routes(drawing, net, expected, others):
-    """The routes of one LO net, sorted by gate position; raises Unreadable when the net cannot be measured."""
+    """The routes of one LO net, sorted by gate position; raises Undecided when the net cannot be measured."""
     pins = [label for label in drawing.labels if label.name == net]
     if not pins:
-        raise Unreadable(f"no {net} label on the text purpose of any metal")
+        raise Undecided(f"no {net} label on the text purpose of any metal")
     if len(pins) > 1:
-        raise Unreadable(f"{len(pins)} pin labels, not one")
+        raise Undecided(f"{len(pins)} pin labels, not one")
     pin = pins[0]
     found = trace(drawing, pin)
     joined = sorted({label.name for label in drawing.labels
                      if label.name in others and on_net(drawing, found, label)})
     if joined:
-        raise Unreadable(f"the net is joined to the pin {', '.join(joined)}")
+        raise Undecided(f"the net is joined to the pin {', '.join(joined)}")
     ends = gate_ends(drawing, found)
     if len(ends) != expected:
-        raise Unreadable(f"the net reaches {plural(len(ends), 'gate')}, {expected} expected")
+        raise Undecided(f"the net reaches {plural(len(ends), 'gate')}, {expected} expected")
     lengths = route_lengths(drawing, found, pin, ends)
     routes = [Route(net, point[0] / 2, point[1] / 2, lengths[gate]) for gate, (point, _) in ends.items()]
     return sorted(routes, key=lambda route: (route.x, route.y))
@@ -383,7 +361,7 @@ def measure(layout, cell, table=LO_NETS):
         try:
             results[net] = net_routes(drawing, net, expected, set(nets) - {net})
             routes += results[net]
-        except Unreadable as error:
+        except Undecided as error:
             results[net] = str(error)
     unread = [f"{name} {net} FAIL {result}" for net, result in results.items() if isinstance(result, str)]
     if not routes:
@@ -419,7 +397,7 @@ def check(gds, table=LO_NETS):
     try:
         layout = read_layout(gds)
         cell = top_cell(layout)
-    except Unreadable as error:
+    except Undecided as error:
         return [f"{gds}: FAIL {error}"], False
     return measure(layout, cell, table)
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from birch_lattice import tech
-from birch_lattice.checks.rppd_body import inside
+from birch_lattice.checks.nets import inside, label, read_layout, top_cell
 from birch_lattice.checks.spice import Undecided
 
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
@@ -65,18 +65,9 @@ class Verdict:
 
 # reading
 
-def read_layout(path):
-    if not path.is_file():
-        raise Undecided("no such file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise Undecided(f"cannot read it as GDS ({error})") from None
-    tops = list(layout.each_top_cell())
-    if len(tops) != 1:
-        raise Undecided(f"{len(tops)} top cells, not one")
-    return layout, layout.cell(tops[0])
+def read_top(path):
+    layout = read_layout(path)
+    return layout, top_cell(layout)
 
 
 class Extraction:
@@ -123,13 +114,7 @@ class Extraction:
         return f"the {TAPS[kind]} from ({box.left:g}, {box.bottom:g}) to ({box.right:g}, {box.top:g}) um"
 
     def net_name(self, kind, polygon):
-        net = self.netlist.probe_net(self.taps[kind], inside(polygon))
-        labels = sorted(self.names.get(net.cluster_id, ())) if net is not None else []
-        if not labels:
-            raise Undecided(f"{self.place(kind, polygon)} is on no labelled net")
-        if len(labels) > 1:
-            raise Undecided(f"{self.place(kind, polygon)} is on one net with the labels {', '.join(labels)}")
-        return labels[0]
+        return label(self.names, self.netlist.probe_net(self.taps[kind], inside(polygon)), self.place(kind, polygon))
 
     def band(self, kind, net, boxes):
         """The tap polygon of `kind` on `net` whose box holds the most guarded cells, the larger on a tie."""
@@ -214,7 +199,7 @@ def judge(extraction, cell, net, kind, patterns):
 
 def verdicts(gds, table=RINGS):
     """A verdict for every ring that the table gives for the top cell of one GDS file, in the table's order."""
-    layout, top = read_layout(Path(gds))
+    layout, top = read_top(Path(gds))
     rings = table.get(top.name)
     if not rings:
         raise Undecided(f"top cell {top.name} has no rings in the table")

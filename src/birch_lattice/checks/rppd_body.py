@@ -7,22 +7,17 @@ import klayout.db as kdb
 
 from birch_lattice import tech
 from birch_lattice.checks.spice import NET, Undecided, instance_words, read_subckt, read_text, value
-from birch_lattice.devices import cmim, mos
-from birch_lattice.layout import SEPARATOR
+from birch_lattice.checks.nets import Unlabelled, inside, label
 
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 MODEL = "rppd"
 
 # any other model that a line calls must be a .subckt of the same netlist
-DEVICES = {model.lower() for model in (*mos.MODELS.values(), cmim.MODEL)}
+DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
 
 # place is None for a line whose heads are both nets of the top, and heads None for a body with an unlabelled head
 Line = namedtuple("Line", "instance head other body place")
 Resistor = namedtuple("Resistor", "where heads well place")
-
-
-class Unlabelled(Undecided):
-    pass
 
 
 # netlist of one cell
@@ -185,13 +180,6 @@ def read_layout(path, name, what="the name of the netlist's .subckt"):
     return layout, cell
 
 
-def inside(polygon):
-    """A point strictly inside a polygon: the vertex mean of one convex piece."""
-    piece = next(iter(kdb.Region(polygon).decompose_convex_to_region().each()))
-    points = list(piece.each_point_hull())
-    return kdb.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
-
-
 def markers(layout, cell):
     """Every PolyRes shape in top coordinates, with the names of the cells down to the one that holds it."""
     index = layout.find_layer(tech.layer("PolyRes").number, tech.DRAWING)
@@ -263,12 +251,7 @@ def extract(layout, cell, hierarchical=False):
                 names.setdefault(net.cluster_id, set()).add(text.string)
 
     def net_name(net, what):
-        labels = sorted(names.get(net.cluster_id, ())) if net is not None else []
-        if not labels:
-            raise Unlabelled(f"{what} is on no labelled net")
-        if len(labels) > 1:
-            raise Undecided(f"{what} joins the labelled nets {', '.join(labels)}")
-        return labels[0]
+        return label(names, net, what)
 
     drawn = markers(layout, cell) if hierarchical else []
     substrate = netlist.probe_net(ptap, inside(next(iter(ptap.each())))) if not ptap.is_empty() else None
@@ -313,7 +296,7 @@ def subckt_path(cells, subckts):
     path = []
     for cell in cells:
         name = cell.lower()
-        standing = [subckt for subckt in subckts if name == subckt or name.endswith(SEPARATOR + subckt)]
+        standing = [subckt for subckt in subckts if name == subckt or name.endswith("$" + subckt)]
         if standing:
             path.append(max(standing, key=len))
     return tuple(path)

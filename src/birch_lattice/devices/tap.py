@@ -81,6 +81,12 @@ def row(cell, kind, x0, x1, top):
     return tie, bar
 
 
+def check_names(**names):
+    for argument, value in names.items():
+        if not isinstance(value, str) or not NAME.match(value):
+            raise ValueError(f"{argument} must be a SPICE name, got {value!r}")
+
+
 def least_length():
     """The shortest row that holds one contact, with its implant or well wide enough."""
     enclose = tech.ACTIV_ENCLOSE_CONT
@@ -98,9 +104,7 @@ def tap_row(name, kind, length, net=None):
                          f"(the generator's own bound)")
     if net is None:
         net = NETS[kind]
-    for argument, value in (("name", name), ("net", net)):
-        if not isinstance(value, str) or not NAME.match(value):
-            raise ValueError(f"{argument} must be a SPICE name, got {value!r}")
+    check_names(name=name, net=net)
 
     cell = gdstk.Cell(name)
     tie, bar = row(cell, kind, 0.0, size, HEIGHT)

@@ -6,7 +6,7 @@ import gdstk
 from birch_lattice import tech
 from birch_lattice.devices import mos, tap
 from birch_lattice.layout import Cell, centred, check_size, decimal, part_name, pin, rect, shown
-from birch_lattice.netlist import NAME, Subckt
+from birch_lattice.netlist import Subckt
 from birch_lattice.primitives.wiring import stripped
 
 KINDS = ("substrate", "nwell")
@@ -144,9 +144,7 @@ def guard_ring(name, inner, kind, net=None, width=None, clearance=None):
     box, width = checked(inner, kind, width, clearance)
     if net is None:
         net = NETS[kind]
-    for argument, value in (("name", name), ("net", net)):
-        if not isinstance(value, str) or not NAME.match(value):
-            raise ValueError(f"{argument} must be a SPICE name, got {value!r}")
+    tap.check_names(name=name, net=net)
 
     cell = gdstk.Cell(name)
     activ_inside = grown(box, margin(kind))
