@@ -106,6 +106,13 @@ def test_lo_routes_from_the_centre_line_are_equally_long(drawn):
     assert plan.lo_x == sorted(plan.lo_x)
     assert plan.trunks == sorted(plan.trunks, reverse=True)
 
+    # route_equal draws them, and its lengths are these, in both paths
+    assert set(plan.lo_routes.lengths) == {(f"LO{phase}", sink) for phase in range(1, 5) for sink in (1, 2)}
+    for length in plan.lo_routes.lengths.values():
+        assert length == pytest.approx(lengths[0], abs=1e-6)
+    for phase in range(1, 5):
+        assert plan.lo_routes.columns[(f"LO{phase}", 2)] == pytest.approx(-plan.lo_x[phase - 1])
+
 
 def test_route_lengths_by_hand():
     plan = floorplan.Plan(lo_x=[-10.0, -8.0], trunks=[-1.0, -2.0], gates=[(0, 5.0), (0, 6.0)], access_x=-5.0)
