@@ -249,3 +249,12 @@ def test_examples_tie_the_ring_to_the_body(tmp_path, name):
     assert joined.count() == 1
     assert not (joined & ring_metal).is_empty()
     assert cell.netlist.ports == ["D", "G", "S", "B"]
+
+
+def test_substrate_hole_holds_the_least_area_of_pSD():
+    guard_ring("ring", (0.0, 0.0, 0.5, 0.5), "substrate")
+    guard_ring("ring", (0.0, 0.0, 0.31, 0.81), "substrate")
+    for inner in ((0.0, 0.0, 0.495, 0.5), (0.0, 0.0, 0.31, 0.805)):
+        with pytest.raises(ValueError, match="pSD.l"):
+            guard_ring("ring", inner, "substrate")
+    guard_ring("ring", (0.0, 0.0, 0.62, 0.62), "nwell")

@@ -95,7 +95,7 @@ def test_nets_one_space_apart_pass_and_one_step_nearer_fail():
 
 
 def test_sink_level_with_its_pin_is_refused():
-    with pytest.raises(ValueError, match="run back beside itself"):
+    with pytest.raises(ValueError, match="comes within 0 µm of itself"):
         route_equal("level", {"A": ((0.0, 0.0), [(-5.0, 0.3)])})
 
 
@@ -123,6 +123,8 @@ def test_bad_nets(nets, message):
     (dict(width=0.195), "outside"),
     (dict(width=10.005), "outside"),
     (dict(width=0.4025), "grid"),
+    (dict(width=0.405), "odd number"),
+    (dict(width=0.205), "odd number"),
     (dict(clearance=-0.005), "negative"),
 ])
 def test_bad_options(options, message):
@@ -167,3 +169,45 @@ def test_reported_lengths_are_the_checks(tmp_path, places, lo):
     for index, (x, y) in enumerate(places, start=1):
         head = module.gate_head(module.gdstk.Cell("scratch"), module.mos.mos("probe", "nmos", 1.0, 0.13, 2), x, y)
         assert by_gate[head] == pytest.approx(routes.lengths[("LO", index)], abs=tech.GRID)
+
+
+def test_narrow_lines_keep_their_pin_on_the_line():
+    routes = route_equal("narrow", TWO_SIDES, width=0.2)
+    assert routes.ports["LO"] == ("Metal3", (-0.1, -0.1, 0.1, 0.1))
+
+
+@pytest.mark.parametrize("clearance", [0.0, 0.005, 0.6, 0.64, 1.0])
+def test_a_stack_through_the_columns_metal_keeps_a_pad_and_a_space_away(clearance):
+    # Metal4 along x, so the stack from each sink down to Metal1 passes Metal3, the columns' metal
+    nets = {"A": ((0.0, 0.0), [(10.0, 5.0, "Metal1")])}
+    routes = route_equal("stacked", nets, layers=("Metal4", "Metal3"), width=0.4, clearance=clearance)
+    reach = max(clearance, 0.4 + tech.MN_SPACE_WIDE)
+    assert routes.columns[("A", 1)] == pytest.approx(10.0 + reach)
+    # the column's own metal below the lines along x: no stack passes it and the clearance stands
+    plain = route_equal("plain", nets, layers=("Metal3", "Metal4"), width=0.4, clearance=clearance)
+    assert plain.columns[("A", 1)] == pytest.approx(10.0 + clearance)
+
+
+def test_a_nearer_stacked_sink_is_kept_clear_too():
+    nets = {"A": ((0.0, 0.0), [(10.0, 5.0, "Metal1"), (8.0, 6.2, "Metal1")])}
+    routes = route_equal("stacked", nets, layers=("Metal4", "Metal3"), width=0.4, clearance=0.0)
+    for index, (x, _, _) in enumerate(nets["A"][1], start=1):
+        assert routes.columns[("A", index)] - x >= 0.4 + tech.MN_SPACE_WIDE - 1e-9
+
+
+def test_a_single_short_finger_keeps_its_head_on_the_strap(tmp_path):
+    from birch_lattice.checks import lo_lengths
+    routes = module.switches("single", [(0.0, 0.0)], (20.0, 10.0), 0.3, 0.13, 1)
+    layout, top = read_back(tmp_path / "single.gds", routes.layout)
+    measured = lo_lengths.net_routes(lo_lengths.Drawing(layout, top), "LO", 1, set())
+    assert float(measured[0].length) * layout.dbu == pytest.approx(routes.lengths[("LO", 1)], abs=tech.GRID)
+    poly = region(layout, top, "GatPoly").merged()
+    assert poly.count() == 1
+
+
+def test_switches_over_another_switch_or_its_strap_are_refused():
+    with pytest.raises(ValueError, match=r"body strap at \(5.35, 1.0\) comes within a space of the switch at "
+                                         r"\(0.0, 0.0\)"):
+        module.switches("overlap", [(0.0, 0.0), (5.35, 1.0)], (20.0, -10.0), 1.0, 0.13, 2)
+    with pytest.raises(ValueError, match=r"switch at \(0.0, 0.0\) comes within"):
+        module.switches("overlap", [(0.0, 0.0), (1.5, 0.0)], (20.0, -10.0), 1.0, 0.13, 2)

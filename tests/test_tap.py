@@ -8,7 +8,7 @@ from birch_lattice import tech
 from birch_lattice.devices import tap
 
 
-@pytest.mark.parametrize("kind, length", [("ptap", 0.3), ("ptap", 5.0), ("ntap", 0.3), ("ntap", 12.345)])
+@pytest.mark.parametrize("kind, length", [("ptap", 0.635), ("ptap", 5.0), ("ntap", 0.41), ("ntap", 12.345)])
 def test_row_holds_its_contacts(tmp_path, kind, length):
     cell = tap.tap_row(f"tap_{kind}", kind, length)
     layout, top = read_back(tmp_path / "tap.gds", cell.layout)
@@ -34,31 +34,35 @@ def test_row_holds_its_contacts(tmp_path, kind, length):
 
 
 def test_well_of_an_ntap_is_wide_enough(tmp_path):
-    cell = tap.tap_row("tap", "ntap", tap.least_length())
+    cell = tap.tap_row("tap", "ntap", tap.least_length("ntap"))
     layout, top = read_back(tmp_path / "tap.gds", cell.layout)
     well = region(layout, top, "NWell")
     assert well.width_check(round(tech.NW_WIDTH / layout.dbu)).is_empty()
 
 
 def test_least_length_by_hand():
-    assert tap.least_length() == pytest.approx(max(0.16 + 2 * 0.07, 0.31 - 2 * 0.03, 0.62 - 2 * 0.24))
+    # pSD.k: (L + 0.06) x 0.36 um of pSD holds 0.25 um2 from L = 0.6344 um; Act.d: L x 0.3 um holds 0.122 um2
+    # from L = 0.4067 um
+    assert tap.least_length("ptap") == 0.635
+    assert tap.least_length("ntap") == 0.41
 
 
-def test_refusals():
-    least = tap.least_length()
-    tap.tap_row("tap", "ptap", least)
+@pytest.mark.parametrize("kind", tap.KINDS)
+def test_refusals(kind):
+    least = tap.least_length(kind)
+    tap.tap_row("tap", kind, least)
     with pytest.raises(ValueError, match="below the minimum"):
-        tap.tap_row("tap", "ptap", round(least - tech.GRID, 6))
-    tap.tap_row("tap", "ptap", tap.LONGEST)
+        tap.tap_row("tap", kind, round(least - tech.GRID, 6))
+    tap.tap_row("tap", kind, tap.LONGEST)
     with pytest.raises(ValueError, match="over the 2000 µm"):
-        tap.tap_row("tap", "ptap", tap.LONGEST + tech.GRID)
+        tap.tap_row("tap", kind, tap.LONGEST + tech.GRID)
     with pytest.raises(ValueError, match="grid"):
-        tap.tap_row("tap", "ptap", 1.0025)
+        tap.tap_row("tap", kind, 1.0025)
     with pytest.raises(ValueError, match="kind.*nokit"):
         tap.tap_row("tap", "nokit", 1.0)
     for net in ("V DD", "", 3):
         with pytest.raises(ValueError, match="net"):
-            tap.tap_row("tap", "ntap", 1.0, net=net)
+            tap.tap_row("tap", kind, 1.0, net=net)
 
 
 def test_row_without_room_for_a_contact_is_refused_unless_its_metal_is_given():

@@ -93,6 +93,7 @@ ACTIV_WIDTH = 0.15  # Act.a
 ACTIV_SPACE = 0.21  # Act.b
 ACTIV_SD_EXTENSION = 0.23  # Act.c
 ACTIV_AREA = 0.122  # Act.d
+ACTIV_HOLE_AREA = 0.15  # Act.e, enclosed area
 
 # section 5.8, GatPoly
 POLY_WIDTH = 0.13  # Gat.a
@@ -122,6 +123,7 @@ PSD_SPACE_NACTIV_NWELL = 0.03  # pSD.d1
 PSD_ENCLOSE_PGATE = 0.30  # pSD.i
 PSD_SPACE_NGATE = 0.30  # pSD.j
 PSD_AREA = 0.25  # pSD.k
+PSD_HOLE_AREA = 0.25  # pSD.l, enclosed area
 
 # section 5.14, Cont
 CONT_SIZE = 0.16  # Cnt.a

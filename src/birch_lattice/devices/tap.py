@@ -87,18 +87,27 @@ def check_names(**names):
             raise ValueError(f"{argument} must be a SPICE name, got {value!r}")
 
 
-def least_length():
-    """The shortest row that holds one contact, with its implant or well wide enough."""
+def grid_up(value):
+    return tech.snap(math.ceil(value / tech.GRID - 1e-6) * tech.GRID)
+
+
+def least_length(kind):
+    """The shortest row of `kind` that holds one contact and meets the width and area of its Activ and implant."""
+    check_kind(kind)
     enclose = tech.ACTIV_ENCLOSE_CONT
-    lengths = [tech.CONT_SIZE + 2 * enclose, tech.PSD_WIDTH - 2 * tech.PSD_ENCLOSE_PACTIV_PWELL,
-               tech.NW_WIDTH - 2 * tech.NW_ENCLOSE_NTAP]
-    return tech.snap(max(lengths))
+    lengths = [tech.CONT_SIZE + 2 * enclose, tech.ACTIV_AREA / HEIGHT]
+    if kind == "ptap":
+        grow = tech.PSD_ENCLOSE_PACTIV_PWELL
+        lengths += [tech.PSD_WIDTH - 2 * grow, tech.PSD_AREA / (HEIGHT + 2 * grow) - 2 * grow]
+    else:
+        lengths.append(tech.NW_WIDTH - 2 * tech.NW_ENCLOSE_NTAP)
+    return grid_up(max(lengths))
 
 
 def tap_row(name, kind, length, net=None):
     """A ptap row in its pSD or an ntap row in its NWell, `length` µm of Activ long, with a Metal1 pin of `net`."""
     check_kind(kind)
-    size = check_size("length", length, least_length())
+    size = check_size("length", length, least_length(kind))
     if size > LONGEST + 1e-9:
         raise ValueError(f"length = {shown(length)} µm is over the {LONGEST:g} µm that a tap row draws "
                          f"(the generator's own bound)")
@@ -116,9 +125,9 @@ def tap_row(name, kind, length, net=None):
 
     # a short bar grows to M1.d, centred on its contacts
     width, height = bar[2] - bar[0], bar[3] - bar[1]
-    shortest = math.ceil(tech.M1_AREA / height / tech.GRID - 1e-6) * tech.GRID
+    shortest = grid_up(tech.M1_AREA / height)
     if width < shortest - 1e-9:
-        grow = math.ceil((shortest - width) / 2 / tech.GRID - 1e-6) * tech.GRID
+        grow = grid_up((shortest - width) / 2)
         bar = rect(cell, "Metal1", tech.snap(bar[0] - grow), bar[1], tech.snap(bar[2] + grow), bar[3])
 
     pin(cell, net, "Metal1", bar)

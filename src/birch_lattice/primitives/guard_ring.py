@@ -90,10 +90,14 @@ def check_inner(inner, kind, clearance=None):
         raise ValueError(f"inner = {shown_box(values)} is {x1 - x0:g} × {y1 - y0:g} µm, over the "
                          f"{tech.RING_MAX_SIDE:g} µm side that the guard ring draws (the generator's own bound)")
 
-    # the hole of the ring is a space of its own implant or well, which the deck checks when nothing fills it
+    # the hole of the ring is a space of its own implant or well, which the deck checks when nothing fills it,
+    # and a hole in pSD and Activ has a least area of its own
     hole = tech.PSD_SPACE if kind == "substrate" else tech.NW_SPACE
     if min(x1 - x0, y1 - y0) < hole - 1e-9:
         raise ValueError(f"inner = {shown_box(values)} is narrower than the {hole} µm space across the ring's hole")
+    if kind == "substrate" and (x1 - x0) * (y1 - y0) < tech.PSD_HOLE_AREA - 1e-9:
+        raise ValueError(f"inner = {shown_box(values)} holds {(x1 - x0) * (y1 - y0):.6g} µm², under the "
+                         f"{tech.PSD_HOLE_AREA} µm² that pSD.l asks of the hole in a substrate ring's pSD")
     return x0, y0, x1, y1
 
 

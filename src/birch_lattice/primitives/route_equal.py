@@ -34,6 +34,7 @@ class Route:
     sink: tuple
     layer: str
     side: int = -1
+    reach: float = 0.0
     column: float = 0.0
     shapes: dict = field(default_factory=dict)
 
@@ -80,6 +81,9 @@ def check_layers(layers, width, clearance):
     least = max(LEAST_WIDTH[across], LEAST_WIDTH[along])
     if not least - 1e-9 <= decimal(width) <= WIDEST + 1e-9:
         raise ValueError(f"width = {shown(width)} µm is outside {least} to {WIDEST:g} µm")
+    if round(decimal(width) / tech.GRID) % 2:
+        raise ValueError(f"width = {shown(width)} µm is an odd number of {tech.GRID} µm grid steps, so a line "
+                         f"could not be centred on its points")
     if decimal(clearance) < 0:
         raise ValueError(f"clearance must not be negative, got {shown(clearance)}")
     return across, along, tech.snap(decimal(width)), tech.snap(decimal(clearance))
@@ -112,13 +116,23 @@ def read_routes(nets, across):
     return routes
 
 
-def place_columns(routes, clearance):
-    """Columns that make every route as long as the longest shortest one, within one grid step."""
+def crosses(route, across, along):
+    """Whether the via stack down to the sink passes the metal of the columns."""
+    return METALS.index(route.layer) <= METALS.index(along) < METALS.index(across)
+
+
+def place_columns(routes, clearance, across, along):
+    """Columns that make every route as long as the longest shortest one, within one grid step.
+
+    A sink whose via stack passes the columns' metal keeps its column a pad and a space away, so that the
+    stack's pad and cut stay clear of the column's.
+    """
     step = tech.GRID
     for route in routes:
         (px, _), (sx, _) = route.pin, route.sink
         route.side = 1 if sx > px else -1
-    shortest = [abs(r.sink[0] - r.pin[0]) + abs(r.sink[1] - r.pin[1]) + 2 * clearance for r in routes]
+        route.reach = max(clearance, PAD + SPACE[along]) if crosses(route, across, along) else clearance
+    shortest = [abs(r.sink[0] - r.pin[0]) + abs(r.sink[1] - r.pin[1]) + 2 * r.reach for r in routes]
     length = max(shortest)
     for route in routes:
         (px, py), (sx, sy) = route.pin, route.sink
@@ -134,7 +148,7 @@ def draw(cell, route, across, along, width):
     """The route's three lines and its vias; its shapes on each metal, grouped by the pin side, column and sink."""
     (px, py), (sx, sy) = route.pin, route.sink
     x = route.column
-    groups = {"pin": {}, "column": {}, "sink": {}}
+    groups = {"pin": {}, "column": {}, "sink": {}, "stack": {}}
 
     def add(group, layer, box):
         groups[group].setdefault(layer, []).append(box)
@@ -150,7 +164,7 @@ def draw(cell, route, across, along, width):
         add("column", along, pads[along])
     if route.layer != across:
         for layer, box in via_stack(cell, sx, sy, route.layer, across).items():
-            add("sink", layer, box)
+            add("sink" if layer == across else "stack", layer, box)
     route.shapes = groups
 
 
@@ -175,13 +189,14 @@ def shared_trunk(first, second):
 
 
 def check_spacing(routes):
+    groups = ("pin", "column", "sink", "stack")
     pairs = []
     for route in routes:
-        pairs.append((route, "pin", route, "sink"))
+        pairs += [(route, "pin", route, "sink"), (route, "pin", route, "stack"), (route, "column", route, "stack")]
     for i, first in enumerate(routes):
         for second in routes[i + 1:]:
-            for a in ("pin", "column", "sink"):
-                for b in ("pin", "column", "sink"):
+            for a in groups:
+                for b in groups:
                     if a == b == "pin" and shared_trunk(first, second):
                         continue
                     pairs.append((first, a, second, b))
@@ -189,8 +204,8 @@ def check_spacing(routes):
         gap, layer = closest(first.shapes[a], second.shapes[b])
         if layer is not None and gap < SPACE[layer] - 1e-9:
             if first is second:
-                raise ValueError(f"{first.name} cannot be reached with equal lengths: it lies within {gap:g} µm of "
-                                 f"the level of its pin on {layer}, so its route would run back beside itself")
+                raise ValueError(f"{first.name} cannot be reached with equal lengths: its route comes within "
+                                 f"{gap:g} µm of itself on {layer}, so it would run back beside itself")
             raise ValueError(f"{first.name} and {second.name} cannot be reached with equal lengths: their routes "
                              f"come within {gap:g} µm of each other on {layer}, under the {SPACE[layer]} µm space")
 
@@ -209,7 +224,7 @@ def route_equal(name, nets, layers=("Metal3", "Metal4"), width=WIRE, clearance=1
         raise ValueError(f"name must be a SPICE name, got {name!r}")
     across, along, width, clearance = check_layers(layers, width, clearance)
     routes = read_routes(nets, across)
-    place_columns(routes, clearance)
+    place_columns(routes, clearance, across, along)
 
     cell = gdstk.Cell(name)
     for route in routes:
@@ -219,8 +234,9 @@ def route_equal(name, nets, layers=("Metal3", "Metal4"), width=WIRE, clearance=1
     ports = {}
     for net in nets:
         start = next(route.pin for route in routes if route.net == net)
-        x0, x1 = centred(start[0], PAD)
-        y0, y1 = centred(start[1], PAD)
+        side = min(PAD, width)
+        x0, x1 = centred(start[0], side)
+        y0, y1 = centred(start[1], side)
         ports[net] = (across, (x0, y0, x1, y1))
         pin(cell, net, across, ports[net][1])
     return Routes(layout=cell, netlist=Subckt(name, list(nets)), ports=ports,
@@ -248,7 +264,12 @@ def gate_head(cell, device, x, y):
     middle = tech.snap((bar[1] + bar[3]) / 2)
     head_x = tech.snap(x1 + HEAD_CLEARANCE + HEAD / 2)
     low, high = centred(middle, HEAD)
-    rect(cell, "GatPoly", tech.snap(x + bar[2]), tech.snap(y + low), tech.snap(x + head_x + HEAD / 2),
+
+    # from the strap itself, since a short strap's Metal1 bar grows past it to meet M1.d
+    strap = min(polygon.bounding_box()[0][0] for polygon in device.cell.polygons
+                if polygon.layer == tech.layer("GatPoly").number
+                and polygon.bounding_box()[0][1] <= middle <= polygon.bounding_box()[1][1])
+    rect(cell, "GatPoly", tech.snap(x + strap), tech.snap(y + low), tech.snap(x + head_x + HEAD / 2),
          tech.snap(y + high))
     half = tech.CONT_SIZE / 2
     rect(cell, "Cont", tech.snap(x + head_x - half), tech.snap(y + middle - half), tech.snap(x + head_x + half),
@@ -256,9 +277,27 @@ def gate_head(cell, device, x, y):
     return tech.snap(x + head_x), tech.snap(y + middle)
 
 
+def check_places(device, places):
+    """Refuses switches, with their heads, that come within a space of each other or of another's body strap."""
+    (x0, y0), (x1, y1) = device.cell.bounding_box()
+    reach = x1 + HEAD_CLEARANCE + HEAD / 2 + PAD / 2
+    _, tie = device.ports["B"]
+    spine = min(x for x, _ in places) + tie[0] - 1.0
+    boxes = [(x + x0, y + y0, x + reach, y + y1) for x, y in places]
+    straps = [(spine, y + tie[1], x + tie[0], y + tie[3]) for x, y in places]
+    for i, box in enumerate(boxes):
+        for j, other in enumerate(boxes):
+            if i == j:
+                continue
+            for mine, what in ((box, "switch"), (straps[i], "body strap")):
+                if distance(mine, other) < SPACE["Metal1"] + 0.1:
+                    raise ValueError(f"the {what} at {places[i]} comes within a space of the switch at {places[j]}")
+
+
 def switches(name, places, lo, finger_width, length, fingers):
     """NMOS switches at `places`, their gates led out to heads that one LO pin reaches by equal routes."""
     device = mos.mos(part_name(name, "switch"), "nmos", finger_width, length, fingers, gate="top")
+    check_places(device, places)
     top = gdstk.Cell(name)
     heads = []
     ports = {}
