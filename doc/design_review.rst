@@ -1297,3 +1297,58 @@ plan"). The calls and checks are described in "Matched primitives".
        ``test_filter_gm_body_on_vdd_is_wrong``,
        ``test_filter_rppd_in_vdd_well_is_wrong`` and
        ``test_filter_netlist_undecided``.
+   * - R67
+     - Random draws (seed 29, a scratch copy of commit 2ec14c9) found tap
+       rows at their least length failing the area rules: a ptap of 0.3 µm
+       under pSD.k (0.25 µm²) and Act.d (0.122 µm²), an ntap under Act.d.
+       DRC passed a ptap from 0.635 µm and an ntap from 0.41 µm.
+     - ``least_length(kind)`` takes both area rules, 0.635 µm for a ptap and
+       0.41 µm for an ntap.
+     - ``test_least_length_by_hand`` and ``test_refusals`` (one grid step
+       under refused for each kind).
+   * - R68
+     - The same draws found a substrate ring about its least hole,
+       0.31 × 0.31 µm, failing pSD.l and Act.e, the least enclosed areas of
+       pSD (0.25 µm²) and Activ (0.15 µm²). 0.31 × 0.81 µm passed and
+       0.31 × 0.805 µm failed.
+     - A substrate ring's hole must hold 0.25 µm², which also gives its
+       Activ hole more than 0.15 µm².
+     - ``test_substrate_hole_holds_the_least_area_of_pSD``.
+   * - R69
+     - route_equal drew its pin as a 0.4 µm square, which overhangs a
+       narrower line (Pin.f on Metal3 to Metal5), and drew lines of an odd
+       number of grid steps half a step off their points, so the LO length
+       check read such routes 10 to 15 nm longer than reported.
+     - The pin is a square of the line width where that is under 0.4 µm, and
+       an odd number of grid steps is refused.
+     - ``test_narrow_lines_keep_their_pin_on_the_line`` and
+       ``test_bad_options`` (0.205 and 0.405 µm refused).
+   * - R70
+     - With the upper metal along x, the via stack down to a sink passes the
+       columns' metal, and a column less than 0.61 µm beyond its sink broke
+       V3.a, V3.b or M3.b against the stack. A nearer sink could fall there
+       whatever the clearance, since its column is set by the length.
+     - Such a sink keeps its column at least a pad and a wide-line space
+       (0.64 µm) away, and the call also spaces each route's own stack from
+       its column.
+     - ``test_a_stack_through_the_columns_metal_keeps_a_pad_and_a_space_away``
+       and ``test_a_nearer_stacked_sink_is_kept_clear_too``.
+   * - R71
+     - The route example's switches led their gate out from the end of the
+       Metal1 gate bar, which grows past a single short finger's strap to
+       meet M1.d, so the head stood apart from the gate (Gat.b, and LVS
+       lost the gate). Switch places were not checked, and a body strap could
+       run across another switch (LVS shorted D1, S1 and VSS).
+     - The head is drawn from the GatPoly strap itself, and places where a
+       switch, its head or its body strap come within a space of another
+       switch are refused.
+     - ``test_a_single_short_finger_keeps_its_head_on_the_strap`` and
+       ``test_switches_over_another_switch_or_its_strap_are_refused``.
+   * - R72
+     - signoff's LVS refuses a schematic that holds no device, so a tap row
+       or a guard ring alone cannot be signed off, whatever its layout.
+     - Tap rows and rings are signed off inside cells with a device: the MOS
+       and rppd examples hold tap rows, and the four ring examples hold a MOS
+       device tied to the ring. Drawn alone they were checked by DRC in the
+       random draws.
+     - The ring examples in ``signoff run signoff/primitives.toml``.

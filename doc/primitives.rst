@@ -250,8 +250,9 @@ with no device.
      - the box (x0, y0, x1, y1) that the ring's hole holds, or a cell, whose
        bounding box is taken out to the grid
      - not four finite numbers on the 5 nm grid, an empty box or cell, a side
-       over 2000 µm, or a side under the pSD or NWell space (0.31 or 0.62 µm)
-       that the deck checks across an empty hole
+       over 2000 µm, a side under the pSD or NWell space (0.31 or 0.62 µm)
+       that the deck checks across an empty hole, or a substrate ring's hole
+       under the 0.25 µm² of pSD.l
    * - kind
      - ``substrate`` or ``nwell``
      - anything else
@@ -285,8 +286,12 @@ length, net=None)`` is a cell of its own: an Activ row ``length`` µm long and
 0.07 µm from its ends, a Metal1 bar over them, pSD about a ptap and NWell
 0.24 µm about an ntap. A bar too short for M1.d grows about its contacts. The
 port is the bar, on VSS for a ptap and VDD for an ntap unless ``net`` is given.
-The length is refused below 0.3 µm, over 2000 µm or off the grid, and the kind
-unless it is ``ptap`` or ``ntap``.
+The length is refused off the grid, over 2000 µm, and below
+``least_length(kind)``: 0.635 µm for a ptap, whose pSD must hold 0.25 µm²
+(pSD.k), and 0.41 µm for an ntap, whose Activ must hold 0.122 µm² (Act.d). The
+kind is refused unless it is ``ptap`` or ``ntap``. signoff's LVS refuses a
+schematic that holds no device, so a tap row alone, like a ring alone, is
+checked by DRC only, and signed off inside the MOS and ring examples.
 
 The drawing itself is ``tap(cell, kind, activ, cuts, metal=None)``, which places
 one row of contacts along the longer side of the box ``cuts`` and a Metal1 bar
@@ -313,9 +318,13 @@ A route of horizontal offset dx and vertical offset dy is dx + dy + 2c long,
 where c is the distance of its column beyond the sink. The longest route at
 c = ``clearance`` sets the length L, and every other route takes
 c = (L − dx − dy)/2, so sinks nearer the pin go further out. Where L − dx − dy is
-an odd number of grid steps the route is one step (5 nm) short. The call
+an odd number of grid steps the route is one step (5 nm) short. Where the via
+stack down to a sink passes the columns' metal (the first layer above the
+second), c is at least a pad and a wide-line space (0.64 µm), so that the
+stack's cut and pad stay clear of the column's. The call
 returns a ``Routes`` cell with ``lengths`` and ``columns`` for each (net, sink
-number) and a pin on the first layer at each net's pin.
+number) and a pin on the first layer at each net's pin, a square of the line
+width or of 0.4 µm, whichever is less.
 
 Before it returns, the call measures the space between every two routes on
 each metal, pads included, as the larger of the two axis gaps. Routes of two
@@ -345,8 +354,9 @@ lengths``), because their columns or lines would touch and shorten a route.
      - other than two neighbouring metals of Metal1 to Metal5
    * - width
      - line width, µm
-     - under the metals' least width (0.2 µm from Metal2), over 10 µm, or off
-       the grid
+     - under the metals' least width (0.2 µm from Metal2), over 10 µm, off
+       the grid, or an odd number of grid steps, which would put a line half
+       a step off its points
    * - clearance
      - least distance of a column beyond its sink, µm
      - negative or off the grid
