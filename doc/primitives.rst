@@ -1160,3 +1160,48 @@ reach 174,788 and 174,793 µm² of MIM and pass alone. An earlier draw of ten of
 each MOS call (seed 7) and ten hand-picked edge cases (the least width and
 length in both kinds, sizes of an odd number of grid steps, 40 fingers and the
 ratios 1:2, 1:4 and 6:1) passed DRC and LVS too.
+
+The taps, guard_ring and route_equal were drawn in a scratch copy of commit
+2ec14c9 with seed 29, 101 cells in all, and run through ``signoff run …
+--only drc,lvs``, the ring check and the LO length check. Tap rows and rings
+alone were judged by DRC only, because signoff's LVS refuses a schematic with
+no device. Six faults turned up, each confirmed by a run of its cell alone,
+and each repaired with a test (R67 to R71 in doc/design_review.rst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Draws
+     - Range drawn
+     - Failed
+   * - tap_row
+     - 20
+     - both kinds, 0.3 µm (then the least) to 2000 µm, five with nets of
+       their own
+     - the least lengths, Act.d and pSD.k
+   * - guard_ring about a ringed MOS device
+     - 20
+     - both kinds, width 0.3 to 10 µm, clearance the least to 2.6 µm, MOS of
+       0.3 to 10 µm by 0.13 to 10 µm and 1 to 32 fingers
+     - none; the ring check read every ring closed
+   * - guard_ring about a box
+     - 20
+     - both kinds, width 0.3 to 10 µm, holes from the least to 2000 × 3 µm
+     - the least substrate hole, pSD.l and Act.e
+   * - route_equal through the example switches
+     - 20
+     - 2 to 5 switches at random places, a random LO pin
+     - a single finger shorter than 0.565 µm lost its gate head, and one
+       probe of overlapping places shorted D1, S1 and VSS
+   * - route_equal with its options
+     - 20, and 58 refused
+     - Metal3/Metal4, Metal4/Metal3, Metal4/Metal5 and Metal5/Metal4,
+       width 0.2 to 10 µm, clearance 0 to 17 µm
+     - Pin.f below a width of 0.4 µm, V3.a, V3.b and M3.b where a column
+       stood under 0.61 µm from a stacked sink, and lengths 10 to 15 nm long
+       at widths of an odd number of grid steps
+
+Every refused route draw was refused with its sinks named. Where a route was
+drawn, the LO length check read it within one grid step of route_equal's
+length, except at the odd widths.
