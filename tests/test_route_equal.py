@@ -211,3 +211,17 @@ def test_switches_over_another_switch_or_its_strap_are_refused():
         module.switches("overlap", [(0.0, 0.0), (5.35, 1.0)], (20.0, -10.0), 1.0, 0.13, 2)
     with pytest.raises(ValueError, match=r"switch at \(0.0, 0.0\) comes within"):
         module.switches("overlap", [(0.0, 0.0), (1.5, 0.0)], (20.0, -10.0), 1.0, 0.13, 2)
+
+
+@pytest.mark.parametrize("width, layers, reach", [
+    (0.2, ("Metal3", "Metal4"), 0.64),
+    (0.39, ("Metal3", "Metal4"), 0.64),
+    (0.4, ("Metal3", "Metal4"), 0.5),
+    (0.41, ("Metal4", "Metal3"), 0.645),
+    (1.0, ("Metal4", "Metal3"), 0.94),
+])
+def test_a_stacked_sink_keeps_its_pad_clear_of_the_columns(width, layers, reach):
+    # below the pad width two pads a notch apart on one line, and a wide column beside a stack, each need a space
+    nets = {"A": ((0.0, 0.0), [(10.0, 5.0, "Metal1")])}
+    routes = route_equal("stacked", nets, layers=layers, width=round(width, 6), clearance=0.5)
+    assert routes.columns[("A", 1)] == pytest.approx(10.0 + reach)

@@ -121,17 +121,20 @@ def crosses(route, across, along):
     return METALS.index(route.layer) <= METALS.index(along) < METALS.index(across)
 
 
-def place_columns(routes, clearance, across, along):
+def place_columns(routes, clearance, across, along, width):
     """Columns that make every route as long as the longest shortest one, within one grid step.
 
-    A sink whose via stack passes the columns' metal keeps its column a pad and a space away, so that the
-    stack's pad and cut stay clear of the column's.
+    A sink whose via stack passes the columns' metal keeps its column's line and pads a space clear of the
+    stack's pad. Below the pad width, a stacked sink keeps its pad a space from the column's too, since the
+    narrower line between them would leave a notch.
     """
     step = tech.GRID
     for route in routes:
         (px, _), (sx, _) = route.pin, route.sink
         route.side = 1 if sx > px else -1
-        route.reach = max(clearance, PAD + SPACE[along]) if crosses(route, across, along) else clearance
+        route.reach = clearance
+        if route.layer != across and (crosses(route, across, along) or width < PAD):
+            route.reach = max(clearance, tech.snap((max(width, PAD) + PAD) / 2 + SPACE[along]))
     shortest = [abs(r.sink[0] - r.pin[0]) + abs(r.sink[1] - r.pin[1]) + 2 * r.reach for r in routes]
     length = max(shortest)
     for route in routes:
@@ -205,7 +208,7 @@ def check_spacing(routes):
         if layer is not None and gap < SPACE[layer] - 1e-9:
             if first is second:
                 raise ValueError(f"{first.name} cannot be reached with equal lengths: its route comes within "
-                                 f"{gap:g} µm of itself on {layer}, so it would run back beside itself")
+                                 f"{gap:g} µm of itself on {layer}, under the {SPACE[layer]} µm space")
             raise ValueError(f"{first.name} and {second.name} cannot be reached with equal lengths: their routes "
                              f"come within {gap:g} µm of each other on {layer}, under the {SPACE[layer]} µm space")
 
@@ -224,7 +227,7 @@ def route_equal(name, nets, layers=("Metal3", "Metal4"), width=WIRE, clearance=1
         raise ValueError(f"name must be a SPICE name, got {name!r}")
     across, along, width, clearance = check_layers(layers, width, clearance)
     routes = read_routes(nets, across)
-    place_columns(routes, clearance, across, along)
+    place_columns(routes, clearance, across, along, width)
 
     cell = gdstk.Cell(name)
     for route in routes:
