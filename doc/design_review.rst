@@ -1352,3 +1352,17 @@ plan"). The calls and checks are described in "Matched primitives".
        device tied to the ring. Drawn alone they were checked by DRC in the
        random draws.
      - The ring examples in ``signoff run signoff/primitives.toml``.
+   * - R73
+     - A second round of draws (seeds 29 and 30, a scratch copy of commit
+       318b277) found the R70 repair incomplete. On a line narrower than the
+       0.4 µm pad, a stacked sink's pad and the column's pad stood 0 to
+       0.21 µm apart on one line and left a notch (M3.b, or M4.b on
+       Metal4/Metal5), from ``route_equal(... [(10.0, 5.0, "Metal1")],
+       width=0.2, clearance=0.5)``. The R70 reach also left out the line
+       width, so lines over 0.4 µm with the upper metal along x were refused
+       although they draw clean.
+     - A stacked sink keeps its column (max(width, 0.4) + 0.4)/2 + 0.24 µm
+       away where its stack passes the columns' metal or the line is under
+       the pad width.
+     - ``test_a_stacked_sink_keeps_its_pad_clear_of_the_columns`` (widths
+       0.2, 0.39, 0.4, 0.41 and 1.0 µm).

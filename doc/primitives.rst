@@ -318,10 +318,13 @@ A route of horizontal offset dx and vertical offset dy is dx + dy + 2c long,
 where c is the distance of its column beyond the sink. The longest route at
 c = ``clearance`` sets the length L, and every other route takes
 c = (L − dx − dy)/2, so sinks nearer the pin go further out. Where L − dx − dy is
-an odd number of grid steps the route is one step (5 nm) short. Where the via
-stack down to a sink passes the columns' metal (the first layer above the
-second), c is at least a pad and a wide-line space (0.64 µm), so that the
-stack's cut and pad stay clear of the column's. The call
+an odd number of grid steps the route is one step (5 nm) short. A sink that
+ends in a via stack keeps c at least half the line width and half a pad, or a
+whole pad where the line is narrower, plus a wide-line space (0.64 µm for a
+0.4 µm line), where the stack passes the columns' metal (the first layer above
+the second) or the line is narrower than the 0.4 µm pad. The stack's cut and
+pads then stay clear of the column's, and no notch is left between two pads
+on a narrow line. The call
 returns a ``Routes`` cell with ``lengths`` and ``columns`` for each (net, sink
 number) and a pin on the first layer at each net's pin, a square of the line
 width or of 0.4 µm, whichever is less.
