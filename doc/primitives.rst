@@ -1208,3 +1208,42 @@ and each repaired with a test (R67 to R71 in doc/design_review.rst):
 Every refused route draw was refused with its sinks named. Where a route was
 drawn, the LO length check read it within one grid step of route_equal's
 length, except at the odd widths.
+
+After those repairs the draws were run twice more. A second round (seeds 29
+and 30, a scratch copy of commit 318b277, 240 cells) confirmed every repair
+alone and found one more fault: on a line narrower than the 0.4 µm pad, a
+stacked sink's pad and its column's pad could stand 0 to 0.21 µm apart and
+leave a notch (M3.b), and wide lines with the upper metal along x were refused
+although they draw clean (R73). A third round in a scratch copy of commit
+084ad82, with that repair, ran:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Draws
+     - Seed
+     - Cells
+     - Result
+   * - the families above, taps and rings alone by DRC only
+     - 30 and 31
+     - 120 accepted of each seed (164 and 233 refused, each with its sinks
+       or its rule named)
+     - DRC and LVS pass on all; the ring check passes on 40 ringed devices
+       and the LO length check on 342 routes, each equal to route_equal's
+       length
+   * - the second round's routed cells drawn again
+     - 29 and 30
+     - 144
+     - DRC, LVS and both checks pass
+   * - route_equal alone on every pair of neighbouring metals, 1 to 3 nets
+       of 1 to 4 sinks
+     - 31
+     - 40 drawn, 27 refused
+     - DRC passes on all 40
+   * - the reproducers of both earlier rounds
+     - none
+     - 47 drawn, 12 refused
+     - DRC and LVS pass on all 47
+
+The route_equal draws alone hold no device, so they had DRC and no LVS, and a
+short between two of their nets would not show.
