@@ -209,8 +209,8 @@ def plan_block(parts):
     _, rf = parts.bank.ports["RF"]
     plan.access_x = bank_point(plan, (0.0, tech.snap(rf[3] + tech.MN_SPACE + PAD / 2 + 0.2)))[0]
 
-    # LO trunks, LO1 on the highest: route_equal puts a route that climbs one gate pitch less one line pitch
-    # further out, so trunks a pitch of twice the line pitch less the gate pitch apart space the lines evenly
+    # LO trunks, LO1 on the highest: route_equal sets each line so that all routes are of one length, and
+    # trunks twice the line pitch less the gate pitch apart put the lines one line pitch apart
     gate_pitch = tech.snap(plan.gates[1][1] - plan.gates[0][1])
     line_pitch = grid_up((gate_pitch + WIRE + LINE_SPACE) / 2)
     trunk_pitch = tech.snap(2 * line_pitch - gate_pitch)

@@ -144,7 +144,6 @@ def place_columns(routes, clearance, across, along, width):
         # an odd number of grid steps cannot split in two, so such a route is one step short
         reach = math.floor(round(spare / step) / 2) * step
         route.column = tech.snap(sx + route.side * reach)
-    return length
 
 
 def draw(cell, route, across, along, width):
