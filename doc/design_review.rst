@@ -121,7 +121,12 @@ covers each row, or the step that will add it.
        check is 63 s and their faults 80 s, and the filter's spec check
        258 s and its faults 454 s. That run failed only in the lock check,
        on the pending row own:array_wiring, which the locked list does not
-       allow and which is now miss:array_wiring (R59). Every figure is
+       allow and which is now miss:array_wiring (R59). With the ring and
+       LO length checks, the five new examples and the faults open_ring and
+       long_lo_route, ``.ci/run`` takes 15 min 32 s under ``taskset -c 0,1``
+       on a clean clone of b69500d with an empty HOME, of which pytest is
+       114 s, the primitives' spec check 64 s and their faults 77 s, and the
+       filter's spec check 252 s and its four faults 364 s. Every figure is
        inside its budget.
        ``.ci/run`` is timed under ``taskset -c 0,1`` in every issue that
        adds runs.
